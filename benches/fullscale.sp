@@ -1,0 +1,41 @@
+fullscale -- coil current at code +255 and -255, bridge supply at 100 mV
+* Row: fullscale_pos, fullscale_neg (>= 19.5 mA). The bridge supply is held
+* at 100 mV whatever the corner's vbr; the trim word is found first on the
+* same sample (trim_search.inc). Prints fs_pos_ma, fs_neg_ma, the gate
+* voltage at each (vg_pos_v, vg_neg_v: a loop at its rail cannot pass
+* unseen), vg_headroom_v = VDD - 0.2 V - the higher of the two (the
+* review's R5 run), and the trim word.
+.param ibias=10u
+.include $ROOT/benches/rig.inc
+.include $ROOT/benches/rig_static.inc
+.include $ROOT/benches/dut.inc
+Vsg d_sign 0 0
+.options method=gear reltol=1e-4
+.include $ROOT/benches/trim_search.inc
+.control
+alter @vbr[pwl] = [ 0 0.1 1 0.1 ]
+foreach k 0 1 2 3 4 5 6 7
+  alter vc$k dc = $vd
+end
+alter vsg dc = 0
+op
+let ipos = i(vicoil)*1e3
+let vgp = v(xdut.xa.vg)
+set s_vgp = $&vgp
+echo "fs_pos_ma = $&ipos"
+echo "vg_pos_v = $&vgp"
+alter vsg dc = $vd
+op
+let ineg = -i(vicoil)*1e3
+let vgn = v(xdut.xa.vg)
+echo "fs_neg_ma = $&ineg"
+echo "vg_neg_v = $&vgn"
+let vgw = vgn
+if $s_vgp > vgn
+  let vgw = $s_vgp
+end
+let hr = $vd - 0.2 - vgw
+echo "vg_headroom_v = $&hr"
+echo "trim_word = $trim_word"
+.endc
+.end

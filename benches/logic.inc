@@ -1,0 +1,20 @@
+* logic.inc -- the calibration logic khc_cal (rtl/khc_cal.sv) in the benches
+*
+* Icarus Verilog runs the RTL inside ngspice through d_cosim; the compiled
+* file is made by `make rtl` (build/rtl/khc_cal.vvp). The logic reads CLK
+* and RST_N as the pins carry them (through the bench's 1 kohm) and CMP and
+* BIAS_OK from khc_analog; its outputs drive khc_analog's boundary cells.
+* Thresholds of the bridges: 30 % and 70 % of VDD; output edges 1 ns.
+.model khc_adc adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd})
+.model khc_dac_b dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
+.model khc_cal_m d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/khc_cal.vvp"]
+Aadc [clk rst_n bias_ok cmp] [q_clk q_rst q_bok q_cmp] khc_adc
+Acal [q_clk q_rst q_bok q_cmp]
++ [q_t6 q_t5 q_t4 q_t3 q_t2 q_t1 q_t0 q_cal q_half q_bal q_ck q_done q_sat] khc_cal_m
+Adac [q_t6 q_t5 q_t4 q_t3 q_t2 q_t1 q_t0 q_cal q_half q_bal q_ck q_done q_sat]
++ [g_t6 g_t5 g_t4 g_t3 g_t2 g_t1 g_t0 g_cal g_half g_bal g_ck done trimsat] khc_dac_b
+* pin loads of the logic's inputs and of the DONE and TRIMSAT pins
+Cclk clk 0 5f
+Crst rst_n 0 5f
+Cdone done 0 50f
+Csat trimsat 0 50f

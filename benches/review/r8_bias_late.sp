@@ -1,0 +1,71 @@
+r8_bias_late -- IBIAS switched on 10 us after RST_N rises
+* Design-review run R8 (second part), with the logic (logic.inc): the same
+* sample is calibrated twice, first with IBIAS present from the start, then
+* with IBIAS arriving 10 us after RST_N's rise (15 us). The trim word must
+* come out the same and TRIMSAT stay low: the search waits for BIAS_OK.
+* Prints both words (0..127, T6 = 64), |difference|, TRIMSAT of the late
+* run and the cycles from RST_N's rise to DONE in each.
+.param ibias=10u
+.include $ROOT/benches/rig.inc
+.include $ROOT/benches/dut.inc
+.include $ROOT/benches/logic.inc
+Vc0 d_c0 0 0
+Vc1 d_c1 0 0
+Vc2 d_c2 0 0
+Vc3 d_c3 0 0
+Vc4 d_c4 0 0
+Vc5 d_c5 0 0
+Vc6 d_c6 0 0
+Vc7 d_c7 0 0
+Vsg d_sign 0 0
+Vclk d_clk 0 pulse(0 {vdd} 0.5u 1n 1n 0.499u 1u)
+Rclk d_clk clk 1k
+Vrst d_rst 0 pwl(0 0 5u 0 5.001u {vdd})
+Rrst d_rst rst_n 1k
+Rlt6 g_t6 l_t6 1
+Rlt5 g_t5 l_t5 1
+Rlt4 g_t4 l_t4 1
+Rlt3 g_t3 l_t3 1
+Rlt2 g_t2 l_t2 1
+Rlt1 g_t1 l_t1 1
+Rlt0 g_t0 l_t0 1
+Rlhf g_half l_half 1
+Rlck g_ck l_cmpck 1
+Rlcal g_cal l_cal 1
+Rlbal g_bal l_bal 1
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(done) v(rst_n) v(trimsat) v(g_t6) v(g_t5) v(g_t4) v(g_t3) v(g_t2) v(g_t1) v(g_t0)
+foreach run early late
+  if $run = late
+    alter @ibias[pwl] = [ 0 0 15u 0 15.1u 10u ]
+  end
+  tran 50n 70u
+  meas tran trst when v(rst_n)=0.6 rise=1
+  meas tran tdone when v(done)=0.6 rise=1
+  let ncyc = floor((tdone - 0.5u)/1u) - floor((trst - 0.5u)/1u)
+  let w = 0
+  let tb = 0
+  foreach k 6 5 4 3 2 1 0
+    unlet tb
+    meas tran tb avg v(g_t$k) from=65u to=70u
+    if tb > 0.6
+      let w = w + 2^$k
+    end
+  end
+  meas tran sat avg v(trimsat) from=65u to=70u
+  echo "$run: cycles $&ncyc word $&w trimsat $&sat"
+  if $run = early
+    set w_early = $&w
+  else
+    echo "r8_word_early = $w_early"
+    echo "r8_word_late = $&w"
+    let dw = abs(w - $w_early)
+    echo "r8_word_diff = $&dw"
+    echo "r8_late_trimsat_v = $&sat"
+    echo "r8_late_cycles = $&ncyc"
+  end
+end
+.endc
+.end

@@ -1,0 +1,105 @@
+* khc_analog -- the analog level of khucoilbias above its leaf blocks
+*
+* Leaf blocks: khc_bias, khc_dac, khc_core (khc_sense + khc_ota),
+* khc_hbridge, khc_comp. Kit standard cells (sg13g2_stdcell) form the
+* digital boundary to the calibration logic khc_cal and to the CODE and SIGN
+* pins. Wires carry estimated loads: the 20 mA path's metal as resistors,
+* the Kelvin lines and the gate line with their resistance and capacitance.
+*
+* khc_analog_open brings the VS Kelvin line out as two ports, VSK (at the
+* sense array) and INN (at the OTA), so that the loop bench can break the
+* loop there with a series source; khc_analog joins them (the line's
+* resistance sits in khc_analog_open). Everything else is shared.
+*
+* Ports (IP pins first, then the boundary to khc_cal)
+*   VDD VSS VBR COILA COILB IBIAS CODE0..CODE7 SIGN
+*   L_CAL L_BAL L_HALF L_CMPCK L_T6..L_T0   from khc_cal (logic outputs)
+*   CMP BIAS_OK                              to khc_cal (logic inputs)
+*
+* Estimated wire loads (first cut, to be replaced by the drawn core's
+* extraction; values from sheet resistances of a few tens of mohm/sq on the
+* thick top metals and 0.1 ohm/sq on thin metal, with the lengths of a
+* 0.5 mm x 0.5 mm floor plan):
+*   VBR, COILA, COILB, FOOT buses: 5 mohm each (TopMetal, 20 mA)
+*   M5 source bus to M4 drains:    3 mohm (outside the sense loop: VS is
+*                                  taken at M4's drains)
+*   M4 source star to VSS pad:     5 mohm (20 mA)
+*   VS Kelvin line:                10 ohm + 0.2 pF (current-free)
+*   KGND Kelvin line:              50 mohm (carries the constant 100.5 uA of
+*                                  replica plus dump: 5 uV)
+*   VG line OTA -> pass gate:      10 ohm + 0.2 pF
+*   VR line DAC -> replica:        5 ohm + 0.1 pF
+
+.subckt khc_analog_open VDD VSS VBR COILA COILB IBIAS
++ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 SIGN
++ L_CAL L_BAL L_HALF L_CMPCK L_T6 L_T5 L_T4 L_T3 L_T2 L_T1 L_T0
++ CMP BIAS_OK VSK INN
+
+* ---- bias -------------------------------------------------------------
+Xbias IBIAS ib_dac ib_ota vg0 bias_ok_a VDD VSS khc_bias
+
+* ---- DAC: code forced to 0 while CAL, through kit cells ---------------
+Xrun  run   L_CAL VDD VSS sg13g2_inv_1
+Xd0   d0    CODE0 run VDD VSS sg13g2_and2_1
+Xd1   d1    CODE1 run VDD VSS sg13g2_and2_1
+Xd2   d2    CODE2 run VDD VSS sg13g2_and2_1
+Xd3   d3    CODE3 run VDD VSS sg13g2_and2_1
+Xd4   d4    CODE4 run VDD VSS sg13g2_and2_1
+Xd5   d5    CODE5 run VDD VSS sg13g2_and2_1
+Xd6   d6    CODE6 run VDD VSS sg13g2_and2_1
+Xd7   d7    CODE7 run VDD VSS sg13g2_and2_1
+Xdac  vr_d kgnd_c ib_dac d0 d1 d2 d3 d4 d5 d6 d7 VDD VSS khc_dac
+Rvr   vr_d vr 5
+Cvr   vr VSS 0.1p
+
+* ---- core: sense, replica, pass and OTA --------------------------------
+Xcal  cal_b  L_CAL  VDD VSS sg13g2_buf_1
+Xbal  bal_b  L_BAL  VDD VSS sg13g2_buf_1
+Xhalf half_b L_HALF VDD VSS sg13g2_buf_1
+Xt6   t6 L_T6 VDD VSS sg13g2_buf_1
+Xt5   t5 L_T5 VDD VSS sg13g2_buf_1
+Xt4   t4 L_T4 VDD VSS sg13g2_buf_1
+Xt3   t3 L_T3 VDD VSS sg13g2_buf_1
+Xt2   t2 L_T2 VDD VSS sg13g2_buf_1
+Xt1   t1 L_T1 VDD VSS sg13g2_buf_1
+Xt0   t0 L_T0 VDD VSS sg13g2_buf_1
+Xcore foot_c vg vsb vsd vr kgnd sstar INN ib_ota cal_b bal_b half_b
++ t6 t5 t4 t3 t2 t1 t0 VDD VSS khc_core
+* 20 mA bus from M5's source to M4's drains
+Rbus  vsb vsd 3m
+* VS Kelvin line from the centroid of M4's drains towards the OTA
+Rvs   vsd VSK 10
+Cvs   VSK VSS 0.2p
+* KGND Kelvin line from M4's source star (replica source, DAC dump)
+Rkg   sstar kgnd 50m
+Rkgd  kgnd kgnd_c 50m
+* M4's source star to the VSS pad
+Rss   sstar VSS 5m
+* gate line load (the OTA drives the pass gate inside the core; this is
+* the estimated capacitance of its metal)
+Cvg   vg VSS 0.2p
+
+* ---- H-bridge --------------------------------------------------------
+Xsign sign_b SIGN VDD VSS sg13g2_buf_1
+Xhb   vbr_i coila_i coilb_i foot_h run sign_b VDD VSS khc_hbridge
+Rvbr  VBR vbr_i 5m
+Rca   COILA coila_i 5m
+Rcb   COILB coilb_i 5m
+Rft   foot_h foot_c 5m
+
+* ---- comparator (VG against VG0), clocked by khc_cal -----------------
+Xck   ck L_CMPCK VDD VSS sg13g2_buf_1
+Xcmp  vg vg0 ck cmp_a VDD VSS khc_comp
+Xco   CMP cmp_a VDD VSS sg13g2_buf_1
+Xbo   BIAS_OK bias_ok_a VDD VSS sg13g2_buf_1
+.ends khc_analog_open
+
+.subckt khc_analog VDD VSS VBR COILA COILB IBIAS
++ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 SIGN
++ L_CAL L_BAL L_HALF L_CMPCK L_T6 L_T5 L_T4 L_T3 L_T2 L_T1 L_T0
++ CMP BIAS_OK
+Xa VDD VSS VBR COILA COILB IBIAS
++ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 SIGN
++ L_CAL L_BAL L_HALF L_CMPCK L_T6 L_T5 L_T4 L_T3 L_T2 L_T1 L_T0
++ CMP BIAS_OK vsk vsk khc_analog_open
+.ends khc_analog

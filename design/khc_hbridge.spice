@@ -1,0 +1,125 @@
+* khc_hbridge -- all-NMOS H-bridge of khucoilbias with make-before-break drivers
+*
+* HA: VBR -> COILA, HB: VBR -> COILB, LA: COILA -> FOOT, LB: COILB -> FOOT.
+* FOOT is the drain of the pass device (khc_sense); the loop sets its current.
+*
+*   RUN SIGN | HA HB LA LB
+*    0   x   | on on  -  -    freewheel: coil shorted to VBR (reset, calibration)
+*    1   0   | on  -  -  on   VBR -> HA -> COILA -> coil -> COILB -> LB -> FOOT
+*    1   1   |  - on on  -    VBR -> HB -> COILB -> coil -> COILA -> LA -> FOOT
+*
+* In every state HA = not LA and HB = not LB, so each side is a leg whose two
+* switches must never be off together. Per leg (A shown, B uses not SIGN):
+*   GHA = NAND3(RUN, SIGN, SLA)        SLA = "GLA above the sense threshold"
+*   GLA = NAND2(NAND2(RUN, SIGN), SHA) SHA = "GHA above the sense threshold"
+* A switch turns on at once when asked; the other one of its leg is released
+* only after the new gate has crossed the sense threshold (make-before-break,
+* sensed from the gate nodes). Entering freewheel, LA/LB therefore open only
+* once HA/HB conduct. The two gate equations have one solution for each input
+* state, so there is no stuck state at power-up.
+*
+* Ports: VBR bridge supply; COILA, COILB coil pins; FOOT regulated foot;
+*        RUN, SIGN full-swing digital (0 / VDD); VDD, VSS (VSS = substrate).
+*
+* Sizes (Ron*W of sg13_lv_nmos L=0.13u, gate at VDD, source at VBR, VDS 10 mV,
+* 100u/20 fingers, deck /tmp/khc_hb/char_ron.sp): 758 ohm*um tt (1.2 V, VBR
+* 0.12 V, 27 C); 1113 ohm*um ss_hot (1.08 V, VBR 0.10 V, 105 C).
+*   switches W = 4000u in 800 fingers of 5u: 0.19 ohm tt, 0.28 ohm ss_hot
+*   (limits 0.22 / 0.38 ohm); the 10-15% margin is for the finger metal.
+*   clamps: dpantenna 4 x 150u x 150u (90000 um2) per node. The kit model
+*   limits the forward current by high injection (ik) and rs, so the area is
+*   set by the 20 mA point: 0.80 V at 27 C, 0.90 V at -40 C, 0.68 V at 105 C
+*   (deck /tmp/khc_hb/char_dio2.sp, dio_tt). Zero-bias capacitance about 74 pF
+*   per clamp (cj of dparea), to VBR.
+*
+* Simulated (benches/blocks/khc_hbridge_tr.sp, khc_hbridge_r7.sp; corner
+* variants of the same decks in the run folder /tmp/khc_hb):
+*   Ron at 20 mA: HA/HB 0.187, LA/LB 0.179 ohm (tt); 0.273 / 0.257 ohm
+*   (ss_hot); 0.233 / 0.217 (ss_cold); 0.146 / 0.142 (ff_cold).
+*   Every transition (RUN/SIGN pin at VDD/2 to gate at VDD/2): new gate up
+*   after 0.49-0.55 ns, old gate down after 1.32-1.41 ns (tt); 0.75-0.85 /
+*   2.07-2.20 ns (ss_hot); 0.34-0.38 / 0.91-0.96 ns (ff_cold). Overlap (new
+*   up to old down) 0.83-0.87 ns (tt), 1.32-1.36 (ss_hot), 0.57-0.60 (ff_cold);
+*   the corner runs used a 2 ohm foot (28-42 mA), tt a 20 mA foot.
+*   Sense threshold 0.70 V (tt, DC sweep hb_sense.sp).
+*   VDD: static 0.17 uA (tt), 0.055 (ss_hot), 0.72 (ff_cold), 2.7 (ff_hot);
+*   charge per reversal 13.3 pC, per RUN fall 6.0 pC, per RUN rise 6.8 pC (tt).
+*   R7 at 20 mA, node extremes (limit -0.7 ... +1.5 V):
+*     RUN falls:   tt 0.076..0.181 (FOOT -0.007); ss_cold, ff_hot within
+*                  -0.010..0.21 V.
+*     VDD to 0 in 100 ns: tt COILA -0.17..0.65, COILB -0.13..0.89, FOOT
+*                  0..0.09; ss_cold -0.19..0.98; ff_hot -0.15..0.78 V.
+
+* -- logic cells of the drivers (LV devices, L = 0.13u) ----------------------
+* 2-input NAND: series NMOS doubled to match the single PMOS pull-up
+.subckt khc_hb_nand2 A B Y VDD VSS
+XP1 Y A VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
+XP2 Y B VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
+XN1 Y A n1 VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XN2 n1 B VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+.ends khc_hb_nand2
+
+* 3-input NAND: three series NMOS at 3u
+.subckt khc_hb_nand3 A B C Y VDD VSS
+XP1 Y A VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
+XP2 Y B VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
+XP3 Y C VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
+XN1 Y A n1 VSS sg13_lv_nmos w=3u l=0.13u ng=1
+XN2 n1 B n2 VSS sg13_lv_nmos w=3u l=0.13u ng=1
+XN3 n2 C VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1
+.ends khc_hb_nand3
+
+* gate driver: two tapered inverters into a 4000u switch gate (non-inverting)
+.subckt khc_hb_drv A G VDD VSS
+XP1 m A VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
+XN1 m A VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1
+* last stage: 48u/24u, 4u fingers; sized for a few-ns edge into the gate
+XP2 G m VDD VDD sg13_lv_pmos w=48u l=0.13u ng=12
+XN2 G m VSS VSS sg13_lv_nmos w=24u l=0.13u ng=6
+.ends khc_hb_drv
+
+* gate sense: S = 1 when G is above the threshold of the first inverter,
+* raised by a wide PMOS against a narrow NMOS
+.subckt khc_hb_sense G S VDD VSS
+XP1 sn G VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1
+XN1 sn G VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XP2 S sn VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XN2 S sn VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+.ends khc_hb_sense
+
+* -- the bridge -----------------------------------------------------------
+.subckt khc_hbridge VBR COILA COILB FOOT RUN SIGN VDD VSS
+* SIGN inverted for leg B
+XPS SIGNN SIGN VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
+XNS SIGNN SIGN VSS VSS sg13_lv_nmos w=1u   l=0.13u ng=1
+
+* leg A (LA on for RUN & SIGN)
+XNAA RUN SIGN  NA        VDD VSS khc_hb_nand2
+XNHA RUN SIGN  SLA PHA   VDD VSS khc_hb_nand3
+XNLA NA  SHA   PLA       VDD VSS khc_hb_nand2
+XDHA PHA GHA             VDD VSS khc_hb_drv
+XDLA PLA GLA             VDD VSS khc_hb_drv
+XSHA GHA SHA             VDD VSS khc_hb_sense
+XSLA GLA SLA             VDD VSS khc_hb_sense
+
+* leg B (LB on for RUN & not SIGN)
+XNAB RUN SIGNN NB        VDD VSS khc_hb_nand2
+XNHB RUN SIGNN SLB PHB   VDD VSS khc_hb_nand3
+XNLB NB  SHB   PLB       VDD VSS khc_hb_nand2
+XDHB PHB GHB             VDD VSS khc_hb_drv
+XDLB PLB GLB             VDD VSS khc_hb_drv
+XSHB GHB SHB             VDD VSS khc_hb_sense
+XSLB GLB SLB             VDD VSS khc_hb_sense
+
+* switches: 4000u, 800 fingers of 5u, L = 0.13u (least Ron per gate area)
+XHA VBR   GHA COILA VSS sg13_lv_nmos w=4000u l=0.13u ng=800
+XHB VBR   GHB COILB VSS sg13_lv_nmos w=4000u l=0.13u ng=800
+XLA COILA GLA FOOT  VSS sg13_lv_nmos w=4000u l=0.13u ng=800
+XLB COILB GLB FOOT  VSS sg13_lv_nmos w=4000u l=0.13u ng=800
+
+* clamps to VBR (p+ anode at the node, n-well cathode at VBR); need no VDD.
+* m=4: four equal 150u x 150u diodes, no mismatch model
+XCA COILA VBR dpantenna l=150u w=150u m=4
+XCB COILB VBR dpantenna l=150u w=150u m=4
+XCF FOOT  VBR dpantenna l=150u w=150u m=4
+.ends khc_hbridge

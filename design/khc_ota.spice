@@ -1,0 +1,198 @@
+* khc_ota -- regulation amplifier of khucoilbias: two-stage Miller OTA with a
+* PMOS input pair, folded-cascode first stage, class-A NMOS second stage into
+* the pass gate VG, a 7-bit (sign + 6) offset trim in the first-stage folding
+* load plus a half-LSB cell, and the CAL / BAL modes of the power-up search.
+*
+* Ports
+*   INP   non-inverting input, VR (replica drain, 0-20 mV)
+*   INN   inverting input, VS (sense Kelvin tap, 0-40 mV)
+*   OUT   VG, gate of the pass device M5 (about 3.5 pF)
+*   IB    khc_bias sinks 10 uA out of this pin; the PMOS diode XMB0 at IB
+*         gives VBP, from which every current of the block is mirrored
+*   CAL   1: inputs shorted (INN's gate taken from INP), Cc out, OUT free
+*   BAL   1 (only while CAL = 1): OUT held at the block's own VG0 replica by
+*         an auxiliary transconductor into Y1 (first stage "balanced");
+*         falling BAL releases the open OTA, which integrates the residual
+*   HALF  1: half-LSB cell on, steered opposite to the magnitude current
+*   T6    trim sign; T5..T0 trim magnitude M (T0 = LSB)
+*   VDD, VSS (VSS = substrate and ground)
+* Trim law: input-referred correction = s*(M - HALF/2)*LSB, s = +1 for T6 = 1,
+* -1 for T6 = 0; a positive correction lowers OUT (cancels an offset that
+* drives OUT high with INP and INN shorted). All digital inputs full swing;
+* complements are made here by the block's own inverters.
+* Leave CAL with BAL high and drop both together: OUT then starts at the
+* balanced level (= VG0 replica) and Cc holds the charge it has in the loop
+* at OUT = VG0.
+*
+* Figures, all run in /tmp/khc_ota with ngspice 45 (one thread):
+*   tt 1.2 V 27 C (op_ac.sp, a0sweep.sp, noise.sp, trim.sp, loop.sp):
+*     A0 = 106.3 / 109.5 / 109.9 / 106.5 / 97.6 dB at OUT = 0.26 / 0.41 /
+*     0.61 / 0.81 / 1.01 V; GBW 325 kHz (3.5 pF load), phase there -93 deg;
+*     second-stage gm 4.24 mS at 170 uA; input noise 13.4 uV rms 1 Hz-30 kHz
+*     (flicker of XMP1/2, XM1/2, XMS1/2 dominates); supply 188 uA in run
+*     mode (incl. the 10 uA IB diode), 196.5 uA with BAL = 1 (calstep.sp);
+*     trim LSB 36.6 uV, bits 2.00/4.01/8.02/16.04/32.08 LSB, M = 63 gives
+*     +-2.31 mV, HALF = -0.49 LSB (opposite sign);
+*     loop PM (khc_sense, coil, 0.22 ohm switches, bond wires, VBR 120 mV):
+*     code 1 88.8 deg (fc 0.77 kHz), code 255 73.8 deg (fc 38.7 kHz);
+*     VG0 (18/0.13 NMOS diode at 394 nA) = 0.2516 V.
+*   ss_hot (loop_ss_hot.sp, op_ac_ss_hot.sp): PM 89.8 / 79.5 deg (code 1 /
+*     255, fc 16 kHz); A0 91.8 dB at OUT = 0.61 V; GBW 241 kHz.
+*   ff_cold (loop_ff_cold.sp, op_ac_ff_cold.sp): PM 88.1 / 74.0 deg (fc
+*     56 kHz); A0 118.8 dB; GBW 454 kHz.
+*   CAL (calstep.sp, tt): residual +1.9 LSB then -0.1 LSB; after the second
+*     BAL release OUT crosses VG0 after 1.15 us and sits 0.65 mV below VG0
+*     at 2 us (+25 mV above it 2 us after the +1.9 LSB release).
+*   CAL exit into the code-0 loop (calexit.sp, tt): VG 0.2517 V at exit,
+*     a 0.6 ns spike to 0.342 V, peak coil current 21 uA.
+
+.subckt khc_ota INP INN OUT IB CAL BAL HALF T6 T5 T4 T3 T2 T1 T0 VDD VSS
+* ---------------- complements of the digital inputs (own transistors)
+XIC1 CALB  CAL  VDD VSS khc_ota_inv
+XIB1 BALB  BAL  VDD VSS khc_ota_inv
+XIH1 HALFB HALF VDD VSS khc_ota_inv
+XI61 T6B T6 VDD VSS khc_ota_inv
+XI51 T5B T5 VDD VSS khc_ota_inv
+XI41 T4B T4 VDD VSS khc_ota_inv
+XI31 T3B T3 VDD VSS khc_ota_inv
+XI21 T2B T2 VDD VSS khc_ota_inv
+XI11 T1B T1 VDD VSS khc_ota_inv
+XI01 T0B T0 VDD VSS khc_ota_inv
+* ENI = NAND(CAL, BALB): Cc's inner plate is on Y1 except while resolving
+XNA1 ENI CAL  VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XNA2 ENI BALB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XNA3 ENI CAL  NA  VSS sg13_lv_nmos w=0.6u l=0.13u
+XNA4 NA  BALB VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XIE1 ENIB ENI VDD VSS khc_ota_inv
+
+* ---------------- bias (all from the 10 uA at IB)
+* IB diode, L = 1 um like every mirror of VBP; VSG about 0.6 V
+XMB0  IB   IB   VDD VDD sg13_lv_pmos w=5u l=1u
+* 1.8 uA into the sink diode: VBN for the folding sinks (same W/L as them)
+XMBN1 VBN  IB   VDD VDD sg13_lv_pmos w=0.9u l=1u
+XMBN2 VBN  VBN  VSS VSS sg13_lv_nmos w=6u l=30u
+* cascode gate of the PMOS load: a narrow long diode at ~0.5 uA puts VBPC
+* near 0.35 V, leaving XMP1/2 about 0.38 V of VSD (op_ac.sp, tt)
+XMBC1 VBPC VBPC VDD VDD sg13_lv_pmos w=0.15u l=4u
+XMBC2 VBPC VBN  VSS VSS sg13_lv_nmos w=1.8u l=30u
+
+* ---------------- input switches (NMOS: inputs are 0-40 mV, gate at VDD)
+* 2/0.13 um: a few hundred ohms, no DC current -> no offset, ~2 nV/rtHz
+XSP INP VDD  INPG VSS sg13_lv_nmos w=2u l=0.13u
+XSN INN CALB INNG VSS sg13_lv_nmos w=2u l=0.13u
+XSC INP CAL  INNG VSS sg13_lv_nmos w=2u l=0.13u
+
+* ---------------- first stage
+* tail 1.86 uA (VBP mirror 0.16 of the IB diode)
+XMT  CS  IB   VDD VDD sg13_lv_pmos w=0.8u l=1u
+* input pair in its own n-well (bulk = CS): W/L = 10 at 0.93 uA is near weak
+* inversion, gm1 = 21.9 uS (sets GBW with Cc); 640 um2 each for offset and
+* 1/f noise; VSD 0.13 V with the inputs at 0 V (CS 0.357 V, X 0.228 V)
+XM1  X1  INPG CS  CS  sg13_lv_pmos w=80u l=8u ng=8
+XM2  X2  INNG CS  CS  sg13_lv_pmos w=80u l=8u ng=8
+* folding sinks 2 uA each, long (L = 30 um) and at gm/Id ~ 8 to keep their
+* noise and offset share low
+XMS1 X1  VBN  VSS VSS sg13_lv_nmos w=6u l=30u
+XMS2 X2  VBN  VSS VSS sg13_lv_nmos w=6u l=30u
+* regulated cascodes: the NMOS at X has poor ro at VDS ~0.23 V, so each
+* cascode gate is driven by a one-transistor booster (gain ~30); the
+* booster's VGS (long, weak inversion) also sets X at 0.23 V
+XMB1 G1  X1   VSS VSS sg13_lv_nmos w=2u l=2u
+XMB2 G2  X2   VSS VSS sg13_lv_nmos w=2u l=2u
+XMBL1 G1 IB   VDD VDD sg13_lv_pmos w=1u l=6.7u
+XMBL2 G2 IB   VDD VDD sg13_lv_pmos w=1u l=6.7u
+XMC1 Y1  G1   X1  VSS sg13_lv_nmos w=4u l=2u
+XMC2 Y2  G2   X2  VSS sg13_lv_nmos w=4u l=2u
+* cascoded PMOS mirror load, 1.07 uA per side; diode side Y2 (INN side), so
+* Y1 falls when INP rises and the NMOS second stage makes OUT rise;
+* L = 16 um keeps their 1/f share down
+XMP1  P1 Y2   VDD VDD sg13_lv_pmos w=4u l=16u
+XMP2  P2 Y2   VDD VDD sg13_lv_pmos w=4u l=16u
+XMPC1 Y1 VBPC P1  VDD sg13_lv_pmos w=4u l=1u
+XMPC2 Y2 VBPC P2  VDD sg13_lv_pmos w=4u l=1u
+
+* ---------------- second stage (class A)
+* driver: 170 uA, 240/0.13 um -> gm 4.24 mS at Y1 = 0.36-0.38 V (tt)
+XMD OUT Y1 VSS VSS sg13_lv_nmos w=240u l=0.13u ng=24
+* load: 17 x the IB diode = 170 uA; L = 1 um, saturated to OUT = 1.0 V
+XML OUT IB VDD VDD sg13_lv_pmos w=85u l=1u ng=17
+
+* ---------------- Miller compensation and its CAL handling
+* Cc = 10 pF (81.6 um square cmim) with gm1 = 21.9 uS: GBW 325 kHz
+* outer plate CT: on OUT in run (transmission gate), on the VG0 replica in
+* CAL, so it keeps the voltage it has with OUT at VG0
+XSWON OUT CALB CT VSS sg13_lv_nmos w=2u l=0.13u
+XSWOP OUT CAL  CT VDD sg13_lv_pmos w=4u l=0.13u
+XSWR  CT  CAL  VG0R VSS sg13_lv_nmos w=1u l=0.13u
+XCC   CT  CB   cap_cmim w=81.6u l=81.6u
+* nulling resistor ~1 kohm (rppd 260 ohm/sq), in series with XSWI's ~5 kohm
+XRZ   CB  CR   VSS rppd w=1u l=3.8u
+* inner plate: on Y1 in run and during BAL (it tracks the balanced Y1),
+* floating while resolving so that Y1 stays light; half-size dummy on Y1
+XSWI  CR  ENI  Y1 VSS sg13_lv_nmos w=0.3u l=0.13u
+XDWI  Y1  ENIB Y1 VSS sg13_lv_nmos w=0.15u l=0.13u
+
+* ---------------- VG0 replica: NMOS 18/0.13 diode at 394 nA (the pass
+* device's current density at 39 uA); PMOS W/L trimmed so the current is
+* 394 nA at tt -> VG0R 0.2517 V against 0.2516 V of an ideal-source diode
+XMG0P VG0R IB   VDD VDD sg13_lv_pmos w=0.16u l=1.02u
+XMG0  VG0R VG0R VSS VSS sg13_lv_nmos w=18u l=0.13u ng=2
+
+* ---------------- balance transconductor (on only while BAL = 1)
+* 4 uA PMOS pair compares OUT with VG0R and feeds Y1: loop gain
+* gm_a*A2/(2 pi (Cc + C_Y1)) ~ 10 MHz, settles in < 0.2 us
+XMAS AS  BALB VDD VDD sg13_lv_pmos w=2u l=0.13u
+XMAT CSA IB   AS  VDD sg13_lv_pmos w=2u l=1u
+XMAA DA  OUT  CSA CSA sg13_lv_pmos w=10u l=1u
+XMAB DB  VG0R CSA CSA sg13_lv_pmos w=10u l=1u
+* mirror sized so its diode DA (0.398 V) sits near Y1 (0.380 V)
+XMMA DA  DA   VSS VSS sg13_lv_nmos w=1.4u l=4u
+XMMB DB  DA   VSS VSS sg13_lv_nmos w=1.4u l=4u
+XSWA DB  BAL  Y1  VSS sg13_lv_nmos w=0.3u l=0.13u
+XDWA Y1  BALB Y1  VSS sg13_lv_nmos w=0.15u l=0.13u
+
+* ---------------- trim
+* reference 64 units: a long PMOS on VBP (tracks the tail) into a 64-finger
+* NMOS diode; unit = one 0.3/18 um finger, about 0.80 nA at the folding node:
+* LSB = I_unit / gm1 = 36.6 uV (trim.sp, tt)
+XMTR TR IB   VDD VDD sg13_lv_pmos w=0.15u l=8.6u
+XMTD TR TR   VSS VSS sg13_lv_nmos w=19.2u l=18u ng=64
+* binary sinks, built of unit fingers
+XMT0 D0 TR VSS VSS sg13_lv_nmos w=0.3u l=18u ng=1
+XMT1 D1 TR VSS VSS sg13_lv_nmos w=0.6u l=18u ng=2
+XMT2 D2 TR VSS VSS sg13_lv_nmos w=1.2u l=18u ng=4
+XMT3 D3 TR VSS VSS sg13_lv_nmos w=2.4u l=18u ng=8
+XMT4 D4 TR VSS VSS sg13_lv_nmos w=4.8u l=18u ng=16
+XMT5 D5 TR VSS VSS sg13_lv_nmos w=9.6u l=18u ng=32
+* half cell: two unit fingers in series (0.487 x unit at tt; a single
+* L = 36 um device gives 0.69 because of the halo implants)
+XMTH  DH  TR DHS VSS sg13_lv_nmos w=0.3u l=18u
+XMTH2 DHS TR VSS VSS sg13_lv_nmos w=0.3u l=18u
+* bit k on: its sink joins node PM; off: its current is dumped to VDD
+XST0 D0 T0 PM VSS sg13_lv_nmos w=0.3u l=0.13u
+XST1 D1 T1 PM VSS sg13_lv_nmos w=0.3u l=0.13u
+XST2 D2 T2 PM VSS sg13_lv_nmos w=0.3u l=0.13u
+XST3 D3 T3 PM VSS sg13_lv_nmos w=0.3u l=0.13u
+XST4 D4 T4 PM VSS sg13_lv_nmos w=0.3u l=0.13u
+XST5 D5 T5 PM VSS sg13_lv_nmos w=0.3u l=0.13u
+XSD0 D0 T0B VDD VSS sg13_lv_nmos w=0.3u l=0.13u
+XSD1 D1 T1B VDD VSS sg13_lv_nmos w=0.3u l=0.13u
+XSD2 D2 T2B VDD VSS sg13_lv_nmos w=0.3u l=0.13u
+XSD3 D3 T3B VDD VSS sg13_lv_nmos w=0.3u l=0.13u
+XSD4 D4 T4B VDD VSS sg13_lv_nmos w=0.3u l=0.13u
+XSD5 D5 T5B VDD VSS sg13_lv_nmos w=0.3u l=0.13u
+XSTH DH HALF  QH  VSS sg13_lv_nmos w=0.3u l=0.13u
+XSDH DH HALFB VDD VSS sg13_lv_nmos w=0.3u l=0.13u
+* sign: a sink on X2 raises Y1 and lowers OUT (positive correction), so the
+* magnitude goes to X2 when T6 = 1 and the half cell to the other side
+XSS1 PM T6  X2 VSS sg13_lv_nmos w=0.3u l=0.13u
+XSS2 PM T6B X1 VSS sg13_lv_nmos w=0.3u l=0.13u
+XSH1 QH T6  X1 VSS sg13_lv_nmos w=0.3u l=0.13u
+XSH2 QH T6B X2 VSS sg13_lv_nmos w=0.3u l=0.13u
+.ends khc_ota
+
+* minimum inverter for the block's own complements
+.subckt khc_ota_inv Y A VDD VSS
+XP Y A VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+.ends khc_ota_inv
