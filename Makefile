@@ -14,11 +14,20 @@ BUILD  := build
 
 all: rtl
 
-rtl: $(BUILD)/rtl/khc_cal.vvp
+rtl: $(BUILD)/rtl/khc_cal.vvp $(BUILD)/rtl/khc_cal_cosim.so
 
+# Icarus: the logic's own tests
 $(BUILD)/rtl/khc_cal.vvp: rtl/khc_cal.sv
 	mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -o $@ -s khc_cal rtl/khc_cal.sv
+
+# Verilator through ngspice's vlnggen: the model that d_cosim runs in the
+# benches (benches/logic.inc)
+$(BUILD)/rtl/khc_cal_cosim.so: rtl/khc_cal.sv benches/khc_cal_cosim.v
+	rm -rf $(BUILD)/rtl/khc_cal_cosim_obj_dir $@
+	mkdir -p $(BUILD)/rtl
+	cd $(BUILD)/rtl && ngspice vlnggen ../../benches/khc_cal_cosim.v ../../rtl/khc_cal.sv > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	test -s $@ || { cat $(BUILD)/rtl/vlnggen.log; echo "vlnggen made no $@"; exit 1; }
 
 signoff: rtl
 	@set -e; for cfg in signoff/*.toml; do \

@@ -8,6 +8,7 @@ fullscale -- coil current at code +255 and -255, bridge supply at 100 mV
 .param ibias=10u
 .include $ROOT/benches/rig.inc
 .include $ROOT/benches/rig_static.inc
+.include $ROOT/benches/rig_code.inc
 .include $ROOT/benches/dut.inc
 Vsg d_sign 0 0
 .options method=gear reltol=1e-4

@@ -4,6 +4,7 @@ linereg -- change of the code-255 coil current, bridge supply 100 -> 140 mV
 .param ibias=10u
 .include $ROOT/benches/rig.inc
 .include $ROOT/benches/rig_static.inc
+.include $ROOT/benches/rig_code.inc
 .include $ROOT/benches/dut.inc
 Vsg d_sign 0 0
 .options method=gear reltol=1e-4

@@ -1,14 +1,20 @@
 * logic.inc -- the calibration logic khc_cal (rtl/khc_cal.sv) in the benches
 *
-* Icarus Verilog runs the RTL inside ngspice through d_cosim; the compiled
-* file is made by `make rtl` (build/rtl/khc_cal.vvp). The logic reads CLK
+* Verilator's model of the RTL runs inside ngspice through d_cosim; the
+* shared library is made by `make rtl` (build/rtl/khc_cal_cosim.so, from
+* benches/khc_cal_cosim.v, which gives khc_cal one input and one output
+* vector). Icarus (ivlng) was tried first: its VVP run cannot be reused
+* after the first analysis of an ngspice session, and the calib deck needs
+* an operating point and a transient on the same sample. The logic reads CLK
 * and RST_N as the pins carry them (through the bench's 1 kohm) and CMP and
 * BIAS_OK from khc_analog; its outputs drive khc_analog's boundary cells.
 * Thresholds of the bridges: 30 % and 70 % of VDD; output edges 1 ns.
 .model khc_adc adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd})
 .model khc_dac_b dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
-.model khc_cal_m d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/khc_cal.vvp"]
+.model khc_cal_m d_cosim simulation="$ROOT/build/rtl/khc_cal_cosim.so"
 Aadc [clk rst_n bias_ok cmp] [q_clk q_rst q_bok q_cmp] khc_adc
+* din[3:0] = {clk, rst_n, bias_ok, cmp}; dout[12:0] = {trim[6:0], cal, half,
+* bal, cmpck, done, trimsat}
 Acal [q_clk q_rst q_bok q_cmp]
 + [q_t6 q_t5 q_t4 q_t3 q_t2 q_t1 q_t0 q_cal q_half q_bal q_ck q_done q_sat] khc_cal_m
 Adac [q_t6 q_t5 q_t4 q_t3 q_t2 q_t1 q_t0 q_cal q_half q_bal q_ck q_done q_sat]

@@ -7,6 +7,7 @@ noise -- coil-current noise from 1 Hz to 30 kHz at code 255 (.noise)
 .param ibias=10u
 .include $ROOT/benches/rig.inc
 .include $ROOT/benches/rig_static.inc
+.include $ROOT/benches/rig_code.inc
 .include $ROOT/benches/dut.inc
 Vsg d_sign 0 0
 Hcoil nout 0 Vicoil 1

@@ -6,6 +6,7 @@ power -- mean current from the 1.2 V supply at code 255
 .param ibias=10u
 .include $ROOT/benches/rig.inc
 .include $ROOT/benches/rig_static.inc
+.include $ROOT/benches/rig_code.inc
 .include $ROOT/benches/dut.inc
 Vsg d_sign 0 0
 .options method=gear reltol=1e-4

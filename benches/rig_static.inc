@@ -2,16 +2,8 @@
 *
 * Stands in for khc_cal in the static benches: DC sources through 1 kohm on
 * L_CAL, L_BAL, L_HALF, L_CMPCK and the trim word L_T6..L_T0, altered by the
-* deck's .control (trim_search.inc finds the word). CODE and SIGN start at
-* 0; the deck alters Vc0..Vc7 and drives d_sign itself.
-Vc0 d_c0 0 0
-Vc1 d_c1 0 0
-Vc2 d_c2 0 0
-Vc3 d_c3 0 0
-Vc4 d_c4 0 0
-Vc5 d_c5 0 0
-Vc6 d_c6 0 0
-Vc7 d_c7 0 0
+* deck's .control (trim_search.inc finds the word). The CODE pins' sources
+* are in rig_code.inc; the deck drives d_sign itself.
 Vcal  d_cal 0 0
 Vbal  d_bal 0 0
 Vhalf d_half 0 0

@@ -18,5 +18,5 @@
 .subckt khc_core FOOT VG VSB VSD VR KGND SSTAR INN IB CAL BAL HALF
 + T6 T5 T4 T3 T2 T1 T0 VDD VSS
 Xsense FOOT VG VSB VSD VR KGND SSTAR VDD VSS khc_sense
-Xota   VR INN VG IB CAL BAL HALF T6 T5 T4 T3 T2 T1 T0 VDD VSS khc_ota
+Xota   VR INN VG IB CAL BAL HALF T6 T5 T4 T3 T2 T1 T0 KGND VDD VSS khc_ota
 .ends khc_core

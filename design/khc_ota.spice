@@ -15,6 +15,7 @@
 *         falling BAL releases the open OTA, which integrates the residual
 *   HALF  1: half-LSB cell on, steered opposite to the magnitude current
 *   T6    trim sign; T5..T0 trim magnitude M (T0 = LSB)
+*   KGND  Kelvin ground of the sense replica (M4's source star)
 *   VDD, VSS (VSS = substrate and ground)
 * Trim law: input-referred correction = s*(M - HALF/2)*LSB, s = +1 for T6 = 1,
 * -1 for T6 = 0; a positive correction lowers OUT (cancels an offset that
@@ -46,7 +47,7 @@
 *   CAL exit into the code-0 loop (calexit.sp, tt): VG 0.2517 V at exit,
 *     a 0.6 ns spike to 0.342 V, peak coil current 21 uA.
 
-.subckt khc_ota INP INN OUT IB CAL BAL HALF T6 T5 T4 T3 T2 T1 T0 VDD VSS
+.subckt khc_ota INP INN OUT IB CAL BAL HALF T6 T5 T4 T3 T2 T1 T0 KGND VDD VSS
 * ---------------- complements of the digital inputs (own transistors)
 XIC1 CALB  CAL  VDD VSS khc_ota_inv
 XIB1 BALB  BAL  VDD VSS khc_ota_inv

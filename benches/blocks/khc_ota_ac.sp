@@ -25,7 +25,7 @@ V3 t3 0 0
 V2 t2 0 0
 V1 t1 0 0
 V0 t0 0 0
-XO inp inn out ib cal bal half t6 t5 t4 t3 t2 t1 t0 vdd 0 khc_ota
+XO inp inn out ib cal bal half t6 t5 t4 t3 t2 t1 t0 0 vdd 0 khc_ota
 .control
 set num_threads=1
 op

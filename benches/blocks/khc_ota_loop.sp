@@ -35,7 +35,7 @@ Vinj inn vs dc 0 ac 1
 Ib ib 0 10u
 Rib ib 0 100meg
 Vz z 0 0
-XO vr inn vg ib z z z z z z z z z z vdd 0 khc_ota
+XO vr inn vg ib z z z z z z z z z z 0 vdd 0 khc_ota
 .control
 set num_threads=1
 foreach id 394n 100.5u

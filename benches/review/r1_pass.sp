@@ -7,6 +7,7 @@ r1_pass -- the pass device at code 255: the loop's feedback factor
 .param ibias=10u
 .include $ROOT/benches/rig.inc
 .include $ROOT/benches/rig_static.inc
+.include $ROOT/benches/rig_code.inc
 .include $ROOT/benches/dut.inc
 Vsg d_sign 0 0
 .options method=gear reltol=1e-4

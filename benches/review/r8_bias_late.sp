@@ -22,17 +22,7 @@ Vclk d_clk 0 pulse(0 {vdd} 0.5u 1n 1n 0.499u 1u)
 Rclk d_clk clk 1k
 Vrst d_rst 0 pwl(0 0 5u 0 5.001u {vdd})
 Rrst d_rst rst_n 1k
-Rlt6 g_t6 l_t6 1
-Rlt5 g_t5 l_t5 1
-Rlt4 g_t4 l_t4 1
-Rlt3 g_t3 l_t3 1
-Rlt2 g_t2 l_t2 1
-Rlt1 g_t1 l_t1 1
-Rlt0 g_t0 l_t0 1
-Rlhf g_half l_half 1
-Rlck g_ck l_cmpck 1
-Rlcal g_cal l_cal 1
-Rlbal g_bal l_bal 1
+.include $ROOT/benches/logic_hold.inc
 .options method=gear reltol=1e-4
 .control
 set num_threads=1

@@ -1,0 +1,291 @@
+"""Tests of the benches' measurements (benches/meas): signals with known
+answers, tight enough to catch a factor of 2 or a swapped sign, worst-case
+picks in both orders, and missing or garbled inputs, which must fail."""
+
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches", "meas"))
+import khcmeas as km  # noqa: E402
+
+POST = os.path.join(ROOT, "benches", "meas", "post.py")
+
+
+# ------------------------------------------------------------ phase margin
+
+def two_pole(f, a0, f1, f2):
+    s = 2j * math.pi * f
+    return a0 / ((1 + s / (2 * math.pi * f1)) * (1 + s / (2 * math.pi * f2)))
+
+
+def exact_pm(a0, f1, f2):
+    """Crossover and PM of the two-pole loop, by bisection on |T| = 1."""
+    lo, hi = f1, 1e12
+    for _ in range(200):
+        mid = math.sqrt(lo * hi)
+        if abs(two_pole(mid, a0, f1, f2)) > 1:
+            lo = mid
+        else:
+            hi = mid
+    fc = math.sqrt(lo * hi)
+    return 180 - math.degrees(math.atan(fc / f1)) - math.degrees(math.atan(fc / f2)), fc
+
+
+def grid():
+    return np.logspace(-3, 8, 11 * 40 + 1)
+
+
+def test_phase_margin_known_answer():
+    f = grid()
+    pm, fc = km.phase_margin(f, two_pole(f, 1e4, 10.0, 2e5))
+    pm_x, fc_x = exact_pm(1e4, 10.0, 2e5)
+    assert pm == pytest.approx(pm_x, abs=0.3)
+    assert fc == pytest.approx(fc_x, rel=0.02)
+
+
+def test_phase_margin_sees_second_pole_halved():
+    f = grid()
+    pm_a, _ = km.phase_margin(f, two_pole(f, 1e4, 10.0, 2e5))
+    pm_b, _ = km.phase_margin(f, two_pole(f, 1e4, 10.0, 1e5))
+    assert pm_a - pm_b > 5
+
+
+def test_phase_margin_three_poles_below_zero_is_reported():
+    f = grid()
+    s = 2j * math.pi * f
+    t = 1e5 / ((1 + s / (2 * math.pi)) * (1 + s / (2 * math.pi * 1e3)) ** 2)
+    pm, _ = km.phase_margin(f, t)
+    assert pm < 0
+
+
+def test_phase_margin_rejects_positive_feedback():
+    f = grid()
+    with pytest.raises(km.MeasureError):
+        km.phase_margin(f, -two_pole(f, 1e4, 10.0, 2e5))
+
+
+def test_phase_margin_rejects_no_crossing_and_low_gain():
+    f = grid()
+    with pytest.raises(km.MeasureError):
+        km.phase_margin(f[:100], two_pole(f[:100], 1e4, 10.0, 2e5))
+    with pytest.raises(km.MeasureError):
+        km.phase_margin(f, two_pole(f, 0.5, 10.0, 2e5))
+
+
+def test_phase_margin_rejects_garbled():
+    f = grid()
+    t = two_pole(f, 1e4, 10.0, 2e5)
+    t[50] = np.nan
+    with pytest.raises(km.MeasureError):
+        km.phase_margin(f, t)
+    with pytest.raises(km.MeasureError):
+        km.phase_margin(f[:-1], two_pole(f, 1e4, 10.0, 2e5))
+    with pytest.raises(km.MeasureError):
+        km.phase_margin(f[::-1], two_pole(f, 1e4, 10.0, 2e5)[::-1])
+
+
+# ---------------------------------------------------------------- settling
+
+def exp_step(i0, i1, tau, t0=10e-6, tend=200e-6, n=20001):
+    t = np.linspace(0, tend, n)
+    i = np.where(t < t0, i0, i1 - (i1 - i0) * np.exp(-(t - t0) / tau))
+    return t, i
+
+
+def test_settling_known_answer_both_directions():
+    for i0, i1 in ((-20e-3, 20e-3), (20e-3, -20e-3)):
+        t, i = exp_step(i0, i1, 5e-6)
+        ts, ifin, ipk = km.settling(t, i, 10e-6, 78e-6, 10e-6, 20e-6)
+        assert ts == pytest.approx(5e-6 * math.log(40e-3 / 78e-6), rel=0.01)
+        assert ifin == pytest.approx(i1, abs=1e-7)
+        assert ipk == pytest.approx(20e-3, rel=1e-3)
+
+
+def test_settling_sees_tau_doubled():
+    t, i = exp_step(-20e-3, 20e-3, 10e-6)
+    ts, _, _ = km.settling(t, i, 10e-6, 78e-6, 10e-6, 20e-6)
+    assert ts == pytest.approx(10e-6 * math.log(40e-3 / 78e-6), rel=0.01)
+
+
+def test_settling_takes_the_last_excursion_in_either_order():
+    t = np.linspace(0, 200e-6, 20001)
+    for first, second in ((300e-6, 150e-6), (150e-6, 300e-6)):
+        i = np.full_like(t, 20e-3)
+        i[(t > 30e-6) & (t < 31e-6)] += first
+        i[(t > 50e-6) & (t < 51e-6)] += second
+        ts, _, ipk = km.settling(t, i, 10e-6, 78e-6, 10e-6, 20e-6)
+        assert ts == pytest.approx(41e-6, abs=0.05e-6)
+        assert ipk == pytest.approx(20e-3 + max(first, second), rel=1e-6)
+
+
+def test_settling_peak_of_an_overshoot():
+    t = np.linspace(0, 200e-6, 20001)
+    i = np.where(t < 10e-6, -20e-3, 20e-3 + 7e-3 * np.exp(-(t - 10e-6) / 5e-6))
+    _, _, ipk = km.settling(t, i, 10e-6, 78e-6, 10e-6, 20e-6)
+    assert ipk == pytest.approx(27e-3, rel=1e-3)
+
+
+def test_settling_rejects_unsettled_and_garbled():
+    t, i = exp_step(-20e-3, 20e-3, 100e-6)
+    with pytest.raises(km.MeasureError):
+        km.settling(t, i, 10e-6, 78e-6, 10e-6, 20e-6)
+    t, i = exp_step(-20e-3, 20e-3, 5e-6)
+    with pytest.raises(km.MeasureError):
+        km.settling(t, i[:-1], 10e-6, 78e-6, 10e-6, 20e-6)
+    with pytest.raises(km.MeasureError):
+        km.settling(t, i, 195e-6, 78e-6, 10e-6, 20e-6)
+
+
+# --------------------------------------------------------------- code sweep
+
+def ramp(lsb=78.8e-6, offset=2e-6):
+    codes = np.arange(1, 256)
+    return codes, offset + codes * lsb
+
+
+def test_sweep_ideal_ramp():
+    c, i = ramp()
+    dnl, gerr, lsb = km.code_sweep(c, i, 78.43e-6)
+    assert dnl == pytest.approx(0, abs=1e-9)
+    assert lsb == pytest.approx(78.8e-6, rel=1e-9)
+    assert gerr == pytest.approx(abs((2e-6 + 255 * 78.8e-6) / (255 * 78.43e-6) - 1) * 100, rel=1e-6)
+
+
+def test_sweep_worst_step_in_both_orders():
+    for up, down in ((100, 200), (200, 100)):
+        c, i = ramp()
+        i = i.copy()
+        i[up - 1:] += 0.6 * 78.8e-6        # step into code `up` is 1.6 LSB
+        i[down - 1:] -= 0.3 * 78.8e-6      # step into code `down` is 0.7 LSB
+        dnl, _, lsb = km.code_sweep(c, i, 78.43e-6)
+        exp = max(abs(1.6 * 78.8e-6 / lsb - 1), abs(0.7 * 78.8e-6 / lsb - 1))
+        assert dnl == pytest.approx(exp, rel=1e-6)
+        assert 0.55 < dnl < 0.65
+
+
+def test_sweep_gain_factor_two_and_sign():
+    c, i = ramp(lsb=2 * 78.43e-6, offset=0)
+    _, gerr, _ = km.code_sweep(c, i, 78.43e-6)
+    assert gerr == pytest.approx(100, rel=1e-6)
+    with pytest.raises(km.MeasureError):
+        km.code_sweep(c, -i, 78.43e-6)
+
+
+def test_sweep_rejects_missing_code_and_garbled():
+    c, i = ramp()
+    with pytest.raises(km.MeasureError):
+        km.code_sweep(np.delete(c, 10), np.delete(i, 10), 78.43e-6)
+    bad = i.copy()
+    bad[3] = np.inf
+    with pytest.raises(km.MeasureError):
+        km.code_sweep(c, bad, 78.43e-6)
+
+
+# --------------------------------------------------- windows and edges
+
+def test_window_extremes_and_mean():
+    t = np.linspace(0, 10, 1001)
+    v = np.sin(t)
+    lo, hi = km.window_extremes(t, v, 0, 10)
+    assert lo == pytest.approx(-1, abs=1e-3) and hi == pytest.approx(1, abs=1e-3)
+    assert km.window_mean(t, 3 * t, 2, 4) == pytest.approx(9, rel=1e-6)
+    with pytest.raises(km.MeasureError):
+        km.window_extremes(t, v, 20, 30)
+
+
+def test_crossings_and_clock_edges():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    v = np.array([0.0, 0.0, 1.2, 1.2, 0.0])
+    assert km.first_crossing(t, v, 0.6, rising=True) == pytest.approx(1.5)
+    assert km.first_crossing(t, v, 0.6, rising=False) == pytest.approx(3.5)
+    with pytest.raises(km.MeasureError):
+        km.first_crossing(t, v, 0.6, t_from=3.6, rising=True)
+    # RST_N rises at 5 us, DONE 1 ns after the edge at 38.5 us: 34 edges
+    assert km.clock_edges_between(5e-6, 38.501e-6, 0.5e-6, 1e-6) == 34
+    assert km.clock_edges_between(5e-6, 38.499e-6, 0.5e-6, 1e-6) == 33
+
+
+def test_read_columns_rejects_missing_and_garbled(tmp_path):
+    with pytest.raises(km.MeasureError):
+        km.read_columns(str(tmp_path / "none.txt"), 2)
+    p = tmp_path / "bad.txt"
+    p.write_text("0 1\n1 2\n2 x\n")
+    with pytest.raises(km.MeasureError):
+        km.read_columns(str(p), 2)
+    p.write_text("0 1\n1 2 3\n")
+    with pytest.raises(km.MeasureError):
+        km.read_columns(str(p), 2)
+
+
+# ------------------------------------------------------------------ post.py
+
+def run_post(bench, folder):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD="1.2")
+    return subprocess.run([sys.executable, POST, bench], env=env,
+                           capture_output=True, text=True)
+
+
+def figures(stdout):
+    out = {}
+    for line in stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        out[name.strip()] = float(value)
+    return out
+
+
+def test_post_loop_end_to_end(tmp_path):
+    f = grid()
+    for code, f2 in (("code1", 2e5), ("code255", 1e5)):
+        t = two_pole(f, 1e4, 10.0, f2)
+        np.savetxt(tmp_path / f"loop_{code}.txt", np.column_stack([f, t.real, t.imag]))
+    r = run_post("loop", tmp_path)
+    assert r.returncode == 0, r.stderr
+    fig = figures(r.stdout)
+    assert fig["pm_code1_deg"] == pytest.approx(exact_pm(1e4, 10.0, 2e5)[0], abs=0.3)
+    assert fig["pm_code255_deg"] == pytest.approx(exact_pm(1e4, 10.0, 1e5)[0], abs=0.3)
+
+
+def test_post_fails_without_data_and_prints_no_figure(tmp_path):
+    for bench in ("loop", "settle", "sweep", "calib", "r7"):
+        r = run_post(bench, tmp_path)
+        assert r.returncode == 1
+        assert " = " not in r.stdout
+
+
+def write_calib(folder, i0, i4, done_at=38.502e-6, sat=0.0):
+    t = np.linspace(0, 50e-6, 5001)
+    rst = np.where(t >= 5e-6, 1.2, 0.0)
+    done = np.where(t >= done_at, 1.2, 0.0)
+    np.savetxt(folder / "calib.txt", np.column_stack(
+        [t, np.zeros_like(t), done, rst, np.full_like(t, sat)]))
+    np.savetxt(folder / "calib_dc.txt", np.array([[0, i0], [4, i4]]))
+
+
+def test_post_calib_end_to_end(tmp_path):
+    # the code-4 error (50 uA) is the larger: i0_ua takes it
+    write_calib(tmp_path, 30e-6, 4 * 78.43e-6 - 50e-6)
+    fig = figures(run_post("calib", tmp_path).stdout)
+    assert fig["cal_cycles"] == 34
+    assert fig["i_code0_ua"] == pytest.approx(30, rel=1e-6)
+    assert fig["i0_ua"] == pytest.approx(50, rel=1e-4)
+    # a negative residual: nothing at code 0, code 4 low by 60 uA
+    write_calib(tmp_path, 0.0, 4 * 78.43e-6 - 60e-6)
+    fig = figures(run_post("calib", tmp_path).stdout)
+    assert fig["i0_ua"] == pytest.approx(60, rel=1e-4)
+    # the code-0 current (70 uA) is the larger, code 4 high by 20 uA
+    write_calib(tmp_path, 70e-6, 4 * 78.43e-6 + 20e-6)
+    fig = figures(run_post("calib", tmp_path).stdout)
+    assert fig["i0_ua"] == pytest.approx(70, rel=1e-4)
+
+
+def test_post_calib_rejects_swapped_dc_rows(tmp_path):
+    write_calib(tmp_path, 30e-6, 300e-6)
+    np.savetxt(tmp_path / "calib_dc.txt", np.array([[4, 300e-6], [0, 30e-6]]))
+    r = run_post("calib", tmp_path)
+    assert r.returncode == 1 and " = " not in r.stdout

@@ -1,0 +1,79 @@
+# khucoilbias
+
+A bidirectional DC coil-current regulator on IHP SG13G2 (1.2 V devices) for an
+NV-diamond magnetometer chip: it drives up to ±20 mA, in steps of 78.8 uA (8-bit
+magnitude and a sign), into a 1 Ω / 10 uH bias coil from a 100–140 mV bridge
+supply, so that the NV resonance sits on the chip's fixed microwave tone.
+The coil current is sensed by a triode replica: a replica NMOS and a sense
+NMOS, 1 : 200 in width, both with their gates at VDD and biased in triode; an
+OTA drives the pass device in series with the sense device until the sense
+drain equals the replica drain, so the coil current is 200 times the DAC's.
+At every power-up a successive-approximation search on a 7-bit current trim
+nulls the OTA's offset.
+
+The specification is `../shared/specification.md` in the project's steering
+folder; its limits are copied unchanged into `signoff/`.
+
+## Block diagram
+
+```
+ IBIAS 10 uA ─► khc_bias ──► DAC, OTA bias; VG0; BIAS_OK
+ CODE[7:0] ─► kit cells (forced to 0 in CAL) ─► khc_dac (PMOS, 0..100.5 uA) ─► VR
+                                  khc_core: khc_sense + khc_ota
+        VDD ─┤ M3 replica, 1/200 (triode)  VR ──► + khc_ota (trim[6:0], CAL, BAL, HALF) ─► VG
+                                           VS ──► −                                      │
+ VBR ─► khc_hbridge: HA,HB (VBR→COILA/B)  LA,LB (COILA/B→FOOT) ── coil (off chip)         │
+                     FOOT ─► M5 pass (gate VG) ─► M4 sense, 200 × M3 (gate VDD) ─► VSS
+ SIGN, RUN ─► khc_hbridge (make-before-break, clamps to VBR)
+ CLK, RST_N ─► khc_cal (rtl/khc_cal.sv) ─► TRIM[6:0], CAL, HALF, BAL, CMPCK, DONE, TRIMSAT
+               khc_comp (StrongARM: VG against VG0) ─► CMP ─► khc_cal
+```
+
+| file | block |
+|---|---|
+| `design/khc_bias.spice` | IBIAS mirrors, VG0 (a pass-device replica at half a coil LSB), BIAS_OK |
+| `design/khc_dac.spice` | 8-bit binary-weighted PMOS current-steering DAC, unit 394 nA |
+| `design/khc_sense.spice` | replica M3, sense M4 (N = 200), pass M5 |
+| `design/khc_ota.spice` | two-stage Miller OTA, PMOS input, 7-bit trim with the half-LSB cell, CAL and BAL states |
+| `design/khc_core.spice` | khc_sense + khc_ota (the block to be drawn) |
+| `design/khc_hbridge.spice` | all-NMOS H-bridge, make-before-break drivers, clamps to VBR |
+| `design/khc_comp.spice` | StrongARM comparator with SR latch |
+| `design/khc_analog.spice` | the level above the leaves, with estimated wire loads and kit standard cells at the digital boundary |
+| `rtl/khc_cal.sv` | start-up calibration logic (SystemVerilog) |
+| `benches/*.sp` | one plain ngspice deck per row of the specification; `benches/review/` the design review's runs; `benches/blocks/` block decks |
+| `benches/meas/` | the measurements that post-process the decks' waveforms |
+| `signoff/` | the sign-off configurations, the locked limits and `pending` |
+
+## Results
+
+RESULTS_TABLE
+
+Rows not met and parts not built yet are listed in `signoff/pending`, with the
+best figure and what was tried. The datasheet's main curves are in
+`docs/img/` (made by `make demo`).
+
+## Tools
+
+- `signoff`, the project's sign-off command, installed on the machine. The
+  project needs it: `signoff run signoff/NAME.toml` judges each configuration,
+  and only a last line reading `SIGNOFF PASS` is signed off (`SIGNOFF OPEN`
+  means that all that failed is on the pending list).
+- ngspice 45 with XSPICE d_cosim and its `vlnggen` script, Verilator, Icarus
+  Verilog; the IHP SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`, with its
+  compiled OSDI models).
+- Python 3 with numpy, matplotlib and pytest (`.ci/run` installs them).
+
+## Use
+
+The regulator at typical, a code sweep and a reversal into the coil model,
+with a plot (`docs/img/demo_tt.png`):
+
+    make demo
+
+The project's own tests:
+
+    make test
+
+CI (`.ci/run`) builds the logic models, runs `signoff run` on each
+configuration in `signoff/`, runs `make test`, and prints `signoff/pending`
+and the time each configuration took.

@@ -1,0 +1,119 @@
+# Design failures
+
+Each failure met while building khucoilbias: what failed, its cause, its fix.
+Figures name the deck and corner that showed them.
+
+## Circuits
+
+### khc_sense: replica ratio spread above budget at L = 0.3 um
+- Failed: a 10-sample mismatch run of the replica M3 alone (W = 5.2 um,
+  L = 0.3 um, 100 uA, tt) gave sigma 0.59 % of R3; the budget for the ratio
+  is 0.35 %.
+- Cause: the replica's threshold mismatch over its overdrive, on an area of
+  1.6 um2.
+- Fix: L = 0.6 um for M3 and M4 (same R3 and R4, 3.6 times the replica's
+  area); the same run gave sigma 0.33 %.
+
+### khc_ota: open-loop gain 94.1 dB
+- Failed: A0 below the 95 dB target (the OTA's own AC deck, tt).
+- Cause: the folding nodes sat at 0.15 V, where the NMOS current sinks are
+  nearly in triode (gds 6 uS).
+- Fix: a one-transistor booster on each cascode gate, which also lifts the
+  folding nodes to 0.23 V, and longer devices: 97.6-109.9 dB over the output
+  range at tt.
+
+### khc_ota: input noise 20.5 uV rms
+- Failed: the 15 uV rms target (1 Hz-30 kHz, .noise, tt).
+- Cause: flicker noise of the small booster loads (0.15/1 um) and mirrors.
+- Fix: larger gate areas: 13.4 uV rms.
+
+### khc_ota: half-LSB cell at 0.69 LSB
+- Failed: the half cell gave 0.69 of a trim unit instead of 0.5 (op, tt).
+- Cause: a single 36 um long device does not give half a unit's current,
+  because of the halo implants near its ends.
+- Fix: two unit fingers in series: 0.487 LSB.
+
+### khc_ota: a residual of -0.1 LSB not resolved in 2 us
+- Failed: in the calibration step (+1.9 LSB, then -0.1 LSB) OUT was still
+  above VG0 2 us after BAL fell (transient, tt).
+- Causes: the OTA's VG0 copy drew 508 nA instead of 394 nA (a narrow 0.2 um
+  PMOS, 8.5 mV high); the balancing amplifier's mirror had unequal drain
+  voltages; switch charge injection kicked OUT by about 10 mV.
+- Fix: the VG0 mirror resized, the balancing mirror at L = 4 um with
+  matched drains, 0.3 um switches with half-size dummies: OUT crosses VG0
+  1.15 us after BAL falls.
+
+### khc_comp: 1 mV decisions inverted
+- Failed: +-1 mV decisions came out inverted at tt, each flipping the
+  previous state; large inputs decided right (comparator transient, tt).
+- Cause: the StrongARM outputs drove the SR latch's NOR gates directly; the
+  NOR inputs load the outputs with capacitance that depends on the held
+  state, and that imbalance outweighed 1 mV.
+- Fix: each StrongARM output drives one identical inverter, whose load does
+  not depend on the latch state, and a NAND SR latch sits behind them.
+
+### khc_dac: cascode bias out of saturation at ff_hot
+- Failed: the input cascode fell to 56 mV of VDS at ff_hot (DC, ff 105 C).
+- Cause: the cascode gate came from a low-density PMOS diode whose gate
+  voltage rises with temperature while the cascode's falls.
+- Fix: the cascode gate from a replica of one unit source and its cascode.
+
+### khc_bias: mirror errors of 0.56-0.75 %
+- Failed: IB_DAC 0.75 % high at ff_hot with a low-voltage cascode on both
+  sides; 0.56 % off with a separate 1 uA replica for the cascode gate (DC).
+- Cause: the long NMOS threshold is only 0.2-0.25 V, leaving no room for a
+  low-voltage cascode; the replica's narrow fingers put the outputs 30 mV
+  off the input node.
+- Fix: stacked NMOS diodes at IBIAS, the outputs copying them finger for
+  finger: +0.09 % at tt, -0.04...+0.20 % over the five corners.
+
+### khc_bias: PMOS reference copy at 0.72 uA instead of 1 uA
+- Failed: a narrow 3.6 um copy gave 0.61-0.80 uA over corners (DC).
+- Cause: narrow-finger effects on the threshold.
+- Fix: one 18 um finger at 5 uA, and the VG0 source's width trimmed.
+
+## Top level and benches
+
+### Reversal overshoot to 27.9 mA (open)
+- Failed: the reversal from code -255 to +255 peaks at 27.86 mA (settle,
+  tt, schematic), above the design review's 1.25 x full scale (25 mA).
+- Cause: while the coil current reverses (2-3 us), VS is low or negative,
+  the OTA winds VG up to its rail, and once the current passes +20 mA the
+  Miller OTA slews VG back down at about 0.2 V/us while the current keeps
+  rising.
+- Fix in progress: a fast current-limit path in khc_ota (see
+  signoff/pending).
+
+### Icarus in d_cosim cannot run twice
+- Failed: the calib deck's operating point followed by its transient left
+  the logic dead ("This VVP simulation has already run and can not be
+  reused"; mismatched XSPICE/co-simulator port counts 4/0 and 13/0).
+- Cause: ngspice's ivlng runs one VVP simulation per session.
+- Fix: the benches load a Verilator model of rtl/khc_cal.sv through d_cosim
+  (benches/khc_cal_cosim.v, built by `make rtl` with ngspice's vlnggen).
+
+### Loop gain read against the wrong reference
+- Failed: the first loop deck read T = -V(VSK)/V(INN) = -39 (phase -180 deg)
+  at code 1, tt, a loop that regulates.
+- Cause: the coil current returns through the ground path that M4's source
+  star shares with the replica, so VR moves with the loop (3 % of VS); with
+  T near 400 the OTA's inputs move together and V(INN) alone is the wrong
+  denominator.
+- Fix: T = -(V(VR) - V(VSK))/(V(VR) - V(INN)), the return ratio at the
+  OTA's differential input: 90.2 deg at code 1 and 75.4 deg at code 255
+  (tt, schematic).
+
+### .noise aborted after a converged operating point
+- Failed: "doAnalyses: Too many iterations without convergence; noise
+  simulation(s) aborted" (noise, tt).
+- Cause: the noise input source named (VBR) had no AC value.
+- Fix: a separate 0 V source with `ac 1`, not connected to the IP, names the
+  input: 11.99 uA rms (tt, schematic).
+
+### Operating point at code 0 does not converge
+- Failed: the code sweep's operating point at code 0 failed (gmin and source
+  stepping, then the transient operating point) after the trim search, tt.
+- Cause: at code 0 the loop drives the pass gate to its lower rail with no
+  current anywhere in the sense path.
+- Fix: the sweep runs codes 1 to 255, which are all that its two figures
+  use; code 0 is measured in transient by the calib bench.
