@@ -5,12 +5,14 @@
 #   make demo     the regulator at typical: code sweep and a reversal into the
 #                 coil, with a plot (docs/img/demo_tt.png)
 #   make test     the project's own tests (measurement scripts, RTL smoke test)
+#   make blocks   every block characterisation deck in benches/blocks/, one
+#                 ngspice at a time, logs in build/blocks/NAME.log (not in CI)
 
 SHELL  := /bin/bash
 PYTHON ?= python3
 BUILD  := build
 
-.PHONY: all rtl signoff demo test clean
+.PHONY: all rtl signoff demo test blocks clean
 
 all: rtl
 
@@ -43,6 +45,27 @@ demo: rtl
 
 test: rtl
 	$(PYTHON) -m pytest -q tests
+
+# The decks include design/... and benches/... relative to the repository
+# root; ngspice reads the kit's .spiceinit from its working folder, so they
+# run in build/blocks with links to those two folders. A deck fails on a
+# non-zero exit or an error / failed measure in its log.
+BLOCK_DECKS := $(sort $(wildcard benches/blocks/*.sp))
+blocks:
+	@mkdir -p $(BUILD)/blocks
+	@cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(BUILD)/blocks/
+	@ln -sfn ../../design $(BUILD)/blocks/design
+	@ln -sfn ../../benches $(BUILD)/blocks/benches
+	@fail=0; for d in $(BLOCK_DECKS); do \
+	  n=$$(basename $$d .sp); \
+	  start=$$(date +%s); \
+	  if (cd $(BUILD)/blocks && PDK=ihp-sg13g2 ngspice -b $$d > $$n.log 2>&1) \
+	     && ! grep -Eiq '^error|failed|aborted|timestep too small' $(BUILD)/blocks/$$n.log; then \
+	    echo "== $$n ok ($$(( $$(date +%s) - start )) s)"; \
+	  else \
+	    echo "== $$n FAILED, see $(BUILD)/blocks/$$n.log"; fail=1; \
+	  fi; \
+	done; exit $$fail
 
 clean:
 	rm -rf $(BUILD) spec

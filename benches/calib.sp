@@ -13,10 +13,11 @@ calib -- start-up calibration by khc_cal, then the coil current at code 0
 * 3. The trim word that the logic holds at 50 us is read from its output
 *    lines and held by the static sources (CAL, HALF, BAL low, as after
 *    DONE); operating points at code 4 and at code 0 give the settled coil
-*    currents (written to calib_dc.txt). post.py prints i0_ua, the larger of
-*    |I(0)| and |I(4) - 4 x 78.43 uA|, so that a residual of either sign
-*    shows (the pass device only sinks: a negative residual gives 0 at
-*    code 0).
+*    currents (written to calib_dc.txt), and V(VS) - V(VR) at the OTA's pins
+*    at code 0 (vs_vr_code0_uv, the review's R4 run). post.py prints i0_ua,
+*    the larger of |I(0)| and |I(4) - 4 x 78.43 uA|, so that a residual of
+*    either sign shows (the pass device only sinks: a negative residual
+*    gives 0 at code 0).
 .param ibias=10u
 .include $ROOT/benches/rig.inc
 .include $ROOT/benches/rig_code.inc
@@ -72,10 +73,13 @@ end
 alter vc2 dc = $vd
 op
 let i4 = i(vicoil)
+set s_i4 = $&i4
 alter vc2 dc = 0
 op
 let i0 = i(vicoil)
+let vsvr = (v(xdut.vsk) - v(xdut.xa.vr))*1e6
+echo "vs_vr_code0_uv = $&vsvr"
 echo "0 $&i0" > calib_dc.txt
-echo "4 $&i4" >> calib_dc.txt
+echo "4 $s_i4" >> calib_dc.txt
 .endc
 .end

@@ -6,7 +6,11 @@ settle -- reversal from code -255 to +255 into the coil model
 * current last leaves the band final +- 78 uA; the final value is the mean
 * of the last 10 us of a 200 us run, and the run fails unless that window
 * spans at most 20 uA (a run that has not settled cannot pass); i_peak_ma
-* is the largest |I| after the edge (the review's R8 run).
+* is the largest |I| after the edge (the review's R8 run). The current is
+* the coil winding's, the current of the coil model's inductor: at each
+* bridge edge the 20 pF across the coil takes a spike of a few ns from its
+* pins (up to 25.2 mA at the pins at tt, where the winding carries 22.9 mA),
+* which makes no field and is not the coil current that the rows judge.
 * Bridge supply: the corner's.
 .param ibias=10u
 .include $ROOT/benches/rig.inc
@@ -20,9 +24,9 @@ Vsg d_sign 0 pwl(0 {vdd} 10u {vdd} 10.001u 0)
 foreach k 0 1 2 3 4 5 6 7
   alter vc$k dc = $vd
 end
-save i(vicoil) v(xdut.xa.vg)
+save i(vicoil) i(l.xcoil.lc) v(xdut.xa.vg)
 tran 50n 200u
 set wr_singlescale
-wrdata settle.txt i(vicoil)
+wrdata settle.txt i(l.xcoil.lc)
 .endc
 .end

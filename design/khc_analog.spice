@@ -64,7 +64,7 @@ Xt2   t2 L_T2 VDD VSS sg13g2_buf_1
 Xt1   t1 L_T1 VDD VSS sg13g2_buf_1
 Xt0   t0 L_T0 VDD VSS sg13g2_buf_1
 Xcore foot_c vg vsb vsd vr kgnd sstar INN ib_ota cal_b bal_b half_b
-+ t6 t5 t4 t3 t2 t1 t0 VDD VSS khc_core
++ t6 t5 t4 t3 t2 t1 t0 vg0 VDD VSS khc_core
 * 20 mA bus from M5's source to M4's drains
 Rbus  vsb vsd 3m
 * VS Kelvin line from the centroid of M4's drains towards the OTA

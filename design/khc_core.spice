@@ -14,9 +14,11 @@
 *   INN         OTA inverting input (the VS Kelvin tap arrives here)
 *   IB          OTA bias: khc_bias sinks 10 uA from it
 *   CAL BAL HALF T6..T0  calibration controls (full-swing digital)
+*   VG0         khc_bias's VG0 (the comparator's reference), the OTA's
+*               balance target in CAL
 *   VDD VSS     supply and substrate
 .subckt khc_core FOOT VG VSB VSD VR KGND SSTAR INN IB CAL BAL HALF
-+ T6 T5 T4 T3 T2 T1 T0 VDD VSS
++ T6 T5 T4 T3 T2 T1 T0 VG0 VDD VSS
 Xsense FOOT VG VSB VSD VR KGND SSTAR VDD VSS khc_sense
-Xota   VR INN VG IB CAL BAL HALF T6 T5 T4 T3 T2 T1 T0 KGND VDD VSS khc_ota
+Xota   VR INN VG IB CAL BAL HALF T6 T5 T4 T3 T2 T1 T0 KGND VG0 VDD VSS khc_ota
 .ends khc_core

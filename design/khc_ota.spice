@@ -10,12 +10,14 @@
 *   IB    khc_bias sinks 10 uA out of this pin; the PMOS diode XMB0 at IB
 *         gives VBP, from which every current of the block is mirrored
 *   CAL   1: inputs shorted (INN's gate taken from INP), Cc out, OUT free
-*   BAL   1 (only while CAL = 1): OUT held at the block's own VG0 replica by
+*   BAL   1 (only while CAL = 1): OUT held at VG0 (the VG0 port) by
 *         an auxiliary transconductor into Y1 (first stage "balanced");
 *         falling BAL releases the open OTA, which integrates the residual
 *   HALF  1: half-LSB cell on, steered opposite to the magnitude current
 *   T6    trim sign; T5..T0 trim magnitude M (T0 = LSB)
 *   KGND  Kelvin ground of the sense replica (M4's source star)
+*   VG0   khc_bias's VG0, the comparator's reference: the balance
+*         transconductor holds OUT at it while BAL = 1
 *   VDD, VSS (VSS = substrate and ground)
 * Trim law: input-referred correction = s*(M - HALF/2)*LSB, s = +1 for T6 = 1,
 * -1 for T6 = 0; a positive correction lowers OUT (cancels an offset that
@@ -46,8 +48,25 @@
 *     at 2 us (+25 mV above it 2 us after the +1.9 LSB release).
 *   CAL exit into the code-0 loop (calexit.sp, tt): VG 0.2517 V at exit,
 *     a 0.6 ns spike to 0.342 V, peak coil current 21 uA.
+* Current limiter (review R8), run folder /tmp/khc_ilim, test rig of
+* khc_sense + khc_hbridge + this block with ideal DAC and IB (gen.py decks;
+* benches/blocks/khc_ota_ilim.sp is the tt one):
+*   reversal -255 -> +255, peak / settling (78 uA): tt 22.87 mA / 15.7 us
+*     (27.93 / 20.7 without the limiter); ss_hot 22.95 / 15.1 (26.62 /
+*     21.4); ff_cold 23.39 / 12.0 (30.02 / 17.1)
+*   VBR 0 -> 140 mV in 100 ns at code 255: tt 24.25 mA / 12.6 us (45.4
+*     without); ss_hot 23.58 (33.9); ff_cold 24.49 (54.7)
+*   idle at code 255, VBR 100 and 140 mV: coil current within 0.0005 % of
+*     the run without the limiter at tt, ss_hot, ff_cold (op_lim_*.sp);
+*     VRL/VR = 1.108 tt, 1.112 ss_hot, 1.125 ff_cold
+*   khc_ota_ac.sp / khc_ota_loop.sp (tt), without -> with the limiter: supply
+*     188.2 -> 194.1 uA; A0 109.88 -> 109.87 dB; GBW 325 kHz; noise 13.44 uV
+*     both; servo offset 6.312 -> 6.324 uV; PM 88.79 / 73.84 deg both
+*   signoff settle (real top level, tt): positive peak 27.86 -> 22.87 mA,
+*     settling 20.8 -> 15.8 us; the bench's max |I| is now a -25.2 mA spike
+*     3 ns after the bridge edge (-25.15 mA without the limiter as well)
 
-.subckt khc_ota INP INN OUT IB CAL BAL HALF T6 T5 T4 T3 T2 T1 T0 KGND VDD VSS
+.subckt khc_ota INP INN OUT IB CAL BAL HALF T6 T5 T4 T3 T2 T1 T0 KGND VG0 VDD VSS
 * ---------------- complements of the digital inputs (own transistors)
 XIC1 CALB  CAL  VDD VSS khc_ota_inv
 XIB1 BALB  BAL  VDD VSS khc_ota_inv
@@ -118,6 +137,90 @@ XMD OUT Y1 VSS VSS sg13_lv_nmos w=240u l=0.13u ng=24
 * load: 17 x the IB diode = 170 uA; L = 1 um, saturated to OUT = 1.0 V
 XML OUT IB VDD VDD sg13_lv_pmos w=85u l=1u ng=17
 
+* ---------------- coil-current limiter (review R8)
+* Idle (LE = 0 V) unless the filtered VS exceeds VRL = about 1.11 x the
+* full-scale VR; then it pushes current into Cc's inner plate CB, which
+* slews OUT down at I/Cc. Into CB rather than Y1: current into Y1 crosses
+* RZ + XSWI (about 6 kohm) and lifts Y1 by I x 6 kohm, so VG jumps back
+* when the limiter lets go and the pair chatters (tried, rev_w*.sp,
+* vbr_w*.sp); into CB it stays on Cc. Idle current 5.9 uA (tt).
+* VRL replica: 28 fingers of M3's kind (4.65/0.6 um, gate VDD) in series
+* from KGND = 56 x R3, so that 2 uA gives 1.11 x VR(FS)
+XRL1 VRL  VDD  RL1 VSS sg13_lv_nmos w=4.65u l=0.6u
+XRL2 RL1  VDD  RL2 VSS sg13_lv_nmos w=4.65u l=0.6u
+XRL3 RL2  VDD  RL3 VSS sg13_lv_nmos w=4.65u l=0.6u
+XRL4 RL3  VDD  RL4 VSS sg13_lv_nmos w=4.65u l=0.6u
+XRL5 RL4  VDD  RL5 VSS sg13_lv_nmos w=4.65u l=0.6u
+XRL6 RL5  VDD  RL6 VSS sg13_lv_nmos w=4.65u l=0.6u
+XRL7 RL6  VDD  RL7 VSS sg13_lv_nmos w=4.65u l=0.6u
+XRL8 RL7  VDD  RL8 VSS sg13_lv_nmos w=4.65u l=0.6u
+XRL9 RL8  VDD  RL9 VSS sg13_lv_nmos w=4.65u l=0.6u
+XRL10 RL9  VDD RL10 VSS sg13_lv_nmos w=4.65u l=0.6u
+XRL11 RL10 VDD RL11 VSS sg13_lv_nmos w=4.65u l=0.6u
+XRL12 RL11 VDD RL12 VSS sg13_lv_nmos w=4.65u l=0.6u
+XRL13 RL12 VDD RL13 VSS sg13_lv_nmos w=4.65u l=0.6u
+XRL14 RL13 VDD RL14 VSS sg13_lv_nmos w=4.65u l=0.6u
+XRL15 RL14 VDD RL15 VSS sg13_lv_nmos w=4.65u l=0.6u
+XRL16 RL15 VDD RL16 VSS sg13_lv_nmos w=4.65u l=0.6u
+XRL17 RL16 VDD RL17 VSS sg13_lv_nmos w=4.65u l=0.6u
+XRL18 RL17 VDD RL18 VSS sg13_lv_nmos w=4.65u l=0.6u
+XRL19 RL18 VDD RL19 VSS sg13_lv_nmos w=4.65u l=0.6u
+XRL20 RL19 VDD RL20 VSS sg13_lv_nmos w=4.65u l=0.6u
+XRL21 RL20 VDD RL21 VSS sg13_lv_nmos w=4.65u l=0.6u
+XRL22 RL21 VDD RL22 VSS sg13_lv_nmos w=4.65u l=0.6u
+XRL23 RL22 VDD RL23 VSS sg13_lv_nmos w=4.65u l=0.6u
+XRL24 RL23 VDD RL24 VSS sg13_lv_nmos w=4.65u l=0.6u
+XRL25 RL24 VDD RL25 VSS sg13_lv_nmos w=4.65u l=0.6u
+XRL26 RL25 VDD RL26 VSS sg13_lv_nmos w=4.65u l=0.6u
+XRL27 RL26 VDD RL27 VSS sg13_lv_nmos w=4.65u l=0.6u
+XRL28 RL27 VDD KGND VSS sg13_lv_nmos w=4.65u l=0.6u
+* its 2 uA: five 5/1 um PMOS in series, i.e. XMB0's own finger stacked 5
+* times (a 0.84/1 um device drifted +-5 % over tt/ss_hot/ff_cold by its
+* narrow width; the stack stays within 0.9 %). The limiter's sources take
+* VBP through rhigh + cmim to VDD: OUT's swing kicks VBP through XML's gate
+* by 20-40 mV, which moved VRL and released the limiter early.
+XRBL IB   VBL  VSS rhigh w=0.5u l=100u
+XCBL VBL  VDD  cap_cmim w=20u l=20u
+XLR1 LR1  VBL  VDD VDD sg13_lv_pmos w=5u l=1u
+XLR2 LR2  VBL  LR1 VDD sg13_lv_pmos w=5u l=1u
+XLR3 LR3  VBL  LR2 VDD sg13_lv_pmos w=5u l=1u
+XLR4 LR4  VBL  LR3 VDD sg13_lv_pmos w=5u l=1u
+XLR5 VRL  VBL  LR4 VDD sg13_lv_pmos w=5u l=1u
+* VS for the limiter only: 12 kohm rppd into the gate (no DC current), and
+* 0.6 pF to KGND on it and on VRL, about 7 ns each, against the ns ringing
+* of VS at each bridge edge (up to 60 mV at tt, rev_lim_tt.sp)
+XRLF INN  LSF  VSS rppd w=0.5u l=23u
+XCLF LSF  KGND cap_cmim w=20u l=20u
+XCRL VRL  KGND cap_cmim w=20u l=20u
+* stage 1: 5-transistor comparator, 3.9 uA tail, PMOS pair with bulk at VDD
+* (its higher VT leaves the NMOS mirror 0.2 V of drain room); at the trip
+* point both NMOS see the same VDS, so their poor ro does not move it
+XLT  LCS  VBL  VDD VDD sg13_lv_pmos w=1.8u l=1u
+XLA  LDA  LSF  LCS VDD sg13_lv_pmos w=8u l=1u
+XLB  LDB  VRL  LCS VDD sg13_lv_pmos w=8u l=1u
+XLNA LDA  LDA  VSS VSS sg13_lv_nmos w=2u l=1.5u
+XLNB LDB  LDA  VSS VSS sg13_lv_nmos w=2u l=1.5u
+* stage 2: XLN (the mirror's size) against about 1 uA from VBL; XLP at
+* 1 um put the trip 0-0.2 mV above VS = VRL (2 um: +2.4 mV) in a DC sweep
+* of an earlier cut (cmp_dc.sp, tt); LZ sits near VDD while idle
+XLN  LZ   LDB  VSS VSS sg13_lv_nmos w=2u l=1.5u
+XLP  LZ   VBL  VDD VDD sg13_lv_pmos w=1u l=1u
+* stage 3: LE = 0 V while idle; tripped, a weak PMOS lifts LE into a clamp
+* of two NMOS diodes, XLK2 at XMD's current density (VGS = Y1's normal
+* level) under XLK1, a fifth of the follower XLO: LE is never driven to
+* VDD, so the push eases as CB comes up to its normal level
+XLIP LE   LZ   VDD VDD sg13_lv_pmos w=0.3u l=1u
+XLIN LE   LZ   VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XLK1 LE   LE   LK  VSS sg13_lv_nmos w=2u l=0.13u
+XLK2 LK   LK   VSS VSS sg13_lv_nmos w=7u l=0.13u
+* output: NMOS follower into CB; idle its gate is 0 V, about 0.36 V below
+* its source (off NMOS: 7e-17 A at VGS = 0, leak.sp; a PMOS switch here
+* leaked 30-60 pA into Y1, a 1.5-2.6 uV offset shift at tt, op_lim_tt.sp);
+* its drain current capped by an always-on PMOS (gate at VSS, no tie to
+* VBP); 10/10 um measured best of 2/6/10/16 um (rev_x*.sp, vbr_x*.sp)
+XLOC LO   VSS  VDD VDD sg13_lv_pmos w=10u l=1u
+XLO  LO   LE   CB  VSS sg13_lv_nmos w=10u l=0.13u
+
 * ---------------- Miller compensation and its CAL handling
 * Cc = 10 pF (81.6 um square cmim) with gm1 = 21.9 uS: GBW 325 kHz
 * outer plate CT: on OUT in run (transmission gate), on the VG0 replica in
@@ -133,19 +236,23 @@ XRZ   CB  CR   VSS rppd w=1u l=3.8u
 XSWI  CR  ENI  Y1 VSS sg13_lv_nmos w=0.3u l=0.13u
 XDWI  Y1  ENIB Y1 VSS sg13_lv_nmos w=0.15u l=0.13u
 
-* ---------------- VG0 replica: NMOS 18/0.13 diode at 394 nA (the pass
+* ---------------- VG0 replica for Cc's outer plate in CAL (kept apart
+* from the VG0 port, so that Cc's charge moves no comparator reference):
+* NMOS 18/0.13 diode at 394 nA (the pass
 * device's current density at 39 uA); PMOS W/L trimmed so the current is
 * 394 nA at tt -> VG0R 0.2517 V against 0.2516 V of an ideal-source diode
 XMG0P VG0R IB   VDD VDD sg13_lv_pmos w=0.16u l=1.02u
 XMG0  VG0R VG0R VSS VSS sg13_lv_nmos w=18u l=0.13u ng=2
 
 * ---------------- balance transconductor (on only while BAL = 1)
-* 4 uA PMOS pair compares OUT with VG0R and feeds Y1: loop gain
+* 4 uA PMOS pair compares OUT with VG0 (the port: the same node that the
+* comparator compares OUT with, so that each decision starts at the
+* comparator's threshold) and feeds Y1: loop gain
 * gm_a*A2/(2 pi (Cc + C_Y1)) ~ 10 MHz, settles in < 0.2 us
 XMAS AS  BALB VDD VDD sg13_lv_pmos w=2u l=0.13u
 XMAT CSA IB   AS  VDD sg13_lv_pmos w=2u l=1u
 XMAA DA  OUT  CSA CSA sg13_lv_pmos w=10u l=1u
-XMAB DB  VG0R CSA CSA sg13_lv_pmos w=10u l=1u
+XMAB DB  VG0  CSA CSA sg13_lv_pmos w=10u l=1u
 * mirror sized so its diode DA (0.398 V) sits near Y1 (0.380 V)
 XMMA DA  DA   VSS VSS sg13_lv_nmos w=1.4u l=4u
 XMMB DB  DA   VSS VSS sg13_lv_nmos w=1.4u l=4u

@@ -187,6 +187,19 @@ def test_sweep_rejects_missing_code_and_garbled():
         km.code_sweep(c, bad, 78.43e-6)
 
 
+def test_whole_codes_of_a_quarter_step_sweep():
+    x = np.arange(1, 255.01, 0.25)
+    data = np.column_stack([x, x * 78.8e-6])
+    w = km.whole_codes(data)
+    assert np.array_equal(w[:, 0], np.arange(1, 256))
+    dnl, _, _ = km.code_sweep(w[:, 0], w[:, 1], 78.43e-6)
+    assert dnl == pytest.approx(0, abs=1e-9)
+    gap = data[np.abs(data[:, 0] - 100) > 1e-9]
+    with pytest.raises(km.MeasureError):
+        w = km.whole_codes(gap)
+        km.code_sweep(w[:, 0], w[:, 1], 78.43e-6)
+
+
 # --------------------------------------------------- windows and edges
 
 def test_window_extremes_and_mean():

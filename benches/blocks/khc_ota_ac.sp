@@ -25,7 +25,10 @@ V3 t3 0 0
 V2 t2 0 0
 V1 t1 0 0
 V0 t0 0 0
-XO inp inn out ib cal bal half t6 t5 t4 t3 t2 t1 t0 0 vdd 0 khc_ota
+XO inp inn out ib cal bal half t6 t5 t4 t3 t2 t1 t0 0 vg0 vdd 0 khc_ota
+* VG0 as khc_bias makes it: an 18/0.13 um NMOS diode at one DAC unit
+Ig0 vdd vg0 394n
+XG0 vg0 vg0 0 0 sg13_lv_nmos w=18u l=0.13u ng=4
 .control
 set num_threads=1
 op

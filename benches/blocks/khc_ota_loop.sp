@@ -35,7 +35,10 @@ Vinj inn vs dc 0 ac 1
 Ib ib 0 10u
 Rib ib 0 100meg
 Vz z 0 0
-XO vr inn vg ib z z z z z z z z z z 0 vdd 0 khc_ota
+XO vr inn vg ib z z z z z z z z z z 0 vg0 vdd 0 khc_ota
+* VG0 as khc_bias makes it: an 18/0.13 um NMOS diode at one DAC unit
+Ig0 vdd vg0 394n
+XG0 vg0 vg0 0 0 sg13_lv_nmos w=18u l=0.13u ng=4
 .control
 set num_threads=1
 foreach id 394n 100.5u

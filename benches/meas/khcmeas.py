@@ -124,6 +124,17 @@ def settling(time, current, t0, band, window, spread_max):
 
 # --------------------------------------------------------------- code sweep
 
+def whole_codes(data):
+    """The rows of a sweep (code, current) whose code is a whole number."""
+    data = np.asarray(data, dtype=float)
+    keep = np.abs(data[:, 0] - np.round(data[:, 0])) < 1e-6
+    if not np.any(keep):
+        raise MeasureError("sweep: no whole codes")
+    out = data[keep].copy()
+    out[:, 0] = np.round(out[:, 0])
+    return out
+
+
 def code_sweep(codes, currents, lsb_ideal):
     """DNL and gain of a sweep over codes 1..255.
 

@@ -53,7 +53,7 @@ def post_settle(d):
 
 
 def post_sweep(d):
-    data = km.read_columns(os.path.join(d, "sweep.txt"), 2)
+    data = km.whole_codes(km.read_columns(os.path.join(d, "sweep.txt"), 2))
     dnl, gerr, lsb = km.code_sweep(data[:, 0], data[:, 1], LSB_SPEC)
     emit("i255_ma", data[-1, 1] * 1e3)
     emit("lsb_ua", lsb * 1e6)

@@ -1,0 +1,85 @@
+khc_ota unit test: the coil-current limiter (review R8), tt
+* Run from the repository root (with the kit's .spiceinit there):
+*   PDK=ihp-sg13g2 ngspice -b benches/blocks/khc_ota_ilim.sp
+* khc_ota + khc_sense + khc_hbridge as khc_analog joins them (bus, Kelvin
+* lines and their estimated resistances), the coil (1 ohm + 10 uH, 20 pF)
+* with 25 mohm + 1 nH bond wires on VBR, COILA, COILB and VSS; VDD through
+* 1 ohm; the DAC and khc_bias replaced by ideal sources (test deck only).
+* Run 1: reversal code -255 -> +255 (SIGN 1 -> 0 at 2 us), VBR 120 mV.
+* Run 2: VBR 0 -> 140 mV in 100 ns at 2 us, code +255, VG wound up before.
+* Prints the peak coil current (limit 25 mA, target 23 mA) and the time
+* from the edge until the current last leaves final +- 78 uA.
+* For other corners edit the model section, .temp and vdd.
+.param vdd=1.2 vbr=0.12
+.temp 27
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.lib cornerDIO.lib dio_tt
+.include design/khc_ota.spice
+.include design/khc_sense.spice
+.include design/khc_hbridge.spice
+.include sg13g2_stdcell.spice
+.options method=gear reltol=1e-4
+Vdds vdds 0 {vdd}
+Rdd vdds vdd 1
+Cdd vdd 0 100n
+Vbrs vbrs 0 pwl(0 {vbr} 1 {vbr})
+Rbr vbrs vbrx 10m
+Cbr vbrx 0 1u
+Rbw vbrx vb1 25m
+Lbw vb1 vbr 1n
+Rwa coila wa1 25m
+Lwa wa1 ca 1n
+Rwb coilb wb1 25m
+Lwb wb1 cb 1n
+Vicoil ca ca2 0
+Rc ca2 cm 1
+Lc cm cb 10u
+Cc ca2 cb 20p
+Vrun runs 0 {vdd}
+Vsgn sgns 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
+Xbr run runs vdd 0 sg13g2_buf_1
+Xbs sign sgns vdd 0 sg13g2_buf_1
+X1 vbr coila coilb foot run sign vdd 0 khc_hbridge
+Xs foot vg vsb vsd vr kgnd sstar vdd vss khc_sense
+Rbus vsb vsd 3m
+Rvs vsd vsk 10
+Cvs vsk vss 0.2p
+Rkg sstar kgnd 50m
+Rss sstar vss 5m
+Rbs vss vs1 25m
+Lbs vs1 0 1n
+Cvg vg vss 0.2p
+Cvr vr vss 0.1p
+Idac vdd vr 100.5u
+Ib ib vss 10u
+Rib ib vss 100meg
+Vz z 0 0
+XO vr vsk vg ib z z z z z z z z z z kgnd vg0 vdd vss khc_ota
+* VG0 as khc_bias makes it: an 18/0.13 um NMOS diode at one DAC unit
+Ig0 vdd vg0 394n
+XG0 vg0 vg0 vss vss sg13_lv_nmos w=18u l=0.13u ng=4
+.control
+set num_threads=1
+save i(vicoil) v(vg) v(vsk) v(xo.vrl) v(xo.le)
+tran 10n 60u
+meas tran ipk max i(vicoil) from=2u to=60u
+meas tran ifin avg i(vicoil) from=55u to=60u
+let err = abs(i(vicoil) - ifin)
+meas tran tlast when err=78e-6 cross=last
+let ts=(tlast-2u)*1e6
+let ipm=ipk*1e3
+echo "reversal: i_peak_ma = $&ipm  t_settle_us = $&ts"
+alter @vsgn[pwl] = [ 0 0 1 0 ]
+alter @vbrs[pwl] = [ 0 0 2u 0 2.1u 0.14 1 0.14 ]
+tran 10n 60u
+meas tran ipk max i(vicoil) from=2u to=60u
+meas tran ifin avg i(vicoil) from=55u to=60u
+let err = abs(i(vicoil) - ifin)
+meas tran tlast when err=78e-6 cross=last
+let ts=(tlast-2u)*1e6
+let ipm=ipk*1e3
+echo "VBR step: i_peak_ma = $&ipm  t_settle_us = $&ts"
+.endc
+.end
