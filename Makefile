@@ -49,7 +49,8 @@ test: rtl
 # The decks include design/... and benches/... relative to the repository
 # root; ngspice reads the kit's .spiceinit from its working folder, so they
 # run in build/blocks with links to those two folders. A deck fails on a
-# non-zero exit or an error / failed measure in its log.
+# non-zero exit or an error line, failed measure, aborted run or timestep
+# failure in its log.
 BLOCK_DECKS := $(sort $(wildcard benches/blocks/*.sp))
 blocks:
 	@mkdir -p $(BUILD)/blocks
@@ -60,7 +61,7 @@ blocks:
 	  n=$$(basename $$d .sp); \
 	  start=$$(date +%s); \
 	  if (cd $(BUILD)/blocks && PDK=ihp-sg13g2 ngspice -b $$d > $$n.log 2>&1) \
-	     && ! grep -Eiq '^error|failed|aborted|timestep too small' $(BUILD)/blocks/$$n.log; then \
+	     && ! grep -Eiq '(^|[^a-z_])error|failed!|aborted|too small' $(BUILD)/blocks/$$n.log; then \
 	    echo "== $$n ok ($$(( $$(date +%s) - start )) s)"; \
 	  else \
 	    echo "== $$n FAILED, see $(BUILD)/blocks/$$n.log"; fail=1; \

@@ -52,7 +52,7 @@ foreach ln t6 t5 t4 t3 t2 t1 t0 cal bal half ck
   alter rs$ln r = 1e12
 end
 * ---- 2. calibration by the logic ----
-save i(vicoil) v(done) v(rst_n) v(trimsat) v(g_t6) v(g_t5) v(g_t4) v(g_t3) v(g_t2) v(g_t1) v(g_t0)
+save i(vicoil) v(xdut.vsk) v(xdut.xa.vr) v(done) v(rst_n) v(trimsat) v(g_t6) v(g_t5) v(g_t4) v(g_t3) v(g_t2) v(g_t1) v(g_t0)
 tran 20n 50u
 wrdata calib.txt i(vicoil) v(done) v(rst_n) v(trimsat)
 * ---- 3. the logic's word, held; settled currents at code 4 and 0 ----

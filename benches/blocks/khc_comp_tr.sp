@@ -56,6 +56,9 @@ while k < 8
  let k = k + 1
 end
 echo "decision_errors = $&errors"
+if errors > 0
+ echo "Error: wrong decisions"
+end
 * decision time: CK at VDD/2 to OUT at VDD/2 (cycle 2: 1 -> 0, cycle 3: 0 -> 1)
 meas tran t_dec_fall trig v(ck) val=$&vh rise=2 targ v(out) val=$&vh fall=1
 meas tran t_dec_rise trig v(ck) val=$&vh rise=3 targ v(out) val=$&vh rise=2

@@ -5,6 +5,9 @@ khc_ota unit test: regulation-loop phase margin at code 1 and code 255 (tt)
 * load a gate): T = -V(vs)/V(inn), PM = 180 + phase(T) at |T| = 1.
 * SIGN = 0: HA and LB on, each 0.22 ohm (test deck only); bond wires
 * 25 mOhm + 1 nH on VBR, COILA, COILB and the sense star; VBR 120 mV.
+* Corner: tt, 1.2 V, 27 C; for another corner set the .lib lines (mos_ss/mos_ff,
+* res_wcs/res_bcs, cap_wcs/cap_bcs), .temp and vdd/vbr as in signoff/corners.toml.
+.temp 27
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ

@@ -74,15 +74,49 @@ Figures name the deck and corner that showed them.
 
 ## Top level and benches
 
-### Reversal overshoot to 27.9 mA (open)
-- Failed: the reversal from code -255 to +255 peaks at 27.86 mA (settle,
-  tt, schematic), above the design review's 1.25 x full scale (25 mA).
+### Reversal overshoot to 27.9 mA
+- Failed: the reversal from code -255 to +255 peaked at 27.86 mA (settle,
+  tt, schematic), above the design review's 1.25 x full scale (25 mA); a
+  VBR step 0 -> 140 mV at code 255 reached 45.4 mA at tt and 54.7 mA at
+  ff_cold (the limiter's block deck, khc_sense and khc_hbridge with ideal
+  DAC and bias).
 - Cause: while the coil current reverses (2-3 us), VS is low or negative,
   the OTA winds VG up to its rail, and once the current passes +20 mA the
   Miller OTA slews VG back down at about 0.2 V/us while the current keeps
-  rising.
-- Fix in progress: a fast current-limit path in khc_ota (see
-  signoff/pending).
+  rising; with VBR absent at code 255 VG sits at its rail before VBR comes.
+- Fix: a current limiter in khc_ota: a replica of M3's kind at 2 uA sets
+  VRL = 1.11 x the full-scale VR; a fast comparator trips when VS exceeds
+  VRL and an NMOS follower pushes current into Cc's inner plate, slewing VG
+  down. Reversal peak 22.90 mA in the coil winding (settle, tt, schematic),
+  settling 15.8 us; the limiter leaves the loop, the offset and the noise
+  as they were (block decks, tt).
+
+### Limiter: leakage into Y1, early release, chatter, threshold drift
+- Failed, in turn, in the limiter's block decks (tt, ss_hot, ff_cold): a
+  PMOS switch into Y1 leaked 30-60 pA (offset +1.5...2.6 uV); OUT's swing
+  kicked VBP by 20-40 mV through the output stage's gate, moving VRL and
+  releasing the limiter early; current into Y1 passed the nulling resistor
+  and its switch (6 kohm), so VG jumped back at release and chattered (25-28
+  mA spikes); a narrow 0.84/1 um mirror moved the replica current +-5 % over
+  corners; a symmetric comparator's mirror DIBL put the trip 5 mV off VRL.
+- Fix: an NMOS follower whose gate sits 0.36 V below its source when idle;
+  the limiter's sources take VBP through rhigh + cmim; injection into Cc's
+  plate CB, with the follower's gate clamped to a replica of Y1's normal
+  level; five stacked copies of the IB diode's own 5/1 um finger (within
+  0.9 %); a 5-transistor first stage and a current comparator with a weak
+  source.
+
+### Calibration biased by a second VG0
+- Failed: after the calibration by the logic the coil current at code 0 was
+  47.1 uA and the code-4 error 48.1 uA (calib, tt, schematic, trim word 1
+  against 0 from the static search).
+- Cause: the OTA held OUT, while BAL was high, at its own copy of VG0
+  (0.2517 V), while the comparator compares OUT with khc_bias's VG0
+  (0.2648 V); in the 2 us after BAL falls the open OTA has a gain of about
+  360, so the 13 mV between the two asked for a residual of about 36 uV
+  before the comparator flipped.
+- Fix: khc_ota takes khc_bias's VG0 as a port and balances OUT at it; its
+  own copy now only holds Cc's outer plate in CAL.
 
 ### Icarus in d_cosim cannot run twice
 - Failed: the calib deck's operating point followed by its transient left
