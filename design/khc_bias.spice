@@ -28,22 +28,26 @@
 * BIAS_OK threshold: with R = 495 um x 0.5 um of rppd (about 255 kohm from its sheet
 * resistance), IBIAS/2 * R
 * meets the first inverter's threshold at 4.3 uA at tt, 3.5-5.2 uA over the
-* five corners (rppd +-10 %, VDD +-10 %).
+* five corners (rppd +-10 %, VDD +-10 %; benches/blocks/khc_bias_dc.sp).
 *
-* Simulated (first cut; IB_DAC and IB_OTA into PMOS diodes like khc_dac's):
+* Simulated (IB_DAC and IB_OTA into PMOS diodes like khc_dac's), all
+* [benches/blocks/khc_bias_dc.sp] at the five corners unless named:
 *   IB_DAC/IBIAS: tt 1.0009, ss_hot 1.0001, ff_cold 1.0016, ss_cold 0.9996,
-*   ff_hot 1.0020; within 0.1 % for a load at 0.45-0.8 V at tt, -0.2 % at
-*   0.4 V [benches/blocks/khc_bias_dc.sp at tt; run-folder decks bias_dc.sp,
-*   bias_sw.sp]. Mismatch, 60 seeds: sigma(IB_DAC/IBIAS) 0.19 % [db_mc.sp]
+*   ff_hot 1.0020; with IB_DAC forced, -0.11 % at 0.4 V, -0.01 % at 0.45 V,
+*   +0.06 % at 0.6 V, +0.14 % at 0.8 V at tt (-0.26 ... +0.18 % over the
+*   five corners). Mismatch, 60 seeds, tt: sigma(IB_DAC/IBIAS) 0.19 %
+*   [benches/blocks/khc_dac_mc.sp]
 *   VG0: tt 264.8 mV, ss_hot 249.1 mV, ff_cold 276.3 mV, ff_hot 126.8 mV,
 *   ss_cold 393.5 mV (MG0 at 383-419 nA)
-*   own VDD current: 9.9 uA at tt, 8.9-10.7 uA over the corners (5 uA PMOS
-*   reference, 0.4 uA VG0, 4.4 uA through R with IBIAS present)
+*   own VDD current: 9.9 uA at tt, 8.9-10.7 uA over the corners (at tt
+*   5.2 uA PMOS reference, 0.4 uA VG0, 4.3 uA through R with IBIAS present)
 *   BIAS_OK rise threshold: tt 4.28 uA, ss_hot 3.48, ff_cold 5.22, ss_cold
 *   3.63, ff_hot 5.12 uA; low (0 V) with IBIAS = 0 and VDD up
-*   start-up (VDD ramp, then IBIAS 0 -> 10 uA): BIAS_OK rises 0.44 us after
-*   IBIAS; VG0 within 5 mV 1.9-2.6 us after, DAC full scale within 0.2 %
-*   2.1-2.6 us after (tt, ss_hot, ff_cold) [bias_tran.sp]
+*   start-up (VDD ramp, then IBIAS 0 -> 10 uA): BIAS_OK rises 0.43-0.44 us
+*   after IBIAS; VG0 within 5 mV 1.9-2.6 us after, DAC full scale within
+*   0.2 % 2.1-2.7 us after (tt, ss_hot, ff_cold) [benches/blocks/khc_bias_tran.sp]
+* Corner runs: the same deck with that corner's .lib, .temp and vdd lines
+* (signoff/corners.toml).
 
 .subckt khc_bias IBIAS IB_DAC IB_OTA VG0 BIAS_OK VDD VSS
 

@@ -17,18 +17,22 @@
 * Ports: INP, INN inputs; CK clock from a kit standard cell (0 / VDD);
 *        OUT decision (0 / VDD); VDD, VSS.
 *
-* Simulated (benches/blocks/khc_comp_tr.sp at tt; corner and mismatch decks
-* in the run folder /tmp/khc_hb):
+* Simulated (benches/blocks/khc_comp_tr.sp at tt, ss_hot, ff_cold, each
+* corner = the same deck with that corner's .lib, .temp and vdd lines,
+* signoff/corners.toml; khc_comp_kick.sp at tt and ff_cold; khc_comp_os.sp):
 *   +-1 mV around VG0 = 0.35 V and VG at either rail decided right, held
-*   through reset: tt, ss_hot, ff_cold (comp_tr*.sp); +-1 mV also right at
-*   VG0 = 0.2, 0.45, 0.5 V (comp_kick.sp, tt).
-*   CK to OUT 0.6-0.65 ns (tt), about 1.1 ns (ss_hot), 0.35-0.4 ns (ff_cold).
-*   Kickback: VG -0.29..+0.32 mV (10 kohm + 3.5 pF), -0.14..+0.43 mV with
-*   VG at the rails or behind 1 Mohm; VG0 -0.56..+0.65 mV over VG0 0.2-0.5 V
-*   (tt); VG0 up to +0.70 mV at ff_cold.
-*   Offset sigma 15.5 mV, mean -0.9 mV, worst 36.7 mV (mos_tt_mismatch, seeds
-*   1-20, VG0 = 0.35 V, comp_os.sp).
-*   VDD: 0.55 nA idle (CK low), 58 nA mean clocked at 1 MHz (tt).
+*   through reset: tt, ss_hot, ff_cold (khc_comp_tr.sp); +-1 mV also right at
+*   VG0 = 0.2, 0.45, 0.5 V behind 1 Mohm (khc_comp_kick.sp, tt and ff_cold).
+*   CK to OUT 0.60-0.65 ns (tt), 1.03-1.11 ns (ss_hot), 0.35-0.38 ns
+*   (ff_cold) (khc_comp_tr.sp).
+*   Kickback: VG -0.29..+0.32 mV (10 kohm + 3.5 pF, khc_comp_tr.sp),
+*   -0.14..+0.43 mV with VG at the rails or behind 1 Mohm; VG0 -0.56..+0.65 mV
+*   over VG0 0.2-0.5 V (tt, khc_comp_kick.sp); VG0 up to +0.70 mV at ff_cold
+*   (khc_comp_tr.sp), +0.78 mV at VG0 = 0.2 V (khc_comp_kick.sp, ff_cold).
+*   Offset sigma 15.5 mV (n - 1), mean -0.85 mV, worst 36.7 mV
+*   (mos_tt_mismatch, seeds 1-20, VG0 = 0.35 V, khc_comp_os.sp).
+*   VDD: 0.55 nA idle (CK low), 58 nA mean clocked at 1 MHz (tt,
+*   khc_comp_tr.sp).
 
 .subckt khc_comp INP INN CK OUT VDD VSS
 * clock inverter: CKB low turns the tail on and the resets off
@@ -54,7 +58,7 @@ XR4 ON2 CKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 * buffer inverters: ON1 and ON2 each see one identical inverter input whose
 * capacitance does not depend on the state held by the SR latch. (Driving the
 * SR gates directly gave a state-dependent load that flipped 1 mV decisions:
-* run comp_tr.sp of the first cut, tt.)
+* khc_comp_tr.sp on the first cut, tt; that cut is not kept.)
 XIP1 R_N ON1 VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1
 XIN1 R_N ON1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XIP2 S_N ON2 VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1

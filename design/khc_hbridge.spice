@@ -22,29 +22,32 @@
 *        RUN, SIGN full-swing digital (0 / VDD); VDD, VSS (VSS = substrate).
 *
 * Sizes (Ron*W of sg13_lv_nmos L=0.13u, gate at VDD, source at VBR, VDS 10 mV,
-* 100u/20 fingers, deck /tmp/khc_hb/char_ron.sp): 758 ohm*um tt (1.2 V, VBR
-* 0.12 V, 27 C); 1113 ohm*um ss_hot (1.08 V, VBR 0.10 V, 105 C).
+* 100u/20 fingers, benches/blocks/khc_hbridge_ron.sp): 758 ohm*um tt (1.2 V,
+* VBR 0.12 V, 27 C); 1113 ohm*um ss_hot (1.08 V, VBR 0.10 V, 105 C).
 *   switches W = 4000u in 800 fingers of 5u: 0.19 ohm tt, 0.28 ohm ss_hot
 *   (limits 0.22 / 0.38 ohm); the 10-15% margin is for the finger metal.
 *   clamps: dpantenna 4 x 150u x 150u (90000 um2) per node. The kit model
 *   limits the forward current by high injection (ik) and rs, so the area is
 *   set by the 20 mA point: 0.80 V at 27 C, 0.90 V at -40 C, 0.68 V at 105 C
-*   (deck /tmp/khc_hb/char_dio2.sp, dio_tt). Zero-bias capacitance about 74 pF
-*   per clamp (cj of dparea), to VBR.
+*   (benches/blocks/khc_hbridge_dio.sp, dio_tt). Zero-bias capacitance about
+*   74 pF per clamp (cj of dparea), to VBR.
 *
-* Simulated (benches/blocks/khc_hbridge_tr.sp, khc_hbridge_r7.sp; corner
-* variants of the same decks in the run folder /tmp/khc_hb):
-*   Ron at 20 mA: HA/HB 0.187, LA/LB 0.179 ohm (tt); 0.273 / 0.257 ohm
-*   (ss_hot); 0.233 / 0.217 (ss_cold); 0.146 / 0.142 (ff_cold).
+* Simulated (benches/blocks/khc_hbridge_tr.sp at tt, ss_hot, ff_cold;
+* khc_hbridge_r7.sp at tt, ss_cold, ff_hot; khc_hbridge_dc.sp at the five
+* corners; each corner = the same deck with that corner's .lib, .temp, vdd
+* and vbr lines, signoff/corners.toml; foot sized for about 20 mA):
+*   Ron at 20 mA: HA/HB 0.187, LA/LB 0.179 ohm (tt); 0.273 / 0.258 ohm
+*   (ss_hot); 0.233 / 0.217 (ss_cold); 0.146 / 0.142 (ff_cold) [dc, tr].
 *   Every transition (RUN/SIGN pin at VDD/2 to gate at VDD/2): new gate up
 *   after 0.49-0.55 ns, old gate down after 1.32-1.41 ns (tt); 0.75-0.85 /
-*   2.07-2.20 ns (ss_hot); 0.34-0.38 / 0.91-0.96 ns (ff_cold). Overlap (new
-*   up to old down) 0.83-0.87 ns (tt), 1.32-1.36 (ss_hot), 0.57-0.60 (ff_cold);
-*   the corner runs used a 2 ohm foot (28-42 mA), tt a 20 mA foot.
-*   Sense threshold 0.70 V (tt, DC sweep hb_sense.sp).
-*   VDD: static 0.17 uA (tt), 0.055 (ss_hot), 0.72 (ff_cold), 2.7 (ff_hot);
-*   charge per reversal 13.3 pC, per RUN fall 6.0 pC, per RUN rise 6.8 pC (tt).
-*   R7 at 20 mA, node extremes (limit -0.7 ... +1.5 V):
+*   2.05-2.19 ns (ss_hot); 0.32-0.36 / 0.86-0.94 ns (ff_cold). Overlap (new
+*   up to old down) 0.83-0.87 ns (tt), 1.30-1.34 (ss_hot), 0.54-0.59
+*   (ff_cold) [tr].
+*   Sense threshold 0.70 V (tt, DC sweep, benches/blocks/khc_hbridge_sense.sp).
+*   VDD: static 0.17 uA (tt), 0.055 (ss_hot), 0.72 (ff_cold), 2.7-3.0
+*   (ff_hot) [dc]; charge per reversal 13.3 pC, per RUN fall 6.0 pC, per RUN
+*   rise 6.8 pC (tt) [tr].
+*   R7 at 20 mA, node extremes (limit -0.7 ... +1.5 V) [r7]:
 *     RUN falls:   tt 0.076..0.181 (FOOT -0.007); ss_cold, ff_hot within
 *                  -0.010..0.21 V.
 *     VDD to 0 in 100 ns: tt COILA -0.17..0.65, COILB -0.13..0.89, FOOT

@@ -27,41 +27,49 @@
 * balanced level (= VG0 replica) and Cc holds the charge it has in the loop
 * at OUT = VG0.
 *
-* Figures, all run in /tmp/khc_ota with ngspice 45 (one thread):
-*   tt 1.2 V 27 C (op_ac.sp, a0sweep.sp, noise.sp, trim.sp, loop.sp):
+* Figures (ngspice 45, one thread; decks in benches/blocks/, each corner =
+* the same deck with that corner's .lib, .temp, vdd and vbr lines as in
+* signoff/corners.toml; VG0 from an 18/0.13 um x 4 NMOS diode at 394 nA):
+*   tt 1.2 V 27 C (khc_ota_ac.sp, khc_ota_a0.sp, khc_ota_trim.sp,
+*   khc_ota_loop.sp):
 *     A0 = 106.3 / 109.5 / 109.9 / 106.5 / 97.6 dB at OUT = 0.26 / 0.41 /
 *     0.61 / 0.81 / 1.01 V; GBW 325 kHz (3.5 pF load), phase there -93 deg;
 *     second-stage gm 4.24 mS at 170 uA; input noise 13.4 uV rms 1 Hz-30 kHz
-*     (flicker of XMP1/2, XM1/2, XMS1/2 dominates); supply 188 uA in run
-*     mode (incl. the 10 uA IB diode), 196.5 uA with BAL = 1 (calstep.sp);
-*     trim LSB 36.6 uV, bits 2.00/4.01/8.02/16.04/32.08 LSB, M = 63 gives
+*     (flicker of XMP1/2, XM1/2, XMS1/2 dominates); supply 194.1 uA in run
+*     mode (incl. the 10 uA IB diode), 201.4 uA with BAL = 1 (khc_ota_cal.sp);
+*     servo offset 6.33 uV;
+*     trim LSB 36.6 uV, bits 2.00/4.00/8.01/16.02/32.05 LSB, M = 63 gives
 *     +-2.31 mV, HALF = -0.49 LSB (opposite sign);
 *     loop PM (khc_sense, coil, 0.22 ohm switches, bond wires, VBR 120 mV):
 *     code 1 88.8 deg (fc 0.77 kHz), code 255 73.8 deg (fc 38.7 kHz);
-*     VG0 (18/0.13 NMOS diode at 394 nA) = 0.2516 V.
-*   ss_hot (loop_ss_hot.sp, op_ac_ss_hot.sp): PM 89.8 / 79.5 deg (code 1 /
-*     255, fc 16 kHz); A0 91.8 dB at OUT = 0.61 V; GBW 241 kHz.
-*   ff_cold (loop_ff_cold.sp, op_ac_ff_cold.sp): PM 88.1 / 74.0 deg (fc
-*     56 kHz); A0 118.8 dB; GBW 454 kHz.
-*   CAL (calstep.sp, tt): residual +1.9 LSB then -0.1 LSB; after the second
-*     BAL release OUT crosses VG0 after 1.15 us and sits 0.65 mV below VG0
-*     at 2 us (+25 mV above it 2 us after the +1.9 LSB release).
-*   CAL exit into the code-0 loop (calexit.sp, tt): VG 0.2517 V at exit,
-*     a 0.6 ns spike to 0.342 V, peak coil current 21 uA.
-* Current limiter (review R8), run folder /tmp/khc_ilim, test rig of
-* khc_sense + khc_hbridge + this block with ideal DAC and IB (gen.py decks;
-* benches/blocks/khc_ota_ilim.sp is the tt one):
+*     VG0R (18/0.13 um x 2 NMOS diode at 394 nA) = 0.2517 V.
+*   ss_hot (khc_ota_loop.sp, khc_ota_ac.sp): PM 89.8 / 79.5 deg (code 1 /
+*     255, fc 16 kHz); A0 91.7 dB at OUT = 0.61 V; GBW 241 kHz.
+*   ff_cold (khc_ota_loop.sp, khc_ota_ac.sp): PM 88.1 / 74.0 deg (fc
+*     56 kHz); A0 118.7 dB; GBW 454 kHz.
+*   CAL (khc_ota_cal.sp, tt; offset made by a current sink on X1): residual
+*     +1.9 LSB then -0.1 LSB; after the second BAL release OUT crosses VG0
+*     after 0.62 us and sits 1.40 mV below VG0 at 2 us (+24.8 mV above it
+*     2 us after the +1.9 LSB release).
+*   CAL exit into the code-0 loop (khc_ota_calexit.sp, tt): VG 0.2641 V at
+*     exit (VG0 0.2645 V), a spike to 0.354 V within 1 ns, peak coil current
+*     23 uA, 20 uA at 34 us after exit.
+* Current limiter (review R8), khc_ota + khc_sense + khc_hbridge with ideal
+* DAC and IB (khc_ota_ilim.sp, khc_ota_ilim_op.sp; VBR 120 mV at tt, 140 mV
+* at ss_hot and ff_cold). The figures "without" are of the cut before the
+* limiter (commit fb3b81a) in the same rig, from the R8 work, not re-run:
 *   reversal -255 -> +255, peak / settling (78 uA): tt 22.87 mA / 15.7 us
-*     (27.93 / 20.7 without the limiter); ss_hot 22.95 / 15.1 (26.62 /
-*     21.4); ff_cold 23.39 / 12.0 (30.02 / 17.1)
+*     (27.93 / 20.7 without the limiter); ss_hot 22.93 / 15.8 (26.62 /
+*     21.4); ff_cold 23.43 / 10.7 (30.02 / 17.1)
 *   VBR 0 -> 140 mV in 100 ns at code 255: tt 24.25 mA / 12.6 us (45.4
-*     without); ss_hot 23.58 (33.9); ff_cold 24.49 (54.7)
-*   idle at code 255, VBR 100 and 140 mV: coil current within 0.0005 % of
-*     the run without the limiter at tt, ss_hot, ff_cold (op_lim_*.sp);
-*     VRL/VR = 1.108 tt, 1.112 ss_hot, 1.125 ff_cold
+*     without); ss_hot 23.60 (33.9); ff_cold 24.45 (54.7)
+*   idle at code 255, VBR 100 and 140 mV: coil current 20.11 mA tt, 20.10
+*     ss_hot, 20.12 ff_cold, within 0.001 % of the cut without the limiter;
+*     VRL/VR = 1.108 tt, 1.112 ss_hot, 1.125 ff_cold; LE 0.5 mV (idle)
 *   khc_ota_ac.sp / khc_ota_loop.sp (tt), without -> with the limiter: supply
 *     188.2 -> 194.1 uA; A0 109.88 -> 109.87 dB; GBW 325 kHz; noise 13.44 uV
-*     both; servo offset 6.312 -> 6.324 uV; PM 88.79 / 73.84 deg both
+*     both; servo offset 6.312 -> 6.324 uV (6.327 uV with the VG0 port);
+*     PM 88.79 / 73.84 deg both
 *   signoff settle (real top level, tt): positive peak 27.86 -> 22.87 mA,
 *     settling 20.8 -> 15.8 us; the bench's max |I| is now a -25.2 mA spike
 *     3 ns after the bridge edge (-25.15 mA without the limiter as well)
@@ -92,7 +100,7 @@ XMB0  IB   IB   VDD VDD sg13_lv_pmos w=5u l=1u
 XMBN1 VBN  IB   VDD VDD sg13_lv_pmos w=0.9u l=1u
 XMBN2 VBN  VBN  VSS VSS sg13_lv_nmos w=6u l=30u
 * cascode gate of the PMOS load: a narrow long diode at ~0.5 uA puts VBPC
-* near 0.35 V, leaving XMP1/2 about 0.38 V of VSD (op_ac.sp, tt)
+* near 0.35 V, leaving XMP1/2 about 0.38 V of VSD (khc_ota_ac.sp, tt)
 XMBC1 VBPC VBPC VDD VDD sg13_lv_pmos w=0.15u l=4u
 XMBC2 VBPC VBN  VSS VSS sg13_lv_nmos w=1.8u l=30u
 
@@ -142,8 +150,9 @@ XML OUT IB VDD VDD sg13_lv_pmos w=85u l=1u ng=17
 * full-scale VR; then it pushes current into Cc's inner plate CB, which
 * slews OUT down at I/Cc. Into CB rather than Y1: current into Y1 crosses
 * RZ + XSWI (about 6 kohm) and lifts Y1 by I x 6 kohm, so VG jumps back
-* when the limiter lets go and the pair chatters (tried, rev_w*.sp,
-* vbr_w*.sp); into CB it stays on Cc. Idle current 5.9 uA (tt).
+* when the limiter lets go and the pair chatters (tried on a variant in the
+* R8 work, khc_ota_ilim.sp's two runs, not kept); into CB it stays on Cc.
+* Idle current 5.9 uA (tt, khc_ota_ac.sp against the cut before it).
 * VRL replica: 28 fingers of M3's kind (4.65/0.6 um, gate VDD) in series
 * from KGND = 56 x R3, so that 2 uA gives 1.11 x VR(FS)
 XRL1 VRL  VDD  RL1 VSS sg13_lv_nmos w=4.65u l=0.6u
@@ -188,7 +197,7 @@ XLR4 LR4  VBL  LR3 VDD sg13_lv_pmos w=5u l=1u
 XLR5 VRL  VBL  LR4 VDD sg13_lv_pmos w=5u l=1u
 * VS for the limiter only: 12 kohm rppd into the gate (no DC current), and
 * 0.6 pF to KGND on it and on VRL, about 7 ns each, against the ns ringing
-* of VS at each bridge edge (up to 60 mV at tt, rev_lim_tt.sp)
+* of VS at each bridge edge (+70 / -48 mV at tt, khc_ota_ilim.sp)
 XRLF INN  LSF  VSS rppd w=0.5u l=23u
 XCLF LSF  KGND cap_cmim w=20u l=20u
 XCRL VRL  KGND cap_cmim w=20u l=20u
@@ -201,8 +210,9 @@ XLB  LDB  VRL  LCS VDD sg13_lv_pmos w=8u l=1u
 XLNA LDA  LDA  VSS VSS sg13_lv_nmos w=2u l=1.5u
 XLNB LDB  LDA  VSS VSS sg13_lv_nmos w=2u l=1.5u
 * stage 2: XLN (the mirror's size) against about 1 uA from VBL; XLP at
-* 1 um put the trip 0-0.2 mV above VS = VRL (2 um: +2.4 mV) in a DC sweep
-* of an earlier cut (cmp_dc.sp, tt); LZ sits near VDD while idle
+* 1 um puts the trip -0.04 ... +0.17 mV from VS = VRL (tt, ss_hot, ff_cold;
+* DC sweep, khc_ota_limdc.sp; 2 um gave +2.4 mV at tt on an earlier cut);
+* LZ sits near VDD while idle
 XLN  LZ   LDB  VSS VSS sg13_lv_nmos w=2u l=1.5u
 XLP  LZ   VBL  VDD VDD sg13_lv_pmos w=1u l=1u
 * stage 3: LE = 0 V while idle; tripped, a weak PMOS lifts LE into a clamp
@@ -214,10 +224,11 @@ XLIN LE   LZ   VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XLK1 LE   LE   LK  VSS sg13_lv_nmos w=2u l=0.13u
 XLK2 LK   LK   VSS VSS sg13_lv_nmos w=7u l=0.13u
 * output: NMOS follower into CB; idle its gate is 0 V, about 0.36 V below
-* its source (off NMOS: 7e-17 A at VGS = 0, leak.sp; a PMOS switch here
-* leaked 30-60 pA into Y1, a 1.5-2.6 uV offset shift at tt, op_lim_tt.sp);
-* its drain current capped by an always-on PMOS (gate at VSS, no tie to
-* VBP); 10/10 um measured best of 2/6/10/16 um (rev_x*.sp, vbr_x*.sp)
+* its source (off: 6.7 fA at tt, 75 fA at ss_hot, khc_ota_ac.sp; a PMOS
+* switch here, tried in the R8 work, leaked 30-60 pA into Y1, a 1.5-2.6 uV
+* offset shift at tt); its drain current capped by an always-on PMOS (gate
+* at VSS, no tie to VBP); 10/10 um measured best of 2/6/10/16 um
+* (khc_ota_ilim.sp's two runs on each width, R8 work)
 XLOC LO   VSS  VDD VDD sg13_lv_pmos w=10u l=1u
 XLO  LO   LE   CB  VSS sg13_lv_nmos w=10u l=0.13u
 
@@ -240,7 +251,8 @@ XDWI  Y1  ENIB Y1 VSS sg13_lv_nmos w=0.15u l=0.13u
 * from the VG0 port, so that Cc's charge moves no comparator reference):
 * NMOS 18/0.13 diode at 394 nA (the pass
 * device's current density at 39 uA); PMOS W/L trimmed so the current is
-* 394 nA at tt -> VG0R 0.2517 V against 0.2516 V of an ideal-source diode
+* 394 nA at tt -> VG0R 0.2517 V (khc_ota_ac.sp) against 0.2516 V of an
+* ideal-source diode (first cut)
 XMG0P VG0R IB   VDD VDD sg13_lv_pmos w=0.16u l=1.02u
 XMG0  VG0R VG0R VSS VSS sg13_lv_nmos w=18u l=0.13u ng=2
 
@@ -262,7 +274,7 @@ XDWA Y1  BALB Y1  VSS sg13_lv_nmos w=0.15u l=0.13u
 * ---------------- trim
 * reference 64 units: a long PMOS on VBP (tracks the tail) into a 64-finger
 * NMOS diode; unit = one 0.3/18 um finger, about 0.80 nA at the folding node:
-* LSB = I_unit / gm1 = 36.6 uV (trim.sp, tt)
+* LSB = I_unit / gm1 = 36.6 uV (khc_ota_trim.sp, tt)
 XMTR TR IB   VDD VDD sg13_lv_pmos w=0.15u l=8.6u
 XMTD TR TR   VSS VSS sg13_lv_nmos w=19.2u l=18u ng=64
 * binary sinks, built of unit fingers

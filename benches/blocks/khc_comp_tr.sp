@@ -59,9 +59,10 @@ echo "decision_errors = $&errors"
 if errors > 0
  echo "Error: wrong decisions"
 end
-* decision time: CK at VDD/2 to OUT at VDD/2 (cycle 2: 1 -> 0, cycle 3: 0 -> 1)
-meas tran t_dec_fall trig v(ck) val=$&vh rise=2 targ v(out) val=$&vh fall=1
-meas tran t_dec_rise trig v(ck) val=$&vh rise=3 targ v(out) val=$&vh rise=2
+* decision time: CK at VDD/2 to OUT at VDD/2 (cycle 2: 1 -> 0, cycle 3: 0 -> 1;
+* counted from 100 ns before each, as OUT's state before cycle 1 is arbitrary)
+meas tran t_dec_fall trig v(ck) val=$&vh td=1.9u rise=1 targ v(out) val=$&vh td=1.9u fall=1
+meas tran t_dec_rise trig v(ck) val=$&vh td=2.9u rise=1 targ v(out) val=$&vh td=2.9u rise=1
 * kickback over cycles 1-3 (inputs constant at +-1 mV, no step in the window)
 let dp = v(inp) - v(gs)
 let dn = v(inn) - v(g0s)

@@ -46,7 +46,9 @@ let vg0r_v = v(xo.vg0r)
 * limiter output follower XLO, idle (gate LE at 0 V)
 let ilo_idle_a = @n.xo.xlo.nsg13_lv_nmos[ids]
 let le_idle_v = v(xo.le)
-print idd_ua gm2_ms id2_ua out_v vg0r_v ilo_idle_a le_idle_v
+let vsd_mp1_v = v(vdd) - v(xo.p1)
+let gm1_us = @n.xo.xm1.nsg13_lv_pmos[gm]*1e6
+print idd_ua gm2_ms id2_ua out_v vg0r_v ilo_idle_a le_idle_v vsd_mp1_v gm1_us
 ac dec 20 0.01 100meg
 let a=db(v(out)/v(inp))
 let ph=180/pi*cph(v(out)/v(inp))

@@ -8,8 +8,10 @@ khc_ota unit test: the coil-current limiter (review R8), tt
 * Run 1: reversal code -255 -> +255 (SIGN 1 -> 0 at 2 us), VBR 120 mV.
 * Run 2: VBR 0 -> 140 mV in 100 ns at 2 us, code +255, VG wound up before.
 * Prints the peak coil current (limit 25 mA, target 23 mA) and the time
-* from the edge until the current last leaves final +- 78 uA.
-* For other corners edit the model section, .temp and vdd.
+* from the edge until the current last leaves final +- 78 uA; for the
+* reversal also the extremes of VS in the 200 ns after the bridge edge.
+* For other corners edit the model section, .temp, vdd and vbr (the corner
+* figures in design/khc_ota.spice used VBR 140 mV at ss_hot and ff_cold).
 .param vdd=1.2 vbr=0.12
 .temp 27
 .lib cornerMOSlv.lib mos_tt
@@ -71,6 +73,8 @@ meas tran tlast when err=78e-6 cross=last
 let ts=(tlast-2u)*1e6
 let ipm=ipk*1e3
 echo "reversal: i_peak_ma = $&ipm  t_settle_us = $&ts"
+meas tran vs_edge_max max v(vsk) from=1.99u to=2.2u
+meas tran vs_edge_min min v(vsk) from=1.99u to=2.2u
 alter @vsgn[pwl] = [ 0 0 1 0 ]
 alter @vbrs[pwl] = [ 0 0 2u 0 2.1u 0.14 1 0.14 ]
 tran 10n 60u

@@ -2,7 +2,7 @@ khc_ota unit test: DC trip point of the coil-current limiter's comparator (tt)
 * Run from the repository root (with the kit's .spiceinit there):
 *   PDK=ihp-sg13g2 ngspice -b benches/blocks/khc_ota_limdc.sp
 * The OTA alone, INP (VR) at 21 mV, KGND at 0 V, OUT into 3.5 pF, trim 0,
-* INN (VS) swept 18 -> 32 mV. Prints VRL and the INN at which the
+* INN (VS) swept over 0.8 ... 1.2 x VRL in 2000 steps. Prints VRL and the INN at which the
 * comparator trips (LZ falls through VDD/2, LE rises), and their difference.
 * Corner: tt, 1.2 V, 27 C; for another corner set the .lib lines (mos_ss/mos_ff,
 * res_wcs/res_bcs, cap_wcs/cap_bcs), .temp and vdd as in signoff/corners.toml.
@@ -31,7 +31,10 @@ print vrl_mv
 set svrl = $&vrl_mv
 let vh = v(vdd)/2
 set svh = $&vh
-dc Vinn 0.018 0.032 0.00005
+let lo = 0.8*v(xo.vrl)
+let hi = 1.2*v(xo.vrl)
+let st = (hi-lo)/2000
+dc Vinn $&lo $&hi $&st
 meas dc vs_trip when v(xo.lz)=$svh fall=1
 let vs_trip_mv = vs_trip*1e3
 let trip_minus_vrl_mv = vs_trip_mv - $svrl

@@ -27,8 +27,9 @@ Rrst d_rst rst_n 1k
 .control
 set num_threads=1
 save v(done) v(rst_n) v(trimsat) v(g_t6) v(g_t5) v(g_t4) v(g_t3) v(g_t2) v(g_t1) v(g_t0)
-foreach run early late
-  if $run = late
+* run 0: IBIAS present from the start; run 1: IBIAS from 15 us
+foreach nrun 0 1
+  if $nrun = 1
     alter @ibias[pwl] = [ 0 0 15u 0 15.1u 10u ]
   end
   tran 50n 70u
@@ -45,8 +46,8 @@ foreach run early late
     end
   end
   meas tran sat avg v(trimsat) from=65u to=70u
-  echo "$run: cycles $&ncyc word $&w trimsat $&sat"
-  if $run = early
+  echo "run $nrun: cycles $&ncyc word $&w trimsat $&sat"
+  if $nrun = 0
     set w_early = $&w
   else
     echo "r8_word_early = $w_early"
