@@ -6,11 +6,11 @@ calib -- start-up calibration by khc_cal, then the coil current at code 0
 * line over (the two resistances are swapped by `alter`) for the DC points.
 * 1. Offset before trim: an operating point with the loop closed at code
 *    128, trim word 0, CAL low: vos_uv = V(INN) - V(VR) at the OTA's pins.
-* 2. Transient, 0-50 us: RST_N rises at 5 us, CLK 1 MHz, code 0; the logic
+* 2. Transient, 0-40 us: RST_N rises at 2 us, CLK 1 MHz, code 0; the logic
 *    calibrates. The waveforms go to calib.txt, and benches/meas/post.py
 *    counts the rising CLK edges after RST_N's rise up to DONE's rise
 *    (cal_cycles) and reads TRIMSAT at the end.
-* 3. The trim word that the logic holds at 50 us is read from its output
+* 3. The trim word that the logic holds at 40 us is read from its output
 *    lines and held by the static sources (CAL, HALF, BAL low, as after
 *    DONE); operating points at code 4 and at code 0 give the settled coil
 *    currents (written to calib_dc.txt), and V(VS) - V(VR) at the OTA's pins
@@ -27,7 +27,7 @@ Vsg d_sign 0 0
 * CLK and RST_N pins, 1 ns edges through 1 kohm
 Vclk d_clk 0 pulse(0 {vdd} 0.5u 1n 1n 0.499u 1u)
 Rclk d_clk clk 1k
-Vrst d_rst 0 pwl(0 0 5u 0 5.001u {vdd})
+Vrst d_rst 0 pwl(0 0 2u 0 2.001u {vdd})
 Rrst d_rst rst_n 1k
 .include $ROOT/benches/logic_hold.inc
 .options method=gear reltol=1e-4
@@ -53,7 +53,7 @@ foreach ln t6 t5 t4 t3 t2 t1 t0 cal bal half ck
 end
 * ---- 2. calibration by the logic ----
 save i(vicoil) v(xdut.vsk) v(xdut.xa.vr) v(done) v(rst_n) v(trimsat) v(g_t6) v(g_t5) v(g_t4) v(g_t3) v(g_t2) v(g_t1) v(g_t0)
-tran 20n 50u
+tran 20n 40u
 wrdata calib.txt i(vicoil) v(done) v(rst_n) v(trimsat)
 * ---- 3. the logic's word, held; settled currents at code 4 and 0 ----
 set word = 0

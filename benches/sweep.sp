@@ -1,37 +1,34 @@
-sweep -- coil current at all 256 codes (SIGN = 0), after trim
+sweep -- DNL and gain of the coil current from its bit weights (SIGN = 0)
 * Rows: code_sweep_dnl (worst |DNL| over the steps from code 1 to 255,
 * <= 0.5 LSB), gain_typical (|I(255)/(255 x 78.43 uA) - 1| <= 2 %).
-* One DC sweep over codes 1 to 255 on the same sample (code 0 is in neither
-* figure), written to sweep.txt; benches/meas/post.py takes the
-* LSB of the DNL as the mean step (I(255) - I(1))/254. Bridge supply: the
-* corner's.
+* After the trim search on the same sample, operating points at codes 1, 2,
+* 3, 4, 8, 16, 32, 64, 128 and 255 give the weight of each bit and the
+* current with no bit set (code 0 itself is not a converging operating
+* point); benches/meas/post.py builds every code from them by
+* superposition, checks the superposition against the measured code 255
+* (it fails beyond 0.1 LSB) and prints the worst |DNL| over steps 2..255
+* (an estimate from the bit weights, said so in its name) and the gain error
+* of the measured code 255. A DC sweep over every code takes 50-110 minutes
+* a corner here; it is benches/sweep_full.sp, `make sweep-full`.
+* Bridge supply: the corner's.
 .param ibias=10u
 .include $ROOT/benches/rig.inc
 .include $ROOT/benches/rig_static.inc
+.include $ROOT/benches/rig_code.inc
 .include $ROOT/benches/dut.inc
 Vsg d_sign 0 0
-* The code for the DC sweep: Vcode steps from 1 to 255; behavioural
-* sources put bit k of the code on the CODE pins (through rig.inc's 1 kohm)
-* at the VDD level. Each point starts from the last solution; most still
-* fall back to gmin stepping, about 2 s a code at tt (quarter-code steps
-* with bits moving linearly between codes took 2.6 s a code over codes
-* 100-140). itl2 = 15 lets a point that will not converge reach gmin
-* stepping sooner (54.6 s against 117 s for codes 1-16 with the default).
-Vcode code_v 0 0
-Rcode code_v 0 1meg
-Bb0 d_c0 0 V = {vdd}*(floor((v(code_v)+0.5)/1) - 2*floor((v(code_v)+0.5)/2))
-Bb1 d_c1 0 V = {vdd}*(floor((v(code_v)+0.5)/2) - 2*floor((v(code_v)+0.5)/4))
-Bb2 d_c2 0 V = {vdd}*(floor((v(code_v)+0.5)/4) - 2*floor((v(code_v)+0.5)/8))
-Bb3 d_c3 0 V = {vdd}*(floor((v(code_v)+0.5)/8) - 2*floor((v(code_v)+0.5)/16))
-Bb4 d_c4 0 V = {vdd}*(floor((v(code_v)+0.5)/16) - 2*floor((v(code_v)+0.5)/32))
-Bb5 d_c5 0 V = {vdd}*(floor((v(code_v)+0.5)/32) - 2*floor((v(code_v)+0.5)/64))
-Bb6 d_c6 0 V = {vdd}*(floor((v(code_v)+0.5)/64) - 2*floor((v(code_v)+0.5)/128))
-Bb7 d_c7 0 V = {vdd}*(floor((v(code_v)+0.5)/128) - 2*floor((v(code_v)+0.5)/256))
-
+.options method=gear reltol=1e-4
 .include $ROOT/benches/trim_search.inc
 .control
-dc vcode 1 255 1
-set wr_singlescale
-wrdata sweep.txt i(vicoil)
+foreach code 1 2 3 4 8 16 32 64 128 255
+  foreach k 0 1 2 3 4 5 6 7
+    let bit = floor($code/2^$k) - 2*floor($code/2^($k+1))
+    let lvl = bit*$vd
+    alter vc$k dc = $&lvl
+  end
+  op
+  let icode = i(vicoil)
+  echo "$code $&icode" >> sweep.txt
+end
 .endc
 .end

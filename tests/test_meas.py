@@ -187,6 +187,50 @@ def test_sweep_rejects_missing_code_and_garbled():
         km.code_sweep(c, bad, 78.43e-6)
 
 
+def weight_currents(weights, base=2e-6):
+    codes = np.array(km.WEIGHT_CODES)
+    cur = np.array([base + sum(weights[k] for k in range(8) if (n >> k) & 1) for n in codes])
+    return codes, cur
+
+
+def test_weights_ideal_and_known_dnl_in_both_orders():
+    lsb = 78.8e-6
+    ideal = [lsb * 2 ** k for k in range(8)]
+    dnl, gerr, l, sup = km.code_sweep_from_weights(*weight_currents(ideal), 78.43e-6)
+    assert dnl == pytest.approx(0, abs=1e-9) and sup == pytest.approx(0, abs=1e-9)
+    assert l == pytest.approx(lsb, rel=1e-9)
+    # bit 7 short by 0.4 LSB and bit 5 long by 0.2 LSB, then the other way
+    for d7, d5 in ((-0.4, 0.2), (0.2, -0.4)):
+        w = list(ideal)
+        w[7] += d7 * lsb
+        w[5] += d5 * lsb
+        dnl, _, l, _ = km.code_sweep_from_weights(*weight_currents(w), 78.43e-6)
+        codes = np.arange(1, 256)
+        built = np.array([2e-6 + sum(w[k] for k in range(8) if (n >> k) & 1) for n in codes])
+        exp = np.max(np.abs(np.diff(built) / ((built[-1] - built[0]) / 254) - 1))
+        assert dnl == pytest.approx(exp, rel=1e-9)
+        assert dnl > 0.3
+
+
+def test_weights_gain_is_that_of_measured_code_255():
+    w = [2 * 78.43e-6 * 2 ** k for k in range(8)]
+    _, gerr, _, _ = km.code_sweep_from_weights(*weight_currents(w, base=0), 78.43e-6)
+    assert gerr == pytest.approx(100, rel=1e-6)
+
+
+def test_weights_reject_broken_superposition_and_missing_code():
+    lsb = 78.8e-6
+    codes, cur = weight_currents([lsb * 2 ** k for k in range(8)])
+    bad = cur.copy()
+    bad[-1] += 0.2 * lsb
+    with pytest.raises(km.MeasureError):
+        km.code_sweep_from_weights(codes, bad, 78.43e-6)
+    with pytest.raises(km.MeasureError):
+        km.code_sweep_from_weights(codes[:-1], cur[:-1], 78.43e-6)
+    with pytest.raises(km.MeasureError):
+        km.code_sweep_from_weights(codes[::-1], cur[::-1], 78.43e-6)
+
+
 def test_whole_codes_of_a_quarter_step_sweep():
     x = np.arange(1, 255.01, 0.25)
     data = np.column_stack([x, x * 78.8e-6])
@@ -265,7 +309,7 @@ def test_post_loop_end_to_end(tmp_path):
 
 
 def test_post_fails_without_data_and_prints_no_figure(tmp_path):
-    for bench in ("loop", "settle", "sweep", "calib", "r7"):
+    for bench in ("loop", "settle", "sweep", "sweep_full", "calib", "r7"):
         r = run_post(bench, tmp_path)
         assert r.returncode == 1
         assert " = " not in r.stdout
@@ -302,3 +346,22 @@ def test_post_calib_rejects_swapped_dc_rows(tmp_path):
     np.savetxt(tmp_path / "calib_dc.txt", np.array([[4, 300e-6], [0, 30e-6]]))
     r = run_post("calib", tmp_path)
     assert r.returncode == 1 and " = " not in r.stdout
+
+
+def test_post_r7_end_to_end(tmp_path):
+    t = np.linspace(0, 245e-6, 24501)
+    coila = np.where((t > 12e-6) & (t < 13e-6), -0.45, 0.1)
+    coilb = np.where((t > 220e-6) & (t < 221e-6), 1.3, 0.1)
+    foot = np.where((t > 145e-6) & (t < 146e-6), 0.9, 0.05)
+    iw = np.where((t > 80e-6) & (t < 81e-6), -0.03e-3, 0.01e-3)
+    np.savetxt(tmp_path / "r7.txt", np.column_stack([t, coila, coilb, foot, iw]))
+    r = run_post("r7", tmp_path)
+    assert r.returncode == 0, r.stderr
+    fig = figures(r.stdout)
+    assert fig["r7_event_a_min_v"] == pytest.approx(-0.45)
+    assert fig["r7_event_c_max_v"] == pytest.approx(0.9)
+    assert fig["r7_event_d_max_v"] == pytest.approx(1.3)
+    assert fig["r7_min_v"] == pytest.approx(-0.45)
+    assert fig["r7_max_v"] == pytest.approx(1.3)
+    # a negative peak counts by its magnitude
+    assert fig["r8_cal_exit_peak_ma"] == pytest.approx(0.03)

@@ -159,6 +159,53 @@ def code_sweep(codes, currents, lsb_ideal):
     return float(np.max(np.abs(dnl))), float(gain_err), float(lsb)
 
 
+WEIGHT_CODES = (1, 2, 3, 4, 8, 16, 32, 64, 128, 255)
+
+
+def codes_from_weights(currents):
+    """Currents of codes 1..255 built from those at WEIGHT_CODES (in order)."""
+    cur = dict(zip(WEIGHT_CODES, np.asarray(currents, dtype=float)))
+    w = np.zeros(8)
+    w[0] = cur[3] - cur[2]
+    base = cur[1] - w[0]
+    for k in range(1, 8):
+        w[k] = cur[1 << k] - base
+    return np.array([base + sum(w[k] for k in range(8) if (n >> k) & 1)
+                     for n in range(1, 256)])
+
+
+def code_sweep_from_weights(codes, currents, lsb_ideal, max_superposition_lsb=0.1):
+    """DNL and gain from the currents at codes 1, 2, 3, 4, 8, ..., 128, 255.
+
+    Bit 0's weight is I(3) - I(2); the current with no bit set is
+    I(1) - w0; bit k's weight (k >= 1) is I(2^k) minus that. Every code is
+    built by superposition, which must reproduce the measured I(255) within
+    max_superposition_lsb (0.1 LSB: a fifth of the DNL limit, about what a
+    step's estimate can be off by); then code_sweep() judges the built codes,
+    and the gain error is that of the measured I(255).
+    Returns (dnl_max_lsb, gain_err_pct, lsb, superposition_err_lsb).
+    """
+    c = np.asarray(codes, dtype=float)
+    i = np.asarray(currents, dtype=float)
+    if c.shape != i.shape or c.ndim != 1:
+        raise MeasureError("weights: codes and currents do not match")
+    if not np.array_equal(c, np.array(WEIGHT_CODES, dtype=float)):
+        raise MeasureError(f"weights: codes are not {WEIGHT_CODES} in order")
+    if not np.all(np.isfinite(i)):
+        raise MeasureError("weights: currents that are not finite")
+    cur = dict(zip(WEIGHT_CODES, i))
+    built = codes_from_weights(i)
+    lsb = (built[-1] - built[0]) / 254
+    if lsb <= 0:
+        raise MeasureError("weights: the current does not rise with the code")
+    sup = (cur[255] - built[-1]) / lsb
+    if abs(sup) > max_superposition_lsb:
+        raise MeasureError(f"weights: superposition misses I(255) by {sup:.3g} LSB")
+    dnl, _, lsb = code_sweep(np.arange(1, 256), built, lsb_ideal)
+    gain_err = abs(cur[255] / (255 * lsb_ideal) - 1) * 100
+    return dnl, float(gain_err), lsb, float(sup)
+
+
 # --------------------------------------------------------------- windows
 
 def window_mean(time, values, t_from, t_to):

@@ -53,6 +53,16 @@ def post_settle(d):
 
 
 def post_sweep(d):
+    data = km.read_columns(os.path.join(d, "sweep.txt"), 2)
+    dnl, gerr, lsb, sup = km.code_sweep_from_weights(data[:, 0], data[:, 1], LSB_SPEC)
+    emit("i255_ma", data[-1, 1] * 1e3)
+    emit("lsb_ua", lsb * 1e6)
+    emit("superposition_err_lsb", sup)
+    emit("dnl_max_lsb", dnl)
+    emit("gain_err_pct", gerr)
+
+
+def post_sweep_full(d):
     data = km.whole_codes(km.read_columns(os.path.join(d, "sweep.txt"), 2))
     dnl, gerr, lsb = km.code_sweep(data[:, 0], data[:, 1], LSB_SPEC)
     emit("i255_ma", data[-1, 1] * 1e3)
@@ -83,11 +93,11 @@ def post_calib(d):
 
 
 def post_r7(d):
-    # columns: time, COILA, COILB, FOOT, coil current, DONE
-    data = km.read_columns(os.path.join(d, "r7.txt"), 6)
+    # columns: time, COILA, COILB, FOOT, coil-winding current
+    data = km.read_columns(os.path.join(d, "r7.txt"), 5)
     t = data[:, 0]
     lo_all, hi_all = [], []
-    for name, t0 in (("a", 80e-6), ("c", 220e-6), ("d", 330e-6)):
+    for name, t0 in (("a", 10e-6), ("c", 140e-6), ("d", 215e-6)):
         lows, highs = [], []
         for col in (1, 2, 3):
             lo, hi = km.window_extremes(t, data[:, col], t0, t0 + 30e-6)
@@ -99,13 +109,12 @@ def post_r7(d):
         hi_all += highs
     emit("r7_min_v", min(lo_all))
     emit("r7_max_v", max(hi_all))
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    t_done = km.first_crossing(t, data[:, 5], vdd / 2, t_from=110e-6, rising=True)
-    lo, hi = km.window_extremes(t, data[:, 4], t_done, 160e-6)
+    lo, hi = km.window_extremes(t, data[:, 4], 75e-6, 100e-6)
     emit("r8_cal_exit_peak_ma", max(abs(lo), abs(hi)) * 1e3)
 
 
 POSTS = {"loop": post_loop, "settle": post_settle, "sweep": post_sweep,
+         "sweep_full": post_sweep_full,
          "calib": post_calib, "r7": post_r7}
 
 

@@ -32,7 +32,7 @@ foreach nrun 0 1
   if $nrun = 1
     alter @ibias[pwl] = [ 0 0 15u 0 15.1u 10u ]
   end
-  tran 50n 70u
+  tran 50n 55u
   meas tran trst when v(rst_n)=0.6 rise=1
   meas tran tdone when v(done)=0.6 rise=1
   let ncyc = floor((tdone - 0.5u)/1u) - floor((trst - 0.5u)/1u)
@@ -40,12 +40,12 @@ foreach nrun 0 1
   let tb = 0
   foreach k 6 5 4 3 2 1 0
     unlet tb
-    meas tran tb avg v(g_t$k) from=65u to=70u
+    meas tran tb avg v(g_t$k) from=52u to=55u
     if tb > 0.6
       let w = w + 2^$k
     end
   end
-  meas tran sat avg v(trimsat) from=65u to=70u
+  meas tran sat avg v(trimsat) from=52u to=55u
   echo "run $nrun: cycles $&ncyc word $&w trimsat $&sat"
   if $nrun = 0
     set w_early = $&w

@@ -46,7 +46,30 @@ folder; its limits are copied unchanged into `signoff/`.
 
 ## Results
 
-RESULTS_TABLE
+Figures at the typical corner (tt: 1.2 V, 27 C, VBR 120 mV unless the row
+sets it), schematic netlist with estimated wire loads, nominal devices (no
+mismatch), each from `signoff sim signoff/khucoilbias.toml BENCH --corner tt
+--samples 0`. The mismatch samples and the other corners run in CI
+(`signoff run`); what they miss is listed in `signoff/pending`.
+
+| row (limit) | figure | bench |
+|---|---|---|
+| coil current at code +255 / -255, VBR 100 mV (>= 19.5 mA) | 20.10 / 20.10 mA, VG 0.639 V | fullscale |
+| coil-current noise 1 Hz-30 kHz at code 255 (<= 39 uA rms) | 11.99 uA rms (.noise estimate) | noise |
+| coil current at code 0 after trim, with code 4 (<= 78 uA) | 12.1 uA (code 0: 11.5 uA; code 4: 325.8 uA) | calib |
+| calibration done (<= 40 cycles) | 34 cycles | calib |
+| offset before trim (reported) | +5.7 uV | calib |
+| loop phase margin at code 1 / 255 (>= 55 deg) | 90.2 / 75.4 deg | loop |
+| coil-current change at code 255, VBR 100 -> 140 mV (< 39 uA) | 0.25 uA | linereg |
+| settling from code -255 to +255 (78 uA in 80 us) | 15.8 us; peak 22.9 mA in the winding | settle |
+| current from the 1.2 V supply at code 255 (<= 650 uA) | 317.1 uA | power |
+| worst DNL, codes 1-255 (<= 0.5 LSB); gain error (<= 2 %) | 0.035 LSB (from bit weights; superposition 0.042 LSB off the simulated code 255); 0.52 % | sweep |
+
+The design review's runs (`signoff/khc_review.toml`, `docs/review.md`) at tt:
+pass device at code 255 gm 0.196 S, gds 0.175 S, beta 0.123 (r1); a residual
+of -0.1 LSB after +1.9 LSB resolved by the comparator 2 us after the release
+(r3); VBR stepped 0 -> 140 mV at code 255 peaks at 23.7 mA in the winding
+(r8vbr).
 
 Rows not met and parts not built yet are listed in `signoff/pending`, with the
 best figure and what was tried. The datasheet's main curves are in

@@ -11,7 +11,7 @@ not drawn yet) and name their bench and corner; a status says what was run.
 |---|---|---|---|---|
 | R1 | loop compensated for the smallest loop gain only | `benches/loop.sp` at tt, ff_cold, ff_hot (row `r1_pm_code255`); `benches/review/r1_pass.sp` prints the pass device's gm, gds, vdsat and beta at code 255 (row `r1_beta_code255`, reported) | PM 75.4 deg at code 255, 90.2 deg at code 1 (loop, tt, schematic) | run at tt; ff_cold and ff_hot run in CI (`signoff run signoff/khc_review.toml`) |
 | R2 | sign + magnitude SAR leaves a full LSB on one side | half-LSB cell in khc_ota, on during the search (HALF); residual at code 0 in `benches/calib.sp` (row `zero_after_trim`) at every corner with the seeds; the logic bench sweeping the model's offset in 0.1-LSB steps comes with the model and the logic bench | see the datasheet table (calib, tt, schematic) | the calib run is in CI; the logic-bench run comes with the real-number model and the logic bench (listed in signoff/pending) |
-| R3 | open OTA too slow to leave a rail for a small residual | BAL in khc_ota starts each decision from a balanced first stage; the OTA's block deck showed OUT crossing VG0 1.15 us after BAL falls for +1.9 LSB then -0.1 LSB (helper deck of khc_ota, tt, schematic) | 1.15 us of the 2 us budget (tt) | the review row at ss_hot and ss_cold is not built: in CAL the OTA's inputs are shorted inside the block, so a bench can set the residual only in whole trim steps; listed in signoff/pending |
+| R3 | open OTA too slow to leave a rail for a small residual | BAL in khc_ota starts each decision from a balanced first stage; `benches/review/r3_calstep.sp` on the whole circuit: residual +1.9 LSB, then -0.1 LSB (set by a bench-only current sink on the OTA's folding node, in units of the trim LSB found by bisection), the comparator clocked 2 us after each release (row `r3_resolved` at tt, ss_hot, ss_cold) | both decisions right; VG crosses VG0 0.61 us after the second release, 1.6 mV below it at the clock (r3, tt, schematic) | run at tt; ss_hot and ss_cold in CI |
 | R4 | calibrated at VMID, run at the pass threshold | the comparator's reference is VG0 (khc_bias); `benches/calib.sp` at ff_hot: V(VS) - V(VR) at code 0 after calibration | - | comes with the corner runs of calib in CI (row `zero_after_trim` at ff_hot); the V(VS) - V(VR) print is not built yet (listed in signoff/pending) |
 | R5 | full scale and headroom budgeted at different currents | `benches/fullscale.sp` prints VG and vg_headroom_v = VDD - 0.2 V - VG at code +-255, 100 mV (row `r5_vg_headroom` at tt, ss_hot, ss_cold); `benches/linereg.sp` prints VG at 100 and 140 mV | VG 0.639 V, headroom 0.361 V (fullscale, tt, schematic) | run at tt; ss_hot and ss_cold in CI |
 | R6 | sense loop not Kelvin-connected; C-only extraction hides it | Kelvin lines are separate nets in khc_core (VSD tap, KGND from M4's source star) with estimated resistance in khc_analog; fullscale at ff_cold on the extracted core, rc against c | - | comes with the drawn core (listed in signoff/pending) |
