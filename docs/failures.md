@@ -151,3 +151,42 @@ Figures name the deck and corner that showed them.
   current anywhere in the sense path.
 - Fix: the sweep runs codes 1 to 255, which are all that its two figures
   use; code 0 is measured in transient by the calib bench.
+
+### A DC sweep over every code too slow for CI
+- Failed: the sweep bench over codes 1-255 ran past signoff's 30-minute
+  limit at every corner (signoff run, 5 corners); at tt about 87 codes were
+  done after 18 minutes, ff_hot slower.
+- Cause: most points of the DC sweep fall back to gmin stepping, the
+  calibration's comparator latch and the limiter's comparator being
+  bistable or near it; quarter-code steps did not help (2.6 s a code).
+- Fix: the CI bench measures codes 1, 2, 3, 4, 8, ..., 128 and 255 and
+  builds every code from the bit weights, checking the superposition
+  against the simulated code 255 (0.042 LSB at tt); the sweep over every
+  code is `make sweep-full`, with its figures recorded in runs/.
+
+## Found by the first mismatch runs (open, in signoff/pending)
+
+### The current limiter trips below full scale in some samples
+- Failed: 19.10 mA at code 255 in ss_cold sample 9 (fullscale, 10 samples
+  at each corner); the same sample is low at every corner.
+- Cause: the limiter's threshold sits 11 % (2.2 mV) above the full-scale
+  VS, and its comparator's input pair (8/1 um) has an offset sigma near
+  2 mV.
+- Fix to try: a larger input pair and a wider margin, keeping the reversal
+  peak under 25 mA.
+
+### Calibration residual of up to 6 trim LSBs with mismatch
+- Failed: the code-0 / code-4 residual after the calibration reached
+  222 uA (ff_hot sample 4) against 78 uA (calib, 6 samples at each corner).
+- Cause: the comparator's offset (sigma 15.5 mV) is divided only by the
+  open OTA's gain in the 2 us before each decision (about 360), some 43 uV
+  at the input, more than a trim LSB.
+- Fix to try: a smaller comparator offset (larger pair, or a preamplifier)
+  or more gain before the decision.
+
+### Operating point after the calibration does not converge
+- Failed: 3 of 30 calib runs void: the DC point at code 4 that follows the
+  calibration transient failed (gmin stepping, source stepping, then the
+  transient operating point at the H-bridge's clamp diodes).
+- Cause: not found yet; the static benches' points at the same codes
+  converge.

@@ -15,8 +15,8 @@ not drawn yet) and name their bench and corner; a status says what was run.
 | R4 | calibrated at VMID, run at the pass threshold | the comparator's reference is VG0 (khc_bias); `benches/calib.sp` at ff_hot: V(VS) - V(VR) at code 0 after calibration | - | comes with the corner runs of calib in CI (row `zero_after_trim` at ff_hot); the V(VS) - V(VR) print is not built yet (listed in signoff/pending) |
 | R5 | full scale and headroom budgeted at different currents | `benches/fullscale.sp` prints VG and vg_headroom_v = VDD - 0.2 V - VG at code +-255, 100 mV (row `r5_vg_headroom` at tt, ss_hot, ss_cold); `benches/linereg.sp` prints VG at 100 and 140 mV | VG 0.639 V, headroom 0.361 V (fullscale, tt, schematic) | run at tt; ss_hot and ss_cold in CI |
 | R6 | sense loop not Kelvin-connected; C-only extraction hides it | Kelvin lines are separate nets in khc_core (VSD tap, KGND from M4's source star) with estimated resistance in khc_analog; fullscale at ff_cold on the extracted core, rc against c | - | comes with the drawn core (listed in signoff/pending) |
-| R7 | reset at full scale opens the coil path | `benches/review/r7_reset.sp`: RST_N falls at code +255 and at code -255, VDD falls to 0 in 100 ns at code -255; node extremes of COILA, COILB, FOOT (rows `r7_node_min`, `r7_node_max` at tt, ss_cold, ff_hot) | see signoff/khc_review.toml's report | run in CI |
-| R8 | start-up and CAL exit not sequenced | `benches/review/r7_reset.sp` (peak coil current after the CAL exit at code 0 that follows a reset from code 255, row `r8_cal_exit_peak`); `benches/review/r8_bias_late.sp` (IBIAS 10 us after RST_N: trim word and TRIMSAT, rows `r8_bias_late_word`, `r8_bias_late_trimsat`); `benches/review/r8_vbr_step.sp` (VBR 0 -> 140 mV at code 255, row `r8_vbr_step_peak`); `benches/settle.sp` (reversal, row `r8_reversal_peak`) at tt and ff_cold | reversal peak 27.86 mA (settle, tt, schematic) against 25 mA | reversal peak unmet at tt: listed in signoff/pending with its cause; the others run in CI |
+| R7 | reset at full scale opens the coil path | `benches/review/r7_reset.sp`: reset at code +255 and at code -255, VDD falling to 0 in 100 ns at code -255, with the logic's lines driven as rtl/khc_cal.sv drives them (CAL and BAL up, word cleared at once); node extremes of COILA, COILB, FOOT (rows `r7_node_min`, `r7_node_max` at tt, ss_cold, ff_hot) | -0.114 ... +0.910 V (r7, tt, schematic); the highest is COILB when VDD is lost, held by the clamps to VBR | run at tt; ss_cold and ff_hot in CI |
+| R8 | start-up and CAL exit not sequenced | `benches/review/r7_reset.sp` (peak coil-winding current after the CAL exit at code 0 that follows a reset from code 255, row `r8_cal_exit_peak`); `benches/review/r8_bias_late.sp` (IBIAS 10 us after RST_N, with the logic: trim word and TRIMSAT, rows `r8_bias_late_word`, `r8_bias_late_trimsat`); `benches/review/r8_vbr_step.sp` (VBR 0 -> 140 mV at code 255, row `r8_vbr_step_peak`); `benches/settle.sp` (reversal, row `r8_reversal_peak`) at tt and ff_cold; the VG limit is the current limiter in khc_ota | CAL-exit peak 66.9 uA; VBR-step peak 23.7 mA; reversal peak 22.9 mA (winding; 25.2 mA for 3 ns at the pins, the 20 pF across the coil); with IBIAS late the word came out 1 against 0 and TRIMSAT stayed low (all tt, schematic) | the late-IBIAS word differs by one LSB: unmet, in signoff/pending; the others met at tt |
 | R9 | CI time | the whole CI once, with each configuration's time (printed by .ci/run) | - | see the CI log of the landing |
 
 The second review of the plan (cases found by reading the specification and
