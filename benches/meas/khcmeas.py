@@ -208,34 +208,31 @@ def code_sweep_from_weights(codes, currents, lsb_ideal, max_superposition_lsb=0.
 
 # --------------------------------------------------------------- windows
 
-def window_mean(time, values, t_from, t_to):
-    """Time-weighted mean (trapezoids) of values over [t_from, t_to]."""
+def _window(what, time, values, t_from, t_to):
+    """The samples of values over [t_from, t_to] (at least two) and their times."""
     t = np.asarray(time, dtype=float)
     v = np.asarray(values, dtype=float)
     if t.shape != v.shape or t.ndim != 1:
-        raise MeasureError("mean: time and values do not match")
+        raise MeasureError(f"{what}: time and values do not match")
     sel = (t >= t_from) & (t <= t_to)
     if np.count_nonzero(sel) < 2:
-        raise MeasureError(f"mean: no data in {t_from:g}..{t_to:g} s")
-    ts, vs = t[sel], v[sel]
+        raise MeasureError(f"{what}: no data in {t_from:g}..{t_to:g} s")
+    return t[sel], v[sel]
+
+
+def window_mean(time, values, t_from, t_to):
+    """Time-weighted mean (trapezoids) of values over [t_from, t_to]."""
+    ts, vs = _window("mean", time, values, t_from, t_to)
     span = ts[-1] - ts[0]
     if span <= 0:
         raise MeasureError("mean: window of zero length")
     return float(np.sum((vs[1:] + vs[:-1]) * np.diff(ts)) / 2 / span)
 
 
-# --------------------------------------------------------------- extremes
-
 def window_extremes(time, values, t_from, t_to):
     """Lowest and highest value over [t_from, t_to]."""
-    t = np.asarray(time, dtype=float)
-    v = np.asarray(values, dtype=float)
-    if t.shape != v.shape or t.ndim != 1:
-        raise MeasureError("extremes: time and values do not match")
-    sel = (t >= t_from) & (t <= t_to)
-    if np.count_nonzero(sel) < 2:
-        raise MeasureError(f"extremes: no data in {t_from:g}..{t_to:g} s")
-    return float(np.min(v[sel])), float(np.max(v[sel]))
+    _, vs = _window("extremes", time, values, t_from, t_to)
+    return float(np.min(vs)), float(np.max(vs))
 
 
 # ------------------------------------------------------------ digital edges
