@@ -71,8 +71,11 @@ of -0.1 LSB after +1.9 LSB resolved by the comparator 2 us after the release
 (r3); VBR stepped 0 -> 140 mV at code 255 peaks at 23.7 mA in the winding
 (r8vbr).
 
-With mismatch and over the corners (a `signoff run` of this tree, schematic
-netlist) the phase margins (75.4-97.6 deg), noise (8.9-17.2 uA rms), line
+With mismatch and over the corners (the whole `signoff run
+signoff/khucoilbias.toml` made while building this version, schematic
+netlist; the code sweep then was the slower sweep over every code, and the
+figures of the bit-weight sweep at the other corners come from `signoff sim`)
+the phase margins (75.4-97.6 deg), noise (8.9-17.2 uA rms), line
 regulation (0.05-7.5 uA) and settling (10.7-35.2 us) hold at every corner;
 full scale falls to 19.10 mA in one mismatch sample (the current limiter
 trips early there) and the residual after the calibration reaches 222 uA in
@@ -80,8 +83,8 @@ another (the comparator's offset); the DNL estimate is refused at the two
 hot corners. These rows, the parts not built yet (the real-number model,
 the logic's bench and flow, the drawn core) and the design review's open
 runs are listed in `signoff/pending`, with the best figure and what was
-tried. The datasheet's main curves are in
-`docs/img/` (made by `make demo`).
+tried. The main curves are in `docs/img/` (made by `make demo`); the
+datasheet is not written yet.
 
 ## Tools
 
@@ -104,6 +107,10 @@ with a plot (`docs/img/demo_tt.png`):
 The project's own tests:
 
     make test
+
+Longer runs, outside CI: `make blocks` runs every block deck in
+`benches/blocks/` at tt; `make sweep-full CORNER=tt` sweeps every code and
+records its figures in `runs/`.
 
 CI (`.ci/run`) builds the logic models, runs `signoff run` on each
 configuration in `signoff/`, runs `make test`, and prints `signoff/pending`
