@@ -1,7 +1,7 @@
 * khc_hbridge unit test: on-resistances, make-before-break at every transition,
 * VDD charge and static current, node extremes (reversals, RUN falling at full
 * current = review R7 case 1, freewheel exit). Run from the repository root.
-* Loads as in the block brief: VBR 120 mV through 10 mohm with 1 uF and a bond
+* Loads as in the bench conventions: VBR 120 mV through 10 mohm with 1 uF and a bond
 * wire; coil 1 ohm + 10 uH with 20 pF across it, each pin through 25 mohm + 1 nH;
 * pass + sense replaced by a resistor sized for about 20 mA; RUN and SIGN from
 * 1 ns sources through kit buffers; VDD through 1 ohm with 100 nF.
