@@ -17,7 +17,7 @@ not drawn yet) and name their bench and corner; a status says what was run.
 | R6 | sense loop not Kelvin-connected; C-only extraction hides it | Kelvin lines are separate nets in khc_core (VSD tap, KGND from M4's source star) with estimated resistance in khc_analog; fullscale at ff_cold on the extracted core, rc against c | - | comes with the drawn core (listed in signoff/pending) |
 | R7 | reset at full scale opens the coil path | `benches/review/r7_reset.sp`: reset at code +255 and at code -255, VDD falling to 0 in 100 ns at code -255, with the logic's lines driven as rtl/khc_cal.sv drives them (CAL and BAL up, word cleared at once); node extremes of COILA, COILB, FOOT (rows `r7_node_min`, `r7_node_max` at tt, ss_cold, ff_hot) | -0.114 ... +0.910 V (r7, tt, schematic); the highest is COILB when VDD is lost, held by the clamps to VBR | met: -0.169 ... +0.984 V over tt, ss_cold, ff_hot (worst at ss_cold; khc_review run, schematic) |
 | R8 | start-up and CAL exit not sequenced | `benches/review/r7_reset.sp` (peak coil-winding current after the CAL exit at code 0 that follows a reset from code 255, row `r8_cal_exit_peak`); `benches/review/r8_bias_late.sp` (IBIAS 10 us after RST_N, with the logic: trim word and TRIMSAT, rows `r8_bias_late_word`, `r8_bias_late_trimsat`); `benches/review/r8_vbr_step.sp` (VBR 0 -> 140 mV at code 255, row `r8_vbr_step_peak`); `benches/settle.sp` (reversal, row `r8_reversal_peak`) at tt and ff_cold; the VG limit is the current limiter in khc_ota | CAL-exit peak 66.9 uA; VBR-step peak 23.7 mA; reversal peak 22.9 mA (winding; 25.2 mA for 3 ns at the pins, the 20 pF across the coil); with IBIAS late the word came out 1 against 0 and TRIMSAT stayed low (all tt, schematic) | the late-IBIAS word differs by one LSB: unmet, in signoff/pending; met: CAL-exit peak 66.9 uA (tt), VBR-step peak 24.1 mA and reversal peak 23.4 mA (worst at ff_cold) (khc_review run, schematic) |
-| R9 | CI time | the whole CI once, with each configuration's time (printed by .ci/run) | - | see the CI log of the landing |
+| R9 | CI time | the whole CI once, with each configuration's time (printed by .ci/run) | 47 minutes on 8 cores in a clean clone with an empty HOME: khc_review 815 s, khucoilbias 1994 s (its 30 calibration transients with the logic in co-simulation dominate; the fault's rerun 55 s) | above the 30-minute aim; the calibration transient is the one to shorten |
 
 The second review of the plan (cases found by reading the specification and
 the plan) is entered in `doc/design_review.rst`.
