@@ -35,6 +35,7 @@ Rrst d_rst rst_n 1k
 set num_threads=1
 set wr_singlescale
 * ---- 1. offset before trim (static sources hold the logic's lines) ----
+destroy all
 op
 let tsx = v(vdd_s)
 set vd = $&tsx
@@ -43,6 +44,7 @@ foreach ln t6 t5 t4 t3 t2 t1 t0 cal bal half ck
   alter rs$ln r = 1
 end
 alter vc7 dc = $vd
+destroy all
 op
 let vos = (v(xdut.vsk) - v(xdut.xa.vr))*1e6
 echo "vos_uv = $&vos"
@@ -71,10 +73,12 @@ foreach ln t6 t5 t4 t3 t2 t1 t0 cal bal half ck
   alter rs$ln r = 1
 end
 alter vc2 dc = $vd
+destroy all
 op
 let i4 = i(vicoil)
 set s_i4 = $&i4
 alter vc2 dc = 0
+destroy all
 op
 let i0 = i(vicoil)
 let vsvr = (v(xdut.vsk) - v(xdut.xa.vr))*1e6

@@ -19,6 +19,7 @@ foreach k 0 1 2 3 4 5 6 7
   alter vc$k dc = $vd
 end
 alter vsg dc = 0
+destroy all
 op
 let ipos = i(vicoil)*1e3
 let vgp = v(xdut.xa.vg)
@@ -26,6 +27,7 @@ set s_vgp = $&vgp
 echo "fs_pos_ma = $&ipos"
 echo "vg_pos_v = $&vgp"
 alter vsg dc = $vd
+destroy all
 op
 let ineg = -i(vicoil)*1e3
 let vgn = v(xdut.xa.vg)

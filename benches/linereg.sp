@@ -14,12 +14,14 @@ foreach k 0 1 2 3 4 5 6 7
   alter vc$k dc = $vd
 end
 alter @vbr[pwl] = [ 0 0.1 1 0.1 ]
+destroy all
 op
 let i100 = i(vicoil)
 set s_i100 = $&i100
 let vg100 = v(xdut.xa.vg)
 echo "vg_100mv_v = $&vg100"
 alter @vbr[pwl] = [ 0 0.14 1 0.14 ]
+destroy all
 op
 let i140 = i(vicoil)
 let vg140 = v(xdut.xa.vg)

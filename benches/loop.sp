@@ -37,6 +37,7 @@ Vsg d_sign 0 0
 set wr_singlescale
 * ---- code 1 ----
 alter vc0 dc = $vd
+destroy all
 op
 let vg1 = v(xdut.xa.vg)
 echo "vg_code1_v = $&vg1"
@@ -47,6 +48,7 @@ wrdata loop_code1.txt lg
 foreach k 1 2 3 4 5 6 7
   alter vc$k dc = $vd
 end
+destroy all
 op
 let vg255 = v(xdut.xa.vg)
 echo "vg_code255_v = $&vg255"

@@ -21,6 +21,7 @@ Rnref nref 0 1k
 foreach k 0 1 2 3 4 5 6 7
   alter vc$k dc = $vd
 end
+destroy all
 op
 let ifs = i(vicoil)*1e3
 let vgf = v(xdut.xa.vg)

@@ -26,6 +26,7 @@ foreach code 1 2 3 4 8 16 32 64 128 255
     let lvl = bit*$vd
     alter vc$k dc = $&lvl
   end
+  destroy all
   op
   let icode = i(vicoil)
   echo "$code $&icode" >> sweep.txt

@@ -8,10 +8,13 @@
 * Trim law of khc_ota: correction = s*(M - HALF/2)*LSB, s = +1 for T6 = 1,
 * a positive correction lowers VG; so T6 = (VG > VG0) at M = 0, and a
 * magnitude bit stays set while (VG > VG0) still equals T6.
+* Every operating point starts with `destroy all`, so that a point that
+* fails leaves no earlier plot's vectors to be read in its place.
 * Leaves: CAL and HALF low again, the word in the sources Vt6..Vt0, and
 * the shell variables trim_word (0..127, T6 = 64) and vd (the VDD level).
 .control
 set num_threads=1
+destroy all
 op
 let tsx = v(vdd_s)
 set vd = $&tsx
@@ -21,6 +24,7 @@ alter vbal  dc = 0
 foreach tsk 6 5 4 3 2 1 0
   alter vt$tsk dc = 0
 end
+destroy all
 op
 set ts_sign = 0
 if v(xdut.xa.vg) > v(xdut.xa.vg0)
@@ -33,6 +37,7 @@ if $ts_sign = 1
 end
 foreach tsk 5 4 3 2 1 0
   alter vt$tsk dc = $vd
+  destroy all
   op
   let tsx = $trim_word + 2^$tsk
   set trim_word = $&tsx

@@ -16,6 +16,7 @@ Vsg d_sign 0 0
 foreach k 0 1 2 3 4 5 6 7
   alter vc$k dc = $vd
 end
+destroy all
 op
 let ic = i(vicoil)
 let gm5 = @n.xdut.xa.xcore.xsense.xm5.nsg13_lv_nmos[gm]

@@ -65,6 +65,7 @@ foreach nw 0 1
   repeat 16
     let mid = ($lo + $hi)/2
     alter ios dc = $&mid
+    destroy all
     op
     if v(xdut.xa.vg) > v(xdut.xa.vg0)
       set hi = $&mid

@@ -15,23 +15,27 @@ Figures name the deck and corner that showed them.
   area); the same run gave sigma 0.33 %.
 
 ### khc_ota: open-loop gain 94.1 dB
-- Failed: A0 below the 95 dB target (the OTA's own AC deck, tt).
+- Failed: A0 below the 95 dB target (an earlier cut of khc_ota, tt, schematic;
+  that cut's deck was not kept).
 - Cause: the folding nodes sat at 0.15 V, where the NMOS current sinks are
   nearly in triode (gds 6 uS).
 - Fix: a one-transistor booster on each cascode gate, which also lifts the
   folding nodes to 0.23 V, and longer devices: 97.6-109.9 dB over the output
-  range at tt.
+  range at tt (benches/blocks/khc_ota_a0.sp, tt, schematic).
 
 ### khc_ota: input noise 20.5 uV rms
-- Failed: the 15 uV rms target (1 Hz-30 kHz, .noise, tt).
+- Failed: the 15 uV rms target (1 Hz-30 kHz, .noise, tt, an earlier cut;
+  that deck was not kept).
 - Cause: flicker noise of the small booster loads (0.15/1 um) and mirrors.
-- Fix: larger gate areas: 13.4 uV rms.
+- Fix: larger gate areas: 13.4 uV rms (benches/blocks/khc_ota_ac.sp, tt,
+  schematic).
 
 ### khc_ota: half-LSB cell at 0.69 LSB
-- Failed: the half cell gave 0.69 of a trim unit instead of 0.5 (op, tt).
+- Failed: the half cell gave 0.69 of a trim unit instead of 0.5 (an earlier
+  cut, operating points, tt; that deck was not kept).
 - Cause: a single 36 um long device does not give half a unit's current,
   because of the halo implants near its ends.
-- Fix: two unit fingers in series: 0.487 LSB.
+- Fix: two unit fingers in series: 0.487 LSB (benches/blocks/khc_ota_trim.sp, tt).
 
 ### khc_ota: a residual of -0.1 LSB not resolved in 2 us
 - Failed: in the calibration step (+1.9 LSB, then -0.1 LSB) OUT was still
@@ -45,7 +49,8 @@ Figures name the deck and corner that showed them.
 
 ### khc_comp: 1 mV decisions inverted
 - Failed: +-1 mV decisions came out inverted at tt, each flipping the
-  previous state; large inputs decided right (comparator transient, tt).
+  previous state; large inputs decided right (an earlier cut of khc_comp,
+  transient, tt; fixed cut: benches/blocks/khc_comp_tr.sp).
 - Cause: the StrongARM outputs drove the SR latch's NOR gates directly; the
   NOR inputs load the outputs with capacitance that depends on the held
   state, and that imbalance outweighed 1 mV.
@@ -53,14 +58,16 @@ Figures name the deck and corner that showed them.
   not depend on the latch state, and a NAND SR latch sits behind them.
 
 ### khc_dac: cascode bias out of saturation at ff_hot
-- Failed: the input cascode fell to 56 mV of VDS at ff_hot (DC, ff 105 C).
+- Failed: the input cascode fell to 56 mV of VDS at ff_hot (an earlier cut,
+  DC, ff 105 C; fixed cut: benches/blocks/khc_dac_dc.sp).
 - Cause: the cascode gate came from a low-density PMOS diode whose gate
   voltage rises with temperature while the cascode's falls.
 - Fix: the cascode gate from a replica of one unit source and its cascode.
 
 ### khc_bias: mirror errors of 0.56-0.75 %
 - Failed: IB_DAC 0.75 % high at ff_hot with a low-voltage cascode on both
-  sides; 0.56 % off with a separate 1 uA replica for the cascode gate (DC).
+  sides; 0.56 % off with a separate 1 uA replica for the cascode gate (earlier
+  cuts, DC; fixed cut: benches/blocks/khc_bias_dc.sp).
 - Cause: the long NMOS threshold is only 0.2-0.25 V, leaving no room for a
   low-voltage cascode; the replica's narrow fingers put the outputs 30 mV
   off the input node.
@@ -68,7 +75,8 @@ Figures name the deck and corner that showed them.
   finger: +0.09 % at tt, -0.04...+0.20 % over the five corners.
 
 ### khc_bias: PMOS reference copy at 0.72 uA instead of 1 uA
-- Failed: a narrow 3.6 um copy gave 0.61-0.80 uA over corners (DC).
+- Failed: a narrow 3.6 um copy gave 0.61-0.80 uA over corners (an earlier
+  cut, DC; fixed cut: benches/blocks/khc_bias_dc.sp).
 - Cause: narrow-finger effects on the threshold.
 - Fix: one 18 um finger at 5 uA, and the VG0 source's width trimmed.
 
@@ -89,7 +97,8 @@ Figures name the deck and corner that showed them.
   VRL and an NMOS follower pushes current into Cc's inner plate, slewing VG
   down. Reversal peak 22.90 mA in the coil winding (settle, tt, schematic),
   settling 15.8 us; the limiter leaves the loop, the offset and the noise
-  as they were (block decks, tt).
+  as they were (benches/blocks/khc_ota_ac.sp and khc_ota_loop.sp, tt,
+  schematic).
 
 ### Limiter: leakage into Y1, early release, chatter, threshold drift
 - Failed, in turn, in the limiter's block decks (tt, ss_hot, ff_cold): a

@@ -10,7 +10,7 @@ not drawn yet) and name their bench and corner; a status says what was run.
 | # | finding | run that shows it | figure (bench, corner, netlist) | status |
 |---|---|---|---|---|
 | R1 | loop compensated for the smallest loop gain only | `benches/loop.sp` at tt, ff_cold, ff_hot (row `r1_pm_code255`); `benches/review/r1_pass.sp` prints the pass device's gm, gds, vdsat and beta at code 255 (row `r1_beta_code255`, reported) | PM 75.4 deg at code 255, 90.2 deg at code 1 (loop, tt, schematic) | met: worst PM 75.4 deg over tt, ff_cold, ff_hot; beta 0.123 at tt (`signoff run signoff/khc_review.toml`, schematic) |
-| R2 | sign + magnitude SAR leaves a full LSB on one side | half-LSB cell in khc_ota, on during the search (HALF); residual at code 0 in `benches/calib.sp` (row `zero_after_trim`) at every corner with the seeds; the logic bench sweeping the model's offset in 0.1-LSB steps comes with the model and the logic bench | see the datasheet table (calib, tt, schematic) | the calib run is in CI; the logic-bench run comes with the real-number model and the logic bench (listed in signoff/pending) |
+| R2 | sign + magnitude SAR leaves a full LSB on one side | half-LSB cell in khc_ota, on during the search (HALF); residual at code 0 in `benches/calib.sp` (row `zero_after_trim`) at every corner with the seeds; the logic bench sweeping the model's offset in 0.1-LSB steps comes with the model and the logic bench | 12.1 uA at tt nominal (calib, tt, schematic); up to 222 uA with mismatch (calib, ff_hot sample 4, schematic) | the calib run is in CI; the logic-bench run comes with the real-number model and the logic bench (listed in signoff/pending) |
 | R3 | open OTA too slow to leave a rail for a small residual | BAL in khc_ota starts each decision from a balanced first stage; `benches/review/r3_calstep.sp` on the whole circuit: residual +1.9 LSB, then -0.1 LSB (set by a bench-only current sink on the OTA's folding node, in units of the trim LSB found by bisection), the comparator clocked 2 us after each release (row `r3_resolved` at tt, ss_hot, ss_cold) | both decisions right; VG crosses VG0 0.61 us after the second release, 1.6 mV below it at the clock (r3, tt, schematic) | met at tt, ss_hot and ss_cold (khc_review run, schematic) |
 | R4 | calibrated at VMID, run at the pass threshold | the comparator's reference is VG0 (khc_bias) and khc_ota balances its output at the same VG0 in CAL; `benches/calib.sp` prints V(VS) - V(VR) at the OTA's pins at code 0 after the calibration by the logic (row `r4_vs_vr_code0`, reported, at tt and ff_hot) | 6.6 uV at tt (calib, tt, schematic) | reported: at most 6.6 uV over tt and ff_hot (khc_review run, schematic) |
 | R5 | full scale and headroom budgeted at different currents | `benches/fullscale.sp` prints VG and vg_headroom_v = VDD - 0.2 V - VG at code +-255, 100 mV (row `r5_vg_headroom` at tt, ss_hot, ss_cold); `benches/linereg.sp` prints VG at 100 and 140 mV | VG 0.639 V, headroom 0.361 V (fullscale, tt, schematic) | met: headroom at least 0.138 V (ss_hot) over tt, ss_hot, ss_cold (khc_review run, schematic) |
