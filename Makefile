@@ -3,16 +3,20 @@
 #   make rtl      compile the calibration logic for the benches (Icarus, d_cosim)
 #   make signoff  signoff run on each configuration in signoff/ (CI does this)
 #   make demo     the regulator at typical: code sweep and a reversal into the
-#                 coil, with a plot (docs/img/demo_tt.png)
+#                 coil, with a plot (doc/img/demo_tt.png)
 #   make test     the project's own tests (measurement scripts, RTL smoke test)
 #   make blocks   every block characterisation deck in benches/blocks/, one
 #                 ngspice at a time, logs in build/blocks/NAME.log (not in CI)
+#   make crossed  each block's shortest deck at the crossed corners (slow
+#                 transistors with fast passives and the reverse, fast and
+#                 hot at the low supply); figures and failures in
+#                 runs/crossed.txt (not in CI)
 
 SHELL  := /bin/bash
 PYTHON ?= python3
 BUILD  := build
 
-.PHONY: all rtl signoff demo test blocks clean
+.PHONY: all rtl signoff demo test blocks crossed clean
 
 all: rtl
 
@@ -75,6 +79,9 @@ blocks:
 	    echo "== $$n FAILED, see $(BUILD)/blocks/$$n.log"; fail=1; \
 	  fi; \
 	done; exit $$fail
+
+crossed:
+	$(PYTHON) scripts/crossed.py
 
 clean:
 	rm -rf $(BUILD) spec

@@ -4,8 +4,8 @@ Runs two of the project's benches through `signoff sim` at tt (schematic
 netlist, no mismatch): benches/sweep.sp (coil current at codes 1, 2, 3, 4,
 8, ..., 128, 255 after the trim search; every other code built from the
 bit weights) and benches/settle.sp (reversal from code -255 to +255 into the
-coil model), prints their figures and draws docs/img/demo_tt.png from the
-data the decks wrote. The PNG in docs/img is made by this script.
+coil model), prints their figures and draws doc/img/demo_tt.png from the
+data the decks wrote. The PNG in doc/img is made by this script.
 """
 
 import os

@@ -83,7 +83,7 @@ another (the comparator's offset); the DNL estimate is refused at the two
 hot corners. These rows, the parts not built yet (the real-number model,
 the logic's bench and flow, the drawn core) and the design review's open
 runs are listed in `signoff/pending`, with the best figure and what was
-tried. The main curves are in `docs/img/` (made by `make demo`); the
+tried. The main curves are in `doc/img/` (made by `make demo`); the
 datasheet is not written yet.
 
 ## Tools
@@ -100,7 +100,7 @@ datasheet is not written yet.
 ## Use
 
 The regulator at typical, a code sweep and a reversal into the coil model,
-with a plot (`docs/img/demo_tt.png`):
+with a plot (`doc/img/demo_tt.png`):
 
     make demo
 
