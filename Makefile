@@ -44,14 +44,6 @@ signoff: rtl
 	  echo "== $$cfg took $$(( $$(date +%s) - start )) s"; \
 	done
 
-# the full code sweep (every code 1..255), too long for CI: its figures are
-# recorded in runs/sweep_full_$(CORNER).txt, failures too
-sweep-full: rtl
-	mkdir -p runs
-	signoff sim benches/full/sweep_full.toml sweep_full --corner $(CORNER) --samples 0 \
-	  > runs/sweep_full_$(CORNER).txt 2>&1; rc=$$?; \
-	  echo "exit $$rc, $$(date -u +%Y-%m-%d)" >> runs/sweep_full_$(CORNER).txt; cat runs/sweep_full_$(CORNER).txt; exit $$rc
-
 demo: rtl
 	$(PYTHON) scripts/demo.py
 

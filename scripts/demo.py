@@ -1,9 +1,8 @@
 """demo.py -- khucoilbias at the typical corner: code sweep and a reversal.
 
 Runs two of the project's benches through `signoff sim` at tt (schematic
-netlist, no mismatch): benches/sweep.sp (coil current at codes 1, 2, 3, 4,
-8, ..., 128, 255 after the trim search; every other code built from the
-bit weights) and benches/settle.sp (reversal from code -255 to +255 into the
+netlist, no mismatch): benches/sweep.sp (coil current at every code after
+the trim search, one DC sweep) and benches/settle.sp (reversal from code -255 to +255 into the
 coil model), prints their figures and draws doc/img/demo_tt.png from the
 data the decks wrote. The PNG in doc/img is made by this script.
 """
@@ -37,24 +36,22 @@ def run_bench(bench):
 
 
 def main():
-    sweep = km.read_columns(os.path.join(run_bench("sweep"), "sweep.txt"), 2)
+    sweep = km.whole_codes(km.read_columns(os.path.join(run_bench("sweep"), "sweep.txt"), 3))
+    sweep = sweep[np.argsort(sweep[:, 0])]
     settle = km.read_columns(os.path.join(run_bench("settle"), "settle.txt"), 2)
 
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    codes = np.arange(1, 256)
-    cur = km.codes_from_weights(sweep[:, 1])
-    dnl = np.diff(cur) / ((cur[-1] - cur[0]) / 254) - 1
+    codes, cur = sweep[:, 0], sweep[:, 1]
+    dnl = np.diff(cur[1:]) / ((cur[-1] - cur[1]) / 254) - 1
     fig, ax = plt.subplots(1, 3, figsize=(13, 3.6))
-    ax[0].plot(codes, cur * 1e3, "-", lw=1, label="built from bit weights")
-    ax[0].plot(sweep[:, 0], sweep[:, 1] * 1e3, "o", ms=3, label="simulated")
-    ax[0].legend(fontsize=7)
+    ax[0].plot(codes, cur * 1e3, "-", lw=1)
     ax[0].set(xlabel="code", ylabel="coil current (mA)",
               title="code sweep, SIGN = 0")
-    ax[1].plot(codes[1:], dnl, ".", ms=2)
-    ax[1].set(xlabel="code", ylabel="DNL (LSB)", title="DNL from bit weights, steps 2..255")
+    ax[1].plot(codes[2:], dnl, ".", ms=2)
+    ax[1].set(xlabel="code", ylabel="DNL (LSB)", title="DNL, steps 2..255")
     ax[2].plot(settle[:, 0] * 1e6, settle[:, 1] * 1e3)
     ax[2].set(xlabel="time (us)", ylabel="coil current (mA)",
               title="reversal -255 -> +255 at 10 us")
@@ -63,7 +60,7 @@ def main():
     fig.suptitle("khucoilbias, tt 1.2 V 27 C, VBR 120 mV, schematic netlist "
                  "(benches sweep.sp and settle.sp)", fontsize=9)
     fig.tight_layout()
-    out = os.path.join(ROOT, "docs", "img", "demo_tt.png")
+    out = os.path.join(ROOT, "doc", "img", "demo_tt.png")
     os.makedirs(os.path.dirname(out), exist_ok=True)
     fig.savefig(out, dpi=80)
     print("wrote", os.path.relpath(out, ROOT))

@@ -309,7 +309,7 @@ def test_post_loop_end_to_end(tmp_path):
 
 
 def test_post_fails_without_data_and_prints_no_figure(tmp_path):
-    for bench in ("loop", "settle", "sweep", "sweep_full", "calib", "r7"):
+    for bench in ("loop", "settle", "sweep", "calib", "r7"):
         r = run_post(bench, tmp_path)
         assert r.returncode == 1
         assert " = " not in r.stdout
@@ -365,3 +365,53 @@ def test_post_r7_end_to_end(tmp_path):
     assert fig["r7_max_v"] == pytest.approx(1.3)
     # a negative peak counts by its magnitude
     assert fig["r8_cal_exit_peak_ma"] == pytest.approx(0.03)
+
+
+def write_sweep(folder, cur, step=0.5, vg255=0.64):
+    """A sweep from code 255 down to 0 as the deck writes it: whole codes
+    carry `cur`, points in between a value halfway."""
+    x = np.arange(255, -step / 2, -step)
+    c = np.interp(x, np.arange(256), cur)
+    vg = np.full_like(x, 0.3)
+    vg[0] = vg255
+    np.savetxt(folder / "sweep.txt", np.column_stack([x, c, vg]))
+
+
+def test_post_sweep_end_to_end(tmp_path):
+    lsb = 78.8e-6
+    cur = np.arange(256) * lsb
+    cur[0] = 5e-6
+    write_sweep(tmp_path, cur)
+    r = run_post("sweep", tmp_path)
+    assert r.returncode == 0, r.stderr
+    fig = figures(r.stdout)
+    assert fig["dnl_max_lsb"] == pytest.approx(0, abs=1e-6)
+    assert fig["i_code0_ua"] == pytest.approx(5, rel=1e-6)
+    assert fig["lsb_ua"] == pytest.approx(78.8, rel=1e-6)
+    assert fig["gain_err_pct"] == pytest.approx(abs(78.8 / 78.43 - 1) * 100, rel=1e-4)
+    assert fig["vg_code255_v"] == pytest.approx(0.64)
+    assert fig["weights_dnl_lsb"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("big,small", [((100, 0.3), (200, 0.1)), ((200, 0.3), (100, 0.1))])
+def test_post_sweep_worst_step_in_both_orders(tmp_path, big, small):
+    # a short step of 0.3 LSB and one of 0.1 LSB; the larger counts wherever it is
+    lsb = 78.8e-6
+    steps = np.full(255, lsb)
+    steps[big[0] - 1] -= big[1] * lsb
+    steps[small[0] - 1] -= small[1] * lsb
+    cur = np.concatenate([[0.0], np.cumsum(steps)])
+    write_sweep(tmp_path, cur)
+    fig = figures(run_post("sweep", tmp_path).stdout)
+    mean = (cur[255] - cur[1]) / 254
+    assert fig["dnl_max_lsb"] == pytest.approx(abs((1 - big[1]) * lsb / mean - 1), rel=1e-5)
+    assert fig["dnl_max_lsb"] > 0.29
+
+
+def test_post_sweep_rejects_a_sweep_that_stops_short_of_code_0(tmp_path):
+    cur = np.arange(256) * 78.8e-6
+    write_sweep(tmp_path, cur)
+    data = np.loadtxt(tmp_path / "sweep.txt")
+    np.savetxt(tmp_path / "sweep.txt", data[data[:, 0] > 0.75])
+    r = run_post("sweep", tmp_path)
+    assert r.returncode == 1 and " = " not in r.stdout

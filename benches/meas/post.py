@@ -11,6 +11,8 @@ waveform that cannot give the figure, ends with an error and exit code 1.
 import os
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import khcmeas as km  # noqa: E402
 
@@ -53,22 +55,25 @@ def post_settle(d):
 
 
 def post_sweep(d):
-    data = km.read_columns(os.path.join(d, "sweep.txt"), 2)
-    dnl, gerr, lsb, sup = km.code_sweep_from_weights(data[:, 0], data[:, 1], LSB_SPEC)
-    emit("i255_ma", data[-1, 1] * 1e3)
+    # sweep.txt: code (whole and in between), coil current, VG
+    data = km.whole_codes(km.read_columns(os.path.join(d, "sweep.txt"), 3))
+    data = data[np.argsort(data[:, 0])]
+    if not np.array_equal(data[:, 0], np.arange(0, 256)):
+        raise km.MeasureError("sweep.txt: the whole codes are not exactly 0..255")
+    codes, cur = data[:, 0], data[:, 1]
+    dnl, gerr, lsb = km.code_sweep(codes[1:], cur[1:], LSB_SPEC)
+    emit("i_code0_ua", cur[0] * 1e6)
+    emit("i255_ma", cur[-1] * 1e3)
+    emit("vg_code255_v", data[-1, 2])
     emit("lsb_ua", lsb * 1e6)
+    emit("dnl_max_lsb", dnl)
+    emit("gain_err_pct", gerr)
+    # cross-check: the same codes built from the bit weights
+    pick = np.isin(codes, km.WEIGHT_CODES)
+    wdnl, _, _, sup = km.code_sweep_from_weights(codes[pick], cur[pick], LSB_SPEC,
+                                                 max_superposition_lsb=np.inf)
+    emit("weights_dnl_lsb", wdnl)
     emit("superposition_err_lsb", sup)
-    emit("dnl_max_lsb", dnl)
-    emit("gain_err_pct", gerr)
-
-
-def post_sweep_full(d):
-    data = km.whole_codes(km.read_columns(os.path.join(d, "sweep.txt"), 2))
-    dnl, gerr, lsb = km.code_sweep(data[:, 0], data[:, 1], LSB_SPEC)
-    emit("i255_ma", data[-1, 1] * 1e3)
-    emit("lsb_ua", lsb * 1e6)
-    emit("dnl_max_lsb", dnl)
-    emit("gain_err_pct", gerr)
 
 
 def post_calib(d):
@@ -114,7 +119,6 @@ def post_r7(d):
 
 
 POSTS = {"loop": post_loop, "settle": post_settle, "sweep": post_sweep,
-         "sweep_full": post_sweep_full,
          "calib": post_calib, "r7": post_r7}
 
 
