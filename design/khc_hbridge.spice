@@ -4,7 +4,7 @@
 * FOOT is the drain of the pass device (khc_sense); the loop sets its current.
 *
 *   RUN SIGN | HA HB LA LB
-*    0   x   | on on  -  -    freewheel: coil shorted to VBR (reset, calibration)
+*    0   x   | on on  -  -    freewheel: coil shorted to VBR, FOOT held at VBR
 *    1   0   | on  -  -  on   VBR -> HA -> COILA -> coil -> COILB -> LB -> FOOT
 *    1   1   |  - on on  -    VBR -> HB -> COILB -> coil -> COILA -> LA -> FOOT
 *
@@ -26,11 +26,6 @@
 * VBR 0.12 V, 27 C); 1113 ohm*um ss_hot (1.08 V, VBR 0.10 V, 105 C).
 *   switches W = 4000u in 800 fingers of 5u: 0.19 ohm tt, 0.28 ohm ss_hot
 *   (limits 0.22 / 0.38 ohm); the 10-15% margin is for the finger metal.
-*   clamps: dpantenna 4 x 150u x 150u (90000 um2) per node. The kit model
-*   limits the forward current by high injection (ik) and rs, so the area is
-*   set by the 20 mA point: 0.80 V at 27 C, 0.90 V at -40 C, 0.68 V at 105 C
-*   (benches/blocks/khc_hbridge_dio.sp, dio_tt). Zero-bias capacitance about
-*   74 pF per clamp (cj of dparea), to VBR.
 *
 * Simulated (benches/blocks/khc_hbridge_tr.sp at tt, ss_hot, ff_cold;
 * khc_hbridge_r7.sp at tt, ss_cold, ff_hot; khc_hbridge_dc.sp at the five
@@ -47,11 +42,6 @@
 *   VDD: static 0.17 uA (tt), 0.055 (ss_hot), 0.72 (ff_cold), 2.7-3.0
 *   (ff_hot) [dc]; charge per reversal 13.3 pC, per RUN fall 6.0 pC, per RUN
 *   rise 6.8 pC (tt) [tr].
-*   R7 at 20 mA, node extremes (limit -0.7 ... +1.5 V) [r7]:
-*     RUN falls:   tt 0.076..0.181 (FOOT -0.007); ss_cold, ff_hot within
-*                  -0.010..0.21 V.
-*     VDD to 0 in 100 ns: tt COILA -0.17..0.65, COILB -0.13..0.89, FOOT
-*                  0..0.09; ss_cold -0.19..0.98; ff_hot -0.15..0.78 V.
 
 * -- logic cells of the drivers (LV devices, L = 0.13u) ----------------------
 * 2-input NAND: series NMOS doubled to match the single PMOS pull-up
@@ -96,6 +86,23 @@ XN2 S sn VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XPS SIGNN SIGN VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
 XNS SIGNN SIGN VSS VSS sg13_lv_nmos w=1u   l=0.13u ng=1
 
+* FOOT held at VBR in freewheel. Without it the pass pulls FOOT to 0 V
+* while LA and LB are open, and the low switch that closes at the CAL exit
+* puts that 0.1 V step across the coil and the nodes' few pF: a 99 uA peak
+* at code 0 (r7_reset.sp, tt, with the 64 fF clamps). The pass carries
+* about 39 uA at VG0 in CAL; 10/0.13 um (about 80 ohm at tt, 110 ohm at
+* ss_hot) drops 3-5 mV on it. Off in run, where its leakage flows into the
+* sense device beside the coil current, not through it.
+* Its gate falls through an RC of about 1 us (0.5 Mohm rhigh, 2 pF), so
+* that the pass's 39 uA moves from the switch to the coil over many periods
+* of the coil with the nodes' capacitance (about 0.1 us); a fast release
+* rang to 100 uA (r7_reset.sp, tt).
+XPR RUNN RUN VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
+XNR RUNN RUN VSS VSS sg13_lv_nmos w=1u   l=0.13u ng=1
+XRPF RUNN PFG VSS rhigh w=0.5u l=180u
+XCPF PFG VSS cap_cmim w=36u l=36u
+XPF VBR PFG FOOT VSS sg13_lv_nmos w=10u l=0.13u ng=2
+
 * leg A (LA on for RUN & SIGN)
 XNAA RUN SIGN  NA        VDD VSS khc_hb_nand2
 XNHA RUN SIGN  SLA PHA   VDD VSS khc_hb_nand3
@@ -120,9 +127,17 @@ XHB VBR   GHB COILB VSS sg13_lv_nmos w=4000u l=0.13u ng=800
 XLA COILA GLA FOOT  VSS sg13_lv_nmos w=4000u l=0.13u ng=800
 XLB COILB GLB FOOT  VSS sg13_lv_nmos w=4000u l=0.13u ng=800
 
-* clamps to VBR (p+ anode at the node, n-well cathode at VBR); need no VDD.
-* m=4: four equal 150u x 150u diodes, no mismatch model
-XCA COILA VBR dpantenna l=150u w=150u m=4
-XCB COILB VBR dpantenna l=150u w=150u m=4
-XCF FOOT  VBR dpantenna l=150u w=150u m=4
+* clamps to VBR: the kit's p+/n-well pad diode (anode at the node, n-well
+* at VBR), built for amperes, so it needs no VDD and little area. Each must
+* take the coil's 20 mA while 1/2 L I^2 = 2 nJ drains into VBR, about
+* 200 ns at (VBR + 1 V)/10 uH. 20 mA gives 1.06 V at -40 C, 1.00 V at 27 C,
+* 0.92 V at 105 C (benches/blocks/khc_hbridge_dio.sp), so a node stays
+* below VBR + 1.1 V, inside R7's +1.5 V. 64 fF per node at 0.1 V reverse
+* (khc_hbridge_dio.sp, tt 27 C). The kit's cell is 17.8 x 37.1 um, 660 um2
+* per clamp, 0.002 mm2 for the three, against 0.27 mm2 and 74 pF per node
+* of the four 150 x 150 um dpantenna diodes of the first cut, which only
+* bought a 0.8 V drop and made the coil ring at 3.7 MHz after each CAL exit.
+XCA VBR COILA VSS diodevdd_4kv
+XCB VBR COILB VSS diodevdd_4kv
+XCF VBR FOOT  VSS diodevdd_4kv
 .ends khc_hbridge

@@ -8,6 +8,8 @@
 .temp 27
 .include design/khc_hbridge.spice
 .lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
 .lib cornerDIO.lib dio_tt
 Vdd vdd 0 {vdd}
 Vbr vbr 0 {vbr}

@@ -1,11 +1,14 @@
-* khc_hbridge clamp: forward voltage of one clamp (dpantenna 150 um x 150 um,
-* m = 4, as XCA/XCB/XCF in the block) at 20 mA, at -40, 27 and 105 C.
+* khc_hbridge clamp: forward voltage and capacitance of one clamp
 * Model: dio_tt; for another corner set the .lib line (dio_ss/dio_ff).
 * Run from the repository root: PDK=ihp-sg13g2 ngspice -b benches/blocks/khc_hbridge_dio.sp
 .temp 27
 .lib cornerDIO.lib dio_tt
+* one clamp as in khc_hbridge (VBR = 0 here), forward at 20 mA
 Id 0 a 20m
-XD1 a 0 dpantenna l=150u w=150u m=4
+XD1 0 a 0 diodevdd_4kv
+* the same clamp reverse biased by 0.1 V, for its capacitance
+Vr k 0 dc 0.1 ac 1
+XD2 0 k 0 diodevdd_4kv
 .control
 set num_threads=1
 foreach t -40 27 105
@@ -13,5 +16,9 @@ foreach t -40 27 105
  op
  echo "vf_20ma_at_$t = $&v(a)"
 end
+set temp=27
+ac lin 1 1meg 1meg
+let cnode = -imag(i(vr))/(2*pi*1e6)
+echo "c_node_f = $&cnode"
 .endc
 .end

@@ -9,6 +9,8 @@
 .include design/khc_hbridge.spice
 .include sg13g2_stdcell.spice
 .lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
 .lib cornerDIO.lib dio_tt
 .options method=gear reltol=1e-4
 Vdd vdds 0 pwl(0 {vdd} 1u {vdd} 1.1u {vdd*(1-vddloss)})

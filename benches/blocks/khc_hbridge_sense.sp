@@ -7,6 +7,9 @@
 .temp 27
 .include design/khc_hbridge.spice
 .lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.lib cornerDIO.lib dio_tt
 Vdd vdd 0 {vdd}
 Vg g 0 0
 X1 g s vdd 0 khc_hb_sense

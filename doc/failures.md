@@ -158,8 +158,9 @@ Figures name the deck and corner that showed them.
   stepping, then the transient operating point) after the trim search, tt.
 - Cause: at code 0 the loop drives the pass gate to its lower rail with no
   current anywhere in the sense path.
-- Fix: the sweep runs codes 1 to 255, which are all that its two figures
-  use; code 0 is measured in transient by the calib bench.
+- Fix: the sweep comes down to code 0 from code 1 as the last point of one
+  DC sweep, which starts it from the solution at code 0.5 (benches/sweep.sp;
+  11.5 uA at tt, schematic).
 
 ### A DC sweep over every code too slow for CI
 - Failed: the sweep bench over codes 1-255 ran past signoff's 30-minute
@@ -168,10 +169,52 @@ Figures name the deck and corner that showed them.
 - Cause: most points of the DC sweep fall back to gmin stepping, the
   calibration's comparator latch and the limiter's comparator being
   bistable or near it; quarter-code steps did not help (2.6 s a code).
-- Fix: the CI bench measures codes 1, 2, 3, 4, 8, ..., 128 and 255 and
-  builds every code from the bit weights, checking the superposition
-  against the simulated code 255 (0.042 LSB at tt); the sweep over every
-  code is `make sweep-full`, with its figures recorded in runs/.
+- Fix, first: the CI bench measured codes 1, 2, 3, 4, 8, ..., 128 and 255
+  and built every code from the bit weights; that estimate was refused at
+  ss_hot and ff_hot, where the superposition missed the simulated code 255
+  by 0.16 and 1.66 LSB.
+- Fix, kept: one DC sweep from code 255 down to 0 in half codes after the
+  trim search (benches/sweep.sp), each point starting from the one before,
+  the code's bits moving linearly between neighbouring codes on the pins.
+  About 9 minutes at tt on one core (signoff sim, schematic), every code
+  measured and code 0 converged as the last point (11.5 uA at tt). Most of
+  the time goes into dynamic gmin stepping at a few code steps, about a
+  thousand Newton iterations each; finer steps, a larger itl2, rshunt and
+  gmin did not reduce it (operating-point runs of the sweep deck at tt).
+
+### H-bridge clamps: 0.27 mm2 and a ringing coil
+- Failed: the clamps from COILA, COILB and FOOT to VBR were four
+  150 x 150 um dpantenna diodes each, 0.27 mm2 and about 74 pF per node;
+  after the CAL exit at code 0 the coil rang at 3.7 MHz with a Q near 50,
+  +-40 uA decaying over 10 us (calib, tt, schematic).
+- Cause: the dpantenna model limits its forward current by high injection,
+  so 20 mA at 0.8 V took that area, while R7 allows the nodes 1.5 V.
+- Fix: the kit's p+/n-well pad diode (diodevdd_4kv), 660 um2 and 64 fF per
+  node, 1.06 V at 20 mA at -40 C (benches/blocks/khc_hbridge_dio.sp);
+  R7's node extremes -0.25 ... +1.10 V (r7_reset.sp, tt, schematic).
+
+### CAL exit at code 0: 99 uA with the small clamps
+- Failed: with the small clamps the coil current peaked at 99 uA after the
+  CAL exit at code 0 (r7_reset.sp, tt, schematic), against the review's
+  78 uA; with the large clamps it had been 67 uA.
+- Cause: in freewheel the pass pulls FOOT to 0 V, and the low switch that
+  closes at the exit steps COILB from VBR to FOOT; the large clamps had
+  shared that charge between FOOT and COILB.
+  A switch that held FOOT at VBR in freewheel gave 100 uA as well: it
+  carried the pass's 39 uA at VG0, and its fast release moved that current
+  into the coil in a few ns, which rang.
+- Fix: FOOT held at VBR in freewheel by a 10/0.13 um switch whose gate
+  falls through an RC of about 1 us (rhigh and cmim): 20.7 uA at tt
+  (r7_reset.sp, schematic).
+
+### H-bridge block deck: a static point above VDD
+- Seen: the first operating point of benches/blocks/khc_hbridge_dc.sp (run,
+  SIGN = 0, tt) reads -4.66 uA from VDD with the pad-diode clamps: the
+  node PLB sits at 1.203125 V, above VDD, whatever the tolerances and gmin.
+  It goes when either coil clamp is removed, and the other two points of
+  the deck read 156-168 nA.
+- Not mended: no transient shows it; the power bench's VDD current at code
+  255 is unchanged (317.1 uA, power, tt, schematic).
 
 ## Found by the first mismatch runs (open, in signoff/pending)
 
