@@ -96,13 +96,14 @@ XIE1 ENIB ENI VDD VSS khc_ota_inv
 * ---------------- bias (all from the 10 uA at IB)
 * IB diode, L = 1 um like every mirror of VBP; VSG about 0.6 V
 XMB0  IB   IB   VDD VDD sg13_lv_pmos w=5u l=1u
-* 1.8 uA into the sink diode: VBN for the folding sinks (same W/L as them)
+* 1.8 uA into the sink diode: VBN for the folding sinks (10 fingers of
+* theirs, so the sinks run at 8/10 of it)
 XMBN1 VBN  IB   VDD VDD sg13_lv_pmos w=0.9u l=1u
-XMBN2 VBN  VBN  VSS VSS sg13_lv_nmos w=6u l=30u
-* cascode gate of the PMOS load: a narrow long diode at ~0.5 uA puts VBPC
-* near 0.35 V, leaving XMP1/2 about 0.38 V of VSD (khc_ota_ac.sp, tt)
+XMBN2 VBN  VBN  VSS VSS sg13_lv_nmos w=80u l=16u ng=10
+* cascode gate of the PMOS load: a narrow long diode at ~0.5 uA (3 sink
+* fingers) puts VBPC near 0.35 V, leaving XMP1/2 0.3-0.45 V of VSD
 XMBC1 VBPC VBPC VDD VDD sg13_lv_pmos w=0.15u l=4u
-XMBC2 VBPC VBN  VSS VSS sg13_lv_nmos w=1.8u l=30u
+XMBC2 VBPC VBN  VSS VSS sg13_lv_nmos w=24u l=16u ng=3
 
 * ---------------- input switches (NMOS: inputs are 0-40 mV, gate at VDD)
 * 2/0.13 um: a few hundred ohms, no DC current -> no offset, ~2 nV/rtHz
@@ -113,25 +114,33 @@ XSC INP CAL  INNG VSS sg13_lv_nmos w=2u l=0.13u
 * ---------------- first stage
 * tail 1.86 uA (VBP mirror 0.16 of the IB diode)
 XMT  CS  IB   VDD VDD sg13_lv_pmos w=0.8u l=1u
-* input pair in its own n-well (bulk = CS): W/L = 10 at 0.93 uA is near weak
-* inversion, gm1 = 21.9 uS (sets GBW with Cc); 640 um2 each for offset and
-* 1/f noise; VSD 0.13 V with the inputs at 0 V (CS 0.357 V, X 0.228 V)
-XM1  X1  INPG CS  CS  sg13_lv_pmos w=80u l=8u ng=8
-XM2  X2  INNG CS  CS  sg13_lv_pmos w=80u l=8u ng=8
-* folding sinks 2 uA each, long (L = 30 um) and at gm/Id ~ 8 to keep their
-* noise and offset share low
-XMS1 X1  VBN  VSS VSS sg13_lv_nmos w=6u l=30u
-XMS2 X2  VBN  VSS VSS sg13_lv_nmos w=6u l=30u
-* regulated cascodes: the NMOS at X has poor ro at VDS ~0.23 V, so each
-* cascode gate is driven by a one-transistor booster (gain ~30); the
-* booster's VGS (long, weak inversion) also sets X at 0.23 V
-XMB1 G1  X1   VSS VSS sg13_lv_nmos w=2u l=2u
-XMB2 G2  X2   VSS VSS sg13_lv_nmos w=2u l=2u
+* input pair in its own n-well: W/L = 10 at 0.93 uA is near weak inversion,
+* gm1 = 22 uS (sets GBW with Cc); 640 um2 each for offset and 1/f noise.
+* The well is tied to VDD, not to CS: the body effect lifts CS by 0.12-0.15 V
+* and gives the pair 0.2-0.26 V of VSD at inputs of 0-40 mV. With bulk = CS
+* the pair sat at 0.11-0.13 V, at the edge of saturation, and its mismatched
+* gds turned the 15 mV common-mode step from code 64 to code 255 into an
+* offset change (loop gain 60-80 dB at ff_hot with mismatch)
+XM1  X1  INPG CS  VDD sg13_lv_pmos w=80u l=8u ng=8
+XM2  X2  INNG CS  VDD sg13_lv_pmos w=80u l=8u ng=8
+* folding sinks 1.7 uA each, W/L = 4 so that they stay saturated at
+* VDS = X = 0.13 V at ff_hot, where the long NMOS VT falls to 75 mV (W/L =
+* 0.2 needed 0.29 V there and sat in triode); 1024 um2 for offset and 1/f
+XMS1 X1  VBN  VSS VSS sg13_lv_nmos w=64u l=16u ng=8
+XMS2 X2  VBN  VSS VSS sg13_lv_nmos w=64u l=16u ng=8
+* regulated cascodes: the sink and the cascode share Y1 - VSS, which is
+* only 0.24 V at ff_hot (VGS of XMD), so each cascode gate is driven by a
+* one-transistor booster (gain 30-60); the booster's VGS sets X at 0.13 V
+* (ff_hot) to 0.29 V (ss_cold), about half of Y1
+XMB1 G1  X1   VSS VSS sg13_lv_nmos w=4u l=6u
+XMB2 G2  X2   VSS VSS sg13_lv_nmos w=4u l=6u
 XMBL1 G1 IB   VDD VDD sg13_lv_pmos w=1u l=6.7u
 XMBL2 G2 IB   VDD VDD sg13_lv_pmos w=1u l=6.7u
-XMC1 Y1  G1   X1  VSS sg13_lv_nmos w=4u l=2u
-XMC2 Y2  G2   X2  VSS sg13_lv_nmos w=4u l=2u
-* cascoded PMOS mirror load, 1.07 uA per side; diode side Y2 (INN side), so
+* cascode at L = 1 um: its higher VT lifts G1, which gives the booster
+* 0.18 V of VDS at ff_hot (0.17 V with L = 4 um, gain 28)
+XMC1 Y1  G1   X1  VSS sg13_lv_nmos w=16u l=1u
+XMC2 Y2  G2   X2  VSS sg13_lv_nmos w=16u l=1u
+* cascoded PMOS mirror load, 0.78 uA per side; diode side Y2 (INN side), so
 * Y1 falls when INP rises and the NMOS second stage makes OUT rise;
 * L = 16 um keeps their 1/f share down
 XMP1  P1 Y2   VDD VDD sg13_lv_pmos w=4u l=16u
@@ -272,43 +281,55 @@ XSWA DB  BAL  Y1  VSS sg13_lv_nmos w=0.3u l=0.13u
 XDWA Y1  BALB Y1  VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * ---------------- trim
-* reference 64 units: a long PMOS on VBP (tracks the tail) into a 64-finger
-* NMOS diode; unit = one 0.3/18 um finger, about 0.80 nA at the folding node:
-* LSB = I_unit / gm1 = 36.6 uV (khc_ota_trim.sp, tt)
-XMTR TR IB   VDD VDD sg13_lv_pmos w=0.15u l=8.6u
-XMTD TR TR   VSS VSS sg13_lv_nmos w=19.2u l=18u ng=64
-* binary sinks, built of unit fingers
-XMT0 D0 TR VSS VSS sg13_lv_nmos w=0.3u l=18u ng=1
-XMT1 D1 TR VSS VSS sg13_lv_nmos w=0.6u l=18u ng=2
-XMT2 D2 TR VSS VSS sg13_lv_nmos w=1.2u l=18u ng=4
-XMT3 D3 TR VSS VSS sg13_lv_nmos w=2.4u l=18u ng=8
-XMT4 D4 TR VSS VSS sg13_lv_nmos w=4.8u l=18u ng=16
-XMT5 D5 TR VSS VSS sg13_lv_nmos w=9.6u l=18u ng=32
-* half cell: two unit fingers in series (0.487 x unit at tt; a single
-* L = 36 um device gives 0.69 because of the halo implants)
-XMTH  DH  TR DHS VSS sg13_lv_nmos w=0.3u l=18u
-XMTH2 DHS TR VSS VSS sg13_lv_nmos w=0.3u l=18u
-* bit k on: its sink joins node PM; off: its current is dumped to VDD
+* reference 64 units: an NMOS copy of the folding-sink bias (VBN, from the
+* same kind of VBP mirror as the tail, so it tracks the tail) sinks about
+* 50 nA from a 64-finger PMOS diode; unit = one 0.3/18 um PMOS finger,
+* about 0.8 nA into the folding node: LSB = I_unit / gm1.
+* PMOS because the long NMOS fingers have VT near 65 mV at ff_hot: an NMOS
+* diode at 0.8 nA a finger sat at VDS = VGS = 22 mV there, out of
+* saturation, and its copies ran at 2.4 times the unit (LSB 87-105 uV);
+* the PMOS diode keeps VSG at 5 Ut or more at every corner.
+* XMTR keeps the 8 um fingers of the VBN diode (4 um here) and only grows L:
+* no narrow-width shift in its ratio.
+XMTR TR VBN  VSS VSS sg13_lv_nmos w=8u l=58u
+XMTD TR TR   VDD VDD sg13_lv_pmos w=38.4u l=18u ng=128
+* binary sources, built of unit fingers
+XMT0 D0 TR VDD VDD sg13_lv_pmos w=0.3u l=18u ng=1
+XMT1 D1 TR VDD VDD sg13_lv_pmos w=0.6u l=18u ng=2
+XMT2 D2 TR VDD VDD sg13_lv_pmos w=1.2u l=18u ng=4
+XMT3 D3 TR VDD VDD sg13_lv_pmos w=2.4u l=18u ng=8
+XMT4 D4 TR VDD VDD sg13_lv_pmos w=4.8u l=18u ng=16
+XMT5 D5 TR VDD VDD sg13_lv_pmos w=9.6u l=18u ng=32
+* half cell: two unit fingers in series
+XMTH  DHS TR VDD VDD sg13_lv_pmos w=0.3u l=18u
+XMTH2 DH  TR DHS VDD sg13_lv_pmos w=0.3u l=18u
+* dump node DM: a copy of the booster and its load holds DM at the level
+* of X, so that every off switch between DM and PM or X sees a few mV.
+* Dumped into VSS (or VDD, first cut), the off 0.13 um switches leaked
+* about 1 nA each into PM at ff_hot, as much as a unit.
+XMDB DM IB   VDD VDD sg13_lv_pmos w=1u l=6.7u
+XMDM DM DM   VSS VSS sg13_lv_nmos w=4u l=6u
+* bit k on: its source joins node PM; off: its current goes to DM
 XST0 D0 T0 PM VSS sg13_lv_nmos w=0.3u l=0.13u
 XST1 D1 T1 PM VSS sg13_lv_nmos w=0.3u l=0.13u
 XST2 D2 T2 PM VSS sg13_lv_nmos w=0.3u l=0.13u
 XST3 D3 T3 PM VSS sg13_lv_nmos w=0.3u l=0.13u
 XST4 D4 T4 PM VSS sg13_lv_nmos w=0.3u l=0.13u
 XST5 D5 T5 PM VSS sg13_lv_nmos w=0.3u l=0.13u
-XSD0 D0 T0B VDD VSS sg13_lv_nmos w=0.3u l=0.13u
-XSD1 D1 T1B VDD VSS sg13_lv_nmos w=0.3u l=0.13u
-XSD2 D2 T2B VDD VSS sg13_lv_nmos w=0.3u l=0.13u
-XSD3 D3 T3B VDD VSS sg13_lv_nmos w=0.3u l=0.13u
-XSD4 D4 T4B VDD VSS sg13_lv_nmos w=0.3u l=0.13u
-XSD5 D5 T5B VDD VSS sg13_lv_nmos w=0.3u l=0.13u
+XSD0 D0 T0B DM  VSS sg13_lv_nmos w=0.3u l=0.13u
+XSD1 D1 T1B DM  VSS sg13_lv_nmos w=0.3u l=0.13u
+XSD2 D2 T2B DM  VSS sg13_lv_nmos w=0.3u l=0.13u
+XSD3 D3 T3B DM  VSS sg13_lv_nmos w=0.3u l=0.13u
+XSD4 D4 T4B DM  VSS sg13_lv_nmos w=0.3u l=0.13u
+XSD5 D5 T5B DM  VSS sg13_lv_nmos w=0.3u l=0.13u
 XSTH DH HALF  QH  VSS sg13_lv_nmos w=0.3u l=0.13u
-XSDH DH HALFB VDD VSS sg13_lv_nmos w=0.3u l=0.13u
-* sign: a sink on X2 raises Y1 and lowers OUT (positive correction), so the
-* magnitude goes to X2 when T6 = 1 and the half cell to the other side
-XSS1 PM T6  X2 VSS sg13_lv_nmos w=0.3u l=0.13u
-XSS2 PM T6B X1 VSS sg13_lv_nmos w=0.3u l=0.13u
-XSH1 QH T6  X1 VSS sg13_lv_nmos w=0.3u l=0.13u
-XSH2 QH T6B X2 VSS sg13_lv_nmos w=0.3u l=0.13u
+XSDH DH HALFB DM  VSS sg13_lv_nmos w=0.3u l=0.13u
+* sign: a source into X1 raises Y1 and lowers OUT (positive correction), so
+* the magnitude goes to X1 when T6 = 1 and the half cell to the other side
+XSS1 PM T6  X1 VSS sg13_lv_nmos w=0.3u l=0.13u
+XSS2 PM T6B X2 VSS sg13_lv_nmos w=0.3u l=0.13u
+XSH1 QH T6  X2 VSS sg13_lv_nmos w=0.3u l=0.13u
+XSH2 QH T6B X1 VSS sg13_lv_nmos w=0.3u l=0.13u
 .ends khc_ota
 
 * minimum inverter for the block's own complements

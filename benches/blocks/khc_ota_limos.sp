@@ -1,0 +1,41 @@
+khc_ota unit test: trip point of the coil-current limiter against full scale (tt)
+* Run from the repository root (with the kit's .spiceinit there):
+*   PDK=ihp-sg13g2 ngspice -b benches/blocks/khc_ota_limos.sp
+* For mismatch, use the corner's _mismatch .lib sections and set a seed
+* (.option seed=N); one seed is one sample.
+* The OTA alone, INP (VR) at 20.1 mV (full scale), KGND at 0 V, trim 0. INN
+* (VS) swept from VR to 1.4 x VR in 4000 steps; the comparator trips where
+* LZ falls through VDD/2. Prints VRL, the VS of the trip, the trip's ratio to
+* VR and its margin above VR in mV (the limiter's own offset included).
+.param vdd=1.2
+.temp 27
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include design/khc_ota.spice
+Vdd vdd 0 {vdd}
+Ib ib 0 10u
+Rib ib 0 100meg
+Vinp inp 0 20.1m
+Vinn inn 0 20.1m
+Cl out 0 3.5p
+Vz z 0 0
+XO inp inn out ib z z z z z z z z z z 0 vg0 vdd 0 khc_ota
+* VG0 as khc_bias makes it: an 18/0.13 um NMOS diode at one DAC unit
+Ig0 vdd vg0 394n
+XG0 vg0 vg0 0 0 sg13_lv_nmos w=18u l=0.13u ng=4
+.control
+set num_threads=1
+op
+let vrl_mv = v(xo.vrl)*1e3
+print vrl_mv
+let vh = v(vdd)/2
+set svh = $&vh
+dc Vinn 20.1m 28.14m 2.01u
+meas dc vs_trip when v(xo.lz)=$svh fall=1
+let lim_trip_mv = vs_trip*1e3
+let lim_trip_ratio = vs_trip/20.1m
+let lim_margin_mv = (vs_trip - 20.1m)*1e3
+print lim_trip_mv lim_trip_ratio lim_margin_mv
+.endc
+.end
