@@ -30,28 +30,33 @@
 * Figures (ngspice 45, one thread; decks in benches/blocks/, each corner =
 * the same deck with that corner's .lib, .temp, vdd and vbr lines as in
 * signoff/corners.toml; VG0 from an 18/0.13 um x 4 NMOS diode at 394 nA):
-*   tt 1.2 V 27 C (khc_ota_ac.sp, khc_ota_a0.sp, khc_ota_trim.sp,
-*   khc_ota_loop.sp):
-*     A0 = 106.3 / 109.5 / 109.9 / 106.5 / 97.6 dB at OUT = 0.26 / 0.41 /
-*     0.61 / 0.81 / 1.01 V; GBW 325 kHz (3.5 pF load), phase there -93 deg;
-*     second-stage gm 4.24 mS at 170 uA; input noise 13.4 uV rms 1 Hz-30 kHz
-*     (flicker of XMP1/2, XM1/2, XMS1/2 dominates); supply 194.1 uA in run
-*     mode (incl. the 10 uA IB diode), 201.4 uA with BAL = 1 (khc_ota_cal.sp);
-*     servo offset 6.33 uV;
-*     trim LSB 36.6 uV, bits 2.00/4.00/8.01/16.02/32.05 LSB, M = 63 gives
-*     +-2.31 mV, HALF = -0.49 LSB (opposite sign);
-*     loop PM (khc_sense, coil, 0.22 ohm switches, bond wires, VBR 120 mV):
-*     code 1 88.8 deg (fc 0.77 kHz), code 255 73.8 deg (fc 38.7 kHz);
-*     VG0R (18/0.13 um x 2 NMOS diode at 394 nA) = 0.2517 V.
-*   ss_hot (khc_ota_loop.sp, khc_ota_ac.sp): PM 89.8 / 79.5 deg (code 1 /
-*     255, fc 16 kHz); A0 91.7 dB at OUT = 0.61 V; GBW 241 kHz.
-*   ff_cold (khc_ota_loop.sp, khc_ota_ac.sp): PM 88.1 / 74.0 deg (fc
-*     56 kHz); A0 118.7 dB; GBW 454 kHz.
-*   CAL (khc_ota_cal.sp, tt; offset made by a current sink on X1): residual
+*   khc_ota_ac.sp and khc_ota_trim.sp at the five corners (A0 at OUT =
+*   0.61 V; noise 1 Hz-30 kHz; supply in run mode incl. the IB diode):
+*     tt: A0 123.5 dB, GBW 323 kHz (phase there -95 deg), gm2 4.24 mS,
+*       noise 13.7 uV rms, supply 194.1 uA, servo offset 6.0 uV, trim LSB
+*       36.0 uV, bits 2.00/4.00/7.99/15.98/31.95 LSB, M = 63 +-2.27 mV,
+*       HALF -0.50 LSB
+*     ss_hot: A0 112.4 dB, GBW 247 kHz, gm2 3.78 mS, noise 17.0 uV, supply
+*       191.8 uA, trim LSB 44.6 uV, M = 63 +-2.81 mV
+*     ff_cold: A0 124.1 dB, GBW 442 kHz, gm2 4.85 mS, noise 11.0 uV, supply
+*       197.2 uA, trim LSB 29.3 uV, M = 63 +-1.83 mV
+*     ss_cold: A0 117.8 dB, gm2 5.21 mS, noise 11.5 uV, supply 191.1 uA,
+*       trim LSB 36.7 uV (the deck's 0 dB crossing is not read there)
+*     ff_hot: A0 85.9 dB, GBW 301 kHz, gm2 3.56 mS, noise 16.7 uV, supply
+*       197.5 uA, trim LSB 42.7 uV, bits 1.94/3.81/7.55/15.05/30.03 LSB,
+*       M = 63 +-2.52 mV
+*   In the regulator (benches/review/ota_gain.sp, codes 64 and 255, trim
+*   word 0): 87.6 dB ff_hot (86.9-88.1 over 6 seeds), 106.7 dB ss_hot
+*   (102.7-118.4), 111.8 dB tt (108.3 or more).
+*   Loop (signoff loop, tt): PM 90.1 deg at code 1 (fc 0.80 kHz), 75.1 deg
+*   at code 255 (fc 38.9 kHz); VG0R = 0.2517 V.
+*   CAL (khc_ota_cal.sp, tt, earlier first stage, not re-run; offset made
+*     by a current sink on X1): residual
 *     +1.9 LSB then -0.1 LSB; after the second BAL release OUT crosses VG0
 *     after 0.62 us and sits 1.40 mV below VG0 at 2 us (+24.8 mV above it
 *     2 us after the +1.9 LSB release).
-*   CAL exit into the code-0 loop (khc_ota_calexit.sp, tt): VG 0.2641 V at
+*   CAL exit into the code-0 loop (khc_ota_calexit.sp, tt, earlier first
+*     stage, not re-run): VG 0.2641 V at
 *     exit (VG0 0.2645 V), a spike to 0.354 V within 1 ns, peak coil current
 *     23 uA, 20 uA at 34 us after exit.
 * Current limiter (review R8), khc_ota + khc_sense + khc_hbridge with ideal

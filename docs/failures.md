@@ -47,6 +47,34 @@ Figures name the deck and corner that showed them.
   matched drains, 0.3 um switches with half-size dummies: OUT crosses VG0
   1.15 us after BAL falls.
 
+### khc_ota: loop gain 60-80 dB at ff_hot with mismatch
+- Failed: the OTA's gain read from the loop's own error between codes 64
+  and 255 (benches/review/ota_gain.sp, trim word 0, schematic) was 87.4 dB
+  at ff_hot nominal and 60.0-79.9 dB over 6 seeds; 77.7-82.5 dB at tt with
+  2 seeds.
+- Cause: two devices of the first stage out of saturation. The input pair
+  (bulk = CS) had 0.11-0.13 V of VSD, and its gds, mismatched, turned the
+  15 mV common-mode step between the two codes into an offset change. The
+  folding sinks (W/L = 0.2) needed 0.29 V of VDS at ff_hot, where the long
+  NMOS VT is 75 mV, and sat at 0.13 V (gm/gds = 1).
+- Fix: the pair's well tied to VDD (0.24-0.26 V of VSD), sinks at W/L = 4
+  and 1.7 uA, booster 4/6 um and cascode 16/1 um: 86.9-88.1 dB at ff_hot
+  (6 seeds), 102.7-118.4 dB at ss_hot (6 seeds), 108.3 dB or more at tt (6
+  seeds). The stack under Y1 (0.24 V at ff_hot) still holds ff_hot under
+  the 95 dB target.
+
+### khc_ota: trim LSB 87-105 uV at ff_hot
+- Failed: trim LSB 87.1-90.1 uV at ff_hot against 36.6 uV at tt
+  (benches/blocks/khc_ota_ac.sp, schematic).
+- Cause: the NMOS reference diode at 0.8 nA a finger had VGS = VDS = 22 mV
+  at ff_hot, out of saturation, so its saturated copies carried 2.4 times
+  the unit. A second error showed once the reference was fixed: the off
+  0.13 um switches leaked about 1 nA each into the folding node at ff_hot,
+  because the off units were dumped to a rail.
+- Fix: PMOS units and a 128-finger PMOS diode (VSG 0.17-0.41 V), the
+  reference current from a VBN copy, and a dump node held at X's level:
+  29.1-44.6 uV over the five corners (benches/blocks/khc_ota_trim.sp).
+
 ### khc_comp: 1 mV decisions inverted
 - Failed: +-1 mV decisions came out inverted at tt, each flipping the
   previous state; large inputs decided right (an earlier cut of khc_comp,
@@ -181,8 +209,19 @@ Figures name the deck and corner that showed them.
 - Cause: the limiter's threshold sits 11 % (2.2 mV) above the full-scale
   VS, and its comparator's input pair (8/1 um) has an offset sigma near
   2 mV.
-- Fix to try: a larger input pair and a wider margin, keeping the reversal
-  peak under 25 mA.
+- Tried (benches/blocks/khc_ota_limos.sp, 20 seeds at tt; the VBR step of
+  benches/review/r8_vbr_step.sp at ff_cold): the comparator's own offset is
+  2.86 mV sigma as drawn (8/1 um pair, 2/1.5 um mirror). A 32/4 um pair
+  with the same mirror gives 2.2 mV, so the mirror and the second stage
+  dominate. A 32/4 um pair with a 4/6 um mirror gives 0.76 mV and a 25.3 mA
+  peak; a 64/8 um pair with an 8/16 um mirror gives 0.30 mV, but the peak
+  rises to 29.8 mA (reversal 27.5 mA at ff_cold), because the mirror's
+  pole moves to a few MHz while the coil current rises 14 mA/us. The
+  margin at ff_cold is only 1.1-1.3 mV (VR(FS) 14.3 mV there), so neither
+  meets 4 sigma and the peak limit together; none was kept.
+- Fix to try: a faster comparator at low offset (more tail current, which
+  the OTA's 200 uA budget does not leave) or a faster output push, so that
+  the trip can move up while the peak stays under 25 mA.
 
 ### Calibration residual of up to 6 trim LSBs with mismatch
 - Failed: the code-0 / code-4 residual after the calibration reached
