@@ -75,6 +75,8 @@ XCG0  VG0    VSS   cap_cmim w=36.5u l=36.5u
 * node C down against a kit resistor from VDD; C falls through the first
 * inverter's threshold near VDD/2 when IBIAS/2 * R > VDD/2 ----
 XMN4  C      NG    VSS VSS sg13_lv_nmos w=18u  l=24u ng=1
+* third terminal on VSS (substrate under the poly); the OSDI vmax warning
+* on XRC shows only on gmin-stepping trial points (vmax = 9.9e9 V)
 XRC   VDD    C     VSS rppd w=0.5u l=495u
 XI1P  C1     C     VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1
 XI1N  C1     C     VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1

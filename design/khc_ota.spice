@@ -202,6 +202,12 @@ XRL28 RL27 VDD KGND VSS sg13_lv_nmos w=4.65u l=0.6u
 * narrow width; the stack stays within 0.9 %). The limiter's sources take
 * VBP through rhigh + cmim to VDD: OUT's swing kicks VBP through XML's gate
 * by 20-40 mV, which moved VRL and released the limiter early.
+* Third terminal of every rppd / rhigh here: the substrate under the poly
+* (the r3_cmc model's control node), tied to VSS as the kit intends. The
+* OSDI line "V(i1,c) voltage is greater than specified by vmax" comes from
+* the model's check against vmax = 9.9e9 V (the kit's card leaves the
+* default); it is printed only during dynamic gmin stepping, on Newton trial
+* points, never at a converged point, so the connection stays.
 XRBL IB   VBL  VSS rhigh w=0.5u l=100u
 XCBL VBL  VDD  cap_cmim w=20u l=20u
 XLR1 LR1  VBL  VDD VDD sg13_lv_pmos w=5u l=1u

@@ -18,7 +18,9 @@ foreach k 0 1 2 3 4 5 6 7
 end
 alter @vbr[pwl] = [ 0 0 10u 0 10.1u 0.14 ]
 save i(vicoil) i(l.xcoil.lc) v(xdut.xa.vg)
-tran 50n 110u
+* limit the step to 20 ns: at 50 ns the ff_cold run stopped 2 us after the
+* step (time step too small at the H-bridge's clamp diodes)
+tran 20n 110u 0 20n
 meas tran ipk max i(l.xcoil.lc) from=10u to=110u
 meas tran ifin avg i(l.xcoil.lc) from=100u to=110u
 let pk = ipk*1e3
