@@ -302,6 +302,11 @@ XDWA Y1  BALB Y1  VSS sg13_lv_nmos w=0.15u l=0.13u
 * the PMOS diode keeps VSG at 5 Ut or more at every corner.
 * XMTR keeps the 8 um fingers of the VBN diode (4 um here) and only grows L:
 * no narrow-width shift in its ratio.
+* At 8/58 um its copy rises at the cold corners against VBN's moderate-
+* inversion diode, which offsets part of gm1's 1/T: trim step 34.2-37.1 uV
+* tt, 34.8-37.9 ss_cold, 42.6-45.8 ss_hot, 27.6-30.1 ff_cold, 38.2-41.1
+* ff_hot (ota_trim_step.sp, 6 seeds each), 0.77-1.27 of tt; 4/29, 6/58 and
+* 8/80 um spread 1.56-1.66 over the corners
 XMTR TR VBN  VSS VSS sg13_lv_nmos w=8u l=58u
 XMTD TR TR   VDD VDD sg13_lv_pmos w=38.4u l=18u ng=128
 * binary sources, built of unit fingers
