@@ -7,12 +7,15 @@
 #   make test     the project's own tests (measurement scripts, RTL smoke test)
 #   make blocks   every block characterisation deck in benches/blocks/, one
 #                 ngspice at a time, logs in build/blocks/NAME.log (not in CI)
+#   make layout   the drawn core's GDS in build/layout (KELVIN=1: the variant
+#                 with the drain bus and M3's source joined inside)
+#   make layout-picture  doc/img/khc_core_layout.png from that GDS
 
 SHELL  := /bin/bash
 PYTHON ?= python3
 BUILD  := build
 
-.PHONY: all rtl signoff demo test blocks clean
+.PHONY: all rtl signoff demo test blocks layout layout-picture clean
 
 all: rtl
 
@@ -75,6 +78,16 @@ blocks:
 	    echo "== $$n FAILED, see $(BUILD)/blocks/$$n.log"; fail=1; \
 	  fi; \
 	done; exit $$fail
+
+# KLayout with the kit's PCells, headless
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+KELVIN  ?= 0
+layout:
+	mkdir -p $(BUILD)/layout
+	$(KLAYOUT) -rd kelvin=$(KELVIN) -rd out=$(BUILD)/layout/khc_sense.gds -r layout/khc_core.py
+
+layout-picture: layout
+	$(KLAYOUT) -rd gds=$(BUILD)/layout/khc_sense.gds -rd png=doc/img/khc_core_layout.png -r layout/plot_core.py
 
 clean:
 	rm -rf $(BUILD) spec

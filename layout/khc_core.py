@@ -2,7 +2,7 @@
 import os
 import pya
 
-OUT = globals().get("out", "build/layout/khc_core.gds")
+OUT = globals().get("out", "build/layout/khc_sense.gds")
 
 # ---------------------------------------------------------------- sizes
 SENSE_FINGER = (4.65, 0.6)     # W, L of one finger of M3 and M4
@@ -10,11 +10,15 @@ SENSE_UNITS = 200              # M4 in two-finger units; M3 is one more unit
 PASS_FINGER = (5.0, 0.13)      # M5
 PASS_ROWS = (4, 90)            # M5: 4 rows of 90 fingers = 360
 
-UNIT_PITCH = 3.4               # lets a TopMetal1 island of M3 clear its neighbours' stripes
+UNIT_PITCH = 3.4               # lets M3's TopMetal1 islands clear the neighbours' stripes
+
+# Kelvin variant (-rd kelvin=1): M5's source bar joins M4's drain bar and
+# M3's source joins the source stripe beside it, for a khc_sense without the
+# VSB and KGND ports; the default keeps the schematic's ports.
+KELVIN = globals().get("kelvin", "0") == "1"
 
 ly = pya.Layout()
 ly.dbu = 0.001
-top = ly.create_cell("khc_core")
 sense = ly.create_cell("khc_sense")
 DRAW = [sense]                 # the cell that rect() draws into
 
@@ -252,7 +256,7 @@ for i, (yc, kind) in enumerate(BANDS):
         hi = BANDS[1][0] - HALF_BAND - 1.64
     if i == len(BANDS) - 1:
         lo = BANDS[-2][0] + HALF_BAND + 1.64
-    if i <= M3_S_BAND or i == M3_D_BAND:
+    if (i <= M3_S_BAND and not KELVIN) or i == M3_D_BAND:
         pieces = [(ARRAY_X[0], CORRIDOR[0]), (CORRIDOR[1], ARRAY_X[1])]
     else:
         pieces = [ARRAY_X]
@@ -262,15 +266,18 @@ for i, (yc, kind) in enumerate(BANDS):
 BOTTOM = STRIPES[0][1]
 TOP = STRIPES[-1][3]
 
-# M3's own lines. Source: its TopMetal1 island runs down the corridor to the
-# KGND pin below the array (0.3 ohm, in series with R3). Drain: its island
-# in the drain band above M3 drops through TopVia1 to the VR line (Metal5,
-# carries the DAC current) and, nearer M3's tower, to the current-free OTA
-# input line (Metal4); both leave the array upwards.
+# M3's own lines. Its source island runs down the corridor to the KGND pin:
+# TopMetal1 2.26 um x 44 um, 19 squares, about 0.35 ohm at 18 mohm/sq, in
+# series with R3 and carrying the replica current. Its drain island drops
+# through TopVia1 to the VR line (Metal5 4.3 um x 44 um, about 0.9 ohm,
+# the DAC current) and, next to M3's tower, to the OTA input line (Metal4
+# 1.7 um x 46 um, about 2.4 ohm, current-free). The VR pin sits on the
+# island, where the OTA's input is taken.
 band_s = [b for b in STRIPES if abs((b[1] + b[3]) / 2 - BANDS[M3_S_BAND][0]) < 5][0]
 band_d = [b for b in STRIPES if abs((b[1] + b[3]) / 2 - BANDS[M3_D_BAND][0]) < 5][0]
 KGND_END = BOTTOM - 6.0
-rect("tm1", LINE[0], KGND_END, LINE[1], band_s[3])
+if not KELVIN:
+    rect("tm1", LINE[0], KGND_END, LINE[1], band_s[3])
 rect("tm1", LINE[0], band_d[1], LINE[1], band_d[3])
 d_tower_top = max(yspan(M3_ROW, *D_TOWER_Y))
 inp_pad = (d_tower_top + 0.4, d_tower_top + 1.2)
@@ -288,10 +295,14 @@ rect("m4", LINE[0], inp_pad[0], LINE[1], inp_pad[1])
 
 # TopMetal2 combs across the stripes: drain columns (VSD) from a bar above
 # the array, source columns (SSTAR) from a bar below; a column over M3 is
-# VSD, so the drain tap sits at the centroid.
+# VSD, so the drain tap sits at the centroid. Each comb is about 80 um of
+# TopMetal2 over 53 to 57 um of column width, 15 to 16 mohm end to end at
+# 11 mohm/sq, about 5 mohm from its bar to the average unit. The per-unit
+# towers (4 x 12 vias of 9 ohm, 2 TopVia1 of 2.2 ohm: about 4 ohm a side)
+# are identical on M3 and M4 and drop out of the ratio.
 COLUMN_W, COLUMN_GAP = 13.3, 2.0
-VSD_BAR = (TOP + 2.0, TOP + 8.0)
-SSTAR_BAR = (BOTTOM - 8.0, BOTTOM - 2.0)
+VSD_BAR = (TOP + 2.0, TOP + 22.0)
+SSTAR_BAR = (BOTTOM - 22.0, BOTTOM - 2.0)
 for k in range(-5, 6):
     c = XC + k * (COLUMN_W + COLUMN_GAP)
     x1, x2 = max(c - COLUMN_W / 2, ARRAY_X[0]), min(c + COLUMN_W / 2, ARRAY_X[1])
@@ -341,8 +352,9 @@ for x1, x2 in VDD_SPINES:
 # sense pins: the drain tap at M3, the source star in the middle of the bar
 pin("tm2", "VSD", XC - 2.0, sy(M3_ROW, 0.0), XC + 2.0, sy(M3_ROW, FINGER_W))
 pin("tm2", "SSTAR", XC - 2.0, SSTAR_BAR[0], XC + 2.0, SSTAR_BAR[1])
-pin("tm1", "KGND", LINE[0], KGND_END, LINE[1], KGND_END + 2.0)
-pin("m5", "VR", CORRIDOR_M45[0], LINE_TOP - 1.0, CORRIDOR_M45[1], LINE_TOP)
+if not KELVIN:
+    pin("tm1", "KGND", LINE[0], KGND_END, LINE[1], KGND_END + 2.0)
+pin("tm1", "VR", LINE[0], d_tower_top - 1.0, LINE[1], d_tower_top)
 pin("m3", "VDD", VDD_SPINES[0][0], VSS_BAR_HIGH[0] - 3.0, VDD_SPINES[0][1], VSS_BAR_HIGH[0] - 1.0)
 pin("m3", "VSS", ARRAY_X[0], VSS_BAR_LOW[0], ARRAY_X[0] + 4.0, VSS_BAR_LOW[1])
 
@@ -419,7 +431,10 @@ rect("m3", PASS_X0 - 3.0, VSS_BAR_LOW[0], ARRAY_X[0], VSS_BAR_LOW[1])
 rect("m3", PASS_X0 - 3.0, VSS_BAR_HIGH[0], ARRAY_X[0], VSS_BAR_HIGH[1])
 
 # TopMetal1: drain stripes to the FOOT bar on the left, source stripes to
-# the VSB bar on the right
+# the VSB bar on the right. Each stripe is 2.8 um wide and about 64 um long
+# (0.41 ohm); fed from one end and drained along the row, the four in
+# parallel are about 36 mohm (0.7 mV at 20 mA) on each side, outside the
+# sense loop.
 FOOT_BAR = (PASS_X0 - 12.0, PASS_X0 - 6.0)
 VSB_BAR = (PASS_X1 + 5.0, ARRAY_X[0] - 4.0)
 for row in range(PASS_ROWS[0]):
@@ -428,11 +443,16 @@ for row in range(PASS_ROWS[0]):
     rect("tm1", FOOT_BAR[1] + 1.64, y0 + S_STRAP[0] - 0.4, VSB_BAR[1], y0 + S_STRAP[1] + 0.4)
 rect("tm1", FOOT_BAR[0], PASS_BOTTOM - 0.4, FOOT_BAR[1], PASS_TOP + 0.4)
 rect("tm1", VSB_BAR[0], PASS_BOTTOM - 0.4, VSB_BAR[1], PASS_TOP + 0.4)
+if KELVIN:
+    rect("tm1", VSB_BAR[0], PASS_TOP, VSB_BAR[1], VSD_BAR[1])
+    rect("tm2", VSB_BAR[0], VSD_BAR[0], ARRAY_X[0] + 1.0, VSD_BAR[1])
+    via_array(6, VSB_BAR[0], VSD_BAR[0], VSB_BAR[1], VSD_BAR[1])
 
 pin("tm1", "FOOT", FOOT_BAR[0], PASS_TOP - 4.0, FOOT_BAR[1], PASS_TOP + 0.4)
-pin("tm1", "VSB", VSB_BAR[0], PASS_TOP - 4.0, VSB_BAR[1], PASS_TOP + 0.4)
+if not KELVIN:
+    pin("tm1", "VSB", VSB_BAR[0], PASS_TOP - 4.0, VSB_BAR[1], PASS_TOP + 0.4)
 pin("m2", "VG", VG_SPINES[0][0], PASS_TOP - 2.0, VG_SPINES[0][1], PASS_TOP + 1.0)
 
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
-sense.write(OUT.replace("khc_core", "khc_sense"))
-print("wrote", OUT.replace("khc_core", "khc_sense"))
+sense.write(OUT)
+print("wrote", OUT)

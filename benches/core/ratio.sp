@@ -55,6 +55,7 @@ Rt2   d_low t2 1k
 Rt1   d_low t1 1k
 Rt0   d_low t0 1k
 
+.include $ROOT/design/khc_core.spice
 Xcore foot vg vs vs vr sstar sstar vs ib cal bal half
 + t6 t5 t4 t3 t2 t1 t0 vg0 vdd 0 khc_core
 
