@@ -80,6 +80,28 @@ Figures name the deck and corner that showed them.
 - Cause: narrow-finger effects on the threshold.
 - Fix: one 18 um finger at 5 uA, and the VG0 source's width trimmed.
 
+## Drawn core (khc_core)
+
+### Ratio 4.9 % low on the extracted sense array
+- Failed: the coil current over the replica current came out at 190.2
+  instead of 200 (benches/core/ratio.sp, ff_cold, khc_sense rc-extracted
+  inside the schematic khc_core, nominal); the schematic gives 200.09.
+- Cause: the core's ports join M5's source (VSB), M4's drains (VSD) and
+  the OTA's inverting input (INN) only at the level above, so in the
+  extracted cell the VSD pin is both the drain tap and the point where the
+  20 mA enters. With the pin at the centroid, the current spreads from one
+  TopMetal2 column through the comb, and about 40 mohm of shared drain and
+  source metal sits in the sense loop (node voltages of the same run: the
+  M4 drains average 1.12 mV below the pin, M3's drain 0.83 mV below VR).
+  Wider comb bars (20 um instead of 6 um) moved it only to -4.1 %.
+- Fix (not yet in the design): join VSB to the drain comb's bar inside the
+  core, take VS as a current-free line from the centroid, and join M3's
+  source to the source stripe beside it. The layout script draws this with
+  `make layout KELVIN=1`; against a khc_sense without the VSB and KGND
+  ports it gives -0.07 % (same bench and corner), and -3.45 % with the tap
+  moved to the bus end. It needs the ports of khc_sense and khc_core
+  changed.
+
 ## Top level and benches
 
 ### Reversal overshoot to 27.9 mA
