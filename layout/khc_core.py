@@ -92,7 +92,7 @@ def pcell(kind, **params):
     """One PCell variant of SG13_dev, built once."""
     key = (kind, tuple(sorted(params.items())))
     if key not in PCELLS:
-        text = {k: (v if isinstance(v, (str, int)) else "%gu" % v) for k, v in params.items()}
+        text = {k: (v if k == "ng" else "%gu" % v) for k, v in params.items()}
         cell = ly.create_cell(kind, "SG13_dev", text)
         if cell is None:
             raise RuntimeError("no PCell %s %s" % (kind, text))
@@ -452,6 +452,356 @@ pin("tm1", "FOOT", FOOT_BAR[0], PASS_TOP - 4.0, FOOT_BAR[1], PASS_TOP + 0.4)
 if not KELVIN:
     pin("tm1", "VSB", VSB_BAR[0], PASS_TOP - 4.0, VSB_BAR[1], PASS_TOP + 0.4)
 pin("m2", "VG", VG_SPINES[0][0], PASS_TOP - 2.0, VG_SPINES[0][1], PASS_TOP + 1.0)
+
+# ---------------------------------------------------------------- OTA
+# One line per device, as in khc_ota: (name, kind, D, G, S, B, W, L, fingers)
+# with W the total width; resistors (name, kind, A, B, W, L), capacitors
+# (name, "cmim", top, bottom, W, L). Pairs that are matched are split into
+# halves (suffix a, b) and placed A B B A.
+INV = (0.6, 0.3, 0.13)         # the block's inverters: PMOS W, NMOS W, L
+OTA = [
+    ("XNA1", "p", "ENI", "CAL", "VDD", "VDD", 0.6, 0.13, 1),
+    ("XNA2", "p", "ENI", "BALB", "VDD", "VDD", 0.6, 0.13, 1),
+    ("XNA3", "n", "ENI", "CAL", "NA", "VSS", 0.6, 0.13, 1),
+    ("XNA4", "n", "NA", "BALB", "VSS", "VSS", 0.6, 0.13, 1),
+    ("XMB0", "p", "IB", "IB", "VDD", "VDD", 5, 1, 1),
+    ("XMBN1", "p", "VBN", "IB", "VDD", "VDD", 0.9, 1, 1),
+    ("XMBN2", "n", "VBN", "VBN", "VSS", "VSS", 6, 30, 1),
+    ("XMBC1", "p", "VBPC", "VBPC", "VDD", "VDD", 0.15, 4, 1),
+    ("XMBC2", "n", "VBPC", "VBN", "VSS", "VSS", 1.8, 30, 1),
+    ("XSP", "n", "INP", "VDD", "INPG", "VSS", 2, 0.13, 1),
+    ("XSN", "n", "INN", "CALB", "INNG", "VSS", 2, 0.13, 1),
+    ("XSC", "n", "INP", "CAL", "INNG", "VSS", 2, 0.13, 1),
+    ("XMT", "p", "CS", "IB", "VDD", "VDD", 0.8, 1, 1),
+    ("XM1a", "p", "X1", "INPG", "CS", "CS", 40, 8, 4),
+    ("XM1b", "p", "X1", "INPG", "CS", "CS", 40, 8, 4),
+    ("XM2a", "p", "X2", "INNG", "CS", "CS", 40, 8, 4),
+    ("XM2b", "p", "X2", "INNG", "CS", "CS", 40, 8, 4),
+    ("XMS1a", "n", "X1", "VBN", "VSS", "VSS", 3, 30, 1),
+    ("XMS1b", "n", "X1", "VBN", "VSS", "VSS", 3, 30, 1),
+    ("XMS2a", "n", "X2", "VBN", "VSS", "VSS", 3, 30, 1),
+    ("XMS2b", "n", "X2", "VBN", "VSS", "VSS", 3, 30, 1),
+    ("XMB1", "n", "G1", "X1", "VSS", "VSS", 2, 2, 1),
+    ("XMB2", "n", "G2", "X2", "VSS", "VSS", 2, 2, 1),
+    ("XMBL1", "p", "G1", "IB", "VDD", "VDD", 1, 6.7, 1),
+    ("XMBL2", "p", "G2", "IB", "VDD", "VDD", 1, 6.7, 1),
+    ("XMC1", "n", "Y1", "G1", "X1", "VSS", 4, 2, 1),
+    ("XMC2", "n", "Y2", "G2", "X2", "VSS", 4, 2, 1),
+    ("XMP1a", "p", "P1", "Y2", "VDD", "VDD", 2, 16, 1),
+    ("XMP1b", "p", "P1", "Y2", "VDD", "VDD", 2, 16, 1),
+    ("XMP2a", "p", "P2", "Y2", "VDD", "VDD", 2, 16, 1),
+    ("XMP2b", "p", "P2", "Y2", "VDD", "VDD", 2, 16, 1),
+    ("XMPC1", "p", "Y1", "VBPC", "P1", "VDD", 4, 1, 1),
+    ("XMPC2", "p", "Y2", "VBPC", "P2", "VDD", 4, 1, 1),
+    ("XMD", "n", "OUT", "Y1", "VSS", "VSS", 240, 0.13, 24),
+    ("XML", "p", "OUT", "IB", "VDD", "VDD", 85, 1, 17),
+] + [
+    ("XRL%d" % k, "n", "VRL" if k == 1 else "RL%d" % (k - 1), "VDD", "KGND" if k == 28 else "RL%d" % k, "VSS", 4.65, 0.6, 1)
+    for k in range(1, 29)
+] + [
+    ("XRBL", "rhigh", "IB", "VBL", 0.5, 100),
+    ("XCBL", "cmim", "VBL", "VDD", 20, 20),
+    ("XLR1", "p", "LR1", "VBL", "VDD", "VDD", 5, 1, 1),
+    ("XLR2", "p", "LR2", "VBL", "LR1", "VDD", 5, 1, 1),
+    ("XLR3", "p", "LR3", "VBL", "LR2", "VDD", 5, 1, 1),
+    ("XLR4", "p", "LR4", "VBL", "LR3", "VDD", 5, 1, 1),
+    ("XLR5", "p", "VRL", "VBL", "LR4", "VDD", 5, 1, 1),
+    ("XRLF", "rppd", "INN", "LSF", 0.5, 23),
+    ("XCLF", "cmim", "LSF", "KGND", 20, 20),
+    ("XCRL", "cmim", "VRL", "KGND", 20, 20),
+    ("XLT", "p", "LCS", "VBL", "VDD", "VDD", 1.8, 1, 1),
+    ("XLA", "p", "LDA", "LSF", "LCS", "VDD", 8, 1, 1),
+    ("XLB", "p", "LDB", "VRL", "LCS", "VDD", 8, 1, 1),
+    ("XLNA", "n", "LDA", "LDA", "VSS", "VSS", 2, 1.5, 1),
+    ("XLNB", "n", "LDB", "LDA", "VSS", "VSS", 2, 1.5, 1),
+    ("XLN", "n", "LZ", "LDB", "VSS", "VSS", 2, 1.5, 1),
+    ("XLP", "p", "LZ", "VBL", "VDD", "VDD", 1, 1, 1),
+    ("XLIP", "p", "LE", "LZ", "VDD", "VDD", 0.3, 1, 1),
+    ("XLIN", "n", "LE", "LZ", "VSS", "VSS", 0.5, 0.13, 1),
+    ("XLK1", "n", "LE", "LE", "LK", "VSS", 2, 0.13, 1),
+    ("XLK2", "n", "LK", "LK", "VSS", "VSS", 7, 0.13, 1),
+    ("XLOC", "p", "LO", "VSS", "VDD", "VDD", 10, 1, 1),
+    ("XLO", "n", "LO", "LE", "CB", "VSS", 10, 0.13, 1),
+    ("XSWON", "n", "OUT", "CALB", "CT", "VSS", 2, 0.13, 1),
+    ("XSWOP", "p", "OUT", "CAL", "CT", "VDD", 4, 0.13, 1),
+    ("XSWR", "n", "CT", "CAL", "VG0R", "VSS", 1, 0.13, 1),
+    ("XCCa", "cmim", "CT", "CB", 81.6, 40.8),
+    ("XCCb", "cmim", "CT", "CB", 81.6, 40.8),
+    ("XRZ", "rppd", "CB", "CR", 1, 3.8),
+    ("XSWI", "n", "CR", "ENI", "Y1", "VSS", 0.3, 0.13, 1),
+    ("XDWI", "n", "Y1", "ENIB", "Y1", "VSS", 0.15, 0.13, 1),
+    ("XMG0P", "p", "VG0R", "IB", "VDD", "VDD", 0.16, 1.02, 1),
+    ("XMG0", "n", "VG0R", "VG0R", "VSS", "VSS", 18, 0.13, 2),
+    ("XMAS", "p", "AS", "BALB", "VDD", "VDD", 2, 0.13, 1),
+    ("XMAT", "p", "CSA", "IB", "AS", "VDD", 2, 1, 1),
+    ("XMAA", "p", "DA", "OUT", "CSA", "CSA", 10, 1, 1),
+    ("XMAB", "p", "DB", "VG0", "CSA", "CSA", 10, 1, 1),
+    ("XMMA", "n", "DA", "DA", "VSS", "VSS", 1.4, 4, 1),
+    ("XMMB", "n", "DB", "DA", "VSS", "VSS", 1.4, 4, 1),
+    ("XSWA", "n", "DB", "BAL", "Y1", "VSS", 0.3, 0.13, 1),
+    ("XDWA", "n", "Y1", "BALB", "Y1", "VSS", 0.15, 0.13, 1),
+    ("XMTR", "p", "TR", "IB", "VDD", "VDD", 0.15, 8.6, 1),
+] + [
+    # trim: every sink is made of 0.3/18 um unit fingers, eight to a piece
+    ("XMTD%d" % k, "n", "TR", "TR", "VSS", "VSS", 2.4, 18, 8) for k in range(8)
+] + [("XMT5%d" % k, "n", "D5", "TR", "VSS", "VSS", 2.4, 18, 8) for k in range(4)] + [
+    ("XMT4%d" % k, "n", "D4", "TR", "VSS", "VSS", 2.4, 18, 8) for k in range(2)
+] + [
+    ("XMT3", "n", "D3", "TR", "VSS", "VSS", 2.4, 18, 8),
+    ("XMT2", "n", "D2", "TR", "VSS", "VSS", 1.2, 18, 4),
+    ("XMT1", "n", "D1", "TR", "VSS", "VSS", 0.6, 18, 2),
+    ("XMT0", "n", "D0", "TR", "VSS", "VSS", 0.3, 18, 1),
+    ("XMTH", "n", "DH", "TR", "DHS", "VSS", 0.3, 18, 1),
+    ("XMTH2", "n", "DHS", "TR", "VSS", "VSS", 0.3, 18, 1),
+    ("XSTH", "n", "DH", "HALF", "QH", "VSS", 0.3, 0.13, 1),
+    ("XSDH", "n", "DH", "HALFB", "VDD", "VSS", 0.3, 0.13, 1),
+    ("XSS1", "n", "PM", "T6", "X2", "VSS", 0.3, 0.13, 1),
+    ("XSS2", "n", "PM", "T6B", "X1", "VSS", 0.3, 0.13, 1),
+    ("XSH1", "n", "QH", "T6", "X1", "VSS", 0.3, 0.13, 1),
+    ("XSH2", "n", "QH", "T6B", "X2", "VSS", 0.3, 0.13, 1),
+] + [("XST%d" % k, "n", "D%d" % k, "T%d" % k, "PM", "VSS", 0.3, 0.13, 1) for k in range(6)] + [
+    ("XSD%d" % k, "n", "D%d" % k, "T%dB" % k, "VDD", "VSS", 0.3, 0.13, 1) for k in range(6)
+]
+for inv, y, a in [("XIC1", "CALB", "CAL"), ("XIB1", "BALB", "BAL"), ("XIH1", "HALFB", "HALF"),
+                  ("XIE1", "ENIB", "ENI")] + [("XI%d1" % k, "T%dB" % k, "T%d" % k) for k in range(7)]:
+    OTA.append((inv + "P", "p", y, a, "VDD", "VDD", INV[0], INV[2], 1))
+    OTA.append((inv + "N", "n", y, a, "VSS", "VSS", INV[1], INV[2], 1))
+DEVICES = {d[0]: d for d in OTA}
+
+# rows, bottom to top: each row is one kind (NMOS, PMOS on one well, or
+# passives); a routing channel with one Metal4 track per net lies under it
+OTA_ROWS = [
+    ("n", ["XMTD0", "XMT50", "XMTD1"]),
+    ("n", ["XMT51", "XMTD2", "XMT40"]),
+    ("n", ["XMTD3", "XMT3", "XMTD4"]),
+    ("n", ["XMT41", "XMTD5", "XMT52"]),
+    ("n", ["XMTD6", "XMT53", "XMTD7"]),
+    ("n", ["XMT2", "XMT1", "XMT0", "XMTH", "XMTH2"]),
+    ("n", ["XST%d" % k for k in range(6)] + ["XSD%d" % k for k in range(6)]
+     + ["XSTH", "XSDH", "XSS1", "XSS2", "XSH1", "XSH2"]
+     + ["XI%d1N" % k for k in range(7)] + ["XIC1N", "XIB1N", "XIH1N", "XIE1N", "XNA3", "XNA4"]),
+    ("n", ["XMS1a", "XMS2a", "XMS2b", "XMS1b", "XMBN2", "XMBC2"]),
+    ("n", ["XMB1", "XMC1", "XMC2", "XMB2", "XSP", "XSN", "XSC", "XMD", "XMG0", "XSWON", "XSWR",
+           "XSWI", "XDWI", "XSWA", "XDWA", "XMMA", "XMMB"]),
+    ("n", ["XRL%d" % k for k in range(1, 29)] + ["XLNA", "XLNB", "XLN", "XLIN", "XLK1", "XLK2", "XLO"]),
+    ("p", ["XM1a", "XM2a", "XM2b", "XM1b"]),
+    ("p", ["XMAA", "XMAB"]),
+    ("p", ["XMB0", "XMBN1", "XMBC1", "XMT", "XMBL1", "XMBL2", "XMP1a", "XMP2a", "XMP2b", "XMP1b",
+           "XMPC1", "XMPC2", "XML"]),
+    ("p", ["XMG0P", "XMTR", "XMAS", "XMAT", "XLR1", "XLR2", "XLR3", "XLR4", "XLR5", "XLT", "XLA",
+           "XLB", "XLP", "XLIP", "XLOC", "XSWOP", "XNA1", "XNA2"]
+     + ["XI%d1P" % k for k in range(7)] + ["XIC1P", "XIB1P", "XIH1P", "XIE1P"]),
+    ("r", ["XRBL", "XRLF", "XRZ"]),
+    ("c", ["XCCa", "XCCb", "XCBL", "XCLF", "XCRL"]),
+]
+placed = [n for _, names in OTA_ROWS for n in names]
+assert sorted(placed) == sorted(DEVICES), set(DEVICES) ^ set(placed)
+
+ota = ly.create_cell("khc_ota")
+DRAW[0] = ota
+
+
+def boxes(cell, layer, datatype=0):
+    found = set()
+    for shape in cell.shapes(ly.layer(layer, datatype)).each():
+        b = shape.bbox()
+        found.add((b.left / 1000, b.bottom / 1000, b.right / 1000, b.top / 1000))
+    return sorted(found)
+
+
+def terminal(x, y, low=1):
+    """Via stack from Metal<low> up to Metal3 at (x, y); the Metal3 line starts here."""
+    if low == 1:
+        rect("m1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+        rect("v1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    rect("m2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    rect("v2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    rect("m3", x - 0.15, y - 0.2, x + 0.15, y + 0.2)
+
+
+def mos(d, x0, y0):
+    """A multi-finger PCell with its fingers joined: gate bar below, source
+    bar above, drain strap across the middle. Returns terminals and extent."""
+    name, kind, dnet, gnet, snet, bnet, w, l, ng = d
+    cell = pcell("nmos" if kind == "n" else "pmos", w=w, l=l, ng=ng)
+    cols = [b for b in boxes(cell, 8) if b[3] - b[1] > 0.2]
+    polys = boxes(cell, 5)
+    activ_top = max(b[3] for b in boxes(cell, 1))
+    centre = [(b[0] + b[2]) / 2 for b in cols]
+    gx = min(polys[0][0] - 0.45, centre[0] - 0.53)
+    dx = x0 - gx + 0.45                       # device origin, gate pad clear of x0
+    place(cell, dx, y0)
+    xs = [dx + c for c in centre]
+    poly_bot = y0 + min(p[1] for p in polys)
+    top = y0 + activ_top
+
+    # gate bar and its contact
+    bar = (poly_bot - 0.40, poly_bot)
+    gxa = dx + gx
+    rect("gatpoly", gxa - 0.2, bar[0], dx + polys[-1][2], bar[1])
+    gy = (bar[0] + bar[1]) / 2
+    rect("cont", gxa - 0.08, gy - 0.08, gxa + 0.08, gy + 0.08)
+    terms = [(gnet, gxa, gy)]
+
+    # sources: columns up to a bar above the diffusion
+    s_cols = xs[0::2]
+    sb = (top + 0.30, top + 0.62)
+    for c, b in zip(xs[0::2], cols[0::2]):
+        rect("m1", c - 0.08, y0 + b[3] - 0.05, c + 0.08, sb[1])
+    rect("m1", s_cols[0] - 0.08, sb[0], s_cols[-1] + 0.08, sb[1])
+    terms.append((snet, s_cols[-1], (sb[0] + sb[1]) / 2))
+
+    # drains: a pad on each column, a Metal2 strap when there are several
+    d_cols = xs[1::2]
+    dy = y0 + (cols[1][1] + cols[1][3]) / 2
+    for c in d_cols:
+        rect("m1", c - 0.16, dy - 0.16, c + 0.16, dy + 0.16)
+        rect("v1", c - 0.095, dy - 0.095, c + 0.095, dy + 0.095)
+    if len(d_cols) > 1:
+        rect("m2", d_cols[0] - 0.2, dy - 0.2, d_cols[-1] + 0.2, dy + 0.2)
+    mid = d_cols[len(d_cols) // 2]
+    rect("m2", mid - 0.2, dy - 0.2, mid + 0.2, dy + 0.2)
+    rect("v2", mid - 0.095, dy - 0.095, mid + 0.095, dy + 0.095)
+    rect("m3", mid - 0.15, dy - 0.2, mid + 0.15, dy + 0.2)
+    terms.append((dnet, mid, dy))
+    for net, x, y in terms[:2]:
+        terminal(x, y)
+    right = max(xs[-1] + 0.5, dx + max(b[2] for b in boxes(cell, 1)) + 0.3)
+    return terms, right, sb[1]
+
+
+def resistor(d, x0, y0):
+    name, kind, anet, bnet, w, l = d
+    cell = pcell(kind, w=w, l=l)
+    trans = pya.Trans(pya.Trans.R270, 0, 0)
+    bb = cell.bbox().transformed(trans)
+    ox, oy = x0 - bb.left / 1000, y0 - bb.bottom / 1000
+    (DRAW[0]).insert(pya.CellInstArray(cell.cell_index(), pya.Trans(pya.Trans.R270, um(ox), um(oy))))
+    pads = []
+    for b in boxes(cell, 8):
+        tb = pya.Box(um(b[0]), um(b[1]), um(b[2]), um(b[3])).transformed(trans)
+        pads.append(((tb.left + tb.right) / 2000 + ox, (tb.bottom + tb.top) / 2000 + oy))
+    pads.sort()
+    terms = [(anet, pads[0][0], pads[0][1]), (bnet, pads[-1][0], pads[-1][1])]
+    for net, x, y in terms:
+        rect("v1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        rect("m2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        rect("v2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        rect("m3", x - 0.15, y - 0.2, x + 0.15, y + 0.2)
+    return terms, x0 + (bb.right - bb.left) / 1000, y0 + (bb.top - bb.bottom) / 1000
+
+
+def capacitor(d, x0, y0):
+    """cmim with its top plate brought out to the left through TopVia1 and
+    its bottom plate through a Metal5 tab below."""
+    name, kind, top_net, bottom_net, w, l = d
+    cx = x0 + 4.6
+    place(pcell("cmim", w=w, l=l), cx, y0)
+    rect("tm1", cx - 4.0, y0 + 2.0, cx + 1.6, y0 + 3.64)
+    rect("m5", cx - 3.6, y0 + 2.2, cx - 2.4, y0 + 3.44)
+    rect("tv1", cx - 3.21, y0 + 2.61, cx - 2.79, y0 + 3.03)
+    tx, ty = cx - 3.0, y0 + 2.82
+    bx, by = cx + 1.0, y0 - 1.2
+    rect("m5", bx - 0.3, by - 0.3, cx + 2.0, y0)
+    for x, y in ((tx, ty), (bx, by)):
+        rect("v4", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        rect("m4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        rect("v3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        rect("m3", x - 0.15, y - 0.2, x + 0.15, y + 0.2)
+    return [(top_net, tx, ty), (bottom_net, bx, by)], cx + w + 0.6, y0 + l + 0.6
+
+
+def tap(kind, net, x0, y0):
+    cell = pcell("ptap1" if kind == "n" else "ntap1", w=1.0, l=1.0)
+    place(cell, x0 + 0.3, y0)
+    x, y = x0 + 0.8, y0 + 0.5
+    rect("v1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    rect("m2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    rect("v2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    rect("m3", x - 0.15, y - 0.2, x + 0.15, y + 0.2)
+    return [(net, x, y)], x0 + 1.9
+
+
+def row_nets(kind, names):
+    nets = set()
+    for n in names:
+        d = DEVICES[n]
+        nets.update(d[2:5] if d[1] in "np" else d[2:4])
+        if d[1] in "np":
+            nets.add(d[5])
+    if kind == "n":
+        nets.add("VSS")
+    return sorted(nets)
+
+
+ROW_NET_LIST = [row_nets(k, names) for k, names in OTA_ROWS]
+SPINE_NETS = sorted({n for nets in ROW_NET_LIST for n in nets
+                     if sum(n in other for other in ROW_NET_LIST) > 1}
+                    | {"INP", "INN", "OUT", "IB", "CAL", "BAL", "HALF", "KGND", "VG0", "VDD", "VSS"}
+                    | {"T%d" % k for k in range(7)})
+TRACK = 0.6
+SPINE_PITCH = 0.9
+SPINE_X = {n: -SPINE_PITCH * (i + 1) for i, n in enumerate(SPINE_NETS)}
+ROW_X0 = 2.0
+SPINE_SPAN = {}
+
+y_cursor = 0.0
+for (kind, names), nets in zip(OTA_ROWS, ROW_NET_LIST):
+    # channel: one track per net, then the devices above it
+    track_y = {n: y_cursor + 0.3 + TRACK * i for i, n in enumerate(nets)}
+    base = y_cursor + TRACK * len(nets) + 1.6
+    below = 2.0 if kind == "c" else 0.2
+    base += below
+    terms, x, top, last_tap = [], ROW_X0, base, None
+    well = kind == "p" and DEVICES[names[0]][5]
+    for n in names:
+        if kind in "np" and (last_tap is None or x - last_tap > 15.0):
+            t, x = tap(kind, "VSS" if kind == "n" else well, x, base)
+            terms += t
+            last_tap = x
+        d = DEVICES[n]
+        if kind in "np":
+            t, x, hi = mos(d, x, base)
+        elif kind == "r":
+            t, x, hi = resistor(d, x, base)
+        else:
+            t, x, hi = capacitor(d, x, base)
+        terms += t
+        top = max(top, hi)
+        x += 0.8
+    if kind in "np":
+        t, x = tap(kind, "VSS" if kind == "n" else well, x, base)
+        terms += t
+    if kind == "p":
+        rect("nwell", ROW_X0 - 0.2, base - 1.0, x, top + 0.5)
+
+    # Metal3 down to the tracks, tracks out to the spines
+    span = {}
+    for net, tx, ty in terms:
+        yt = track_y[net]
+        rect("m3", tx - 0.15, yt - 0.2, tx + 0.15, ty)
+        rect("v3", tx - 0.095, yt - 0.095, tx + 0.095, yt + 0.095)
+        lo, hi = span.get(net, (tx, tx))
+        span[net] = (min(lo, tx), max(hi, tx))
+    for net, (lo, hi) in span.items():
+        yt = track_y[net]
+        if net in SPINE_X:
+            lo = SPINE_X[net]
+            rect("v4", lo - 0.095, yt - 0.095, lo + 0.095, yt + 0.095)
+            a, b = SPINE_SPAN.get(net, (yt, yt))
+            SPINE_SPAN[net] = (min(a, yt), max(b, yt))
+        rect("m4", lo - 0.25, yt - 0.15, hi + 0.25, yt + 0.15)
+    y_cursor = top + 1.5
+OTA_TOP = y_cursor
+
+# spines and the block's pins on Metal5
+for net, x in SPINE_X.items():
+    a, b = SPINE_SPAN.get(net, (0.0, 0.0))
+    rect("m5", x - 0.2, a - 0.2, x + 0.2, OTA_TOP + 2.0)
+    pin("m5", net, x - 0.2, OTA_TOP + 1.0, x + 0.2, OTA_TOP + 2.0)
+ota.write(OUT.replace("khc_sense", "khc_ota"))
+print("wrote", OUT.replace("khc_sense", "khc_ota"), "nets on spines", len(SPINE_NETS))
+DRAW[0] = sense
 
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
 sense.write(OUT)
