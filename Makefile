@@ -87,7 +87,7 @@ layout:
 	$(KLAYOUT) -rd kelvin=$(KELVIN) -rd out=$(BUILD)/layout/khc_sense.gds -r layout/khc_core.py
 
 layout-picture: layout
-	$(KLAYOUT) -rd gds=$(BUILD)/layout/khc_sense.gds -rd png=doc/img/khc_core_layout.png -r layout/plot_core.py
+	$(KLAYOUT) -rd gds=$(BUILD)/layout/khc_core.gds -rd png=doc/img/khc_core_layout.png -r layout/plot_core.py
 
 clean:
 	rm -rf $(BUILD) spec

@@ -803,6 +803,94 @@ ota.write(OUT.replace("khc_sense", "khc_ota"))
 print("wrote", OUT.replace("khc_sense", "khc_ota"), "nets on spines", len(SPINE_NETS))
 DRAW[0] = sense
 
+# ---------------------------------------------------------------- core
+# The standalone cells keep their pins; inside the core they lose them and
+# the core's own pins are labelled in the top cell.
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
 sense.write(OUT)
 print("wrote", OUT)
+for cell in (sense, ota):
+    for metal in METALS:
+        for datatype in (2, 25):
+            cell.shapes(ly.layer(LAYERS[metal][0], datatype)).clear()
+
+top = ly.create_cell("khc_core")
+DRAW[0] = top
+OTA_X = -60.0
+OTA_Y = VSD_BAR[1] + 12.0
+place(sense, 0, 0)
+place(ota, OTA_X, OTA_Y)
+
+# links under the OTA: one Metal4 track each, Metal5 down from the spines
+LINK_Y = {net: VSD_BAR[1] + 2.0 + 0.8 * i for i, net in enumerate(["INP", "OUT", "KGND", "VDD", "VSS", "VR"])}
+
+
+def link(net, x, low):
+    """Track of net from x to its OTA spine, entered from Metal<low> at x."""
+    y = LINK_Y[net]
+    sx_ = OTA_X + SPINE_X[net]
+    rect("m4", min(x, sx_) - 0.25, y - 0.15, max(x, sx_) + 0.25, y + 0.15)
+    rect("v4", sx_ - 0.095, y - 0.095, sx_ + 0.095, y + 0.095)
+    rect("m5", sx_ - 0.2, y - 0.2, sx_ + 0.2, OTA_Y + SPINE_SPAN[net][0])
+    if low == 3:
+        rect("v3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+# OTA input from M3's drain island (the Metal4 line leaves the array upwards)
+rect("m4", XC - 0.85, LINE_TOP - 0.5, XC + 0.85, LINK_Y["INP"] + 0.15)
+link("INP", XC, 4)
+
+# pass gate: the Metal2 spine of M5 up to Metal4
+gx = (VG_SPINES[0][0] + VG_SPINES[0][1]) / 2
+rect("m2", VG_SPINES[0][0], PASS_TOP, VG_SPINES[0][1], LINK_Y["OUT"] + 0.2)
+rect("v2", gx - 0.095, LINK_Y["OUT"] - 0.095, gx + 0.095, LINK_Y["OUT"] + 0.095)
+rect("m3", gx - 0.2, LINK_Y["OUT"] - 0.2, gx + 0.2, LINK_Y["OUT"] + 0.2)
+link("OUT", gx, 3)
+
+# KGND: from the foot of M3's source line round the left of the pass device
+kx = (LINE[0] + LINE[1]) / 2
+ky = KGND_END + 1.0
+rect("tv1", kx - 0.21, ky - 0.21, kx + 0.21, ky + 0.21)
+rect("m5", kx - 0.5, ky - 0.5, kx + 0.5, ky + 0.5)
+rect("v4", kx - 0.095, ky - 0.095, kx + 0.095, ky + 0.095)
+west = FOOT_BAR[0] - 4.0
+rect("m4", west - 0.4, ky - 0.5, kx + 0.5, ky + 0.5)
+rect("v3", west - 0.095, ky - 0.095, west + 0.095, ky + 0.095)
+rect("m3", west - 0.4, ky - 0.5, west + 0.4, LINK_Y["KGND"] + 0.2)
+link("KGND", west, 3)
+
+# supplies: the left VDD spine and the upper VSS bar of the arrays
+vx = (VDD_SPINES[0][0] + VDD_SPINES[0][1]) / 2
+vy = VSS_BAR_HIGH[0] - 2.0
+rect("v2", vx - 0.095, vy - 0.095, vx + 0.095, vy + 0.095)
+rect("m2", vx - 0.3, vy - 0.3, vx + 0.3, LINK_Y["VDD"] + 0.2)
+rect("v2", vx - 0.095, LINK_Y["VDD"] - 0.095, vx + 0.095, LINK_Y["VDD"] + 0.095)
+rect("m3", vx - 0.2, LINK_Y["VDD"] - 0.2, vx + 0.2, LINK_Y["VDD"] + 0.2)
+link("VDD", vx, 3)
+sxv = ARRAY_X[0] + 6.0
+rect("m3", sxv - 0.3, VSS_BAR_HIGH[0], sxv + 0.3, LINK_Y["VSS"] + 0.2)
+link("VSS", sxv, 3)
+
+# the DAC's VR line: Metal5 up and out to the right edge, about 3 ohm in
+# all, outside the sense loop
+vrx = (CORRIDOR_M45[0] + CORRIDOR_M45[1]) / 2
+rect("m5", CORRIDOR_M45[0], LINE_TOP - 1.0, CORRIDOR_M45[1], LINK_Y["VR"] + 0.3)
+rect("v4", vrx - 0.095, LINK_Y["VR"] - 0.095, vrx + 0.095, LINK_Y["VR"] + 0.095)
+EAST = ARRAY_X[1] + 8.0
+rect("m4", vrx - 0.3, LINK_Y["VR"] - 0.3, EAST, LINK_Y["VR"] + 0.3)
+rect("m5", vrx - 0.3, LINK_Y["VR"] - 0.3, EAST, LINK_Y["VR"] + 3.0)
+via_array(4, EAST - 3.0, LINK_Y["VR"] - 0.3, EAST, LINK_Y["VR"] + 0.3)
+
+# core pins
+pin("m5", "VR", EAST - 3.0, LINK_Y["VR"] - 0.3, EAST, LINK_Y["VR"] + 3.0)
+pin("tm1", "FOOT", FOOT_BAR[0], PASS_TOP - 4.0, FOOT_BAR[1], PASS_TOP + 0.4)
+pin("tm1", "VSB", VSB_BAR[0], PASS_TOP - 4.0, VSB_BAR[1], PASS_TOP + 0.4)
+pin("m2", "VG", VG_SPINES[0][0], PASS_TOP - 2.0, VG_SPINES[0][1], PASS_TOP + 1.0)
+pin("tm2", "VSD", XC - 2.0, sy(M3_ROW, 0.0), XC + 2.0, sy(M3_ROW, FINGER_W))
+pin("tm2", "SSTAR", XC - 2.0, SSTAR_BAR[0], XC + 2.0, SSTAR_BAR[1])
+pin("tm1", "KGND", LINE[0], KGND_END, LINE[1], KGND_END + 2.0)
+for net in ["INN", "IB", "CAL", "BAL", "HALF", "VG0", "VDD", "VSS"] + ["T%d" % k for k in range(7)]:
+    x = OTA_X + SPINE_X[net]
+    pin("m5", net, x - 0.2, OTA_Y + OTA_TOP + 1.0, x + 0.2, OTA_Y + OTA_TOP + 2.0)
+top.write(OUT.replace("khc_sense", "khc_core"))
+print("wrote", OUT.replace("khc_sense", "khc_core"))

@@ -2,7 +2,7 @@
 import os
 import pya
 
-GDS = globals().get("gds", "build/layout/khc_sense.gds")
+GDS = globals().get("gds", "build/layout/khc_core.gds")
 PNG = globals().get("png", "doc/img/khc_core_layout.png")
 LYP = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 

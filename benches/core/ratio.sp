@@ -55,11 +55,13 @@ Rt2   d_low t2 1k
 Rt1   d_low t1 1k
 Rt0   d_low t0 1k
 
-.include $ROOT/design/khc_core.spice
 Xcore foot vg vs vs vr sstar sstar vs ib cal bal half
 + t6 t5 t4 t3 t2 t1 t0 vg0 vdd 0 khc_core
 
-.options method=gear reltol=1e-4
+* KLU: with the sparse default the operating point of the rc-extracted core
+* needs gmin stepping and 11 minutes; KLU gives the same figure in 12 s.
+* The deck runs no .noise, which KLU would break.
+.options method=gear reltol=1e-4 klu
 .control
 set num_threads=1
 destroy all
