@@ -256,7 +256,7 @@ for i, (yc, kind) in enumerate(BANDS):
         hi = BANDS[1][0] - HALF_BAND - 1.64
     if i == len(BANDS) - 1:
         lo = BANDS[-2][0] + HALF_BAND + 1.64
-    if (i <= M3_S_BAND and not KELVIN) or i == M3_D_BAND:
+    if i < M3_S_BAND or (i == M3_S_BAND and not KELVIN) or i == M3_D_BAND:
         pieces = [(ARRAY_X[0], CORRIDOR[0]), (CORRIDOR[1], ARRAY_X[1])]
     else:
         pieces = [ARRAY_X]
@@ -276,8 +276,7 @@ TOP = STRIPES[-1][3]
 band_s = [b for b in STRIPES if abs((b[1] + b[3]) / 2 - BANDS[M3_S_BAND][0]) < 5][0]
 band_d = [b for b in STRIPES if abs((b[1] + b[3]) / 2 - BANDS[M3_D_BAND][0]) < 5][0]
 KGND_END = BOTTOM - 6.0
-if not KELVIN:
-    rect("tm1", LINE[0], KGND_END, LINE[1], band_s[3])
+rect("tm1", LINE[0], KGND_END, LINE[1], band_s[3])
 rect("tm1", LINE[0], band_d[1], LINE[1], band_d[3])
 d_tower_top = max(yspan(M3_ROW, *D_TOWER_Y))
 inp_pad = (d_tower_top + 0.4, d_tower_top + 1.2)
@@ -349,8 +348,10 @@ for x1, x2 in VDD_SPINES:
         y1, y2 = yspan(r, GATE_Y - 0.07, GATE_Y + 0.27)
         rect("v2", (x1 + x2) / 2 - 0.095, (y1 + y2) / 2 - 0.095, (x1 + x2) / 2 + 0.095, (y1 + y2) / 2 + 0.095)
 
-# sense pins: the drain tap at M3, the source star in the middle of the bar
-pin("tm2", "VSD", XC - 2.0, sy(M3_ROW, 0.0), XC + 2.0, sy(M3_ROW, FINGER_W))
+# sense pins: the drain tap over M3 (the centroid of M4's drains), the
+# source star in the middle of the bar
+VS_TAP = (XC - 2.0, sy(M3_ROW, 0.0), XC + 2.0, sy(M3_ROW, FINGER_W))
+pin("tm2", "VSD", *VS_TAP)
 pin("tm2", "SSTAR", XC - 2.0, SSTAR_BAR[0], XC + 2.0, SSTAR_BAR[1])
 if not KELVIN:
     pin("tm1", "KGND", LINE[0], KGND_END, LINE[1], KGND_END + 2.0)
@@ -884,11 +885,12 @@ via_array(4, EAST - 3.0, LINK_Y["VR"] - 0.3, EAST, LINK_Y["VR"] + 0.3)
 # core pins
 pin("m5", "VR", EAST - 3.0, LINK_Y["VR"] - 0.3, EAST, LINK_Y["VR"] + 3.0)
 pin("tm1", "FOOT", FOOT_BAR[0], PASS_TOP - 4.0, FOOT_BAR[1], PASS_TOP + 0.4)
-pin("tm1", "VSB", VSB_BAR[0], PASS_TOP - 4.0, VSB_BAR[1], PASS_TOP + 0.4)
 pin("m2", "VG", VG_SPINES[0][0], PASS_TOP - 2.0, VG_SPINES[0][1], PASS_TOP + 1.0)
-pin("tm2", "VSD", XC - 2.0, sy(M3_ROW, 0.0), XC + 2.0, sy(M3_ROW, FINGER_W))
+pin("tm2", "VSD", *VS_TAP)
 pin("tm2", "SSTAR", XC - 2.0, SSTAR_BAR[0], XC + 2.0, SSTAR_BAR[1])
-pin("tm1", "KGND", LINE[0], KGND_END, LINE[1], KGND_END + 2.0)
+if not KELVIN:
+    pin("tm1", "VSB", VSB_BAR[0], PASS_TOP - 4.0, VSB_BAR[1], PASS_TOP + 0.4)
+    pin("tm1", "KGND", LINE[0], KGND_END, LINE[1], KGND_END + 2.0)
 for net in ["INN", "IB", "CAL", "BAL", "HALF", "VG0", "VDD", "VSS"] + ["T%d" % k for k in range(7)]:
     x = OTA_X + SPINE_X[net]
     pin("m5", net, x - 0.2, OTA_Y + OTA_TOP + 1.0, x + 0.2, OTA_Y + OTA_TOP + 2.0)
