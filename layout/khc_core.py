@@ -822,7 +822,8 @@ OTA_Y = VSD_BAR[1] + 12.0
 place(sense, 0, 0)
 place(ota, OTA_X, OTA_Y)
 
-# links under the OTA: one Metal4 track each, Metal5 down from the spines
+# links under the OTA: one Metal4 track each, Metal5 down from the spines.
+# The OTA sits above the sense array, left-aligned with the pass device.
 LINK_Y = {net: VSD_BAR[1] + 2.0 + 0.8 * i for i, net in enumerate(["INP", "OUT", "KGND", "VDD", "VSS", "VR"])}
 
 
@@ -837,7 +838,8 @@ def link(net, x, low):
         rect("v3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
 
-# OTA input from M3's drain island (the Metal4 line leaves the array upwards)
+# OTA input from M3's drain island: the Metal4 line out of the array and a
+# track to the INP spine, current-free
 rect("m4", XC - 0.85, LINE_TOP - 0.5, XC + 0.85, LINK_Y["INP"] + 0.15)
 link("INP", XC, 4)
 
@@ -849,6 +851,8 @@ rect("m3", gx - 0.2, LINK_Y["OUT"] - 0.2, gx + 0.2, LINK_Y["OUT"] + 0.2)
 link("OUT", gx, 3)
 
 # KGND: from the foot of M3's source line round the left of the pass device
+# (Metal4 1 um x 140 um, Metal3 0.8 um x 110 um: about 25 ohm, carrying the
+# limiter's 2 uA, so its reference moves by 50 uV)
 kx = (LINE[0] + LINE[1]) / 2
 ky = KGND_END + 1.0
 rect("tv1", kx - 0.21, ky - 0.21, kx + 0.21, ky + 0.21)

@@ -82,25 +82,40 @@ Figures name the deck and corner that showed them.
 
 ## Drawn core (khc_core)
 
-### Ratio 4.9 % low on the extracted sense array
-- Failed: the coil current over the replica current came out at 190.2
-  instead of 200 (benches/core/ratio.sp, ff_cold, khc_sense rc-extracted
-  inside the schematic khc_core, nominal); the schematic gives 200.09.
+### Ratio 4.9 % low on the extracted core
+- Failed: the coil current over the replica current came out at 190.3
+  instead of 200 (benches/core/ratio.sp, ff_cold, the whole core
+  rc-extracted, nominal; -3.4 % at tt); the schematic gives 200.09. The
+  first cut with only the sense array drawn gave 190.2.
 - Cause: the core's ports join M5's source (VSB), M4's drains (VSD) and
   the OTA's inverting input (INN) only at the level above, so in the
-  extracted cell the VSD pin is both the drain tap and the point where the
+  extracted core the VSD pin is both the drain tap and the point where the
   20 mA enters. With the pin at the centroid, the current spreads from one
   TopMetal2 column through the comb, and about 40 mohm of shared drain and
-  source metal sits in the sense loop (node voltages of the same run: the
-  M4 drains average 1.12 mV below the pin, M3's drain 0.83 mV below VR).
-  Wider comb bars (20 um instead of 6 um) moved it only to -4.1 %.
+  source metal sits in the sense loop (node voltages of the sense-only run:
+  the M4 drains average 1.12 mV below the pin, M3's drain 0.83 mV below
+  VR). Wider comb bars (20 um instead of 6 um) moved it only to -4.1 %.
 - Fix (not yet in the design): join VSB to the drain comb's bar inside the
   core, take VS as a current-free line from the centroid, and join M3's
-  source to the source stripe beside it. The layout script draws this with
-  `make layout KELVIN=1`; against a khc_sense without the VSB and KGND
-  ports it gives -0.07 % (same bench and corner), and -3.45 % with the tap
-  moved to the bus end. It needs the ports of khc_sense and khc_core
-  changed.
+  source to the source stripe beside it. `make layout KELVIN=1` draws this;
+  checked against a khc_core without the VSB and KGND ports it matches and
+  gives -0.079 % at ff_cold, -0.083 % at tt and -0.177 % at ss_hot (same
+  bench, rc, nominal), and -3.47 % at ff_cold with the tap moved to the bus
+  end. It needs the ports of khc_sense and khc_core changed.
+
+### Miller capacitor over the largest MIM allowed
+- Failed: the kit's DRC flagged MIM.g on Cc drawn as one 81.6 um square
+  cmim (6659 um2 against 5625 um2 for one device).
+- Cause: the schematic's single cap_cmim of that size.
+- Fix: two parallel cmims of 81.6 um x 40.8 um; LVS merges them into the
+  schematic's one.
+
+### Layout script: sizes read as metres
+- Failed: KLayout grew to 20 GB building the OTA's long devices.
+- Cause: integer sizes in the device table reached the PCells without a
+  unit, so 30 (um) became 30 m.
+- Fix: every size goes to the PCells as a string in um; only the finger
+  count stays an integer.
 
 ## Top level and benches
 
