@@ -34,7 +34,7 @@ $(BUILD)/rtl/khc_cal_cosim.so: rtl/khc_cal.sv benches/khc_cal_cosim.v
 	cd $(BUILD)/rtl && ngspice vlnggen ../../benches/khc_cal_cosim.v ../../rtl/khc_cal.sv > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	test -s $@ || { cat $(BUILD)/rtl/vlnggen.log; echo "vlnggen made no $@"; exit 1; }
 
-signoff: rtl
+signoff: rtl layout
 	@set -e; for cfg in signoff/*.toml; do \
 	  case $$cfg in *.limits.toml|signoff/corners.toml) continue;; esac; \
 	  echo "== signoff run $$cfg"; \
