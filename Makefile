@@ -11,12 +11,15 @@
 #                 transistors with fast passives and the reverse, fast and
 #                 hot at the low supply); figures and failures in
 #                 runs/crossed.txt (not in CI)
+#   make layout   the drawn core's GDS in build/layout (KELVIN=1: the variant
+#                 with the drain bus and M3's source joined inside)
+#   make layout-picture  doc/img/khc_core_layout.png from that GDS
 
 SHELL  := /bin/bash
 PYTHON ?= python3
 BUILD  := build
 
-.PHONY: all rtl signoff demo test blocks crossed clean
+.PHONY: all rtl signoff demo test blocks crossed layout layout-picture clean
 
 all: rtl
 
@@ -35,7 +38,7 @@ $(BUILD)/rtl/khc_cal_cosim.so: rtl/khc_cal.sv benches/khc_cal_cosim.v
 	cd $(BUILD)/rtl && ngspice vlnggen ../../benches/khc_cal_cosim.v ../../rtl/khc_cal.sv > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	test -s $@ || { cat $(BUILD)/rtl/vlnggen.log; echo "vlnggen made no $@"; exit 1; }
 
-signoff: rtl
+signoff: rtl layout
 	@set -e; for cfg in signoff/*.toml; do \
 	  case $$cfg in *.limits.toml|signoff/corners.toml) continue;; esac; \
 	  echo "== signoff run $$cfg"; \
@@ -74,6 +77,15 @@ blocks:
 
 crossed:
 	$(PYTHON) scripts/crossed.py
+# KLayout with the kit's PCells, headless
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+KELVIN  ?= 0
+layout:
+	mkdir -p $(BUILD)/layout
+	$(KLAYOUT) -rd kelvin=$(KELVIN) -rd out=$(BUILD)/layout/khc_sense.gds -r layout/khc_core.py
+
+layout-picture: layout
+	$(KLAYOUT) -rd gds=$(BUILD)/layout/khc_core.gds -rd png=doc/img/khc_core_layout.png -r layout/plot_core.py
 
 clean:
 	rm -rf $(BUILD) spec
