@@ -79,7 +79,7 @@ crossed:
 	$(PYTHON) scripts/crossed.py
 # KLayout with the kit's PCells, headless
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
-KELVIN  ?= 0
+KELVIN  ?= 1
 layout:
 	mkdir -p $(BUILD)/layout
 	$(KLAYOUT) -rd kelvin=$(KELVIN) -rd out=$(BUILD)/layout/khc_sense.gds -r layout/khc_core.py

@@ -16,19 +16,16 @@
 *   L_CAL L_BAL L_HALF L_CMPCK L_T6..L_T0   from khc_cal (logic outputs)
 *   CMP BIAS_OK                              to khc_cal (logic inputs)
 *
-* Estimated wire loads (first cut, to be replaced by the drawn core's
-* extraction; values from sheet resistances of a few tens of mohm/sq on the
-* thick top metals and 0.1 ohm/sq on thin metal, with the lengths of a
-* 0.5 mm x 0.5 mm floor plan):
+* Estimated wire loads outside the core (the 20 mA path inside khc_core,
+* its Kelvin lines and the gate line are in the core's own netlist; values
+* from sheet resistances of a few tens of mohm/sq on the thick top metals
+* and 0.1 ohm/sq on thin metal, with the lengths of a 0.5 mm x 0.5 mm
+* floor plan):
 *   VBR, COILA, COILB, FOOT buses: 5 mohm each (TopMetal, 20 mA)
-*   M5 source bus to M4 drains:    3 mohm (outside the sense loop: VS is
-*                                  taken at M4's drains)
 *   M4 source star to VSS pad:     5 mohm (20 mA)
-*   VS Kelvin line:                10 ohm + 0.2 pF (current-free)
-*   KGND Kelvin line:              50 mohm (carries the constant 100.5 uA of
-*                                  replica plus dump: 5 uV)
-*   VG line OTA -> pass gate:      10 ohm + 0.2 pF
-*   VR line DAC -> replica:        5 ohm + 0.1 pF
+*   VS line, core pin VSD to INN:  10 ohm + 0.2 pF (current-free)
+*   DAC dump to the source star:   50 mohm (up to 100.5 uA: 5 uV)
+*   VR line DAC -> core:           5 ohm + 0.1 pF
 
 .subckt khc_analog_open VDD VSS VBR COILA COILB IBIAS
 + CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 SIGN
@@ -63,21 +60,15 @@ Xt3   t3 L_T3 VDD VSS sg13g2_buf_1
 Xt2   t2 L_T2 VDD VSS sg13g2_buf_1
 Xt1   t1 L_T1 VDD VSS sg13g2_buf_1
 Xt0   t0 L_T0 VDD VSS sg13g2_buf_1
-Xcore foot_c vg vsb vsd vr kgnd sstar INN ib_ota cal_b bal_b half_b
+Xcore foot_c vg vsd vr sstar INN ib_ota cal_b bal_b half_b
 + t6 t5 t4 t3 t2 t1 t0 vg0 VDD VSS khc_core
-* 20 mA bus from M5's source to M4's drains
-Rbus  vsb vsd 3m
-* VS Kelvin line from the centroid of M4's drains towards the OTA
+* VS line from the core's tap pin towards the OTA's input pin
 Rvs   vsd VSK 10
 Cvs   VSK VSS 0.2p
-* KGND Kelvin line from M4's source star (replica source, DAC dump)
-Rkg   sstar kgnd 50m
-Rkgd  kgnd kgnd_c 50m
+* DAC dump line to M4's source star
+Rkgd  sstar kgnd_c 50m
 * M4's source star to the VSS pad
 Rss   sstar VSS 5m
-* gate line load (the OTA drives the pass gate inside the core; this is
-* the estimated capacitance of its metal)
-Cvg   vg VSS 0.2p
 
 * ---- H-bridge --------------------------------------------------------
 Xsign sign_b SIGN VDD VSS sg13g2_buf_1

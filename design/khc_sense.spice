@@ -9,11 +9,11 @@
 * Ports
 *   FOOT  drain of the pass device; the H-bridge's low switches meet here
 *   VG    pass gate, driven by khc_ota
-*   VSB   source of M5 (the 20 mA bus towards M4's drains)
-*   VSD   M4's drains; the OTA's VS Kelvin tap is taken at their centroid
+*   VSD   the VS tap: a current-free line from the centroid of M4's drains
+*         (M5's source reaches the drains by its own 20 mA bus, inside)
 *   VR    replica drain; the DAC current flows in here
-*   KGND  M3's source, on the current-free Kelvin line from M4's source star
-*   SSTAR M4's source star, which the 20 mA bus carries to the VSS pad
+*   SSTAR M4's source star, which the 20 mA bus carries to the VSS pad; M3's
+*         source joins it at the star by its own current-free line
 *   VDD   gate of M3 and M4 (and nothing else)
 *   VSS   substrate (bulk of all three)
 *
@@ -31,11 +31,11 @@
 *   (VG = VDD - 0.2 V = 0.88 V, VS = 36 mV) -> 0.84 ohm <= 1.0 ohm budget.
 *   Gate capacitance about 3.5 pF: the OTA's second stage is sized for it.
 
-.subckt khc_sense FOOT VG VSB VSD VR KGND SSTAR VDD VSS
+.subckt khc_sense FOOT VG VSD VR SSTAR VDD VSS
 * replica, 1/N of the sense array, same finger and L
-XM3 VR   VDD KGND  VSS sg13_lv_nmos w=9.3u  l=0.6u  ng=2
+XM3 VR   VDD SSTAR VSS sg13_lv_nmos w=9.3u  l=0.6u  ng=2
 * sense array, N = 200 times M3
 XM4 VSD  VDD SSTAR VSS sg13_lv_nmos w=1860u l=0.6u  ng=400
 * pass device in series with the sense array
-XM5 FOOT VG  VSB   VSS sg13_lv_nmos w=1800u l=0.13u ng=360
+XM5 FOOT VG  VSD   VSS sg13_lv_nmos w=1800u l=0.13u ng=360
 .ends khc_sense

@@ -15,7 +15,7 @@ UNIT_PITCH = 3.4               # lets M3's TopMetal1 islands clear the neighbour
 # Kelvin variant (-rd kelvin=1): M5's source bar joins M4's drain bar and
 # M3's source joins the source stripe beside it, for a khc_sense without the
 # VSB and KGND ports; the default keeps the schematic's ports.
-KELVIN = globals().get("kelvin", "0") == "1"
+KELVIN = globals().get("kelvin", "1") == "1"
 
 ly = pya.Layout()
 ly.dbu = 0.001

@@ -23,7 +23,7 @@ XB ibias ib ibo vg0 ok vdd 0 khc_bias
 XLO ibo ibo vdd vdd sg13_lv_pmos w=50.49u l=8u ng=27
 XD vrm 0 ib vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 khc_dac
 Vam vrm vr 0
-XS 0 0 0 0 vr 0 0 vdd 0 khc_sense
+XS 0 0 0 vr 0 vdd 0 khc_sense
 .control
 set num_threads=1
 save v(ok) v(vg0) v(ibias) v(ib) i(Vam) v(vdd)

@@ -21,7 +21,7 @@ XLO ibo ibo vdd vdd sg13_lv_pmos w=50.49u l=8u ng=27
 * DAC under test: its own supply VDDD, output through Vam into M3
 XD vrm 0 ib d0 d1 d1 d1 d1 d1 d1 d1 vddd 0 khc_dac
 Vam vrm vr 0
-XS 0 0 0 0 vr 0 0 vdd 0 khc_sense
+XS 0 0 0 vr 0 vdd 0 khc_sense
 * second DAC and bias at code 255 with VR forced (output resistance)
 IIB2 vdd ibias2 10u
 RIB2 vdd ibias2 100meg

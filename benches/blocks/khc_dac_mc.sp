@@ -20,7 +20,7 @@ XLO ibo ibo vdd vdd sg13_lv_pmos w=50.49u l=8u ng=27
 Vib ib ibm 0
 XD vrm 0 ib d0 d1 d1 d1 d1 d1 d1 d7 vdd 0 khc_dac
 Vam vrm vr 0
-XS 0 0 0 0 vr 0 0 vdd 0 khc_sense
+XS 0 0 0 vr 0 vdd 0 khc_sense
 Vd0 d0 0 {vdd*c0}
 Vd1 d1 0 {vdd*cb}
 Vd7 d7 0 {vdd*c7}

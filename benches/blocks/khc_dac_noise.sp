@@ -18,7 +18,7 @@ VDD vdd 0 {vdd}
 IBA iba 0 dc 10u ac 1
 XDA vra 0 iba vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 khc_dac
 VamA vra vrla 0
-XSA 0 0 0 0 vrla 0 0 vdd 0 khc_sense
+XSA 0 0 0 vrla 0 vdd 0 khc_sense
 HA na 0 VamA 1
 * B: from khc_bias
 IIB vdd ibias dc 10u ac 1
@@ -27,7 +27,7 @@ XB ibias ibb ibo vg0 ok vdd 0 khc_bias
 XLO ibo ibo vdd vdd sg13_lv_pmos w=50.49u l=8u ng=27
 XDB vrb 0 ibb vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 khc_dac
 VamB vrb vrlb 0
-XSB 0 0 0 0 vrlb 0 0 vdd 0 khc_sense
+XSB 0 0 0 vrlb 0 vdd 0 khc_sense
 HB nb 0 VamB 1
 .control
 set num_threads=1

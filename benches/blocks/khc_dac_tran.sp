@@ -33,7 +33,7 @@ XB6 d6 cin vdd 0 sg13g2_buf_1
 XB7 d7 cin vdd 0 sg13g2_buf_1
 XD vrm 0 ib d0 d1 d2 d3 d4 d5 d6 d7 vdd 0 khc_dac
 Vam vrm vr 0
-XS 0 0 0 0 vr 0 0 vdd 0 khc_sense
+XS 0 0 0 vr 0 vdd 0 khc_sense
 .control
 set num_threads=1
 save i(Vam) v(vr) v(d7)

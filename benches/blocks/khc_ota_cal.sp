@@ -28,7 +28,7 @@ Ib ib 0 10u
 Rib ib 0 100meg
 Rinp inp 0 200
 Rinn inn 0 1
-Xs foot out vs vs inp 0 0 vdg 0 khc_sense
+Xs foot out vs inp 0 vdg 0 khc_sense
 Rft foot 0 1g
 Ccmp out 0 20f
 Ig0 vdg vg0 394n

@@ -41,7 +41,7 @@ Slb coilb_i foot lbc 0 swm
 Vhb hbc 0 pwl(0 1.2 {texit+0.2u} 1.2 {texit+0.201u} 0)
 Vlb lbc 0 pwl(0 0 {texit} 0 {texit+0.001u} 1.2)
 Xcoil coila coilb coil
-Xs foot vg vs vs vr sstar sstar vdd 0 khc_sense
+Xs foot vg vs vr sstar vdd 0 khc_sense
 Idac vdd vr 0
 Ib ib 0 10u
 Rib ib 0 100meg

@@ -44,8 +44,7 @@ Vsgn sgns 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
 Xbr run runs vdd 0 sg13g2_buf_1
 Xbs sign sgns vdd 0 sg13g2_buf_1
 X1 vbr coila coilb foot run sign vdd 0 khc_hbridge
-Xs foot vg vsb vsd vr kgnd sstar vdd vss khc_sense
-Rbus vsb vsd 3m
+Xs foot vg vsd vr sstar vdd vss khc_sense
 Rvs vsd vsk 10
 Cvs vsk vss 0.2p
 Rkg sstar kgnd 50m

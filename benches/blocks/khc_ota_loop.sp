@@ -32,7 +32,7 @@ Lb4 b4 0 1n
 Rha vbri coila_i 0.22
 Rlb coilb_i foot 0.22
 Xcoil coila coilb coil
-Xs foot vg vs vs vr sstar sstar vdd 0 khc_sense
+Xs foot vg vs vr sstar vdd 0 khc_sense
 Idac vdd vr {idac}
 Vinj inn vs dc 0 ac 1
 Ib ib 0 10u
