@@ -6,11 +6,12 @@ calib -- start-up calibration by khc_cal, then the coil current at code 0
 * line over (the two resistances are swapped by `alter`) for the DC points.
 * 1. Offset before trim: an operating point with the loop closed at code
 *    128, trim word 0, CAL low: vos_uv = V(INN) - V(VR) at the OTA's pins.
-* 2. Transient, 0-40 us: RST_N rises at 2 us, CLK 1 MHz, code 0; the logic
-*    calibrates. The waveforms go to calib.txt, and benches/meas/post.py
+* 2. Transient: RST_N rises at 2 us, CLK 1 MHz, code 0; the logic
+*    calibrates. The transient stops 1 us after DONE rises (at 45 us if it
+*    never does). The waveforms go to calib.txt, and benches/meas/post.py
 *    counts the rising CLK edges after RST_N's rise up to DONE's rise
-*    (cal_cycles) and reads TRIMSAT at the end.
-* 3. The trim word that the logic holds at 40 us is read from its output
+*    (cal_cycles) and reads TRIMSAT 0.5 us after DONE.
+* 3. The trim word that the logic holds at the end is read from its output
 *    lines and held by the static sources (CAL, HALF, BAL low, as after
 *    DONE); operating points at code 4 and at code 0 give the settled coil
 *    currents (written to calib_dc.txt), and V(VS) - V(VR) at the OTA's pins
@@ -54,8 +55,23 @@ foreach ln t6 t5 t4 t3 t2 t1 t0 cal bal half ck
   alter rs$ln r = 1e12
 end
 * ---- 2. calibration by the logic ----
-save i(vicoil) v(xdut.vsk) v(xdut.xa.vr) v(done) v(rst_n) v(trimsat) v(g_t6) v(g_t5) v(g_t4) v(g_t3) v(g_t2) v(g_t1) v(g_t0)
-tran 20n 40u
+* XSPICE devices cut trtol to 1 by default; 7 is ngspice's own default for
+* the analog circuit, and halves the run time here with the same trim word
+* and figures (tt, xtrtol 1 against 7)
+option xtrtol=7
+save i(vicoil) v(done) v(rst_n) v(trimsat) v(g_t6) v(g_t5) v(g_t4) v(g_t3) v(g_t2) v(g_t1) v(g_t0)
+let vdh = $vd/2
+set vdh = $&vdh
+stop when v(done) > $vdh
+tran 20n 45u 0 100n
+if v(done)[length(v(done)) - 1] > $vd/2
+  let tstop = time[length(time) - 1] + 1u
+  set tstop = $&tstop
+  delete all
+  stop when time > $tstop
+  resume
+end
+delete all
 wrdata calib.txt i(vicoil) v(done) v(rst_n) v(trimsat)
 * ---- 3. the logic's word, held; settled currents at code 4 and 0 ----
 set word = 0

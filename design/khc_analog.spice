@@ -89,7 +89,7 @@ Rft   foot_h foot_c 5m
 
 * ---- comparator (VG against VG0), clocked by khc_cal -----------------
 Xck   ck L_CMPCK VDD VSS sg13g2_buf_1
-Xcmp  vg vg0 ck cmp_a VDD VSS khc_comp
+Xcmp  vg vg0 ck bal_b cal_b cmp_a VDD VSS khc_comp
 Xco   CMP cmp_a VDD VSS sg13g2_buf_1
 Xbo   BIAS_OK bias_ok_a VDD VSS sg13g2_buf_1
 .ends khc_analog_open

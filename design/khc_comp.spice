@@ -1,81 +1,94 @@
-* khc_comp -- StrongARM comparator with an SR latch, for the calibration of khucoilbias
+* khc_comp -- calibration comparator of khucoilbias
 *
-* Compares INP (= VG, the open OTA output) with INN (= VG0, 0.3-0.45 V). On
-* the rising edge of CK it decides; OUT = 1 when V(INP) > V(INN), and the SR
-* latch holds OUT until the next decision. CK low = reset: tail off, the four
-* internal nodes discharged to VSS, no static current.
+* An auto-zeroed preamplifier ahead of a StrongARM latch. While AZ (the
+* OTA's BAL) is high the OTA holds VG at its balanced level and the
+* preamplifier's outputs are stored on two coupling capacitors whose far
+* plates sit at VB. When AZ falls the stored outputs are released, so the
+* latch sees only how far VG has moved against VG0 since the release, times
+* the preamplifier's gain. The offsets of the preamplifier, of the OTA's
+* balancing amplifier and of VG0 all cancel, and the latch's own offset is
+* divided by the preamplifier's gain.
 *
-* PMOS input pair: the reference VG0 sits at 0.3-0.45 V, where an NMOS pair
-* would be near cut-off; INP may sit at either rail (a PMOS at VDD is simply
-* off, and the other side wins). Being a flipped StrongARM, the outputs
-* reset low and the winner rises: ON2 (the INN side) rises when INP > INN.
-*
-* Sizes: the input pair is small (1u/0.13u) to keep the kickback into the
-* 2-3.5 pF input nodes below 1 mV; its offset (tens of mV) is divided by the
-* OTA's gain when referred to the regulator (architecture: 10 mV -> < 1 uV).
-*
-* Ports: INP, INN inputs; CK clock from a kit standard cell (0 / VDD);
-*        OUT decision (0 / VDD); VDD, VSS.
-*
-* Simulated (benches/blocks/khc_comp_tr.sp at tt, ss_hot, ff_cold, each
-* corner = the same deck with that corner's .lib, .temp and vdd lines,
-* signoff/corners.toml; khc_comp_kick.sp at tt and ff_cold; khc_comp_os.sp):
-*   +-1 mV around VG0 = 0.35 V and VG at either rail decided right, held
-*   through reset: tt, ss_hot, ff_cold (khc_comp_tr.sp); +-1 mV also right at
-*   VG0 = 0.2, 0.45, 0.5 V behind 1 Mohm (khc_comp_kick.sp, tt and ff_cold).
-*   CK to OUT 0.60-0.65 ns (tt), 1.03-1.11 ns (ss_hot), 0.35-0.38 ns
-*   (ff_cold) (khc_comp_tr.sp).
-*   Kickback: VG -0.29..+0.32 mV (10 kohm + 3.5 pF, khc_comp_tr.sp),
-*   -0.14..+0.43 mV with VG at the rails or behind 1 Mohm; VG0 -0.56..+0.65 mV
-*   over VG0 0.2-0.5 V (tt, khc_comp_kick.sp); VG0 up to +0.70 mV at ff_cold
-*   (khc_comp_tr.sp), +0.78 mV at VG0 = 0.2 V (khc_comp_kick.sp, ff_cold).
-*   Offset sigma 15.5 mV (n - 1), mean -0.85 mV, worst 36.7 mV
-*   (mos_tt_mismatch, seeds 1-20, VG0 = 0.35 V, khc_comp_os.sp).
-*   VDD: 0.55 nA idle (CK low), 58 nA mean clocked at 1 MHz (tt,
-*   khc_comp_tr.sp).
+* Ports: INP (VG), INN (VG0), CK (decides on its rising edge, CK low =
+* latch reset), AZ (high: store), EN (high: preamplifier biased, CAL),
+* OUT (1 when VG has risen against VG0 since AZ fell, held by an SR latch
+* until the next decision), VDD, VSS.
 
-.subckt khc_comp INP INN CK OUT VDD VSS
+.subckt khc_comp INP INN CK AZ EN OUT VDD VSS
+
+* ---- preamplifier bias, on only with EN high
+* about 2 uA: (VDD - VSG) over 330 kohm of rhigh
+XBP  VBP  VBP  VDD VDD sg13_lv_pmos w=2u l=2u
+XRB  VBP  RBN  VSS rhigh w=0.5u l=120u
+XBE  RBN  EN   VSS VSS sg13_lv_nmos w=1u l=0.13u
+* VB, the level of the stored plates: a 2 uA NMOS diode near 0.35 V, where
+* the latch's PMOS pair has its overdrive at every corner
+XVP  VB   VBP  VDD VDD sg13_lv_pmos w=2u l=2u
+XVN  VB   VB   VSS VSS sg13_lv_nmos w=1.5u l=2u
+
+* ---- preamplifier: PMOS pair in its own n-well, rhigh loads
+* tail 4 uA (twice the bias diode)
+XPT  CS   VBP  VDD VDD sg13_lv_pmos w=4u l=2u
+* 20/1 um at 2 uA each: near weak inversion, gain = CM / (n UT) about 7-11
+* with the outputs at 0.3 V; its offset is stored, so the size is for
+* noise and kickback rather than matching
+XP1  OM   INP  CS  VDD sg13_lv_pmos w=20u l=1u ng=4
+XP2  OP   INN  CS  VDD sg13_lv_pmos w=20u l=1u ng=4
+* 150 kohm loads put the outputs at 0.3 V (same rhigh as the bias, so
+* the common mode follows VDD - VSG rather than the sheet resistance)
+XL1  OM   VSS  VSS rhigh w=0.5u l=55u
+XL2  OP   VSS  VSS rhigh w=0.5u l=55u
+
+* 0.5 pF on each output (85 ns with the load): the latch's input gate draws
+* its channel charge through the storage capacitor when CK rises, and
+* without this the kick (about twice the input difference, opposite in sign)
+* reversed large decisions when VG was stored 50 mV from VG0 (ff_hot)
+XCO1 OM   VSS  cap_cmim w=18u l=18u
+XCO2 OP   VSS  cap_cmim w=18u l=18u
+
+* ---- storage: 0.34 pF cmim each, far plates reset to VB while AZ is high
+XC1  SM   OM   cap_cmim w=15u l=15u
+XC2  SP   OP   cap_cmim w=15u l=15u
+XS1  SM   AZ   VB  VSS sg13_lv_nmos w=0.3u l=0.13u
+XS2  SP   AZ   VB  VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* ---- StrongARM latch, PMOS input (SP rises when VG rises)
 * clock inverter: CKB low turns the tail on and the resets off
 XPC CKB CK VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XNC CKB CK VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-
-* tail
 XMT P   CKB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-* input pair, small for low kickback
-XM1 X1  INP P   VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XM2 X2  INN P   VDD sg13_lv_pmos w=1u l=0.13u ng=1
+* input pair 4/0.5 um: offset a few mV, divided by the preamplifier's gain
+XM1 X1  SP  P   VDD sg13_lv_pmos w=4u l=0.5u ng=1
+XM2 X2  SM  P   VDD sg13_lv_pmos w=4u l=0.5u ng=1
 * cross-coupled PMOS (sources on the input drains) and NMOS
 XM3 ON1 ON2 X1  VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XM4 ON2 ON1 X2  VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XM5 ON1 ON2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XM6 ON2 ON1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-* reset switches to VSS while CK is low
+* resets to VSS while CK is low
 XR1 X1  CKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XR2 X2  CKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XR3 ON1 CKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XR4 ON2 CKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* buffer inverters: ON1 and ON2 each see one identical inverter input whose
-* capacitance does not depend on the state held by the SR latch. (Driving the
-* SR gates directly gave a state-dependent load that flipped 1 mV decisions:
-* khc_comp_tr.sp on the first cut, tt; that cut is not kept.)
+* ---- buffers and SR latch
+* ON1 and ON2 each see one identical inverter, whose load does not depend
+* on the state held by the latch
 XIP1 R_N ON1 VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1
 XIN1 R_N ON1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XIP2 S_N ON2 VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1
 XIN2 S_N ON2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-* SR latch of two NAND gates, active-low inputs: S_N = 0 sets Q, R_N = 0
-* clears it, both high (reset phase) hold.
 * Q = NAND(S_N, QB)
-XQP1 Q   S_N VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XQP2 Q   QB  VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XQN1 Q   S_N q1  VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XQN2 q1  QB  VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XQP1 Q   S_N VDD VDD sg13_lv_pmos w=1u l=0.13u
+XQP2 Q   QB  VDD VDD sg13_lv_pmos w=1u l=0.13u
+XQN1 Q   S_N q1  VSS sg13_lv_nmos w=1u l=0.13u
+XQN2 q1  QB  VSS VSS sg13_lv_nmos w=1u l=0.13u
 * QB = NAND(R_N, Q)
-XBP1 QB  R_N VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XBP2 QB  Q   VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XBN1 QB  R_N b1  VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XBN2 b1  Q   VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-* output inverter from QB (OUT = Q), drives the logic's input
+XBP1 QB  R_N VDD VDD sg13_lv_pmos w=1u l=0.13u
+XBP2 QB  Q   VDD VDD sg13_lv_pmos w=1u l=0.13u
+XBN1 QB  R_N b1  VSS sg13_lv_nmos w=1u l=0.13u
+XBN2 b1  Q   VSS VSS sg13_lv_nmos w=1u l=0.13u
+* output inverter from QB (OUT = Q)
 XOP OUT QB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XON OUT QB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 .ends khc_comp

@@ -315,12 +315,12 @@ def test_post_fails_without_data_and_prints_no_figure(tmp_path):
         assert " = " not in r.stdout
 
 
-def write_calib(folder, i0, i4, done_at=38.502e-6, sat=0.0):
-    t = np.linspace(0, 50e-6, 5001)
+def write_calib(folder, i0, i4, done_at=38.502e-6, sat=0.0, t_end=50e-6):
+    t = np.linspace(0, t_end, int(round(t_end / 1e-8)) + 1)
     rst = np.where(t >= 5e-6, 1.2, 0.0)
     done = np.where(t >= done_at, 1.2, 0.0)
     np.savetxt(folder / "calib.txt", np.column_stack(
-        [t, np.zeros_like(t), done, rst, np.full_like(t, sat)]))
+        [t, np.zeros_like(t), done, rst, np.where(t >= done_at, sat, 0.0)]))
     np.savetxt(folder / "calib_dc.txt", np.array([[0, i0], [4, i4]]))
 
 
@@ -339,6 +339,21 @@ def test_post_calib_end_to_end(tmp_path):
     write_calib(tmp_path, 70e-6, 4 * 78.43e-6 + 20e-6)
     fig = figures(run_post("calib", tmp_path).stdout)
     assert fig["i0_ua"] == pytest.approx(70, rel=1e-4)
+
+
+def test_post_calib_trimsat_after_done(tmp_path):
+    # TRIMSAT rises with DONE and is read just after it
+    write_calib(tmp_path, 30e-6, 300e-6, done_at=36.502e-6, sat=1.2, t_end=37.6e-6)
+    fig = figures(run_post("calib", tmp_path).stdout)
+    assert fig["cal_cycles"] == 32
+    assert fig["trimsat_v"] == pytest.approx(1.2)
+
+
+def test_post_calib_without_done_fails_the_row(tmp_path):
+    # no DONE by the end at 45 us: edges at 5.5 ... 44.5 us, plus one
+    write_calib(tmp_path, 30e-6, 300e-6, done_at=1.0, t_end=45e-6)
+    fig = figures(run_post("calib", tmp_path).stdout)
+    assert fig["cal_cycles"] == 41
 
 
 def test_post_calib_rejects_swapped_dc_rows(tmp_path):

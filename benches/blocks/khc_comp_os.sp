@@ -1,56 +1,112 @@
-* khc_comp input offset under mismatch (mos_tt_mismatch, 1.2 V, 27 C), 20
-* samples with fixed seeds 1..20, VG0 (INN) = 0.35 V. For each sample a binary
-* search of V(INP) - V(INN) over +-60 mV, 10 decisions (one CK rise each, OUT
-* read 390 ns after it); the seed is set again before each decision so that
-* every decision of a sample sees the same draw. Prints each offset, their
-* mean, sample sigma (n - 1) and the largest magnitude.
+* khc_comp offset under mismatch, auto-zeroed as in the calibration
 * Run from the repository root: PDK=ihp-sg13g2 ngspice -b benches/blocks/khc_comp_os.sp
-.param vdd=1.2 vcm=0.35 dv=0
+* mos_tt_mismatch, 1.2 V, 27 C, 20 samples with fixed seeds 1..20, VG0 (INN)
+* = 0.35 V behind 90 kohm and 2 pF, VG (INP) behind 10 kohm and 3.5 pF. Each
+* decision: AZ high until 1 us with INP = INN, INP stepped by dv at 1.5 us
+* (1 ns edge), CK rising at 3 us, OUT read at 3.4 us. For each sample a
+* binary search of dv over +-4 mV, 12 decisions; the seed is set again
+* before each decision so that every decision of a sample sees the same
+* draw. Prints each offset, their mean, sample sigma (n - 1) and the largest
+* magnitude, and the preamplifier's own offset (VG - VG0 that balances its
+* outputs, an operating point), which the auto-zero removes.
+.param vdd=1.2 vcm=0.35 dv=0 vp=0
 .temp 27
 .include design/khc_comp.spice
 .include sg13g2_stdcell.spice
 .lib cornerMOSlv.lib mos_tt_mismatch
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
 .options method=gear reltol=1e-4
-Vdd vdd 0 {vdd}
-Vg0 inn 0 {vcm}
-Vg inp 0 {vcm+dv}
-Vck cks 0 pulse(0 {vdd} 1u 1n 1n 499n 1u)
-Xbc ck cks vdd 0 sg13g2_buf_1
-X1 inp inn ck out vdd 0 khc_comp
+Vdd vdds 0 {vdd}
+Rdd vdds vdd 1
+Cdd vdd 0 100n
+Vg0 g0s 0 {vcm}
+Rg0 g0s inn 90k
+Cg0 inn 0 2p
+Vg gs 0 dc {vcm+vp} pwl(0 {vcm} 1.5u {vcm} 1.501u {vcm+dv})
+Rg gs inp 10k
+Cg inp 0 3.5p
+Vaz azs 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
+Raz azs azi 1k
+Xba az azi vdd 0 sg13g2_buf_1
+Ven ens 0 {vdd}
+Ren ens en 1k
+Vck cks 0 pwl(0 0 3u 0 3.001u {vdd})
+Rck cks cki 1k
+Xbc ck cki vdd 0 sg13g2_buf_1
+X1 inp inn ck az en out vdd 0 khc_comp
 Xld outb out vdd 0 sg13g2_inv_1
 .control
 set num_threads=1
-save v(out)
-let nmc = 20
-let osv = vector(nmc)
-let k = 0
-while k < nmc
- let sd = k + 1
- let lo = -0.06
- let hi = 0.06
- let n = 0
- while n < 10
-  let mid = (lo+hi)/2
-  alterparam dv = $&mid
-  setseed $&sd
-  reset
-  tran 0.2n 1.4u 0 2n
-  meas tran o find v(out) at=1.39u
-  if o > 0.6
-   let hi = mid
-  else
-   let lo = mid
+set nmc = 20
+* sums for the statistics, kept in variables across `destroy all`
+set s1 = 0
+set s2 = 0
+set p1 = 0
+set p2 = 0
+set worst = 0
+set sd = 1
+while $sd <= $nmc
+
+  * find the preamplifier's own offset: outputs balanced (no auto-zero)
+  set lo = -0.03
+  set hi = 0.03
+  repeat 14
+    let mid = ($lo + $hi)/2
+    alterparam vp = $&mid
+    setseed $sd
+    reset
+    op
+    if v(x1.op) > v(x1.om)
+      set hi = $&mid
+    else
+      set lo = $&mid
+    end
+    destroy all
   end
-  let n = n + 1
- end
- let ov = 1000*(lo+hi)/2
- let osv[k] = ov
- echo "offset_mv_seed_$&sd = $&ov"
- let k = k + 1
+  let pv = 1000*($lo + $hi)/2
+  let a = $p1 + pv
+  let b = $p2 + pv^2
+  set p1 = $&a
+  set p2 = $&b
+  alterparam vp = 0
+
+  * find the decision threshold of dv after the auto-zero
+  set lo = -0.004
+  set hi = 0.004
+  repeat 12
+    let mid = ($lo + $hi)/2
+    alterparam dv = $&mid
+    setseed $sd
+    reset
+    save v(out)
+    tran 1n 3.4u 0 2n
+    meas tran o find v(out) at=3.39u
+    if o > 0.6
+      set hi = $&mid
+    else
+      set lo = $&mid
+    end
+    destroy all
+  end
+  let ov = 1000*($lo + $hi)/2
+  let a = $s1 + ov
+  let b = $s2 + ov^2
+  set s1 = $&a
+  set s2 = $&b
+  if abs(ov) > $worst
+    let w = abs(ov)
+    set worst = $&w
+  end
+  echo "seed $sd offset_mv = $&ov preamp_offset_mv = $&pv"
+  let sn = $sd + 1
+  set sd = $&sn
 end
-let offset_mean_mv = mean(osv)
-let offset_sigma_mv = stddev(osv)
-let offset_worst_mv = vecmax(abs(osv))
-print offset_mean_mv offset_sigma_mv offset_worst_mv
+let offset_mean_mv = $s1/$nmc
+let offset_sigma_mv = sqrt(($s2 - $nmc*offset_mean_mv^2)/($nmc - 1))
+let offset_worst_mv = $worst
+let preamp_mean = $p1/$nmc
+let preamp_sigma_mv = sqrt(($p2 - $nmc*preamp_mean^2)/($nmc - 1))
+print offset_mean_mv offset_sigma_mv offset_worst_mv preamp_sigma_mv
 .endc
 .end

@@ -77,9 +77,16 @@ def post_calib(d):
     t, done, rst, sat = data[:, 0], data[:, 2], data[:, 3], data[:, 4]
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     t_rst = km.first_crossing(t, rst, vdd / 2, rising=True)
-    t_done = km.first_crossing(t, done, vdd / 2, t_from=t_rst, rising=True)
-    emit("cal_cycles", km.clock_edges_between(t_rst, t_done, 0.5e-6, 1e-6))
-    emit("trimsat_v", km.window_extremes(t, sat, t[-1] - 2e-6, t[-1])[1])
+    # the deck stops 1 us after DONE; without DONE the count to the end,
+    # plus one, is a lower bound that fails the row
+    try:
+        t_done = km.first_crossing(t, done, vdd / 2, t_from=t_rst, rising=True)
+    except km.MeasureError:
+        emit("cal_cycles", km.clock_edges_between(t_rst, t[-1], 0.5e-6, 1e-6) + 1)
+        emit("trimsat_v", sat[-1])
+    else:
+        emit("cal_cycles", km.clock_edges_between(t_rst, t_done, 0.5e-6, 1e-6))
+        emit("trimsat_v", km.window_extremes(t, sat, t_done + 0.4e-6, t_done + 0.6e-6)[1])
     # calib_dc.txt: code, settled coil current (operating points, word held)
     dc = km.read_columns(os.path.join(d, "calib_dc.txt"), 2)
     if list(dc[:, 0]) != [0.0, 4.0]:

@@ -57,6 +57,37 @@ Figures name the deck and corner that showed them.
 - Fix: each StrongARM output drives one identical inverter, whose load does
   not depend on the latch state, and a NAND SR latch sits behind them.
 
+### khc_comp: decisions off by about one trim LSB
+- Failed: zero_after_trim at tt (79 uA, one sample), ff_cold (110 and
+  154 uA) and ff_hot (111 and 222 uA) in a whole signoff run of the calib
+  bench (schematic, six mismatch samples a corner).
+- Cause: the StrongARM's 1/0.13 um input pair had an offset sigma of
+  15.5 mV (benches/blocks/khc_comp_os.sp, 20 seeds, tt), and the open OTA
+  moves VG by only 11-25 mV per trim LSB in the 2 us before the clock
+  (benches/blocks/khc_comp_decision.sp), so each decision was off by about
+  one LSB (sigma). At ff_hot the OTA's balancing amplifier also leaves VG
+  14 mV below VG0 (nominal) and up to 50 mV (a mismatch sample), a further
+  0.5 LSB or more against a fixed reference.
+- Fix: an auto-zeroed preamplifier ahead of the latch. It stores its
+  outputs while BAL is high, so the latch reads only how far VG has moved
+  since the release, with the balance level, VG0 and the preamplifier's own
+  offset cancelled.
+
+### khc_comp: large decisions reversed by the latch's kickback
+- Failed: with VG stored 50 mV below VG0 and then falling, the latch
+  decided "risen" on every decision (calib bench, ff_hot, mismatch sample 1,
+  first cut of the auto-zeroed comparator; trim word 127 against an offset
+  of -1.27 mV).
+- Cause: the storage capacitors' far plates are floating, and behind them
+  the preamplifier's outputs are 150 kohm nodes of a few tens of fF. When
+  CK rose, the latch's input gates took their channel charge from these
+  nodes, and the gate that was further on moved up by more than the input
+  difference, reversing it.
+- Fix: 0.5 pF from each preamplifier output to VSS, so the kick is about a
+  tenth of the input difference and cannot reverse it
+  (benches/blocks/khc_comp_tr.sp, tt and ff_hot, with VG stored +-50 mV
+  from VG0).
+
 ### khc_dac: cascode bias out of saturation at ff_hot
 - Failed: the input cascode fell to 56 mV of VDS at ff_hot (an earlier cut,
   DC, ff 105 C; fixed cut: benches/blocks/khc_dac_dc.sp).
