@@ -3,16 +3,30 @@
 * An auto-zeroed preamplifier ahead of a StrongARM latch. While AZ (the
 * OTA's BAL) is high the OTA holds VG at its balanced level and the
 * preamplifier's outputs are stored on two coupling capacitors whose far
-* plates sit at VB. When AZ falls the stored outputs are released, so the
-* latch sees only how far VG has moved against VG0 since the release, times
-* the preamplifier's gain. The offsets of the preamplifier, of the OTA's
-* balancing amplifier and of VG0 all cancel, and the latch's own offset is
-* divided by the preamplifier's gain.
+* plates sit at VB. When AZ falls the plates are released, so the latch sees
+* only how far VG has moved against VG0 since the release, times the
+* preamplifier's gain. The balance level, VG0 and the preamplifier's own
+* offset cancel, and the latch's offset is divided by the gain.
 *
 * Ports: INP (VG), INN (VG0), CK (decides on its rising edge, CK low =
 * latch reset), AZ (high: store), EN (high: preamplifier biased, CAL),
 * OUT (1 when VG has risen against VG0 since AZ fell, held by an SR latch
 * until the next decision), VDD, VSS.
+*
+* Decision error, referred to the OTA's input, at the slowest corner
+* (ss_hot: the open OTA moves VG by G = 11.3 mV per trim LSB of residual in
+* the 2 us from the release to the clock, benches/blocks/khc_comp_decision.sp):
+*   offset after the auto-zero  sigma 0.82 mV, mean -0.21 mV
+*                               (khc_comp_os.sp at ss_hot, seeds 1-20)
+*                               = 0.073 LSB sigma, -0.018 LSB mean
+*   VG's move at zero residual  +0.08 mV = +0.007 LSB (release of BAL)
+*   kickback into VG or VG0     none before the decision (the preamplifier's
+*                               inputs never switch); after it 0.1-0.2 mV,
+*                               gone within the next 1 us of BAL
+*   4 sigma + |mean| + move     0.32 LSB, below the 0.5 LSB of the goal
+* Same sum at tt 0.24 LSB (G 13.1, sigma 0.72 mV, move +0.15 mV) and at
+* ff_hot 0.19 LSB (G 24.9, tt's sigma, move +1.66 mV); noise at the
+* decision is not in the sum (no noise run of this path).
 
 .subckt khc_comp INP INN CK AZ EN OUT VDD VSS
 
@@ -26,12 +40,14 @@ XBE  RBN  EN   VSS VSS sg13_lv_nmos w=1u l=0.13u
 XVP  VB   VBP  VDD VDD sg13_lv_pmos w=2u l=2u
 XVN  VB   VB   VSS VSS sg13_lv_nmos w=1.5u l=2u
 
-* ---- preamplifier: PMOS pair in its own n-well, rhigh loads
+* ---- preamplifier: PMOS pair, rhigh loads
 * tail 4 uA (twice the bias diode)
 XPT  CS   VBP  VDD VDD sg13_lv_pmos w=4u l=2u
-* 20/1 um at 2 uA each: near weak inversion, gain = CM / (n UT) about 7-11
-* with the outputs at 0.3 V; its offset is stored, so the size is for
-* noise and kickback rather than matching
+* 20/1 um at 2 uA each: near weak inversion, gain = CM / (n UT), 5 at
+* ss_hot to 9 at ff_cold with the outputs at 0.23-0.35 V; its offset is
+* stored, so the size is for noise rather than matching; bulk at VDD lifts
+* the tail above VG0 = 0.13 V at ff_hot, where bulk = CS left the pair in
+* triode (gain 1.7)
 XP1  OM   INP  CS  VDD sg13_lv_pmos w=20u l=1u ng=4
 XP2  OP   INN  CS  VDD sg13_lv_pmos w=20u l=1u ng=4
 * 150 kohm loads put the outputs at 0.3 V (same rhigh as the bias, so
@@ -49,15 +65,25 @@ XCO2 OP   VSS  cap_cmim w=18u l=18u
 * ---- storage: 0.34 pF cmim each, far plates reset to VB while AZ is high
 XC1  SM   OM   cap_cmim w=15u l=15u
 XC2  SP   OP   cap_cmim w=15u l=15u
-XS1  SM   AZ   VB  VSS sg13_lv_nmos w=0.3u l=0.13u
-XS2  SP   AZ   VB  VSS sg13_lv_nmos w=0.3u l=0.13u
+XS1  SM   AZE  VB  VSS sg13_lv_nmos w=0.3u l=0.13u
+XS2  SP   AZE  VB  VSS sg13_lv_nmos w=0.3u l=0.13u
+* AZE = AZ or not EN: the switches also stay closed while the block is off,
+* so that the far plates never float in run mode (a floating plate left the
+* operating point without a solution at ss_cold and ss_hot)
+XAI  AZB  AZ   VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XAN  AZB  AZ   VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XZP1 AZE  AZB  VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XZP2 AZE  EN   VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XZN1 AZE  AZB  ZN  VSS sg13_lv_nmos w=0.6u l=0.13u
+XZN2 ZN   EN   VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 
 * ---- StrongARM latch, PMOS input (SP rises when VG rises)
 * clock inverter: CKB low turns the tail on and the resets off
 XPC CKB CK VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XNC CKB CK VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMT P   CKB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-* input pair 4/0.5 um: offset a few mV, divided by the preamplifier's gain
+* input pair 4/0.5 um: its offset, divided by the preamplifier's gain, is
+* most of the 0.72 mV left after the auto-zero
 XM1 X1  SP  P   VDD sg13_lv_pmos w=4u l=0.5u ng=1
 XM2 X2  SM  P   VDD sg13_lv_pmos w=4u l=0.5u ng=1
 * cross-coupled PMOS (sources on the input drains) and NMOS

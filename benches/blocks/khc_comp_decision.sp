@@ -55,13 +55,17 @@ V2 t2s 0 {vdd*w2}
 R2 t2s t2 1k
 Vbal bals 0 dc {vdd*wb} pwl(0 {vdd} 1u {vdd} 1.001u 0)
 Rbal bals bal 1k
+* the comparator's AZ: as BAL in the transients, high in the DC searches
+* (BAL low there would leave its storage plates floating)
+Vaz azs 0 dc {vdd} pwl(0 {vdd} 1u {vdd} 1.001u 0)
+Raz azs az 1k
 Vz z 0 0
 XO inp inn vg ib cal bal half t6 z z z t2 t1 z 0 vg0 vdd 0 khc_ota
 Cvg vg 0 0.2p
 Vck cks 0 pwl(0 0 4u 0 4.001u {vdd})
 Rck cks cki 1k
 Xbc ck cki vdd 0 sg13g2_buf_1
-Xc vg vg0 ck bal cal cmp vdd 0 khc_comp
+Xc vg vg0 ck az cal cmp vdd 0 khc_comp
 Xld cmpo cmp vdd 0 sg13g2_buf_1
 .control
 set num_threads=1

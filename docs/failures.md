@@ -88,6 +88,18 @@ Figures name the deck and corner that showed them.
   (benches/blocks/khc_comp_tr.sp, tt and ff_hot, with VG stored +-50 mV
   from VG0).
 
+### khc_comp: no operating point with the storage plates floating
+- Failed: the calib bench's first operating point found no solution at
+  ss_cold (mismatch sample 1; gmin and source stepping failed), and so did
+  the DC searches of benches/blocks/khc_comp_decision.sp at ss_hot, with
+  the auto-zeroed comparator's switches open.
+- Cause: with AZ low the far plates of the storage capacitors connect to
+  nothing but gates and an off switch, so at DC they float.
+- Fix: the switches are driven by AZ or not EN, so the plates sit at VB
+  whenever the block is off (run mode, every operating point of the calib
+  bench); the decision deck holds AZ high through its DC searches. The same
+  ss_cold sample then ran through (5.2 uA).
+
 ### khc_dac: cascode bias out of saturation at ff_hot
 - Failed: the input cascode fell to 56 mV of VDS at ff_hot (an earlier cut,
   DC, ff 105 C; fixed cut: benches/blocks/khc_dac_dc.sp).
