@@ -50,6 +50,11 @@ set num_threads=1
 * trip currents of word A (M = 2) and word B (M = 4), BAL = 0, each by a
 * bisection of 16 operating points over -40 ... +40 nA
 alterparam wb=0
+* The comparator's storage plates float while BAL is low, a state that
+* lasts only 2 us in use, so these DC points get 1e-12 S from every node to
+* ground (1 pA/V, against the 0.7-2 nA trim LSB at X1); the transient starts
+* with BAL high and runs without it. `reset` reloads the options, so the
+* line follows it.
 * word 0 = A (M = 2), word 1 = B (M = 4)
 foreach nw 0 1
   if $nw = 0
@@ -60,6 +65,7 @@ foreach nw 0 1
     alterparam w2=1
   end
   reset
+  option gshunt=1e-12
   set lo = -40e-9
   set hi = 40e-9
   repeat 16

@@ -91,14 +91,17 @@ Figures name the deck and corner that showed them.
 ### khc_comp: no operating point with the storage plates floating
 - Failed: the calib bench's first operating point found no solution at
   ss_cold (mismatch sample 1; gmin and source stepping failed), and so did
-  the DC searches of benches/blocks/khc_comp_decision.sp at ss_hot, with
-  the auto-zeroed comparator's switches open.
+  the DC searches of benches/blocks/khc_comp_decision.sp and of the R3 run
+  (benches/review/r3_calstep.sp) at ss_hot, with the auto-zeroed
+  comparator's switches open.
 - Cause: with AZ low the far plates of the storage capacitors connect to
   nothing but gates and an off switch, so at DC they float.
 - Fix: the switches are driven by AZ or not EN, so the plates sit at VB
   whenever the block is off (run mode, every operating point of the calib
-  bench); the decision deck holds AZ high through its DC searches. The same
-  ss_cold sample then ran through (5.2 uA).
+  bench); the decision deck holds AZ high through its DC searches, and the
+  R3 run, which must search with BAL low, gives those DC points 1e-12 S from
+  every node to ground. The same ss_cold sample then ran through (5.2 uA),
+  and R3 resolved at tt, ss_hot and ss_cold.
 
 ### khc_dac: cascode bias out of saturation at ff_hot
 - Failed: the input cascode fell to 56 mV of VDS at ff_hot (an earlier cut,
