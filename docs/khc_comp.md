@@ -69,17 +69,23 @@ the devices in design/khc_comp.spice.
 
 ## Calibration results
 
-The calib bench (benches/calib.sp, schematic, khc_cal in d_cosim) gives the
+The calib bench (benches/calib.sp, schematic, khc_cal in d_cosim, the
+signoff deck of each corner and mismatch seed run one at a time) gives the
 coil current at code 0 after the calibration (i0_ua, limit 78 uA) and the
 cycles to DONE (limit 40):
 
 | corner | samples | i0_ua | cal_cycles |
 |---|---|---|---|
 | tt | nominal, 4 | 12.1, 26.0 | 34 |
-| ss_hot | 1 | 7.5 | 34 |
+| ss_hot | 1, 2 | 7.5, 16.1 | 34 |
 | ss_cold | 1 | 5.2 | 34 |
 | ff_cold | 1-6 | 12.8, 2.3, 10.0, 38.0, 1.8, 10.3 | 34 |
 | ff_hot | 1-6 | 35.1, 29.0, 49.0, 26.2, 43.5, 34.8 | 34 |
+
+ff_cold samples 2 and 3 ran on the cut without the 0.5 pF output
+capacitors, and the other runs but ss_cold 1, ss_hot 2, ff_cold 1 and
+ff_hot 3 on the cut before the switches were kept closed in run mode. The
+four that were run again on the final cut gave the same figures.
 
 At ff_hot the OTA's trim LSB is about 100 uV, against 36.6 uV at tt, so
 that corner's residual is set by the trim step rather than the comparator.
