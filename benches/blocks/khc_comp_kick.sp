@@ -5,8 +5,9 @@
 * ramps by dv over 2 us, as the open OTA's output does, and CK rises at
 * 3.5 us and again at 4.5 us (a second decision on the same input). VG0 at
 * 0.127, 0.265, 0.39 and 0.45 V (ff_hot, tt, ss_cold and above), dv = +-1 mV.
-* For each case prints OUT after each decision and the kickback (extremes of
-* VG and VG0 minus their sources from 1.5 us on) in mV; a wrong decision
+* For each case prints OUT after each decision and the kickback in mV: the
+* extremes of VG and VG0 in the 100 ns after the first CK rise, less their
+* values just before it (VG's source is flat from 3.5 us). A wrong decision
 * prints an error line.
 * Corner: tt, 1.2 V, 27 C; for another corner set the .lib lines (mos_ss/mos_ff,
 * res_wcs/res_bcs, cap_wcs/cap_bcs), .temp and vdd as in signoff/corners.toml.
@@ -39,31 +40,31 @@ X1 inp inn ck az en out vdd 0 khc_comp
 Xld outb out vdd 0 sg13g2_inv_1
 .control
 set num_threads=1
-save v(inp) v(inn) v(out) v(gs) v(g0s) v(vdd)
+save v(inp) v(inn) v(out) v(vdd)
 foreach c 0.127 0.265 0.39 0.45
-  foreach d 1m -1m
+  foreach d 0.001 -0.001
     alterparam vcm = $c
     alterparam dv = $d
     reset
     tran 1n 5u 0 2n
     let vh = v(vdd)[0]/2
-    let dp = v(inp) - v(gs)
-    let dn = v(inn) - v(g0s)
-    meas tran pmax max dp from=1.5u to=5u
-    meas tran pmin min dp from=1.5u to=5u
-    meas tran nmax max dn from=1.5u to=5u
-    meas tran nmin min dn from=1.5u to=5u
+    meas tran p0 find v(inp) at=3.499u
+    meas tran n0 find v(inn) at=3.499u
+    meas tran pmax max v(inp) from=3.5u to=3.6u
+    meas tran pmin min v(inp) from=3.5u to=3.6u
+    meas tran nmax max v(inn) from=3.5u to=3.6u
+    meas tran nmin min v(inn) from=3.5u to=3.6u
     meas tran o1 find v(out) at=3.99u
     meas tran o2 find v(out) at=4.99u
-    let kick_vg_min_mv = 1000*pmin
-    let kick_vg_max_mv = 1000*pmax
-    let kick_vg0_min_mv = 1000*nmin
-    let kick_vg0_max_mv = 1000*nmax
+    let kick_vg_min_mv = 1000*(pmin - p0)
+    let kick_vg_max_mv = 1000*(pmax - p0)
+    let kick_vg0_min_mv = 1000*(nmin - n0)
+    let kick_vg0_max_mv = 1000*(nmax - n0)
     let out_first = o1 gt vh
     let out_second = o2 gt vh
     echo "case VG0 = $c V, dv = $d"
     print out_first out_second kick_vg_min_mv kick_vg_max_mv kick_vg0_min_mv kick_vg0_max_mv
-    let want = $d > 0
+    let want = $d gt 0
     if out_first ne want
       echo "Error: wrong first decision"
     end

@@ -38,6 +38,8 @@ is biased only while CAL is high, so it draws nothing in run mode.
 | CK to OUT | 0.64-0.70 ns (tt), 0.43-0.47 ns (ff_hot) | khc_comp_tr.sp |
 | kickback into VG (10 kohm + 3.5 pF) | +0.05 mV (tt), +0.09 mV (ff_hot) | khc_comp_tr.sp |
 | kickback into VG0 (90 kohm + 2 pF) | -0.08 to +0.09 mV (tt), -0.14 to +0.16 mV (ff_hot) | khc_comp_tr.sp |
+| decisions on 1 mV ramps, VG0 0.127-0.45 V, VG behind 1 Mohm | all right | khc_comp_kick.sp, tt |
+| kickback in the 100 ns after CK, VG behind 1 Mohm / VG0 | +0.05 mV / +0.09 mV | khc_comp_kick.sp, tt |
 | VDD current, EN high and clocked | 6.7 uA (tt), 12.6 uA (ff_hot) | khc_comp_tr.sp |
 | VDD current, EN low | 0.7 nA (tt), 76 nA (ff_hot) | khc_comp_tr.sp |
 
