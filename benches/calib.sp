@@ -7,10 +7,11 @@ calib -- start-up calibration by khc_cal, then the coil current at code 0
 * 1. Offset before trim: an operating point with the loop closed at code
 *    128, trim word 0, CAL low: vos_uv = V(INN) - V(VR) at the OTA's pins.
 * 2. Transient: RST_N rises at 2 us, CLK 1 MHz, code 0; the logic
-*    calibrates. The transient stops 1 us after DONE rises (at 45 us if it
+*    calibrates. The transient stops 7 us after DONE rises (at 52 us if it
 *    never does). The waveforms go to calib.txt, and benches/meas/post.py
 *    counts the rising CLK edges after RST_N's rise up to DONE's rise
-*    (cal_cycles) and reads TRIMSAT 0.5 us after DONE.
+*    (cal_cycles), reads TRIMSAT 0.5 us after DONE and the coil current's
+*    peak-to-peak ringing from 5 to 7 us after DONE (ring_pp_ua).
 * 3. The trim word that the logic holds at the end is read from its output
 *    lines and held by the static sources (CAL, HALF, BAL low, as after
 *    DONE); operating points at code 4 and at code 0 give the settled coil
@@ -63,9 +64,9 @@ save i(vicoil) v(done) v(rst_n) v(trimsat) v(g_t6) v(g_t5) v(g_t4) v(g_t3) v(g_t
 let vdh = $vd/2
 set vdh = $&vdh
 stop when v(done) > $vdh
-tran 20n 45u 0 100n
+tran 20n 52u 0 100n
 if v(done)[length(v(done)) - 1] > $vd/2
-  let tstop = time[length(time) - 1] + 1u
+  let tstop = time[length(time) - 1] + 7u
   set tstop = $&tstop
   delete all
   stop when time > $tstop

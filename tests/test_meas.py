@@ -315,12 +315,13 @@ def test_post_fails_without_data_and_prints_no_figure(tmp_path):
         assert " = " not in r.stdout
 
 
-def write_calib(folder, i0, i4, done_at=38.502e-6, sat=0.0, t_end=50e-6):
+def write_calib(folder, i0, i4, done_at=38.502e-6, sat=0.0, t_end=50e-6, ring=None):
     t = np.linspace(0, t_end, int(round(t_end / 1e-8)) + 1)
     rst = np.where(t >= 5e-6, 1.2, 0.0)
     done = np.where(t >= done_at, 1.2, 0.0)
+    coil = np.zeros_like(t) if ring is None else ring(t - done_at)
     np.savetxt(folder / "calib.txt", np.column_stack(
-        [t, np.zeros_like(t), done, rst, np.where(t >= done_at, sat, 0.0)]))
+        [t, coil, done, rst, np.where(t >= done_at, sat, 0.0)]))
     np.savetxt(folder / "calib_dc.txt", np.array([[0, i0], [4, i4]]))
 
 
@@ -343,7 +344,7 @@ def test_post_calib_end_to_end(tmp_path):
 
 def test_post_calib_trimsat_after_done(tmp_path):
     # TRIMSAT rises with DONE and is read just after it
-    write_calib(tmp_path, 30e-6, 300e-6, done_at=36.502e-6, sat=1.2, t_end=37.6e-6)
+    write_calib(tmp_path, 30e-6, 300e-6, done_at=36.502e-6, sat=1.2, t_end=43.6e-6)
     fig = figures(run_post("calib", tmp_path).stdout)
     assert fig["cal_cycles"] == 32
     assert fig["trimsat_v"] == pytest.approx(1.2)
@@ -354,6 +355,28 @@ def test_post_calib_without_done_fails_the_row(tmp_path):
     write_calib(tmp_path, 30e-6, 300e-6, done_at=1.0, t_end=45e-6)
     fig = figures(run_post("calib", tmp_path).stdout)
     assert fig["cal_cycles"] == 41
+
+
+def test_post_calib_ringing_from_5_to_7_us_after_done(tmp_path):
+    # 40 uA of ringing up to 5 us after DONE, 3 uA after it, on 20 uA: only
+    # the 6 uA peak-to-peak of the window counts
+    def ring(dt):
+        amp = np.where(dt < 5e-6, 40e-6, 3e-6) * (dt > 0)
+        return 20e-6 + amp * np.sin(2 * np.pi * 3.7e6 * dt)
+    write_calib(tmp_path, 30e-6, 300e-6, ring=ring)
+    fig = figures(run_post("calib", tmp_path).stdout)
+    assert fig["ring_pp_ua"] == pytest.approx(6.0, rel=0.02)
+    # a step of 30 uA at 6 us after DONE shows in full, one at 4 us not at all
+    for at, pp in ((6e-6, 30.0), (4e-6, 0.0)):
+        write_calib(tmp_path, 30e-6, 300e-6, ring=lambda dt: np.where(dt > at, 30e-6, 0.0))
+        fig = figures(run_post("calib", tmp_path).stdout)
+        assert fig["ring_pp_ua"] == pytest.approx(pp, abs=1e-6)
+
+
+def test_post_calib_fails_when_the_transient_ends_early(tmp_path):
+    write_calib(tmp_path, 30e-6, 300e-6, done_at=38.502e-6, t_end=44e-6)
+    r = run_post("calib", tmp_path)
+    assert r.returncode == 1 and " = " not in r.stdout
 
 
 def test_post_calib_rejects_swapped_dc_rows(tmp_path):

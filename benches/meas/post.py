@@ -92,6 +92,10 @@ def post_calib(d):
     else:
         emit("cal_cycles", km.clock_edges_between(t_rst, t_done, 0.5e-6, 1e-6))
         emit("trimsat_v", km.window_extremes(t, sat, t_done + 0.4e-6, t_done + 0.6e-6)[1])
+        if t[-1] < t_done + 7e-6 - 1e-9:
+            raise km.MeasureError("calib.txt: the transient ends before DONE + 7 us")
+        lo, hi = km.window_extremes(t, data[:, 1], t_done + 5e-6, t_done + 7e-6)
+        emit("ring_pp_ua", (hi - lo) * 1e6)
     # calib_dc.txt: code, settled coil current (operating points, word held)
     dc = km.read_columns(os.path.join(d, "calib_dc.txt"), 2)
     if list(dc[:, 0]) != [0.0, 4.0]:
