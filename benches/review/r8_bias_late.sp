@@ -3,8 +3,9 @@ r8_bias_late -- IBIAS switched on 10 us after RST_N rises
 * sample is calibrated twice, first with IBIAS present from the start, then
 * with IBIAS arriving 10 us after RST_N's rise (15 us). The trim word must
 * come out the same and TRIMSAT stay low: the search waits for BIAS_OK.
-* Prints both words (0..127, T6 = 64), |difference|, TRIMSAT of the late
-* run and the cycles from RST_N's rise to DONE in each.
+* Prints both words (0..127, T6 = 64), the difference of their corrections
+* (sign times magnitude, in trim LSB), TRIMSAT of the late run and the
+* cycles from RST_N's rise to DONE in each.
 .param ibias=10u
 .include $ROOT/benches/rig.inc
 .include $ROOT/benches/dut.inc
@@ -45,14 +46,21 @@ foreach nrun 0 1
       let w = w + 2^$k
     end
   end
+  * the correction in trim LSB, sign times magnitude: words 0 and 64 are
+  * both no correction once HALF is off
+  let corr = -w
+  if w >= 64
+    let corr = w - 64
+  end
   meas tran sat avg v(trimsat) from=52u to=55u
-  echo "run $nrun: cycles $&ncyc word $&w trimsat $&sat"
+  echo "run $nrun: cycles $&ncyc word $&w correction $&corr LSB trimsat $&sat"
   if $nrun = 0
     set w_early = $&w
+    set c_early = $&corr
   else
     echo "r8_word_early = $w_early"
     echo "r8_word_late = $&w"
-    let dw = abs(w - $w_early)
+    let dw = abs(corr - $c_early)
     echo "r8_word_diff = $&dw"
     echo "r8_late_trimsat_v = $&sat"
     echo "r8_late_cycles = $&ncyc"
