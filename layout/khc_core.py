@@ -12,11 +12,6 @@ PASS_ROWS = (4, 90)            # M5: 4 rows of 90 fingers = 360
 
 UNIT_PITCH = 3.4               # lets M3's TopMetal1 islands clear the neighbours' stripes
 
-# Kelvin variant (-rd kelvin=1): M5's source bar joins M4's drain bar and
-# M3's source joins the source stripe beside it, for a khc_sense without the
-# VSB and KGND ports; the default keeps the schematic's ports.
-KELVIN = globals().get("kelvin", "1") == "1"
-
 ly = pya.Layout()
 ly.dbu = 0.001
 sense = ly.create_cell("khc_sense")
@@ -256,7 +251,7 @@ for i, (yc, kind) in enumerate(BANDS):
         hi = BANDS[1][0] - HALF_BAND - 1.64
     if i == len(BANDS) - 1:
         lo = BANDS[-2][0] + HALF_BAND + 1.64
-    if i < M3_S_BAND or (i == M3_S_BAND and not KELVIN) or i == M3_D_BAND:
+    if i < M3_S_BAND or i == M3_D_BAND:
         pieces = [(ARRAY_X[0], CORRIDOR[0]), (CORRIDOR[1], ARRAY_X[1])]
     else:
         pieces = [ARRAY_X]
@@ -353,8 +348,6 @@ for x1, x2 in VDD_SPINES:
 VS_TAP = (XC - 2.0, sy(M3_ROW, 0.0), XC + 2.0, sy(M3_ROW, FINGER_W))
 pin("tm2", "VSD", *VS_TAP)
 pin("tm2", "SSTAR", XC - 2.0, SSTAR_BAR[0], XC + 2.0, SSTAR_BAR[1])
-if not KELVIN:
-    pin("tm1", "KGND", LINE[0], KGND_END, LINE[1], KGND_END + 2.0)
 pin("tm1", "VR", LINE[0], d_tower_top - 1.0, LINE[1], d_tower_top)
 pin("m3", "VDD", VDD_SPINES[0][0], VSS_BAR_HIGH[0] - 3.0, VDD_SPINES[0][1], VSS_BAR_HIGH[0] - 1.0)
 pin("m3", "VSS", ARRAY_X[0], VSS_BAR_LOW[0], ARRAY_X[0] + 4.0, VSS_BAR_LOW[1])
@@ -444,14 +437,11 @@ for row in range(PASS_ROWS[0]):
     rect("tm1", FOOT_BAR[1] + 1.64, y0 + S_STRAP[0] - 0.4, VSB_BAR[1], y0 + S_STRAP[1] + 0.4)
 rect("tm1", FOOT_BAR[0], PASS_BOTTOM - 0.4, FOOT_BAR[1], PASS_TOP + 0.4)
 rect("tm1", VSB_BAR[0], PASS_BOTTOM - 0.4, VSB_BAR[1], PASS_TOP + 0.4)
-if KELVIN:
-    rect("tm1", VSB_BAR[0], PASS_TOP, VSB_BAR[1], VSD_BAR[1])
-    rect("tm2", VSB_BAR[0], VSD_BAR[0], ARRAY_X[0] + 1.0, VSD_BAR[1])
-    via_array(6, VSB_BAR[0], VSD_BAR[0], VSB_BAR[1], VSD_BAR[1])
+rect("tm1", VSB_BAR[0], PASS_TOP, VSB_BAR[1], VSD_BAR[1])
+rect("tm2", VSB_BAR[0], VSD_BAR[0], ARRAY_X[0] + 1.0, VSD_BAR[1])
+via_array(6, VSB_BAR[0], VSD_BAR[0], VSB_BAR[1], VSD_BAR[1])
 
 pin("tm1", "FOOT", FOOT_BAR[0], PASS_TOP - 4.0, FOOT_BAR[1], PASS_TOP + 0.4)
-if not KELVIN:
-    pin("tm1", "VSB", VSB_BAR[0], PASS_TOP - 4.0, VSB_BAR[1], PASS_TOP + 0.4)
 pin("m2", "VG", VG_SPINES[0][0], PASS_TOP - 2.0, VG_SPINES[0][1], PASS_TOP + 1.0)
 
 # ---------------------------------------------------------------- OTA
@@ -467,27 +457,30 @@ OTA = [
     ("XNA4", "n", "NA", "BALB", "VSS", "VSS", 0.6, 0.13, 1),
     ("XMB0", "p", "IB", "IB", "VDD", "VDD", 5, 1, 1),
     ("XMBN1", "p", "VBN", "IB", "VDD", "VDD", 0.9, 1, 1),
-    ("XMBN2", "n", "VBN", "VBN", "VSS", "VSS", 6, 30, 1),
+    ("XMBN2a", "n", "VBN", "VBN", "VSS", "VSS", 40, 16, 5),
+    ("XMBN2b", "n", "VBN", "VBN", "VSS", "VSS", 40, 16, 5),
     ("XMBC1", "p", "VBPC", "VBPC", "VDD", "VDD", 0.15, 4, 1),
-    ("XMBC2", "n", "VBPC", "VBN", "VSS", "VSS", 1.8, 30, 1),
+    ("XMBC2", "n", "VBPC", "VBN", "VSS", "VSS", 24, 16, 3),
     ("XSP", "n", "INP", "VDD", "INPG", "VSS", 2, 0.13, 1),
     ("XSN", "n", "INN", "CALB", "INNG", "VSS", 2, 0.13, 1),
     ("XSC", "n", "INP", "CAL", "INNG", "VSS", 2, 0.13, 1),
     ("XMT", "p", "CS", "IB", "VDD", "VDD", 0.8, 1, 1),
-    ("XM1a", "p", "X1", "INPG", "CS", "CS", 40, 8, 4),
-    ("XM1b", "p", "X1", "INPG", "CS", "CS", 40, 8, 4),
-    ("XM2a", "p", "X2", "INNG", "CS", "CS", 40, 8, 4),
-    ("XM2b", "p", "X2", "INNG", "CS", "CS", 40, 8, 4),
-    ("XMS1a", "n", "X1", "VBN", "VSS", "VSS", 3, 30, 1),
-    ("XMS1b", "n", "X1", "VBN", "VSS", "VSS", 3, 30, 1),
-    ("XMS2a", "n", "X2", "VBN", "VSS", "VSS", 3, 30, 1),
-    ("XMS2b", "n", "X2", "VBN", "VSS", "VSS", 3, 30, 1),
-    ("XMB1", "n", "G1", "X1", "VSS", "VSS", 2, 2, 1),
-    ("XMB2", "n", "G2", "X2", "VSS", "VSS", 2, 2, 1),
+    ("XM1a", "p", "X1", "INPG", "CS", "VDD", 40, 8, 4),
+    ("XM1b", "p", "X1", "INPG", "CS", "VDD", 40, 8, 4),
+    ("XM2a", "p", "X2", "INNG", "CS", "VDD", 40, 8, 4),
+    ("XM2b", "p", "X2", "INNG", "CS", "VDD", 40, 8, 4),
+    ("DUM1", "p", "VDD", "VDD", "VDD", "VDD", 10, 8, 1),
+    ("DUM2", "p", "VDD", "VDD", "VDD", "VDD", 10, 8, 1),
+    ("XMS1a", "n", "X1", "VBN", "VSS", "VSS", 32, 16, 4),
+    ("XMS1b", "n", "X1", "VBN", "VSS", "VSS", 32, 16, 4),
+    ("XMS2a", "n", "X2", "VBN", "VSS", "VSS", 32, 16, 4),
+    ("XMS2b", "n", "X2", "VBN", "VSS", "VSS", 32, 16, 4),
+    ("XMB1", "n", "G1", "X1", "VSS", "VSS", 4, 6, 1),
+    ("XMB2", "n", "G2", "X2", "VSS", "VSS", 4, 6, 1),
     ("XMBL1", "p", "G1", "IB", "VDD", "VDD", 1, 6.7, 1),
     ("XMBL2", "p", "G2", "IB", "VDD", "VDD", 1, 6.7, 1),
-    ("XMC1", "n", "Y1", "G1", "X1", "VSS", 4, 2, 1),
-    ("XMC2", "n", "Y2", "G2", "X2", "VSS", 4, 2, 1),
+    ("XMC1", "n", "Y1", "G1", "X1", "VSS", 16, 1, 2),
+    ("XMC2", "n", "Y2", "G2", "X2", "VSS", 16, 1, 2),
     ("XMP1a", "p", "P1", "Y2", "VDD", "VDD", 2, 16, 1),
     ("XMP1b", "p", "P1", "Y2", "VDD", "VDD", 2, 16, 1),
     ("XMP2a", "p", "P2", "Y2", "VDD", "VDD", 2, 16, 1),
@@ -541,27 +534,33 @@ OTA = [
     ("XMMB", "n", "DB", "DA", "VSS", "VSS", 1.4, 4, 1),
     ("XSWA", "n", "DB", "BAL", "Y1", "VSS", 0.3, 0.13, 1),
     ("XDWA", "n", "Y1", "BALB", "Y1", "VSS", 0.15, 0.13, 1),
-    ("XMTR", "p", "TR", "IB", "VDD", "VDD", 0.15, 8.6, 1),
+    ("XMTR", "n", "TR", "VBN", "VSS", "VSS", 8, 58, 1),
+    ("XMDB", "p", "DM", "IB", "VDD", "VDD", 1, 6.7, 1),
+    ("XMDM", "n", "DM", "DM", "VSS", "VSS", 4, 6, 1),
 ] + [
-    # trim: every sink is made of 0.3/18 um unit fingers, eight to a piece
-    ("XMTD%d" % k, "n", "TR", "TR", "VSS", "VSS", 2.4, 18, 8) for k in range(8)
-] + [("XMT5%d" % k, "n", "D5", "TR", "VSS", "VSS", 2.4, 18, 8) for k in range(4)] + [
-    ("XMT4%d" % k, "n", "D4", "TR", "VSS", "VSS", 2.4, 18, 8) for k in range(2)
+    # trim: every source is made of 0.3/18 um unit fingers, two to a piece
+    # and four pieces to a group (suffix a to d); a tap between pieces keeps
+    # every finger within the latch-up distance of one
+    ("XMTD%d%s" % (k, c), "p", "TR", "TR", "VDD", "VDD", 0.6, 18, 2) for k in range(16) for c in "abcd"
+] + [("XMT5%d%s" % (k, c), "p", "D5", "TR", "VDD", "VDD", 0.6, 18, 2) for k in range(4) for c in "abcd"] + [
+    ("XMT4%d%s" % (k, c), "p", "D4", "TR", "VDD", "VDD", 0.6, 18, 2) for k in range(2) for c in "abcd"
+] + [("XMT3%s" % c, "p", "D3", "TR", "VDD", "VDD", 0.6, 18, 2) for c in "abcd"] + [
+    ("DUMT%s" % c, "p", "VDD", "VDD", "VDD", "VDD", 0.6, 18, 2) for c in "abcd"
 ] + [
-    ("XMT3", "n", "D3", "TR", "VSS", "VSS", 2.4, 18, 8),
-    ("XMT2", "n", "D2", "TR", "VSS", "VSS", 1.2, 18, 4),
-    ("XMT1", "n", "D1", "TR", "VSS", "VSS", 0.6, 18, 2),
-    ("XMT0", "n", "D0", "TR", "VSS", "VSS", 0.3, 18, 1),
-    ("XMTH", "n", "DH", "TR", "DHS", "VSS", 0.3, 18, 1),
-    ("XMTH2", "n", "DHS", "TR", "VSS", "VSS", 0.3, 18, 1),
+    ("XMT2a", "p", "D2", "TR", "VDD", "VDD", 0.6, 18, 2),
+    ("XMT2b", "p", "D2", "TR", "VDD", "VDD", 0.6, 18, 2),
+    ("XMT1", "p", "D1", "TR", "VDD", "VDD", 0.6, 18, 2),
+    ("XMT0", "p", "D0", "TR", "VDD", "VDD", 0.3, 18, 1),
+    ("XMTH", "p", "DHS", "TR", "VDD", "VDD", 0.3, 18, 1),
+    ("XMTH2", "p", "DH", "TR", "DHS", "VDD", 0.3, 18, 1),
     ("XSTH", "n", "DH", "HALF", "QH", "VSS", 0.3, 0.13, 1),
-    ("XSDH", "n", "DH", "HALFB", "VDD", "VSS", 0.3, 0.13, 1),
-    ("XSS1", "n", "PM", "T6", "X2", "VSS", 0.3, 0.13, 1),
-    ("XSS2", "n", "PM", "T6B", "X1", "VSS", 0.3, 0.13, 1),
-    ("XSH1", "n", "QH", "T6", "X1", "VSS", 0.3, 0.13, 1),
-    ("XSH2", "n", "QH", "T6B", "X2", "VSS", 0.3, 0.13, 1),
+    ("XSDH", "n", "DH", "HALFB", "DM", "VSS", 0.3, 0.13, 1),
+    ("XSS1", "n", "PM", "T6", "X1", "VSS", 0.3, 0.13, 1),
+    ("XSS2", "n", "PM", "T6B", "X2", "VSS", 0.3, 0.13, 1),
+    ("XSH1", "n", "QH", "T6", "X2", "VSS", 0.3, 0.13, 1),
+    ("XSH2", "n", "QH", "T6B", "X1", "VSS", 0.3, 0.13, 1),
 ] + [("XST%d" % k, "n", "D%d" % k, "T%d" % k, "PM", "VSS", 0.3, 0.13, 1) for k in range(6)] + [
-    ("XSD%d" % k, "n", "D%d" % k, "T%dB" % k, "VDD", "VSS", 0.3, 0.13, 1) for k in range(6)
+    ("XSD%d" % k, "n", "D%d" % k, "T%dB" % k, "DM", "VSS", 0.3, 0.13, 1) for k in range(6)
 ]
 for inv, y, a in [("XIC1", "CALB", "CAL"), ("XIB1", "BALB", "BAL"), ("XIH1", "HALFB", "HALF"),
                   ("XIE1", "ENIB", "ENI")] + [("XI%d1" % k, "T%dB" % k, "T%d" % k) for k in range(7)]:
@@ -571,26 +570,38 @@ DEVICES = {d[0]: d for d in OTA}
 
 # rows, bottom to top: each row is one kind (NMOS, PMOS on one well, or
 # passives); a routing channel with one Metal4 track per net lies under it
+
+
+def groups(*names):
+    return [n + c for n in names for c in "abcd"]
+
+
+# the trim groups on a grid of 8 x 3 that is point-symmetric about its
+# centre: bit 5 and bit 4 on the centroid, bit 3 beside a dummy group, the
+# reference all round
 OTA_ROWS = [
-    ("n", ["XMTD0", "XMT50", "XMTD1"]),
-    ("n", ["XMT51", "XMTD2", "XMT40"]),
-    ("n", ["XMTD3", "XMT3", "XMTD4"]),
-    ("n", ["XMT41", "XMTD5", "XMT52"]),
-    ("n", ["XMTD6", "XMT53", "XMTD7"]),
-    ("n", ["XMT2", "XMT1", "XMT0", "XMTH", "XMTH2"]),
+    ("p", groups("XMTD0", "XMTD1", "XMTD2")),
+    ("p", groups("XMTD3", "XMTD4", "XMTD5")),
+    ("p", groups("XMTD6", "XMT40", "XMTD7")),
+    ("p", groups("XMT50", "XMT3", "XMT51")),
+    ("p", groups("XMT52", "DUMT", "XMT53")),
+    ("p", groups("XMTD8", "XMT41", "XMTD9")),
+    ("p", groups("XMTD10", "XMTD11", "XMTD12")),
+    ("p", groups("XMTD13", "XMTD14", "XMTD15")),
+    ("p", ["XMT2a", "XMT2b", "XMT1", "XMT0", "XMTH", "XMTH2"]),
     ("n", ["XST%d" % k for k in range(6)] + ["XSD%d" % k for k in range(6)]
-     + ["XSTH", "XSDH", "XSS1", "XSS2", "XSH1", "XSH2"]
+     + ["XSTH", "XSDH", "XSS1", "XSS2", "XSH1", "XSH2", "XMDM"]
      + ["XI%d1N" % k for k in range(7)] + ["XIC1N", "XIB1N", "XIH1N", "XIE1N", "XNA3", "XNA4"]),
-    ("n", ["XMS1a", "XMS2a", "XMS2b", "XMS1b", "XMBN2", "XMBC2"]),
+    ("n", ["XMBN2a", "XMS1a", "XMS2a", "XMS2b", "XMS1b", "XMBN2b", "XMBC2", "XMTR"]),
     ("n", ["XMB1", "XMC1", "XMC2", "XMB2", "XSP", "XSN", "XSC", "XMD", "XMG0", "XSWON", "XSWR",
            "XSWI", "XDWI", "XSWA", "XDWA", "XMMA", "XMMB"]),
     ("n", ["XRL%d" % k for k in range(1, 29)] + ["XLNA", "XLNB", "XLN", "XLIN", "XLK1", "XLK2", "XLO"]),
-    ("p", ["XM1a", "XM2a", "XM2b", "XM1b"]),
+    ("p", ["DUM1", "XM1a", "XM2a", "XM2b", "XM1b", "DUM2"]),
     ("p", ["XMAA", "XMAB"]),
     ("p", ["XMB0", "XMBN1", "XMBC1", "XMT", "XMBL1", "XMBL2", "XMP1a", "XMP2a", "XMP2b", "XMP1b",
            "XMPC1", "XMPC2", "XML"]),
-    ("p", ["XMG0P", "XMTR", "XMAS", "XMAT", "XLR1", "XLR2", "XLR3", "XLR4", "XLR5", "XLT", "XLA",
-           "XLB", "XLP", "XLIP", "XLOC", "XSWOP", "XNA1", "XNA2"]
+    ("p", ["XMG0P", "XMAS", "XMAT", "XLR1", "XLR2", "XLR3", "XLR4", "XLR5", "XLT", "XLA",
+           "XLB", "XLP", "XLIP", "XLOC", "XSWOP", "XNA1", "XNA2", "XMDB"]
      + ["XI%d1P" % k for k in range(7)] + ["XIC1P", "XIB1P", "XIH1P", "XIE1P"]),
     ("r", ["XRBL", "XRLF", "XRZ"]),
     ("c", ["XCCa", "XCCb", "XCBL", "XCLF", "XCRL"]),
@@ -756,7 +767,8 @@ for (kind, names), nets in zip(OTA_ROWS, ROW_NET_LIST):
     terms, x, top, last_tap = [], ROW_X0, base, None
     well = kind == "p" and DEVICES[names[0]][5]
     for n in names:
-        if kind in "np" and (last_tap is None or x - last_tap > 15.0):
+        reach = DEVICES[n][8] * (DEVICES[n][7] + 0.5) if kind in "np" else 0.0
+        if kind in "np" and (last_tap is None or x - last_tap > 15.0 or x - last_tap + reach > 36.0):
             t, x = tap(kind, "VSS" if kind == "n" else well, x, base)
             terms += t
             last_tap = x
@@ -892,9 +904,6 @@ pin("tm1", "FOOT", FOOT_BAR[0], PASS_TOP - 4.0, FOOT_BAR[1], PASS_TOP + 0.4)
 pin("m2", "VG", VG_SPINES[0][0], PASS_TOP - 2.0, VG_SPINES[0][1], PASS_TOP + 1.0)
 pin("tm2", "VSD", *VS_TAP)
 pin("tm2", "SSTAR", XC - 2.0, SSTAR_BAR[0], XC + 2.0, SSTAR_BAR[1])
-if not KELVIN:
-    pin("tm1", "VSB", VSB_BAR[0], PASS_TOP - 4.0, VSB_BAR[1], PASS_TOP + 0.4)
-    pin("tm1", "KGND", LINE[0], KGND_END, LINE[1], KGND_END + 2.0)
 for net in ["INN", "IB", "CAL", "BAL", "HALF", "VG0", "VDD", "VSS"] + ["T%d" % k for k in range(7)]:
     x = OTA_X + SPINE_X[net]
     pin("m5", net, x - 0.2, OTA_Y + OTA_TOP + 1.0, x + 0.2, OTA_Y + OTA_TOP + 2.0)
