@@ -11,8 +11,7 @@
 #                 transistors with fast passives and the reverse, fast and
 #                 hot at the low supply); figures and failures in
 #                 runs/crossed.txt (not in CI)
-#   make layout   the drawn core's GDS in build/layout (KELVIN=1: the variant
-#                 with the drain bus and M3's source joined inside)
+#   make layout   the drawn core's GDS in build/layout
 #   make layout-picture  doc/img/khc_core_layout.png from that GDS
 
 SHELL  := /bin/bash
@@ -79,10 +78,9 @@ crossed:
 	$(PYTHON) scripts/crossed.py
 # KLayout with the kit's PCells, headless
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
-KELVIN  ?= 1
 layout:
 	mkdir -p $(BUILD)/layout
-	$(KLAYOUT) -rd kelvin=$(KELVIN) -rd out=$(BUILD)/layout/khc_sense.gds -r layout/khc_core.py
+	$(KLAYOUT) -rd out=$(BUILD)/layout/khc_sense.gds -r layout/khc_core.py
 
 layout-picture: layout
 	$(KLAYOUT) -rd gds=$(BUILD)/layout/khc_core.gds -rd png=doc/img/khc_core_layout.png -r layout/plot_core.py

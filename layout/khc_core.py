@@ -237,8 +237,9 @@ HALF_BAND = (10.2 - 1.64) / 2
 ARRAY_X = (sx(0), sx(SLOTS))
 XC = sx(CENTRE) + UNIT_XC      # centroid of M4 and centre of M3
 
-# TopMetal1: one stripe per band; the corridor over slot 18 carries M3's own
-# lines, so the stripes stop 1.64 um from them
+# TopMetal1: one stripe per band. M3's source tower lands on its band's
+# stripe, at the centroid of M4's sources, the source-side twin of the VS
+# tap; its drain band stops 1.64 um short of M3's own drain island.
 CORRIDOR = (XC - UNIT_PITCH + 0.21 + 0.42, XC + UNIT_PITCH - 0.21 - 0.42)
 LINE = (CORRIDOR[0] + 1.64, CORRIDOR[1] - 1.64)
 M3_S_BAND = [i for i, (y, k) in enumerate(BANDS) if k == "s" and abs(y - sy(M3_ROW, -1.45)) < 2][0]
@@ -251,7 +252,7 @@ for i, (yc, kind) in enumerate(BANDS):
         hi = BANDS[1][0] - HALF_BAND - 1.64
     if i == len(BANDS) - 1:
         lo = BANDS[-2][0] + HALF_BAND + 1.64
-    if i < M3_S_BAND or i == M3_D_BAND:
+    if i == M3_D_BAND:
         pieces = [(ARRAY_X[0], CORRIDOR[0]), (CORRIDOR[1], ARRAY_X[1])]
     else:
         pieces = [ARRAY_X]
@@ -261,17 +262,20 @@ for i, (yc, kind) in enumerate(BANDS):
 BOTTOM = STRIPES[0][1]
 TOP = STRIPES[-1][3]
 
-# M3's own lines. Its source island runs down the corridor to the KGND pin:
-# TopMetal1 2.26 um x 44 um, 19 squares, about 0.35 ohm at 18 mohm/sq, in
-# series with R3 and carrying the replica current. Its drain island drops
-# through TopVia1 to the VR line (Metal5 4.3 um x 44 um, about 0.9 ohm,
-# the DAC current) and, next to M3's tower, to the OTA input line (Metal4
-# 1.7 um x 46 um, about 2.4 ohm, current-free). The VR pin sits on the
-# island, where the OTA's input is taken.
+# Join M3's source at the stripe, not by a line of its own to the star.
+# A TopMetal1 line down the corridor (2.26 um x 44 um, about 0.35 ohm with
+# the replica current in it) put M3's source below the average M4 source,
+# and the ratio came out -1.43 % at ff_cold (ratio.sp, rc).
+# M3's drain island drops through TopVia1 to the VR line (Metal5 4.3 um x
+# 44 um, about 0.9 ohm, the DAC current) and, next to M3's tower, to the OTA
+# input line (Metal4 1.7 um x 46 um, about 2.4 ohm, current-free). The VR
+# pin sits on the island, where the OTA's input is taken. The OTA's
+# reference leaves the star from a TopMetal1 pad under the SSTAR pin.
 band_s = [b for b in STRIPES if abs((b[1] + b[3]) / 2 - BANDS[M3_S_BAND][0]) < 5][0]
 band_d = [b for b in STRIPES if abs((b[1] + b[3]) / 2 - BANDS[M3_D_BAND][0]) < 5][0]
 KGND_END = BOTTOM - 6.0
-rect("tm1", LINE[0], KGND_END, LINE[1], band_s[3])
+rect("tm1", LINE[0], KGND_END - 3.0, LINE[1], KGND_END + 2.0)
+via_array(6, LINE[0], KGND_END - 3.0, LINE[1], KGND_END)
 rect("tm1", LINE[0], band_d[1], LINE[1], band_d[3])
 d_tower_top = max(yspan(M3_ROW, *D_TOWER_Y))
 inp_pad = (d_tower_top + 0.4, d_tower_top + 1.2)
@@ -356,7 +360,7 @@ pin("m3", "VSS", ARRAY_X[0], VSS_BAR_LOW[0], ARRAY_X[0] + 4.0, VSS_BAR_LOW[1])
 # M5: four rows of two 45-finger halves, a substrate tap at both ends and in
 # the middle of each row. Sources down, drains up, each column through its
 # own via stack to a Metal5 strap and TopMetal1; drains (FOOT) leave to the
-# left, sources (VSB) to the right towards M4's drains.
+# left, sources to the right towards M4's drains.
 PASS_W, PASS_L = PASS_FINGER
 PASS_HALF = PASS_ROWS[1] // 2
 PASS_PITCH = 0.16 + 0.11 + PASS_L + 0.11
@@ -425,7 +429,9 @@ rect("m3", PASS_X0 - 3.0, VSS_BAR_LOW[0], ARRAY_X[0], VSS_BAR_LOW[1])
 rect("m3", PASS_X0 - 3.0, VSS_BAR_HIGH[0], ARRAY_X[0], VSS_BAR_HIGH[1])
 
 # TopMetal1: drain stripes to the FOOT bar on the left, source stripes to
-# the VSB bar on the right. Each stripe is 2.8 um wide and about 64 um long
+# the source bar on the right, which rises to the drain comb's bar (VSD_BAR)
+# and joins it through TopVia2, so the 20 mA never passes the VS tap's line.
+# Each stripe is 2.8 um wide and about 64 um long
 # (0.41 ohm); fed from one end and drained along the row, the four in
 # parallel are about 36 mohm (0.7 mV at 20 mA) on each side, outside the
 # sense loop.
@@ -804,6 +810,20 @@ for (kind, names), nets in zip(OTA_ROWS, ROW_NET_LIST):
             a, b = SPINE_SPAN.get(net, (yt, yt))
             SPINE_SPAN[net] = (min(a, yt), max(b, yt))
         rect("m4", lo - 0.25, yt - 0.15, hi + 0.25, yt + 0.15)
+
+    # strap the row's supply (the pair's common source in its row) with
+    # Metal5 over the whole channel: on a 0.3 um track the sinks' 7 uA and
+    # the pair's 1.9 uA dropped 18 and 6 uV between the halves of the ABBA
+    # pieces, an input offset of about 30 uV
+    strap = "CS" if "CS" in nets and "XM1a" in names else "VSS" if kind == "n" else "VDD"
+    if kind in "np" and strap in span:
+        yt = track_y[strap]
+        rect("m5", 0.0, min(track_y.values()) - 0.15, span[strap][1] + 0.25, max(track_y.values()) + 0.15)
+        xs = sorted({tx for net, tx, ty in terms if net == strap} | {0.3, span[strap][1]})
+        for x0 in xs:
+            for xv in (x0 - 0.5, x0 + 0.5):
+                if 0.2 < xv < span[strap][1]:
+                    rect("v4", xv - 0.095, yt - 0.095, xv + 0.095, yt + 0.095)
     y_cursor = top + 1.5
 OTA_TOP = y_cursor
 
@@ -862,7 +882,7 @@ rect("v2", gx - 0.095, LINK_Y["OUT"] - 0.095, gx + 0.095, LINK_Y["OUT"] + 0.095)
 rect("m3", gx - 0.2, LINK_Y["OUT"] - 0.2, gx + 0.2, LINK_Y["OUT"] + 0.2)
 link("OUT", gx, 3)
 
-# KGND: from the foot of M3's source line round the left of the pass device
+# KGND: from the pad under the SSTAR pin round the left of the pass device
 # (Metal4 1 um x 140 um, Metal3 0.8 um x 110 um: about 25 ohm, carrying the
 # limiter's 2 uA, so its reference moves by 50 uV)
 kx = (LINE[0] + LINE[1]) / 2

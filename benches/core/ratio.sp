@@ -3,10 +3,10 @@ ratio -- khc_core alone at full scale: coil-side current against the replica cur
 * DAC's full-scale current through the DAC's output resistance, FOOT is fed
 * from the bridge supply through the bond wire, the two bridge switches and
 * the coil, IB is sunk by 10 uA, CAL, BAL, HALF and the trim word are low.
-* The level above the core joins VSB, VSD and INN at the VSD pin (the drain
-* tap at M4's centroid) and KGND to the SSTAR pin (the source star), which
-* goes to the ground pad through the 20 mA bus. Prints the ratio N of the
-* coil current to the current into VR and its error against 200.
+* The level above the core joins the VS tap (VSD) to INN and takes the
+* source star (SSTAR) to the ground pad through the 20 mA bus. Prints the
+* ratio N of the coil current to the current into VR and its error against
+* 200.
 .param ibias=10u idac=100.5u
 
 * supplies
@@ -55,7 +55,7 @@ Rt2   d_low t2 1k
 Rt1   d_low t1 1k
 Rt0   d_low t0 1k
 
-Xcore foot vg vs vs vr sstar sstar vs ib cal bal half
+Xcore foot vg vs vr sstar vs ib cal bal half
 + t6 t5 t4 t3 t2 t1 t0 vg0 vdd 0 khc_core
 
 * KLU: with the sparse default the operating point of the rc-extracted core
