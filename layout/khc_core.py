@@ -764,10 +764,12 @@ ROW_X0 = 2.0
 SPINE_SPAN = {}
 
 y_cursor = 0.0
-for (kind, names), nets in zip(OTA_ROWS, ROW_NET_LIST):
+# give the trim grid's rows one pitch, so that the grid stays symmetric
+GRID_TRACKS = max(len(nets) for nets in ROW_NET_LIST[:8])
+for row, ((kind, names), nets) in enumerate(zip(OTA_ROWS, ROW_NET_LIST)):
     # channel: one track per net, then the devices above it
     track_y = {n: y_cursor + 0.3 + TRACK * i for i, n in enumerate(nets)}
-    base = y_cursor + TRACK * len(nets) + 1.6
+    base = y_cursor + TRACK * (GRID_TRACKS if row < 8 else len(nets)) + 1.6
     below = 2.0 if kind == "c" else 0.2
     base += below
     terms, x, top, last_tap = [], ROW_X0, base, None
@@ -811,10 +813,11 @@ for (kind, names), nets in zip(OTA_ROWS, ROW_NET_LIST):
             SPINE_SPAN[net] = (min(a, yt), max(b, yt))
         rect("m4", lo - 0.25, yt - 0.15, hi + 0.25, yt + 0.15)
 
-    # strap the row's supply (the pair's common source in its row) with
-    # Metal5 over the whole channel: on a 0.3 um track the sinks' 7 uA and
-    # the pair's 1.9 uA dropped 18 and 6 uV between the halves of the ABBA
-    # pieces, an input offset of about 30 uV
+    # Strap the row's supply (in the pair's row, the common source) with
+    # Metal5 over the channel. On the bare 0.3 um track the supply drop
+    # differed between the halves of the ABBA pieces, and the ratio read
+    # +0.20 % at ff_cold against -0.07 % with the straps (ratio.sp, rc), an
+    # input offset of about 40 uV.
     strap = "CS" if "CS" in nets and "XM1a" in names else "VSS" if kind == "n" else "VDD"
     if kind in "np" and strap in span:
         yt = track_y[strap]

@@ -123,13 +123,51 @@ Figures name the deck and corner that showed them.
   source metal sits in the sense loop (node voltages of the sense-only run:
   the M4 drains average 1.12 mV below the pin, M3's drain 0.83 mV below
   VR). Wider comb bars (20 um instead of 6 um) moved it only to -4.1 %.
-- Fix (not yet in the design): join VSB to the drain comb's bar inside the
-  core, take VS as a current-free line from the centroid, and join M3's
-  source to the source stripe beside it. `make layout KELVIN=1` draws this;
-  checked against a khc_core without the VSB and KGND ports it matches and
-  gives -0.079 % at ff_cold, -0.083 % at tt and -0.177 % at ss_hot (same
-  bench, rc, nominal), and -3.47 % at ff_cold with the tap moved to the bus
-  end. It needs the ports of khc_sense and khc_core changed.
+- Fix: the Kelvin ports of khc_sense and khc_core. The pass device's
+  source bar joins the drain comb's bar inside the core, the VSD pin is the
+  tap at the centroid of M4's drains, and M3's source lands on its source
+  stripe at the centroid. With the redesigned OTA the ratio is -0.014 % at
+  ff_cold, -0.005 % at tt and -0.009 % at ss_hot (same bench, rc, nominal;
+  the schematic gives +0.039 % and +0.024 % at ff_cold and tt), and
+  -3.40 % at ff_cold with the tap moved to the bus end
+  (tests/faults/khc_core_vs_tap.patch).
+
+### Ratio -1.43 % with M3's source wired to the star
+- Failed: with M3's source cut from its stripe and brought to the SSTAR
+  pin by its own TopMetal1 line down the corridor (2.26 um x 44 um), the
+  ratio read -1.43 % at ff_cold (ratio.sp, rc, nominal).
+- Cause: the M4 sources sit above the star by the drop of the 20 mA in
+  the source stripes and comb, about 0.2 mV, while M3's source sees only
+  its own line's drop at the replica current. M3 then gets more drain
+  voltage than the average M4 unit.
+- Fix: M3's source stays on its stripe, where the local potential is the
+  average of M4's sources (-0.014 %, same run). Only the OTA's reference
+  (KGND) leaves the star by its own line, from a pad under the SSTAR pin.
+
+### Ratio +0.20 % from the OTA's supply tracks
+- Failed: after the OTA was redrawn for its new first stage, the ratio
+  read +0.204 % at ff_cold (ratio.sp, rc, nominal) against +0.039 % on the
+  schematic.
+- Cause: each OTA row took its supply on a 0.3 um Metal4 track from the
+  spine at its left end. The currents of the devices further along the row
+  (the folding sinks, their bias diode, XMBC2 and XMTR in one row) dropped
+  unequal voltages at the halves of the ABBA pieces, and in the pair's row
+  the tail current did the same on CS: an input offset of about 40 uV.
+- Fix: a Metal5 strap over each row's channel, joined to the supply track
+  (to CS in the pair's row) by a via beside every terminal. The ratio moved
+  to -0.069 % (same run), and to -0.014 % with M3's source fix above.
+
+### Latch-up distance in the PMOS trim array
+- Failed: the kit's DRC flagged LU.a in 26 places: P+ diffusion more than
+  20 um from an n-well tie in the trim array's 8-finger PMOS pieces
+  (0.3/18 um fingers, about 150 um long) and in the input pair's first
+  piece once a dummy stood before it.
+- Cause: the trim sources became PMOS, and the row builder placed a tap
+  only when 15 um had passed since the last one, before a device of any
+  length.
+- Fix: two-finger pieces (four to a group of eight) with a tap between
+  each, and a tap before any device that would otherwise end more than
+  36 um from the last one.
 
 ### Miller capacitor over the largest MIM allowed
 - Failed: the kit's DRC flagged MIM.g on Cc drawn as one 81.6 um square
