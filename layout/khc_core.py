@@ -598,9 +598,9 @@ OTA_ROWS = [
     ("n", ["XST%d" % k for k in range(6)] + ["XSD%d" % k for k in range(6)]
      + ["XSTH", "XSDH", "XSS1", "XSS2", "XSH1", "XSH2", "XMDM"]
      + ["XI%d1N" % k for k in range(7)] + ["XIC1N", "XIB1N", "XIH1N", "XIE1N", "XNA3", "XNA4"]),
-    ("n", ["XMBN2a", "XMS1a", "XMS2a", "XMS2b", "XMS1b", "XMBN2b", "XMBC2", "XMTR"]),
+    ("n", ["XMBN2a", "XMS1a", "XMS2a", "XMS2b", "XMS1b", "XMBN2b"]),
     ("n", ["XMB1", "XMC1", "XMC2", "XMB2", "XSP", "XSN", "XSC", "XMD", "XMG0", "XSWON", "XSWR",
-           "XSWI", "XDWI", "XSWA", "XDWA", "XMMA", "XMMB"]),
+           "XSWI", "XDWI", "XSWA", "XDWA", "XMMA", "XMMB", "XMBC2", "XMTR"]),
     ("n", ["XRL%d" % k for k in range(1, 29)] + ["XLNA", "XLNB", "XLN", "XLIN", "XLK1", "XLK2", "XLO"]),
     ("p", ["DUM1", "XM1a", "XM2a", "XM2b", "XM1b", "DUM2"]),
     ("p", ["XMAA", "XMAB"]),
@@ -759,7 +759,12 @@ SPINE_NETS = sorted({n for nets in ROW_NET_LIST for n in nets
                     | {"T%d" % k for k in range(7)})
 TRACK = 0.6
 SPINE_PITCH = 0.9
-SPINE_X = {n: -SPINE_PITCH * (i + 1) for i, n in enumerate(SPINE_NETS)}
+SPINE_X = {n: -12.0 - SPINE_PITCH * i for i, n in enumerate(SPINE_NETS)}
+# Bring the supplies down TopMetal1 spines between the rows and the signal
+# spines, and reach under them with the rows' Metal5 straps. On 0.4 um
+# Metal5 spines the OTA's VSS sat 8 mV above its pin (ratio.sp, ff_cold, rc),
+# and moving XMBC2 out of its diode's row shifted the ratio by 0.27 %.
+SUPPLY_SPINES = {"VSS": (-5.2, -1.2), "VDD": (-10.9, -6.9)}
 ROW_X0 = 2.0
 SPINE_SPAN = {}
 
@@ -815,13 +820,17 @@ for row, ((kind, names), nets) in enumerate(zip(OTA_ROWS, ROW_NET_LIST)):
 
     # Strap the row's supply (in the pair's row, the common source) with
     # Metal5 over the channel. On the bare 0.3 um track the supply drop
-    # differed between the halves of the ABBA pieces, and the ratio read
-    # +0.20 % at ff_cold against -0.07 % with the straps (ratio.sp, rc), an
-    # input offset of about 40 uV.
+    # differed between the halves of the ABBA pieces (ratio +0.20 % at
+    # ff_cold against -0.07 % with the straps, ratio.sp, rc).
     strap = "CS" if "CS" in nets and "XM1a" in names else "VSS" if kind == "n" else "VDD"
     if kind in "np" and strap in span:
         yt = track_y[strap]
-        rect("m5", 0.0, min(track_y.values()) - 0.15, span[strap][1] + 0.25, max(track_y.values()) + 0.15)
+        y1 = min(track_y.values()) - 0.15
+        y2 = max(max(track_y.values()) + 0.15, y1 + 1.5)
+        x1 = SUPPLY_SPINES[strap][0] + 0.2 if strap in SUPPLY_SPINES else 0.0
+        rect("m5", x1, y1, span[strap][1] + 0.25, y2)
+        if strap in SUPPLY_SPINES:
+            via_array(5, SUPPLY_SPINES[strap][0], y1, SUPPLY_SPINES[strap][1], y2)
         xs = sorted({tx for net, tx, ty in terms if net == strap} | {0.3, span[strap][1]})
         for x0 in xs:
             for xv in (x0 - 0.5, x0 + 0.5):
@@ -830,11 +839,15 @@ for row, ((kind, names), nets) in enumerate(zip(OTA_ROWS, ROW_NET_LIST)):
     y_cursor = top + 1.5
 OTA_TOP = y_cursor
 
-# spines and the block's pins on Metal5
+# spines and the block's pins on Metal5, the supplies' on TopMetal1
 for net, x in SPINE_X.items():
     a, b = SPINE_SPAN.get(net, (0.0, 0.0))
     rect("m5", x - 0.2, a - 0.2, x + 0.2, OTA_TOP + 2.0)
-    pin("m5", net, x - 0.2, OTA_TOP + 1.0, x + 0.2, OTA_TOP + 2.0)
+    if net not in SUPPLY_SPINES:
+        pin("m5", net, x - 0.2, OTA_TOP + 1.0, x + 0.2, OTA_TOP + 2.0)
+for net, (x1, x2) in SUPPLY_SPINES.items():
+    rect("tm1", x1, 0.0, x2, OTA_TOP + 2.0)
+    pin("tm1", net, x1, OTA_TOP, x2, OTA_TOP + 2.0)
 ota.write(OUT.replace("khc_sense", "khc_ota"))
 print("wrote", OUT.replace("khc_sense", "khc_ota"), "nets on spines", len(SPINE_NETS))
 DRAW[0] = sense
@@ -927,8 +940,10 @@ pin("tm1", "FOOT", FOOT_BAR[0], PASS_TOP - 4.0, FOOT_BAR[1], PASS_TOP + 0.4)
 pin("m2", "VG", VG_SPINES[0][0], PASS_TOP - 2.0, VG_SPINES[0][1], PASS_TOP + 1.0)
 pin("tm2", "VSD", *VS_TAP)
 pin("tm2", "SSTAR", XC - 2.0, SSTAR_BAR[0], XC + 2.0, SSTAR_BAR[1])
-for net in ["INN", "IB", "CAL", "BAL", "HALF", "VG0", "VDD", "VSS"] + ["T%d" % k for k in range(7)]:
+for net in ["INN", "IB", "CAL", "BAL", "HALF", "VG0"] + ["T%d" % k for k in range(7)]:
     x = OTA_X + SPINE_X[net]
     pin("m5", net, x - 0.2, OTA_Y + OTA_TOP + 1.0, x + 0.2, OTA_Y + OTA_TOP + 2.0)
+for net, (x1, x2) in SUPPLY_SPINES.items():
+    pin("tm1", net, OTA_X + x1, OTA_Y + OTA_TOP, OTA_X + x2, OTA_Y + OTA_TOP + 2.0)
 top.write(OUT.replace("khc_sense", "khc_core"))
 print("wrote", OUT.replace("khc_sense", "khc_core"))
