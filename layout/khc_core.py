@@ -431,10 +431,9 @@ rect("m3", PASS_X0 - 3.0, VSS_BAR_HIGH[0], ARRAY_X[0], VSS_BAR_HIGH[1])
 # TopMetal1: drain stripes to the FOOT bar on the left, source stripes to
 # the source bar on the right, which rises to the drain comb's bar (VSD_BAR)
 # and joins it through TopVia2, so the 20 mA never passes the VS tap's line.
-# Each stripe is 2.8 um wide and about 64 um long
-# (0.41 ohm); fed from one end and drained along the row, the four in
-# parallel are about 36 mohm (0.7 mV at 20 mA) on each side, outside the
-# sense loop.
+# Each stripe is 2.8 um wide and about 64 um long (0.41 ohm); fed from one
+# end and drained along the row, the four in parallel are about 36 mohm
+# (0.7 mV at 20 mA) on each side, outside the sense loop.
 FOOT_BAR = (PASS_X0 - 12.0, PASS_X0 - 6.0)
 VSB_BAR = (PASS_X1 + 5.0, ARRAY_X[0] - 4.0)
 for row in range(PASS_ROWS[0]):
@@ -475,6 +474,7 @@ OTA = [
     ("XM1b", "p", "X1", "INPG", "CS", "VDD", 40, 8, 4),
     ("XM2a", "p", "X2", "INNG", "CS", "VDD", 40, 8, 4),
     ("XM2b", "p", "X2", "INNG", "CS", "VDD", 40, 8, 4),
+    # dummies at the ends of the pair, every terminal on VDD
     ("DUM1", "p", "VDD", "VDD", "VDD", "VDD", 10, 8, 1),
     ("DUM2", "p", "VDD", "VDD", "VDD", "VDD", 10, 8, 1),
     ("XMS1a", "n", "X1", "VBN", "VSS", "VSS", 32, 16, 4),

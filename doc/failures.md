@@ -126,10 +126,10 @@ Figures name the deck and corner that showed them.
 - Fix: the Kelvin ports of khc_sense and khc_core. The pass device's
   source bar joins the drain comb's bar inside the core, the VSD pin is the
   tap at the centroid of M4's drains, and M3's source lands on its source
-  stripe at the centroid. With the redesigned OTA the ratio is -0.014 % at
-  ff_cold, -0.005 % at tt and -0.009 % at ss_hot (same bench, rc, nominal;
+  stripe at the centroid. With the redesigned OTA the ratio is -0.065 % at
+  ff_cold, -0.046 % at tt and -0.036 % at ss_hot (same bench, rc, nominal;
   the schematic gives +0.039 % and +0.024 % at ff_cold and tt), and
-  -3.40 % at ff_cold with the tap moved to the bus end
+  -3.45 % at ff_cold with the tap moved to the bus end
   (tests/faults/khc_core_vs_tap.patch).
 
 ### Ratio -1.43 % with M3's source wired to the star
@@ -141,8 +141,9 @@ Figures name the deck and corner that showed them.
   its own line's drop at the replica current. M3 then gets more drain
   voltage than the average M4 unit.
 - Fix: M3's source stays on its stripe, where the local potential is the
-  average of M4's sources (-0.014 %, same run). Only the OTA's reference
-  (KGND) leaves the star by its own line, from a pad under the SSTAR pin.
+  average of M4's sources (-0.014 %, same run, before the supply spines
+  below). Only the OTA's reference (KGND) leaves the star by its own line,
+  from a pad under the SSTAR pin.
 
 ### Ratio +0.20 % from the OTA's supply tracks
 - Failed: after the OTA was redrawn for its new first stage, the ratio
@@ -156,6 +157,24 @@ Figures name the deck and corner that showed them.
 - Fix: a Metal5 strap over each row's channel, joined to the supply track
   (to CS in the pair's row) by a via beside every terminal. The ratio moved
   to -0.069 % (same run), and to -0.014 % with M3's source fix above.
+
+### Ratio moved 0.27 % when one bias device changed rows
+- Failed: moving XMBC2 (the VBPC sink, fed from VBN) and XMTR out of the
+  folding sinks' row into XMD's row moved the ratio from -0.014 % to
+  -0.288 % at ff_cold (ratio.sp, rc, nominal).
+- Cause: the OTA's VDD and VSS came down 0.4 um Metal5 spines from the
+  pins at its top. The node voltages of that run put the OTA's VSS 8 to
+  9 mV above its pin and VDD about 9 mV below, so every mirror whose
+  halves sat in different rows ran on different supplies. XMBC2 in XMD's
+  row lifted VBPC by 5.8 mV and the OTA's input offset by 42 uV. The
+  -0.014 % itself was a drop of this kind that cancelled part of the
+  sense metal's share.
+- Fix: VDD and VSS on 4 um TopMetal1 spines beside the rows, with each
+  row's Metal5 strap reaching under its spine through TopVia1. The OTA's
+  VSS now sits 0.2 mV above the pin, the pair's inputs differ by 5 uV, and
+  the ratio is -0.070 % with XMBC2 in its diode's row and -0.065 % in
+  XMD's row (same run), so XMBC2 and XMTR stay in XMD's row, which saves
+  12 % of the core's area.
 
 ### Latch-up distance in the PMOS trim array
 - Failed: the kit's DRC flagged LU.a in 26 places: P+ diffusion more than
