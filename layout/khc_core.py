@@ -12,11 +12,6 @@ PASS_ROWS = (4, 90)            # M5: 4 rows of 90 fingers = 360
 
 UNIT_PITCH = 3.4               # lets M3's TopMetal1 islands clear the neighbours' stripes
 
-# Kelvin variant (-rd kelvin=1): M5's source bar joins M4's drain bar and
-# M3's source joins the source stripe beside it, for a khc_sense without the
-# VSB and KGND ports; the default keeps the schematic's ports.
-KELVIN = globals().get("kelvin", "1") == "1"
-
 ly = pya.Layout()
 ly.dbu = 0.001
 sense = ly.create_cell("khc_sense")
@@ -242,8 +237,9 @@ HALF_BAND = (10.2 - 1.64) / 2
 ARRAY_X = (sx(0), sx(SLOTS))
 XC = sx(CENTRE) + UNIT_XC      # centroid of M4 and centre of M3
 
-# TopMetal1: one stripe per band; the corridor over slot 18 carries M3's own
-# lines, so the stripes stop 1.64 um from them
+# TopMetal1: one stripe per band. M3's source tower lands on its band's
+# stripe, at the centroid of M4's sources, the source-side twin of the VS
+# tap; its drain band stops 1.64 um short of M3's own drain island.
 CORRIDOR = (XC - UNIT_PITCH + 0.21 + 0.42, XC + UNIT_PITCH - 0.21 - 0.42)
 LINE = (CORRIDOR[0] + 1.64, CORRIDOR[1] - 1.64)
 M3_S_BAND = [i for i, (y, k) in enumerate(BANDS) if k == "s" and abs(y - sy(M3_ROW, -1.45)) < 2][0]
@@ -256,7 +252,7 @@ for i, (yc, kind) in enumerate(BANDS):
         hi = BANDS[1][0] - HALF_BAND - 1.64
     if i == len(BANDS) - 1:
         lo = BANDS[-2][0] + HALF_BAND + 1.64
-    if i < M3_S_BAND or (i == M3_S_BAND and not KELVIN) or i == M3_D_BAND:
+    if i == M3_D_BAND:
         pieces = [(ARRAY_X[0], CORRIDOR[0]), (CORRIDOR[1], ARRAY_X[1])]
     else:
         pieces = [ARRAY_X]
@@ -266,17 +262,20 @@ for i, (yc, kind) in enumerate(BANDS):
 BOTTOM = STRIPES[0][1]
 TOP = STRIPES[-1][3]
 
-# M3's own lines. Its source island runs down the corridor to the KGND pin:
-# TopMetal1 2.26 um x 44 um, 19 squares, about 0.35 ohm at 18 mohm/sq, in
-# series with R3 and carrying the replica current. Its drain island drops
-# through TopVia1 to the VR line (Metal5 4.3 um x 44 um, about 0.9 ohm,
-# the DAC current) and, next to M3's tower, to the OTA input line (Metal4
-# 1.7 um x 46 um, about 2.4 ohm, current-free). The VR pin sits on the
-# island, where the OTA's input is taken.
+# Join M3's source at the stripe, not by a line of its own to the star.
+# A TopMetal1 line down the corridor (2.26 um x 44 um, about 0.35 ohm with
+# the replica current in it) put M3's source below the average M4 source,
+# and the ratio came out -1.43 % at ff_cold (ratio.sp, rc).
+# M3's drain island drops through TopVia1 to the VR line (Metal5 4.3 um x
+# 44 um, about 0.9 ohm, the DAC current) and, next to M3's tower, to the OTA
+# input line (Metal4 1.7 um x 46 um, about 2.4 ohm, current-free). The VR
+# pin sits on the island, where the OTA's input is taken. The OTA's
+# reference leaves the star from a TopMetal1 pad under the SSTAR pin.
 band_s = [b for b in STRIPES if abs((b[1] + b[3]) / 2 - BANDS[M3_S_BAND][0]) < 5][0]
 band_d = [b for b in STRIPES if abs((b[1] + b[3]) / 2 - BANDS[M3_D_BAND][0]) < 5][0]
 KGND_END = BOTTOM - 6.0
-rect("tm1", LINE[0], KGND_END, LINE[1], band_s[3])
+rect("tm1", LINE[0], KGND_END - 3.0, LINE[1], KGND_END + 2.0)
+via_array(6, LINE[0], KGND_END - 3.0, LINE[1], KGND_END)
 rect("tm1", LINE[0], band_d[1], LINE[1], band_d[3])
 d_tower_top = max(yspan(M3_ROW, *D_TOWER_Y))
 inp_pad = (d_tower_top + 0.4, d_tower_top + 1.2)
@@ -353,8 +352,6 @@ for x1, x2 in VDD_SPINES:
 VS_TAP = (XC - 2.0, sy(M3_ROW, 0.0), XC + 2.0, sy(M3_ROW, FINGER_W))
 pin("tm2", "VSD", *VS_TAP)
 pin("tm2", "SSTAR", XC - 2.0, SSTAR_BAR[0], XC + 2.0, SSTAR_BAR[1])
-if not KELVIN:
-    pin("tm1", "KGND", LINE[0], KGND_END, LINE[1], KGND_END + 2.0)
 pin("tm1", "VR", LINE[0], d_tower_top - 1.0, LINE[1], d_tower_top)
 pin("m3", "VDD", VDD_SPINES[0][0], VSS_BAR_HIGH[0] - 3.0, VDD_SPINES[0][1], VSS_BAR_HIGH[0] - 1.0)
 pin("m3", "VSS", ARRAY_X[0], VSS_BAR_LOW[0], ARRAY_X[0] + 4.0, VSS_BAR_LOW[1])
@@ -363,7 +360,7 @@ pin("m3", "VSS", ARRAY_X[0], VSS_BAR_LOW[0], ARRAY_X[0] + 4.0, VSS_BAR_LOW[1])
 # M5: four rows of two 45-finger halves, a substrate tap at both ends and in
 # the middle of each row. Sources down, drains up, each column through its
 # own via stack to a Metal5 strap and TopMetal1; drains (FOOT) leave to the
-# left, sources (VSB) to the right towards M4's drains.
+# left, sources to the right towards M4's drains.
 PASS_W, PASS_L = PASS_FINGER
 PASS_HALF = PASS_ROWS[1] // 2
 PASS_PITCH = 0.16 + 0.11 + PASS_L + 0.11
@@ -432,10 +429,11 @@ rect("m3", PASS_X0 - 3.0, VSS_BAR_LOW[0], ARRAY_X[0], VSS_BAR_LOW[1])
 rect("m3", PASS_X0 - 3.0, VSS_BAR_HIGH[0], ARRAY_X[0], VSS_BAR_HIGH[1])
 
 # TopMetal1: drain stripes to the FOOT bar on the left, source stripes to
-# the VSB bar on the right. Each stripe is 2.8 um wide and about 64 um long
-# (0.41 ohm); fed from one end and drained along the row, the four in
-# parallel are about 36 mohm (0.7 mV at 20 mA) on each side, outside the
-# sense loop.
+# the source bar on the right, which rises to the drain comb's bar (VSD_BAR)
+# and joins it through TopVia2, so the 20 mA never passes the VS tap's line.
+# Each stripe is 2.8 um wide and about 64 um long (0.41 ohm); fed from one
+# end and drained along the row, the four in parallel are about 36 mohm
+# (0.7 mV at 20 mA) on each side, outside the sense loop.
 FOOT_BAR = (PASS_X0 - 12.0, PASS_X0 - 6.0)
 VSB_BAR = (PASS_X1 + 5.0, ARRAY_X[0] - 4.0)
 for row in range(PASS_ROWS[0]):
@@ -444,14 +442,11 @@ for row in range(PASS_ROWS[0]):
     rect("tm1", FOOT_BAR[1] + 1.64, y0 + S_STRAP[0] - 0.4, VSB_BAR[1], y0 + S_STRAP[1] + 0.4)
 rect("tm1", FOOT_BAR[0], PASS_BOTTOM - 0.4, FOOT_BAR[1], PASS_TOP + 0.4)
 rect("tm1", VSB_BAR[0], PASS_BOTTOM - 0.4, VSB_BAR[1], PASS_TOP + 0.4)
-if KELVIN:
-    rect("tm1", VSB_BAR[0], PASS_TOP, VSB_BAR[1], VSD_BAR[1])
-    rect("tm2", VSB_BAR[0], VSD_BAR[0], ARRAY_X[0] + 1.0, VSD_BAR[1])
-    via_array(6, VSB_BAR[0], VSD_BAR[0], VSB_BAR[1], VSD_BAR[1])
+rect("tm1", VSB_BAR[0], PASS_TOP, VSB_BAR[1], VSD_BAR[1])
+rect("tm2", VSB_BAR[0], VSD_BAR[0], ARRAY_X[0] + 1.0, VSD_BAR[1])
+via_array(6, VSB_BAR[0], VSD_BAR[0], VSB_BAR[1], VSD_BAR[1])
 
 pin("tm1", "FOOT", FOOT_BAR[0], PASS_TOP - 4.0, FOOT_BAR[1], PASS_TOP + 0.4)
-if not KELVIN:
-    pin("tm1", "VSB", VSB_BAR[0], PASS_TOP - 4.0, VSB_BAR[1], PASS_TOP + 0.4)
 pin("m2", "VG", VG_SPINES[0][0], PASS_TOP - 2.0, VG_SPINES[0][1], PASS_TOP + 1.0)
 
 # ---------------------------------------------------------------- OTA
@@ -467,27 +462,31 @@ OTA = [
     ("XNA4", "n", "NA", "BALB", "VSS", "VSS", 0.6, 0.13, 1),
     ("XMB0", "p", "IB", "IB", "VDD", "VDD", 5, 1, 1),
     ("XMBN1", "p", "VBN", "IB", "VDD", "VDD", 0.9, 1, 1),
-    ("XMBN2", "n", "VBN", "VBN", "VSS", "VSS", 6, 30, 1),
+    ("XMBN2a", "n", "VBN", "VBN", "VSS", "VSS", 40, 16, 5),
+    ("XMBN2b", "n", "VBN", "VBN", "VSS", "VSS", 40, 16, 5),
     ("XMBC1", "p", "VBPC", "VBPC", "VDD", "VDD", 0.15, 4, 1),
-    ("XMBC2", "n", "VBPC", "VBN", "VSS", "VSS", 1.8, 30, 1),
+    ("XMBC2", "n", "VBPC", "VBN", "VSS", "VSS", 24, 16, 3),
     ("XSP", "n", "INP", "VDD", "INPG", "VSS", 2, 0.13, 1),
     ("XSN", "n", "INN", "CALB", "INNG", "VSS", 2, 0.13, 1),
     ("XSC", "n", "INP", "CAL", "INNG", "VSS", 2, 0.13, 1),
     ("XMT", "p", "CS", "IB", "VDD", "VDD", 0.8, 1, 1),
-    ("XM1a", "p", "X1", "INPG", "CS", "CS", 40, 8, 4),
-    ("XM1b", "p", "X1", "INPG", "CS", "CS", 40, 8, 4),
-    ("XM2a", "p", "X2", "INNG", "CS", "CS", 40, 8, 4),
-    ("XM2b", "p", "X2", "INNG", "CS", "CS", 40, 8, 4),
-    ("XMS1a", "n", "X1", "VBN", "VSS", "VSS", 3, 30, 1),
-    ("XMS1b", "n", "X1", "VBN", "VSS", "VSS", 3, 30, 1),
-    ("XMS2a", "n", "X2", "VBN", "VSS", "VSS", 3, 30, 1),
-    ("XMS2b", "n", "X2", "VBN", "VSS", "VSS", 3, 30, 1),
-    ("XMB1", "n", "G1", "X1", "VSS", "VSS", 2, 2, 1),
-    ("XMB2", "n", "G2", "X2", "VSS", "VSS", 2, 2, 1),
+    ("XM1a", "p", "X1", "INPG", "CS", "VDD", 40, 8, 4),
+    ("XM1b", "p", "X1", "INPG", "CS", "VDD", 40, 8, 4),
+    ("XM2a", "p", "X2", "INNG", "CS", "VDD", 40, 8, 4),
+    ("XM2b", "p", "X2", "INNG", "CS", "VDD", 40, 8, 4),
+    # dummies at the ends of the pair, every terminal on VDD
+    ("DUM1", "p", "VDD", "VDD", "VDD", "VDD", 10, 8, 1),
+    ("DUM2", "p", "VDD", "VDD", "VDD", "VDD", 10, 8, 1),
+    ("XMS1a", "n", "X1", "VBN", "VSS", "VSS", 32, 16, 4),
+    ("XMS1b", "n", "X1", "VBN", "VSS", "VSS", 32, 16, 4),
+    ("XMS2a", "n", "X2", "VBN", "VSS", "VSS", 32, 16, 4),
+    ("XMS2b", "n", "X2", "VBN", "VSS", "VSS", 32, 16, 4),
+    ("XMB1", "n", "G1", "X1", "VSS", "VSS", 4, 6, 1),
+    ("XMB2", "n", "G2", "X2", "VSS", "VSS", 4, 6, 1),
     ("XMBL1", "p", "G1", "IB", "VDD", "VDD", 1, 6.7, 1),
     ("XMBL2", "p", "G2", "IB", "VDD", "VDD", 1, 6.7, 1),
-    ("XMC1", "n", "Y1", "G1", "X1", "VSS", 4, 2, 1),
-    ("XMC2", "n", "Y2", "G2", "X2", "VSS", 4, 2, 1),
+    ("XMC1", "n", "Y1", "G1", "X1", "VSS", 16, 1, 2),
+    ("XMC2", "n", "Y2", "G2", "X2", "VSS", 16, 1, 2),
     ("XMP1a", "p", "P1", "Y2", "VDD", "VDD", 2, 16, 1),
     ("XMP1b", "p", "P1", "Y2", "VDD", "VDD", 2, 16, 1),
     ("XMP2a", "p", "P2", "Y2", "VDD", "VDD", 2, 16, 1),
@@ -541,27 +540,33 @@ OTA = [
     ("XMMB", "n", "DB", "DA", "VSS", "VSS", 1.4, 4, 1),
     ("XSWA", "n", "DB", "BAL", "Y1", "VSS", 0.3, 0.13, 1),
     ("XDWA", "n", "Y1", "BALB", "Y1", "VSS", 0.15, 0.13, 1),
-    ("XMTR", "p", "TR", "IB", "VDD", "VDD", 0.15, 8.6, 1),
+    ("XMTR", "n", "TR", "VBN", "VSS", "VSS", 8, 58, 1),
+    ("XMDB", "p", "DM", "IB", "VDD", "VDD", 1, 6.7, 1),
+    ("XMDM", "n", "DM", "DM", "VSS", "VSS", 4, 6, 1),
 ] + [
-    # trim: every sink is made of 0.3/18 um unit fingers, eight to a piece
-    ("XMTD%d" % k, "n", "TR", "TR", "VSS", "VSS", 2.4, 18, 8) for k in range(8)
-] + [("XMT5%d" % k, "n", "D5", "TR", "VSS", "VSS", 2.4, 18, 8) for k in range(4)] + [
-    ("XMT4%d" % k, "n", "D4", "TR", "VSS", "VSS", 2.4, 18, 8) for k in range(2)
+    # trim: every source is made of 0.3/18 um unit fingers, two to a piece
+    # and four pieces to a group (suffix a to d); a tap between pieces keeps
+    # every finger within the latch-up distance of one
+    ("XMTD%d%s" % (k, c), "p", "TR", "TR", "VDD", "VDD", 0.6, 18, 2) for k in range(16) for c in "abcd"
+] + [("XMT5%d%s" % (k, c), "p", "D5", "TR", "VDD", "VDD", 0.6, 18, 2) for k in range(4) for c in "abcd"] + [
+    ("XMT4%d%s" % (k, c), "p", "D4", "TR", "VDD", "VDD", 0.6, 18, 2) for k in range(2) for c in "abcd"
+] + [("XMT3%s" % c, "p", "D3", "TR", "VDD", "VDD", 0.6, 18, 2) for c in "abcd"] + [
+    ("DUMT%s" % c, "p", "VDD", "VDD", "VDD", "VDD", 0.6, 18, 2) for c in "abcd"
 ] + [
-    ("XMT3", "n", "D3", "TR", "VSS", "VSS", 2.4, 18, 8),
-    ("XMT2", "n", "D2", "TR", "VSS", "VSS", 1.2, 18, 4),
-    ("XMT1", "n", "D1", "TR", "VSS", "VSS", 0.6, 18, 2),
-    ("XMT0", "n", "D0", "TR", "VSS", "VSS", 0.3, 18, 1),
-    ("XMTH", "n", "DH", "TR", "DHS", "VSS", 0.3, 18, 1),
-    ("XMTH2", "n", "DHS", "TR", "VSS", "VSS", 0.3, 18, 1),
+    ("XMT2a", "p", "D2", "TR", "VDD", "VDD", 0.6, 18, 2),
+    ("XMT2b", "p", "D2", "TR", "VDD", "VDD", 0.6, 18, 2),
+    ("XMT1", "p", "D1", "TR", "VDD", "VDD", 0.6, 18, 2),
+    ("XMT0", "p", "D0", "TR", "VDD", "VDD", 0.3, 18, 1),
+    ("XMTH", "p", "DHS", "TR", "VDD", "VDD", 0.3, 18, 1),
+    ("XMTH2", "p", "DH", "TR", "DHS", "VDD", 0.3, 18, 1),
     ("XSTH", "n", "DH", "HALF", "QH", "VSS", 0.3, 0.13, 1),
-    ("XSDH", "n", "DH", "HALFB", "VDD", "VSS", 0.3, 0.13, 1),
-    ("XSS1", "n", "PM", "T6", "X2", "VSS", 0.3, 0.13, 1),
-    ("XSS2", "n", "PM", "T6B", "X1", "VSS", 0.3, 0.13, 1),
-    ("XSH1", "n", "QH", "T6", "X1", "VSS", 0.3, 0.13, 1),
-    ("XSH2", "n", "QH", "T6B", "X2", "VSS", 0.3, 0.13, 1),
+    ("XSDH", "n", "DH", "HALFB", "DM", "VSS", 0.3, 0.13, 1),
+    ("XSS1", "n", "PM", "T6", "X1", "VSS", 0.3, 0.13, 1),
+    ("XSS2", "n", "PM", "T6B", "X2", "VSS", 0.3, 0.13, 1),
+    ("XSH1", "n", "QH", "T6", "X2", "VSS", 0.3, 0.13, 1),
+    ("XSH2", "n", "QH", "T6B", "X1", "VSS", 0.3, 0.13, 1),
 ] + [("XST%d" % k, "n", "D%d" % k, "T%d" % k, "PM", "VSS", 0.3, 0.13, 1) for k in range(6)] + [
-    ("XSD%d" % k, "n", "D%d" % k, "T%dB" % k, "VDD", "VSS", 0.3, 0.13, 1) for k in range(6)
+    ("XSD%d" % k, "n", "D%d" % k, "T%dB" % k, "DM", "VSS", 0.3, 0.13, 1) for k in range(6)
 ]
 for inv, y, a in [("XIC1", "CALB", "CAL"), ("XIB1", "BALB", "BAL"), ("XIH1", "HALFB", "HALF"),
                   ("XIE1", "ENIB", "ENI")] + [("XI%d1" % k, "T%dB" % k, "T%d" % k) for k in range(7)]:
@@ -571,26 +576,38 @@ DEVICES = {d[0]: d for d in OTA}
 
 # rows, bottom to top: each row is one kind (NMOS, PMOS on one well, or
 # passives); a routing channel with one Metal4 track per net lies under it
+
+
+def groups(*names):
+    return [n + c for n in names for c in "abcd"]
+
+
+# the trim groups on a grid of 8 x 3 that is point-symmetric about its
+# centre: bit 5 and bit 4 on the centroid, bit 3 beside a dummy group, the
+# reference all round
 OTA_ROWS = [
-    ("n", ["XMTD0", "XMT50", "XMTD1"]),
-    ("n", ["XMT51", "XMTD2", "XMT40"]),
-    ("n", ["XMTD3", "XMT3", "XMTD4"]),
-    ("n", ["XMT41", "XMTD5", "XMT52"]),
-    ("n", ["XMTD6", "XMT53", "XMTD7"]),
-    ("n", ["XMT2", "XMT1", "XMT0", "XMTH", "XMTH2"]),
+    ("p", groups("XMTD0", "XMTD1", "XMTD2")),
+    ("p", groups("XMTD3", "XMTD4", "XMTD5")),
+    ("p", groups("XMTD6", "XMT40", "XMTD7")),
+    ("p", groups("XMT50", "XMT3", "XMT51")),
+    ("p", groups("XMT52", "DUMT", "XMT53")),
+    ("p", groups("XMTD8", "XMT41", "XMTD9")),
+    ("p", groups("XMTD10", "XMTD11", "XMTD12")),
+    ("p", groups("XMTD13", "XMTD14", "XMTD15")),
+    ("p", ["XMT2a", "XMT2b", "XMT1", "XMT0", "XMTH", "XMTH2"]),
     ("n", ["XST%d" % k for k in range(6)] + ["XSD%d" % k for k in range(6)]
-     + ["XSTH", "XSDH", "XSS1", "XSS2", "XSH1", "XSH2"]
+     + ["XSTH", "XSDH", "XSS1", "XSS2", "XSH1", "XSH2", "XMDM"]
      + ["XI%d1N" % k for k in range(7)] + ["XIC1N", "XIB1N", "XIH1N", "XIE1N", "XNA3", "XNA4"]),
-    ("n", ["XMS1a", "XMS2a", "XMS2b", "XMS1b", "XMBN2", "XMBC2"]),
+    ("n", ["XMBN2a", "XMS1a", "XMS2a", "XMS2b", "XMS1b", "XMBN2b"]),
     ("n", ["XMB1", "XMC1", "XMC2", "XMB2", "XSP", "XSN", "XSC", "XMD", "XMG0", "XSWON", "XSWR",
-           "XSWI", "XDWI", "XSWA", "XDWA", "XMMA", "XMMB"]),
+           "XSWI", "XDWI", "XSWA", "XDWA", "XMMA", "XMMB", "XMBC2", "XMTR"]),
     ("n", ["XRL%d" % k for k in range(1, 29)] + ["XLNA", "XLNB", "XLN", "XLIN", "XLK1", "XLK2", "XLO"]),
-    ("p", ["XM1a", "XM2a", "XM2b", "XM1b"]),
+    ("p", ["DUM1", "XM1a", "XM2a", "XM2b", "XM1b", "DUM2"]),
     ("p", ["XMAA", "XMAB"]),
     ("p", ["XMB0", "XMBN1", "XMBC1", "XMT", "XMBL1", "XMBL2", "XMP1a", "XMP2a", "XMP2b", "XMP1b",
            "XMPC1", "XMPC2", "XML"]),
-    ("p", ["XMG0P", "XMTR", "XMAS", "XMAT", "XLR1", "XLR2", "XLR3", "XLR4", "XLR5", "XLT", "XLA",
-           "XLB", "XLP", "XLIP", "XLOC", "XSWOP", "XNA1", "XNA2"]
+    ("p", ["XMG0P", "XMAS", "XMAT", "XLR1", "XLR2", "XLR3", "XLR4", "XLR5", "XLT", "XLA",
+           "XLB", "XLP", "XLIP", "XLOC", "XSWOP", "XNA1", "XNA2", "XMDB"]
      + ["XI%d1P" % k for k in range(7)] + ["XIC1P", "XIB1P", "XIH1P", "XIE1P"]),
     ("r", ["XRBL", "XRLF", "XRZ"]),
     ("c", ["XCCa", "XCCb", "XCBL", "XCLF", "XCRL"]),
@@ -742,21 +759,29 @@ SPINE_NETS = sorted({n for nets in ROW_NET_LIST for n in nets
                     | {"T%d" % k for k in range(7)})
 TRACK = 0.6
 SPINE_PITCH = 0.9
-SPINE_X = {n: -SPINE_PITCH * (i + 1) for i, n in enumerate(SPINE_NETS)}
+SPINE_X = {n: -12.0 - SPINE_PITCH * i for i, n in enumerate(SPINE_NETS)}
+# Bring the supplies down TopMetal1 spines between the rows and the signal
+# spines, and reach under them with the rows' Metal5 straps. On 0.4 um
+# Metal5 spines the OTA's VSS sat 8 mV above its pin (ratio.sp, ff_cold, rc),
+# and moving XMBC2 out of its diode's row shifted the ratio by 0.27 %.
+SUPPLY_SPINES = {"VSS": (-5.2, -1.2), "VDD": (-10.9, -6.9)}
 ROW_X0 = 2.0
 SPINE_SPAN = {}
 
 y_cursor = 0.0
-for (kind, names), nets in zip(OTA_ROWS, ROW_NET_LIST):
+# give the trim grid's rows one pitch, so that the grid stays symmetric
+GRID_TRACKS = max(len(nets) for nets in ROW_NET_LIST[:8])
+for row, ((kind, names), nets) in enumerate(zip(OTA_ROWS, ROW_NET_LIST)):
     # channel: one track per net, then the devices above it
     track_y = {n: y_cursor + 0.3 + TRACK * i for i, n in enumerate(nets)}
-    base = y_cursor + TRACK * len(nets) + 1.6
+    base = y_cursor + TRACK * (GRID_TRACKS if row < 8 else len(nets)) + 1.6
     below = 2.0 if kind == "c" else 0.2
     base += below
     terms, x, top, last_tap = [], ROW_X0, base, None
     well = kind == "p" and DEVICES[names[0]][5]
     for n in names:
-        if kind in "np" and (last_tap is None or x - last_tap > 15.0):
+        reach = DEVICES[n][8] * (DEVICES[n][7] + 0.5) if kind in "np" else 0.0
+        if kind in "np" and (last_tap is None or x - last_tap > 15.0 or x - last_tap + reach > 36.0):
             t, x = tap(kind, "VSS" if kind == "n" else well, x, base)
             terms += t
             last_tap = x
@@ -792,14 +817,37 @@ for (kind, names), nets in zip(OTA_ROWS, ROW_NET_LIST):
             a, b = SPINE_SPAN.get(net, (yt, yt))
             SPINE_SPAN[net] = (min(a, yt), max(b, yt))
         rect("m4", lo - 0.25, yt - 0.15, hi + 0.25, yt + 0.15)
+
+    # Strap the row's supply (in the pair's row, the common source) with
+    # Metal5 over the channel. On the bare 0.3 um track the supply drop
+    # differed between the halves of the ABBA pieces (ratio +0.20 % at
+    # ff_cold against -0.07 % with the straps, ratio.sp, rc).
+    strap = "CS" if "CS" in nets and "XM1a" in names else "VSS" if kind == "n" else "VDD"
+    if kind in "np" and strap in span:
+        yt = track_y[strap]
+        y1 = min(track_y.values()) - 0.15
+        y2 = max(max(track_y.values()) + 0.15, y1 + 1.5)
+        x1 = SUPPLY_SPINES[strap][0] + 0.2 if strap in SUPPLY_SPINES else 0.0
+        rect("m5", x1, y1, span[strap][1] + 0.25, y2)
+        if strap in SUPPLY_SPINES:
+            via_array(5, SUPPLY_SPINES[strap][0], y1, SUPPLY_SPINES[strap][1], y2)
+        xs = sorted({tx for net, tx, ty in terms if net == strap} | {0.3, span[strap][1]})
+        for x0 in xs:
+            for xv in (x0 - 0.5, x0 + 0.5):
+                if 0.2 < xv < span[strap][1]:
+                    rect("v4", xv - 0.095, yt - 0.095, xv + 0.095, yt + 0.095)
     y_cursor = top + 1.5
 OTA_TOP = y_cursor
 
-# spines and the block's pins on Metal5
+# spines and the block's pins on Metal5, the supplies' on TopMetal1
 for net, x in SPINE_X.items():
     a, b = SPINE_SPAN.get(net, (0.0, 0.0))
     rect("m5", x - 0.2, a - 0.2, x + 0.2, OTA_TOP + 2.0)
-    pin("m5", net, x - 0.2, OTA_TOP + 1.0, x + 0.2, OTA_TOP + 2.0)
+    if net not in SUPPLY_SPINES:
+        pin("m5", net, x - 0.2, OTA_TOP + 1.0, x + 0.2, OTA_TOP + 2.0)
+for net, (x1, x2) in SUPPLY_SPINES.items():
+    rect("tm1", x1, 0.0, x2, OTA_TOP + 2.0)
+    pin("tm1", net, x1, OTA_TOP, x2, OTA_TOP + 2.0)
 ota.write(OUT.replace("khc_sense", "khc_ota"))
 print("wrote", OUT.replace("khc_sense", "khc_ota"), "nets on spines", len(SPINE_NETS))
 DRAW[0] = sense
@@ -850,7 +898,7 @@ rect("v2", gx - 0.095, LINK_Y["OUT"] - 0.095, gx + 0.095, LINK_Y["OUT"] + 0.095)
 rect("m3", gx - 0.2, LINK_Y["OUT"] - 0.2, gx + 0.2, LINK_Y["OUT"] + 0.2)
 link("OUT", gx, 3)
 
-# KGND: from the foot of M3's source line round the left of the pass device
+# KGND: from the pad under the SSTAR pin round the left of the pass device
 # (Metal4 1 um x 140 um, Metal3 0.8 um x 110 um: about 25 ohm, carrying the
 # limiter's 2 uA, so its reference moves by 50 uV)
 kx = (LINE[0] + LINE[1]) / 2
@@ -892,11 +940,10 @@ pin("tm1", "FOOT", FOOT_BAR[0], PASS_TOP - 4.0, FOOT_BAR[1], PASS_TOP + 0.4)
 pin("m2", "VG", VG_SPINES[0][0], PASS_TOP - 2.0, VG_SPINES[0][1], PASS_TOP + 1.0)
 pin("tm2", "VSD", *VS_TAP)
 pin("tm2", "SSTAR", XC - 2.0, SSTAR_BAR[0], XC + 2.0, SSTAR_BAR[1])
-if not KELVIN:
-    pin("tm1", "VSB", VSB_BAR[0], PASS_TOP - 4.0, VSB_BAR[1], PASS_TOP + 0.4)
-    pin("tm1", "KGND", LINE[0], KGND_END, LINE[1], KGND_END + 2.0)
-for net in ["INN", "IB", "CAL", "BAL", "HALF", "VG0", "VDD", "VSS"] + ["T%d" % k for k in range(7)]:
+for net in ["INN", "IB", "CAL", "BAL", "HALF", "VG0"] + ["T%d" % k for k in range(7)]:
     x = OTA_X + SPINE_X[net]
     pin("m5", net, x - 0.2, OTA_Y + OTA_TOP + 1.0, x + 0.2, OTA_Y + OTA_TOP + 2.0)
+for net, (x1, x2) in SUPPLY_SPINES.items():
+    pin("tm1", net, OTA_X + x1, OTA_Y + OTA_TOP, OTA_X + x2, OTA_Y + OTA_TOP + 2.0)
 top.write(OUT.replace("khc_sense", "khc_core"))
 print("wrote", OUT.replace("khc_sense", "khc_core"))
