@@ -127,17 +127,19 @@ XHB VBR   GHB COILB VSS sg13_lv_nmos w=4000u l=0.13u ng=800
 XLA COILA GLA FOOT  VSS sg13_lv_nmos w=4000u l=0.13u ng=800
 XLB COILB GLB FOOT  VSS sg13_lv_nmos w=4000u l=0.13u ng=800
 
-* clamps to VBR: the kit's p+/n-well pad diode (anode at the node, n-well
-* at VBR), built for amperes, so it needs no VDD and little area. Each must
-* take the coil's 20 mA while 1/2 L I^2 = 2 nJ drains into VBR, about
-* 200 ns at (VBR + 1 V)/10 uH. 20 mA gives 1.06 V at -40 C, 1.00 V at 27 C,
-* 0.92 V at 105 C (benches/blocks/khc_hbridge_dio.sp), so a node stays
-* below VBR + 1.1 V, inside R7's +1.5 V. 64 fF per node at 0.1 V reverse
-* (khc_hbridge_dio.sp, tt 27 C). The kit's cell is 17.8 x 37.1 um, 660 um2
-* per clamp, 0.002 mm2 for the three, against 0.27 mm2 and 74 pF per node
-* of the four 150 x 150 um dpantenna diodes of the first cut, which only
+* clamps to VBR: one 150 x 150 um dpantenna (p+ anode at the node, n-well
+* cathode at VBR) each, which needs no VDD. Each must take the coil's 20 mA
+* while 1/2 L I^2 = 2 nJ drains into VBR, about 200 ns at (VBR + 1 V)/10 uH.
+* The kit model limits the forward current by high injection (ik) and rs,
+* so the area is set by the 20 mA point against R7's +1.5 V: 1.06 V at
+* -40 C, 0.97 V at 27 C, 0.86 V at 105 C (benches/blocks/khc_hbridge_dio.sp),
+* so a node stays below VBR + 1.1 V. 0.0225 mm2 and 18 pF per node at 0.1 V
+* reverse, a quarter of the first cut's four diodes per node, which
 * bought a 0.8 V drop and made the coil ring at 3.7 MHz after each CAL exit.
-XCA VBR COILA VSS diodevdd_4kv
-XCB VBR COILB VSS diodevdd_4kv
-XCF VBR FOOT  VSS diodevdd_4kv
+* (The kit's pad diode diodevdd_4kv, 660 um2, was tried: its model stopped
+* operating points and transients with NaN node voltages at ff_cold and
+* ss_hot, calib and sweep.)
+XCA COILA VBR dpantenna l=150u w=150u
+XCB COILB VBR dpantenna l=150u w=150u
+XCF FOOT  VBR dpantenna l=150u w=150u
 .ends khc_hbridge

@@ -5,10 +5,10 @@
 .lib cornerDIO.lib dio_tt
 * one clamp as in khc_hbridge (VBR = 0 here), forward at 20 mA
 Id 0 a 20m
-XD1 0 a 0 diodevdd_4kv
+XD1 a 0 dpantenna l=150u w=150u
 * the same clamp reverse biased by 0.1 V, for its capacitance
 Vr k 0 dc 0.1 ac 1
-XD2 0 k 0 diodevdd_4kv
+XD2 0 k dpantenna l=150u w=150u
 .control
 set num_threads=1
 foreach t -40 27 105

@@ -357,14 +357,20 @@ Figures name the deck and corner that showed them.
   +-40 uA decaying over 10 us (calib, tt, schematic).
 - Cause: the dpantenna model limits its forward current by high injection,
   so 20 mA at 0.8 V took that area, while R7 allows the nodes 1.5 V.
-- Fix: the kit's p+/n-well pad diode (diodevdd_4kv), 660 um2 and 64 fF per
-  node, 1.06 V at 20 mA at -40 C (benches/blocks/khc_hbridge_dio.sp);
-  R7's node extremes -0.25 ... +1.10 V (r7_reset.sp, tt, schematic).
+- First fix, not kept: the kit's p+/n-well pad diode (diodevdd_4kv), 660 um2
+  and 64 fF per node, 1.06 V at 20 mA at -40 C. Its model made the node
+  voltages NaN in operating points and transients at ff_cold and ss_hot
+  ("timestep too small, trouble with diodevdd_mod": the sweep at both
+  corners and 3 of 6 calib runs at ff_cold, schematic), and in the H-bridge's
+  block deck it held a NAND output 3 mV above VDD at tt.
+- Fix: one 150 x 150 um dpantenna per node, 1.06 V at 20 mA at -40 C and
+  18 pF (benches/blocks/khc_hbridge_dio.sp), a quarter of the first cut's
+  area and capacitance.
 
 ### CAL exit at code 0: 99 uA with the small clamps
-- Failed: with the small clamps the coil current peaked at 99 uA after the
-  CAL exit at code 0 (r7_reset.sp, tt, schematic), against the review's
-  78 uA; with the large clamps it had been 67 uA.
+- Failed: with the pad-diode clamps (64 fF a node) the coil current peaked
+  at 99 uA after the CAL exit at code 0 (r7_reset.sp, tt, schematic),
+  against the review's 78 uA; with the large clamps it had been 67 uA.
 - Cause: in freewheel the pass pulls FOOT to 0 V, and the low switch that
   closes at the exit steps COILB from VBR to FOOT; the large clamps had
   shared that charge between FOOT and COILB.
@@ -374,15 +380,6 @@ Figures name the deck and corner that showed them.
 - Fix: FOOT held at VBR in freewheel by a 10/0.13 um switch whose gate
   falls through an RC of about 1 us (rhigh and cmim): 20.7 uA at tt
   (r7_reset.sp, schematic).
-
-### H-bridge block deck: a static point above VDD
-- Seen: the first operating point of benches/blocks/khc_hbridge_dc.sp (run,
-  SIGN = 0, tt) reads -4.66 uA from VDD with the pad-diode clamps: the
-  node PLB sits at 1.203125 V, above VDD, whatever the tolerances and gmin.
-  It goes when either coil clamp is removed, and the other two points of
-  the deck read 156-168 nA.
-- Not mended: no transient shows it; the power bench's VDD current at code
-  255 is unchanged (317.1 uA, power, tt, schematic).
 
 ## Found by the first mismatch runs (open, in signoff/pending)
 
