@@ -36,6 +36,10 @@ Rrst d_rst rst_n 1k
 .control
 set num_threads=1
 set wr_singlescale
+* 1 pS from every node to ground, as in trim_search.inc: the operating
+* point at code 4 after the transient failed with NaN node voltages in
+* one ff_cold sample without it (calib, schematic)
+option gshunt=1e-12
 * ---- 1. offset before trim (static sources hold the logic's lines) ----
 destroy all
 op

@@ -14,6 +14,11 @@
 * the shell variables trim_word (0..127, T6 = 64) and vd (the VDD level).
 .control
 set num_threads=1
+* 1 pS from every node to ground: with CAL high and BAL low the
+* comparator's storage plates float, and without a DC path the operating
+* points at ss_hot failed with NaN node voltages (sweep, schematic); 1 pA
+* per volt is a thousandth of a trim unit
+option gshunt=1e-12
 destroy all
 op
 let tsx = v(vdd_s)
