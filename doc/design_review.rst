@@ -1,24 +1,239 @@
-Second review of the plan
-=========================
+Design review
+=============
 
-Cases found by reading the specification and the plan, each checked against
-the design as built. The first review (faults R1-R9) and the runs that show
-each of its findings are in ``docs/review.md``.
+The plan of khucoilbias was reviewed before any circuit existed, by reading
+and hand analysis, in two rounds: R1-R9 on the first plan, R10-R14 on the
+plan for the corners, the drawn core, the model and the logic. A later case
+(case 1) was found by reading the specification against the built circuit.
+Each finding below has its failing case, its severity, the fix or the reason
+for none, and the run that shows it, with its figure. The short runs are rows
+of ``signoff/khc_review.toml`` at the corners each finding names. Unless a
+row says otherwise, figures are from the schematic netlist (the core is not
+drawn yet) with nominal devices.
 
-Case 1: a trim that ends too negative passes the code-0 row
------------------------------------------------------------
+Severity: *high*, a locked row of the specification fails; *medium*, a row
+holds with little margin or only at some corners; *low*, a figure of the plan
+is off without moving a row.
 
-The pass device only sinks current. At code 0 the loop can only turn it off,
-so any residual offset that asks for a negative coil current gives 0 uA,
-however large it is. A calibration that ends with a negative residual, from
-a trim polarity slip or a shift at CAL exit, would show i0 = 0 at code 0
-and a legal cycle count, and would pass both calibration rows while the
-low codes carry no current at all. The static benches find their own trim
-word in their .control, so they never see the word that the logic found.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 25 35
 
-The case held for the plan. The calib bench now measures a small code as
-well: after the calibration by the logic it holds code 0 and then code 4,
-and prints as ``i0_ua`` the larger of the largest code-0 current and
-``|I(4) - 4 x 78.43 uA|``, so that a residual of either sign shows
-(``benches/calib.sp``, measured by ``benches/meas/post.py``; the tests in
-``tests/test_meas.py`` check both signs).
+   * - #
+     - failing case
+     - severity
+     - fix
+     - run and figure
+   * - R1
+     - Loop compensated for the smallest loop gain: at code 255 the pass
+       device's beta reaches 0.11-0.2 at tt and ff, so a 1.5 MHz OTA puts
+       the crossover on the coil and pass-gate poles (PM below 48 deg).
+     - high
+     - OTA GBW 0.3-0.4 MHz (small input-pair current, Miller Cc with a
+       nulling resistor), second-stage gm above 4 mS for the gate pole.
+     - ``loop`` at tt, ff_cold, ff_hot (row ``r1_pm_code255``) and
+       ``review/r1_pass.sp`` (row ``r1_beta_code255``, reported):
+       PM 75.1 deg at code 255 and 90.1 deg at code 1 at tt; 76.4 and 75.3 deg at code 255 at ff_cold and ff_hot (loop, schematic). Met.
+   * - R2
+     - A sign-and-magnitude SAR leaves a full trim LSB on one side: 127 uA
+       at code 0 for a 70 uV offset at R4 = 0.55 ohm.
+     - high
+     - Half-LSB cell on during the search; trim LSB 30-45 uV at every
+       corner; the residual budget adds trim DNL, the output shift and the
+       OTA noise at the decisions.
+     - ``calib`` at every corner with 6 seeds (row ``zero_after_trim``):
+       at most 21.7 uA over ff_hot, ss_hot and ss_cold with 6 seeds each, 7.0 uA at tt nominal (calib, schematic). Met where run; the trim's own step error, a later finding (T1 below), is open. The logic-bench sweep of the offset in 0.1-LSB steps comes
+       with the model and the logic bench (in ``signoff/pending``).
+   * - R3
+     - The open OTA is too slow to leave a rail for a small residual: the
+       comparator reads the previous bit's sign.
+     - high
+     - Each bit starts from a balanced first stage (BAL); the comparator
+       fires 2 us after the release.
+     - ``review/r3_calstep.sp``, residual +1.9 LSB then -0.1 LSB, at tt,
+       ss_hot, ss_cold (row ``r3_resolved``): both decisions right at tt, ss_hot and ss_cold with the auto-zeroed comparator (r3, schematic). Met.
+   * - R4
+     - Calibrated at mid-supply but run at the pass threshold: a shift of
+       5-10 uV, more where the gain falls below 0.25 V.
+     - medium
+     - The comparator's reference and the balance target are VG0, the gate
+       voltage of a replica pass unit at half a coil LSB; A0 held down to
+       VG0 at ff_hot.
+     - ``calib``, V(VS) - V(VR) at code 0 after the calibration, at tt and
+       ff_hot (row ``r4_vs_vr_code0``, reported): 6.2 uV at tt, 1.3-18.5 uV at ff_hot over 6 seeds (calib, schematic). Reported.
+   * - R5
+     - Full scale and headroom budgeted at different currents: the loop
+       must hold 20.4 mA at ss_hot, 100 mV, with the gate out of the OTA's
+       high-gain range.
+     - high
+     - One nominal (20.1 mA: unit 394 nA, N = 200); headroom sized at
+       20.4 mA with VG at most VDD - 0.2 V; IBIAS source shunt 100 Mohm;
+       benches print VG.
+     - ``fullscale`` at tt, ss_hot, ss_cold (row ``r5_vg_headroom``):
+       VG 0.639 V, 0.361 V of headroom at tt (fullscale, schematic). Met at tt; ss_hot and ss_cold run in CI.
+   * - R6
+     - The sense loop is not Kelvin-connected, and capacitance-only
+       extraction hides exactly the shared metal (10 mohm is 1.8 % of full
+       scale).
+     - high
+     - VS taken by a current-free line at the centroid of M4's drains;
+       M3's source, the OTA's reference and the DAC dump on a current-free
+       line from M4's source star; the loop's metal stated beside the
+       drawn wires.
+     - ``signoff/khc_core.toml``, row ``r6_ratio_ff_cold``: the ratio N
+       at full scale, ff_cold, on the drawn core's rc extraction, within
+       +-0.4 %: -0.065 % (ratio, ff_cold, extracted). Met. The benches of
+       the whole regulator still simulate the core's schematic (in
+       ``signoff/pending``).
+   * - R7
+     - Reset at full scale opens the coil path: 20 mA into an open node
+       of about 30 pF, some 11 V on 1.5 V devices; VDD loss does the same.
+     - high
+     - Make-before-break sensed from the gate nodes; CAL does not force
+       the pass off; clamps from COILA, COILB, FOOT to VBR that need no
+       VDD.
+     - ``review/r7_reset.sp`` at tt, ss_cold, ff_hot (rows ``r7_node_min``,
+       ``r7_node_max``, within -0.7 ... +1.5 V): -0.11 ... +1.06 V at tt
+       (r7, schematic) with the clamps of the later change C2. Met at tt;
+       ss_cold and ff_hot run in CI.
+   * - R8
+     - Start-up and CAL exit not sequenced: a search before IBIAS is
+       valid ends at a rail; stale charge at the CAL exit surges; VBR
+       arriving with VG at its rail drives the coil towards 60 mA.
+     - high
+     - The search waits for BIAS_OK; TRIMSAT; RST_N synchronised; CAL
+       exits with VG at VG0; a coil-current limiter in the OTA.
+     - ``review/r7_reset.sp`` (row ``r8_cal_exit_peak``),
+       ``review/r8_bias_late.sp`` (rows ``r8_bias_late_word``,
+       ``r8_bias_late_trimsat``), ``review/r8_vbr_step.sp`` (row
+       ``r8_vbr_step_peak``), ``settle`` (row ``r8_reversal_peak``):
+       CAL-exit peak 20.7 uA at tt; late IBIAS gives the same trim correction (0 LSB apart) with TRIMSAT low; VBR-step peak 23.8 mA at tt and 24.1 mA at ff_cold; reversal peak 22.9 and 23.4 mA (schematic). Met. The limiter's own offset leaves full scale at 19.10 mA in one mismatch sample (``fullscale_pos``, in ``signoff/pending``).
+   * - R9
+     - CI time: 50 fullscale runs, 30 calibration transients with the
+       logic, the sweep, the model, the flow and the core's checks.
+     - medium
+     - CAL exits near VG0; the calibration transient stops once the
+       code-0 current is shown; each configuration's time is printed.
+     - The whole ``.ci/run``: FIG_R9
+   * - R10
+     - Capacitance-only extraction merges every piece of a net, so a VS
+       tap moved to the bus end changes neither LVS nor any figure.
+     - high
+     - The drawn core's own R6 row runs on an rc extraction; the benches
+       of the whole circuit keep c.
+     - The layout fault ``vs_tap_at_bus_end`` (``signoff/khc_core.toml``)
+       moves the VS tap to the end of the drain bar: the rc row reads
+       -3.45 % (ratio, ff_cold, extracted). Caught.
+   * - R11
+     - The circuit fault that patches ``design/khc_sense.spice`` is not
+       simulated once the core has a layout key.
+     - medium
+     - Move the fault to a block that stays schematic.
+     - The faults check of ``signoff/khucoilbias.toml``: the fault now
+       patches ``design/khc_dac.spice`` (the reference diode with the
+       unit's finger width, ``dac_reference_width``) and is aimed at
+       ``gain_typical``: 18.9 mA at code 255 at tt, a gain error of 5.5 %.
+   * - R12
+     - Cutting CI time before the extracted core, the model, the logic
+       bench and the flow are in leaves no room for them.
+     - medium
+     - CI time is cut last in the core work, to at most 20 minutes.
+     - ``.ci/run``'s printed times: see R9.
+   * - R13
+     - A model whose ratio N is typed in, or fitted to the run it is
+       compared with, agrees by construction.
+     - high
+     - N and R4 from a run of the drawn core; the comparison run feeds no
+       parameter.
+     - Comes with the model (``model_agreement``, in ``signoff/pending``).
+   * - R14
+     - A circuit fault in a block moves the model with it, so
+       ``model_agreement`` cannot catch it.
+     - medium
+     - A project row on a model figure (its worst DNL at tt) at which the
+       second circuit fault is aimed.
+     - Comes with the model (in ``signoff/pending``).
+   * - case 1
+     - A trim that ends too negative passes the code-0 row: the pass only
+       sinks, so a negative residual gives 0 uA at code 0 however large.
+     - high
+     - The calib bench also measures code 4 after the calibration and
+       prints as ``i0_ua`` the larger of ``|I(0)|`` and ``|I(4) - 4 x
+       78.43 uA|``.
+     - ``calib`` (row ``case1_code4_error`` at tt): 7.0 uA at tt (calib, schematic). Met.
+
+Later changes to the architecture
+---------------------------------
+
+Changes made after the plan that alter the architecture were reviewed the
+same way before they were kept. Each is listed here with what the review
+found.
+
+The second column names the change, the fourth what was done about the
+finding. The runs of the last column are schematic unless they say
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 30 7 38
+
+   * - #
+     - change
+     - failing case
+     - severity
+     - fix and run
+   * - C1
+     - khc_comp: an auto-zeroed preamplifier ahead of the StrongARM (its
+       first cut's 15.5 mV offset sigma moved each decision by about 1.2
+       trim LSB)
+     - None found: the preamplifier's headroom at the five corners (0.23 V
+       at ss_cold), its gain (4.9-8.9), the storage plates with VG at
+       either rail, and the clock and AZ sequence of the logic were checked.
+     - -
+     - Decision error 0.32 LSB at ss_hot (4 sigma of the offset after the
+       auto-zero, 0.82 mV over 20 seeds, and VG's move), in
+       ``design/khc_comp.spice``.
+   * - C2
+     - khc_hbridge: a smaller clamp (reviewed as the kit's pad diode,
+       kept as one 150 x 150 um dpantenna a node after the pad diode's
+       model failed at ff_cold and ss_hot), and FOOT held at VBR in
+       freewheel by a switch released through an RC of about 1 us
+     - None found: the clamp's forward voltage at 20 mA and -40 C, the
+       n-well's reverse bias, the switch in reset, CAL exit, with VG at
+       either rail and its leakage in run were checked.
+     - -
+     - R7's rows and ``r8_cal_exit_peak`` (see R7 and R8);
+       ``ring_after_done``, the coil current's peak-to-peak 5-7 us after
+       DONE: 0.03 uA at tt (calib), against +-40 uA at 3.7 MHz with the
+       first cut's clamps. The dpantenna clamp takes 20 mA at 1.06 V at
+       -40 C, 0.0225 mm2 and 18 pF a node (khc_hbridge_dio.sp).
+   * - T1
+     - khc_ota: PMOS trim units (one 0.3/18 um finger at 0.8 nA) and their
+       reference, fed from the folding-sink bias
+     - The step at the trim's major carry (words 31 to 32) is off by up to
+       0.70 LSB at ff_cold (12 seeds); if the offset falls in that step,
+       the residual reaches 1.2 LSB, some 62 uA at code 0 at R4 = 0.55 ohm,
+       about 81 uA with the comparator's error and the output shift.
+     - medium
+     - Open. Row ``ota_trim_dnl`` (at most 0.25 LSB, tt and ff_cold, 6
+       seeds): 0.30 LSB at tt and 0.38 LSB at ff_cold (otadnl), in
+       ``signoff/pending``. Fix to make: units of 4 to 16 times the area.
+   * - T2
+     - khc_ota: the same trim
+     - The trim LSB at ff_cold is 27.6-30.1 uV, so the range is 1.74 mV
+       against the plan's 1.9 mV.
+     - low
+     - Kept: the offsets seen before trim lie within -0.66 ... +0.81 mV
+       (calib, 6 seeds at ff_hot, ss_hot and ss_cold), inside the range
+       with a factor of 2. The trim step stays within a factor of 1.5 of
+       tt's over the corners (row ``ota_trim_step``).
+   * - K1
+     - khc_core in its Kelvin form: the drain bus and the replica's source
+       line inside the core, the estimated loads they carry dropped from
+       khc_analog
+     - While the benches simulate the core's schematic, the gate line's
+       0.2 pF and the 3 mohm drain bus were simulated nowhere.
+     - low
+     - The gate line's load is back in khc_analog; the drain bus, outside
+       the sense loop, has no node in the schematic and costs 60 uV of
+       headroom (stated there).

@@ -381,7 +381,7 @@ Figures name the deck and corner that showed them.
   falls through an RC of about 1 us (rhigh and cmim): 20.7 uA at tt
   (r7_reset.sp, schematic).
 
-## Found by the first mismatch runs (open, in signoff/pending)
+## Found by the mismatch runs
 
 ### The current limiter trips below full scale in some samples
 - Failed: 19.10 mA at code 255 in ss_cold sample 9 (fullscale, 10 samples
@@ -409,12 +409,31 @@ Figures name the deck and corner that showed them.
 - Cause: the comparator's offset (sigma 15.5 mV) is divided only by the
   open OTA's gain in the 2 us before each decision (about 360), some 43 uV
   at the input, more than a trim LSB.
-- Fix to try: a smaller comparator offset (larger pair, or a preamplifier)
-  or more gain before the decision.
+- Fix: the auto-zeroed preamplifier in khc_comp (see its notes above):
+  0.3-21.7 uA over ff_cold, ff_hot, ss_hot and ss_cold with 6 seeds each
+  (calib, schematic, after the OTA's and the bridge's changes too).
 
-### Operating point after the calibration does not converge
-- Failed: 3 of 30 calib runs void: the DC point at code 4 that follows the
-  calibration transient failed (gmin stepping, source stepping, then the
-  transient operating point at the H-bridge's clamp diodes).
-- Cause: not found yet; the static benches' points at the same codes
-  converge.
+### Operating points with NaN node voltages
+- Failed: 3 of 30 calib runs void in the first mismatch run (the DC point
+  at code 4 after the transient, "trouble with" the H-bridge's clamp
+  diodes); after the comparator and the OTA changed, the trim search's
+  operating points failed at ss_hot (sweep) and one calib run at ff_cold
+  (code 4 after the transient), every node voltage NaN.
+- Cause: with CAL high and BAL low the comparator's storage plates float
+  (the trim search holds exactly that state), and nodes with no DC path
+  left Newton without a solution; the clamp diode named in the message is
+  only where the NaN was first seen.
+- Fix: the static benches and calib give every node 1 pS to ground
+  (`option gshunt=1e-12`, a thousandth of a trim unit per volt): calib at
+  ff_cold, 6 seeds, then ran through (0.3-16.7 uA).
+
+### R3's bisection fails near the trip with the redesigned OTA
+- Failed: the review's R3 deck finds the residual's trips by bisecting a
+  current sink at X1 with operating points in CAL with BAL low; with the
+  redesigned OTA (123 dB open loop at tt) 1 to 5 of its 32 points near the
+  trip end with every node NaN, which voids the run (r3_calstep.sp, tt,
+  schematic), with 1 pS or 100 pS from every node to ground.
+- Cause: near the trip the open OTA's output may sit anywhere between the
+  rails for a change of picoamperes at X1, and Newton finds no point there.
+- Not mended yet: the trips can be found from the balanced state (BAL
+  high), where the loop is closed; in signoff/pending.
