@@ -51,7 +51,50 @@ specification; the project's own rows for its design review are in
 
 ## Results
 
-RESULTS
+Figures at the typical corner (tt: 1.2 V, 27 C, VBR 120 mV unless the row
+sets it), nominal devices, each from `signoff sim signoff/khucoilbias.toml
+BENCH --corner tt --samples 0` on the schematic netlist with estimated wire
+loads (the drawn core is judged on its own extraction in
+`signoff/khc_core.toml`; the whole regulator still simulates the core's
+schematic, see `signoff/pending`). The other corners and the mismatch
+samples run in CI (`signoff run`); what they miss is listed in
+`signoff/pending`.
+
+| row (limit) | figure | bench |
+|---|---|---|
+| coil current at code +255 / -255, VBR 100 mV (>= 19.5 mA) | 20.10 / 20.10 mA, VG 0.639 V | fullscale |
+| coil-current noise 1 Hz-30 kHz at code 255 (<= 39 uA rms) | 12.2 uA rms (.noise estimate) | noise |
+| coil current at code 0 after trim, with code 4 (<= 78 uA) | 7.0 uA (code 0: 6.1 uA; code 4: 320.8 uA) | calib |
+| calibration done (<= 40 cycles) | 34 cycles | calib |
+| offset before trim (reported) | +5.2 uV | calib |
+| loop phase margin at code 1 / 255 (>= 55 deg) | 90.1 / 75.1 deg | loop |
+| coil-current change at code 255, VBR 100 -> 140 mV (< 39 uA) | 0.14 uA | linereg |
+| settling from code -255 to +255 (78 uA in 80 us) | 15.9 us; peak 22.9 mA in the winding | settle |
+| current from the 1.2 V supply at code 255 (<= 650 uA) | 317.1 uA | power |
+| worst DNL, steps of codes 1-255 (<= 0.5 LSB); gain error (<= 2 %) | 0.002 LSB (every code, one DC sweep; 11.5 uA at code 0); 0.52 % | sweep |
+
+With mismatch (6 seeds, schematic) the code-0 residual after the
+calibration by the logic stays within 0.3-21.7 uA at ff_cold, ff_hot, ss_hot
+and ss_cold, in 34 cycles (calib). Full scale falls to 19.10 mA in one
+mismatch sample at ss_cold, where the current limiter trips early (listed in
+`signoff/pending` with the three attempts so far).
+
+The drawn core (`layout/khc_core.py`, 0.26 mm2, `doc/img/khc_core_layout.png`)
+passes the kit's DRC and LVS in `signoff run signoff/khc_core.toml`; on its rc
+extraction it regulates full scale at 199.87 times the replica's current at
+ff_cold, -0.065 % from N = 200 (benches/core/ratio.sp, extracted). With its
+capacitance-only extraction in the whole regulator, the loop, fullscale and
+noise benches at tt gave 90.07 / 75.01 deg, 20.096 mA and 12.25 uA rms
+(extracted), within 0.05 % of the schematic's figures.
+
+The design review's runs (`signoff/khc_review.toml`, `doc/design_review.rst`)
+at tt: reset and VDD loss at full scale keep COILA, COILB and FOOT within
+-0.11 ... +1.06 V (r7); after the CAL exit at code 0 the coil current peaks
+at 20.7 uA (r7) and rings by 0.03 uA peak-to-peak 5 us after DONE (calib);
+IBIAS arriving 10 us after RST_N gives the same trim correction (r8bias);
+the OTA's loop gain is at least 86.4 dB at ff_hot and at the crossing of
+fast, hot, 1.08 V and slow passives (otagain, 6 seeds). The main curves are
+in `doc/img/` (made by `make demo`); the datasheet is not written yet.
 
 ## Tools
 
