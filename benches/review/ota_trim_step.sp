@@ -13,6 +13,9 @@ Vsg d_sign 0 0
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
+* 1 pS from every node to ground, as in trim_search.inc: an operating
+* point of this deck failed with NaN node voltages at ss_hot in one seed
+option gshunt=1e-12
 
 * find the supply level for the digital sources
 destroy all
