@@ -114,7 +114,10 @@ is off without moving a row.
      - medium
      - CAL exits near VG0; the calibration transient stops once the
        code-0 current is shown; each configuration's time is printed.
-     - The whole ``.ci/run``: FIG_R9
+     - The whole ``.ci/run``, with each configuration's time and its five
+       slowest runs: longer than 20 minutes (the code sweeps at the
+       corners other than tt take more than 35 minutes each; in
+       ``signoff/pending`` as ``ci_time``). Open.
    * - R10
      - Capacitance-only extraction merges every piece of a net, so a VS
        tap moved to the bus end changes neither LVS nor any figure.
