@@ -73,11 +73,13 @@ samples run in CI (`signoff run`); what they miss is listed in
 | current from the 1.2 V supply at code 255 (<= 650 uA) | 317.1 uA | power |
 | worst DNL, steps of codes 1-255 (<= 0.5 LSB); gain error (<= 2 %) | 0.002 LSB (every code, one DC sweep; 11.5 uA at code 0); 0.52 % | sweep |
 
-With mismatch (6 seeds, schematic) the code-0 residual after the
-calibration by the logic stays within 0.3-21.7 uA at ff_cold, ff_hot, ss_hot
-and ss_cold, in 34 cycles (calib). Full scale falls to 19.10 mA in one
-mismatch sample at ss_cold, where the current limiter trips early (listed in
-`signoff/pending` with the three attempts so far).
+With mismatch (6 seeds at each corner, schematic) the code-0 residual after
+the calibration by the logic stayed within 0.3-21.8 uA in 29 of the 30 runs
+of one whole CI run, in 34 cycles each (calib); in the 30th (ss_cold,
+sample 3) the co-simulated logic ended at a saturated word, which reruns of
+the same deck did not repeat (38.2 uA there). Full scale falls to 19.10 mA
+in one mismatch sample at ss_cold, where the current limiter trips early.
+Both are listed in `signoff/pending` with what was tried.
 
 The drawn core (`layout/khc_core.py`, 0.26 mm2, `doc/img/khc_core_layout.png`)
 passes the kit's DRC and LVS in `signoff run signoff/khc_core.toml`; on its rc
