@@ -81,7 +81,7 @@ the same deck did not repeat (38.2 uA there). Full scale falls to 19.10 mA
 in one mismatch sample at ss_cold, where the current limiter trips early.
 Both are listed in `signoff/pending` with what was tried.
 
-The drawn core (`layout/khc_core.py`, 0.26 mm2, `doc/img/khc_core_layout.png`)
+The drawn core (`layout/khc_core.py`, 0.26 mm2 by the LVS check of `signoff run signoff/khc_core.toml`, `doc/img/khc_core_layout.png`)
 passes the kit's DRC and LVS in `signoff run signoff/khc_core.toml`; on its rc
 extraction it regulates full scale at 199.87 times the replica's current at
 ff_cold, -0.065 % from N = 200 (benches/core/ratio.sp, extracted). With its
