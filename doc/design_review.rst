@@ -51,7 +51,7 @@ is off without moving a row.
      - Each bit starts from a balanced first stage (BAL); the comparator
        fires 2 us after the release.
      - ``review/r3_calstep.sp``, residual +1.9 LSB then -0.1 LSB, at tt,
-       ss_hot, ss_cold (row ``r3_resolved``): both decisions right at tt, ss_hot and ss_cold with the auto-zeroed comparator (r3, schematic). Met.
+       ss_hot, ss_cold (row ``r3_resolved``): both decisions right at tt, ss_hot and ss_cold with the auto-zeroed comparator; VG moves +24.5 / -1.06 mV (tt), +25.2 / -0.89 mV (ss_hot) and +31.3 / -2.45 mV (ss_cold) in the 2 us after each release (r3, schematic). Met.
    * - R4
      - Calibrated at mid-supply but run at the pass threshold: a shift of
        5-10 uV, more where the gain falls below 0.25 V.

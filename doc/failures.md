@@ -435,5 +435,13 @@ Figures name the deck and corner that showed them.
   schematic), with 1 pS or 100 pS from every node to ground.
 - Cause: near the trip the open OTA's output may sit anywhere between the
   rails for a change of picoamperes at X1, and Newton finds no point there.
-- Not mended yet: the trips can be found from the balanced state (BAL
-  high), where the loop is closed; in signoff/pending.
+- Fix: the deck finds each word's trip with BAL high, where the balance
+  transconductor closes the loop and every point converges. The trip is
+  the sink current at which that transconductor puts no current into Y1,
+  read as the voltage across its switch XSWA, which is linear in the sink
+  (within 0.001 LSB over points at -10, 0 and +10 nA, tt), so two
+  operating points a word give it. With the sink at word B's trip itself,
+  VG moves +0.21 mV in the 2 us after the release (the deck run so, tt),
+  about the release's own kick, so the trip is the decision's zero.
+  The run then reads both decisions right at tt, ss_hot and ss_cold in
+  30-45 s a corner, against 470-753 s at tt before (r3, schematic).
