@@ -444,4 +444,5 @@ Figures name the deck and corner that showed them.
   VG moves +0.21 mV in the 2 us after the release (the deck run so, tt),
   about the release's own kick, so the trip is the decision's zero.
   The run then reads both decisions right at tt, ss_hot and ss_cold in
-  30-45 s a corner, against 470-753 s at tt before (r3, schematic).
+  25-45 s a corner on a shared machine, against 470-753 s at tt in CI
+  before (r3, schematic).
