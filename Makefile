@@ -29,13 +29,20 @@ $(BUILD)/rtl/khc_cal.vvp: rtl/khc_cal.sv
 	mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -o $@ -s khc_cal rtl/khc_cal.sv
 
-# Verilator through ngspice's vlnggen: the model that d_cosim runs in the
-# benches (benches/logic.inc)
-$(BUILD)/rtl/khc_cal_cosim.so: rtl/khc_cal.sv benches/khc_cal_cosim.v
-	rm -rf $(BUILD)/rtl/khc_cal_cosim_obj_dir $@
+# Verilator model of the logic that d_cosim runs in the benches
+# (benches/logic.inc), with the project's own shim to d_cosim
+NGSPICE_SRC   ?= $(dir $(shell command -v ngspice))../share/ngspice/scripts/src
+VERILATOR_INC ?= $(shell verilator --getenv VERILATOR_ROOT)/include
+COSIM_OBJ     := $(BUILD)/rtl/khc_cal_cosim_obj_dir
+
+$(BUILD)/rtl/khc_cal_cosim.so: rtl/khc_cal.sv benches/khc_cal_cosim.v benches/khc_cal_cosim_shim.cpp
+	rm -rf $(COSIM_OBJ) $@
 	mkdir -p $(BUILD)/rtl
-	cd $(BUILD)/rtl && ngspice vlnggen ../../benches/khc_cal_cosim.v ../../rtl/khc_cal.sv > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
-	test -s $@ || { cat $(BUILD)/rtl/vlnggen.log; echo "vlnggen made no $@"; exit 1; }
+	verilator --cc --build -Mdir $(COSIM_OBJ) -CFLAGS -fpic --top-module khc_cal_cosim \
+	  benches/khc_cal_cosim.v rtl/khc_cal.sv > $(BUILD)/rtl/verilator.log 2>&1 \
+	  || { cat $(BUILD)/rtl/verilator.log; exit 1; }
+	g++ -shared -fpic -O2 -I$(COSIM_OBJ) -I$(VERILATOR_INC) -I$(VERILATOR_INC)/vltstd -I$(NGSPICE_SRC) \
+	  -o $@ benches/khc_cal_cosim_shim.cpp $(COSIM_OBJ)/Vkhc_cal_cosim__ALL.a $(COSIM_OBJ)/libverilated.a -pthread
 
 signoff: rtl layout
 	@set -e; for cfg in signoff/*.toml; do \

@@ -3,11 +3,15 @@
 * Verilator's model of the RTL runs inside ngspice through d_cosim; the
 * shared library is made by `make rtl` (build/rtl/khc_cal_cosim.so, from
 * benches/khc_cal_cosim.v, which gives khc_cal one input and one output
-* vector). Icarus (ivlng) was tried first: its VVP run cannot be reused
-* after the first analysis of an ngspice session, and the calib deck needs
-* an operating point and a transient on the same sample. The logic reads CLK
-* and RST_N as the pins carry them (through the bench's 1 kohm) and CMP and
-* BIAS_OK from khc_analog; its outputs drive khc_analog's boundary cells.
+* vector, and the shim benches/khc_cal_cosim_shim.cpp). ngspice's own
+* Verilator shim is not used: with it d_cosim dropped an output change now
+* and then, and the same deck gave different trim words from one process
+* to the next (doc/failures.md). Icarus (ivlng) was tried first: its VVP
+* run cannot be reused after the first analysis of an ngspice session, and
+* the calib deck needs an operating point and a transient on the same
+* sample. The logic reads CLK and RST_N as the pins carry them (through the
+* bench's 1 kohm) and CMP and BIAS_OK from khc_analog; its outputs drive
+* khc_analog's boundary cells.
 * Thresholds of the bridges: 30 % and 70 % of VDD; output edges 1 ns.
 .model khc_adc adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd})
 .model khc_dac_b dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)

@@ -76,10 +76,12 @@ samples run in CI (`signoff run`); what they miss is listed in
 With mismatch (6 seeds at each corner, schematic) the code-0 residual after
 the calibration by the logic stayed within 0.3-21.8 uA in 29 of the 30 runs
 of one whole CI run, in 34 cycles each (calib); in the 30th (ss_cold,
-sample 3) the co-simulated logic ended at a saturated word, which reruns of
-the same deck did not repeat (38.2 uA there). Full scale falls to 19.10 mA
-in one mismatch sample at ss_cold, where the current limiter trips early.
-Both are listed in `signoff/pending` with what was tried.
+sample 3) d_cosim had dropped a change of a trim line, so the logic ended
+at a saturated word. With the project's own shim to d_cosim
+(`doc/failures.md`) two `signoff sim` runs at ss_cold gave the same
+waveforms, 0.8-21.5 uA and 5.3 uA in sample 3. Full scale falls to
+19.10 mA in one mismatch sample at ss_cold, where the current limiter trips
+early. Both are listed in `signoff/pending` with what was tried.
 
 The drawn core (`layout/khc_core.py`, 0.26 mm2 by the LVS check of `signoff run signoff/khc_core.toml`, `doc/img/khc_core_layout.png`)
 passes the kit's DRC and LVS in `signoff run signoff/khc_core.toml`; on its rc
@@ -104,8 +106,8 @@ in `doc/img/` (made by `make demo`); the datasheet is not written yet.
   project needs it: `signoff run signoff/NAME.toml` judges each configuration,
   and only a last line reading `SIGNOFF PASS` is signed off (`SIGNOFF OPEN`
   means that all that failed is on the pending list).
-- ngspice 45 with XSPICE d_cosim and its `vlnggen` script, Verilator, Icarus
-  Verilog; KLayout with the kit's PCells; the IHP SG13G2 kit under
+- ngspice 45 with XSPICE d_cosim (its headers for the logic's shim),
+  Verilator, Icarus Verilog; KLayout with the kit's PCells; the IHP SG13G2 kit under
   `$PDK_ROOT` (`ihp-sg13g2`, with its compiled OSDI models).
 - Python 3 with numpy, matplotlib and pytest (`.ci/run` installs them).
 

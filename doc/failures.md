@@ -437,3 +437,34 @@ Figures name the deck and corner that showed them.
   rails for a change of picoamperes at X1, and Newton finds no point there.
 - Not mended yet: the trips can be found from the balanced state (BAL
   high), where the loop is closed; in signoff/pending.
+
+### The calib transient did not repeat itself
+- Failed: in one whole CI run, ss_cold sample 3 ended with TRIMSAT high and
+  313.7 uA at code 0 (calib, schematic), while the word on the logic's
+  output lines read 95 (magnitude 31). Later runs of the same deck gave
+  words 67 and 68. Through `signoff sim` it gave 67, 67 and 68, started by
+  hand 68 in seven runs, and started with signoff's environment 67 in two.
+  The waveforms of the first three disagreed from the first clock edge or
+  later, and the other five samples gave the same waveforms in every run.
+- Cause: ngspice 45's d_cosim compares each output change that the logic
+  reports with its own memory of the outputs, and it never initialises that
+  memory (valgrind flags the comparison). ngspice's Verilator shim reports
+  a line only when it changes. When the stale contents happened to equal
+  the new level, the first change of that line never reached the bridge,
+  and the line kept its old level while the logic went on with the new one
+  (trim bit 5 in the CI run, so the search kept every bit). Stale contents
+  that matched neither level sent an extra event, which moved the time
+  steps. What the memory holds depends on the process's history, which
+  changes with its environment.
+- Fix: the project's own shim, `benches/khc_cal_cosim_shim.cpp`, built by
+  `make rtl` with Verilator in place of vlnggen. At the first two steps of
+  the transient it reports every line, first at high impedance and then
+  strong. The two reports always differ, so d_cosim's memory holds the
+  lines' own levels before the logic moves any of them, and the bridges
+  read the state only, so the lines do not move. The shim also keeps
+  Verilator's context for the model's whole life (ngspice's shim freed it in
+  the setup). Two `signoff sim` runs at ss_cold, 6 samples, then gave the
+  same waveforms bit for bit: words 14, 5, 68, 69, 70 and 87, i0_ua
+  0.8-21.5 uA, 34 cycles (calib, schematic). Sample 3 started by hand and
+  with signoff's environment, which had given 68 and 67, now gave that same
+  waveform too, and tt gave 7.1 uA in 34 cycles as before.
