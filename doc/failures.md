@@ -451,11 +451,13 @@ Figures name the deck and corner that showed them.
   memory (valgrind flags the comparison). ngspice's Verilator shim reports
   a line only when it changes. When the stale contents happened to equal
   the new level, the first change of that line never reached the bridge,
-  and the line kept its old level while the logic went on with the new one
-  (trim bit 5 in the CI run, so the search kept every bit). Stale contents
-  that matched neither level sent an extra event, which moved the time
-  steps. What the memory holds depends on the process's history, which
-  changes with its environment.
+  and the line kept its old level while the logic went on with the new one.
+  In the CI run that was trim bit 5, so the search kept every bit. In the
+  runs that ended at 67 by hand with signoff's environment, HALF's rise at
+  the start of the search never reached its line (no event followed that
+  clock edge), so the search ran without the half-LSB cell and ended one
+  code low. What the memory holds depends on the process's history (its
+  environment among other things), so runs of the same deck disagreed.
 - Fix: the project's own shim, `benches/khc_cal_cosim_shim.cpp`, built by
   `make rtl` with Verilator in place of vlnggen. At the first two steps of
   the transient it reports every line, first at high impedance and then
