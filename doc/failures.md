@@ -446,3 +446,36 @@ Figures name the deck and corner that showed them.
   The run then reads both decisions right at tt, ss_hot and ss_cold in
   25-45 s a corner on a shared machine, against 470-753 s at tt in CI
   before (r3, schematic).
+
+### The calib transient did not repeat itself
+- Failed: in one whole CI run, ss_cold sample 3 ended with TRIMSAT high and
+  313.7 uA at code 0 (calib, schematic), while the word on the logic's
+  output lines read 95 (magnitude 31). Later runs of the same deck gave
+  words 67 and 68. Through `signoff sim` it gave 67, 67 and 68, started by
+  hand 68 in seven runs, and started with signoff's environment 67 in two.
+  The waveforms of the first three disagreed from the first clock edge or
+  later, and the other five samples gave the same waveforms in every run.
+- Cause: ngspice 45's d_cosim compares each output change that the logic
+  reports with its own memory of the outputs, and it never initialises that
+  memory (valgrind flags the comparison). ngspice's Verilator shim reports
+  a line only when it changes. When the stale contents happened to equal
+  the new level, the first change of that line never reached the bridge,
+  and the line kept its old level while the logic went on with the new one.
+  In the CI run that was trim bit 5, so the search kept every bit. In the
+  runs that ended at 67 by hand with signoff's environment, HALF's rise at
+  the start of the search never reached its line (no event followed that
+  clock edge), so the search ran without the half-LSB cell and ended one
+  code low. What the memory holds depends on the process's history (its
+  environment among other things), so runs of the same deck disagreed.
+- Fix: the project's own shim, `benches/khc_cal_cosim_shim.cpp`, built by
+  `make rtl` with Verilator in place of vlnggen. At the first two steps of
+  the transient it reports every line, first at high impedance and then
+  strong. The two reports always differ, so d_cosim's memory holds the
+  lines' own levels before the logic moves any of them, and the bridges
+  read the state only, so the lines do not move. The shim also keeps
+  Verilator's context for the model's whole life (ngspice's shim freed it in
+  the setup). Two `signoff sim` runs at ss_cold, 6 samples, then gave the
+  same waveforms bit for bit: words 14, 5, 68, 69, 70 and 87, i0_ua
+  0.8-21.5 uA, 34 cycles (calib, schematic). Sample 3 started by hand and
+  with signoff's environment, which had given 68 and 67, now gave that same
+  waveform too, and tt gave 7.1 uA in 34 cycles as before.
