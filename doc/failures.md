@@ -334,21 +334,46 @@ Figures name the deck and corner that showed them.
 - Failed: the sweep bench over codes 1-255 ran past signoff's 30-minute
   limit at every corner (signoff run, 5 corners); at tt about 87 codes were
   done after 18 minutes, ff_hot slower.
-- Cause: most points of the DC sweep fall back to gmin stepping, the
-  calibration's comparator latch and the limiter's comparator being
-  bistable or near it; quarter-code steps did not help (2.6 s a code).
+- Cause, as first read (corrected below): most points of the DC sweep fall
+  back to gmin stepping, the calibration's comparator latch and the
+  limiter's comparator being bistable or near it; quarter-code steps did
+  not help (2.6 s a code).
 - Fix, first: the CI bench measured codes 1, 2, 3, 4, 8, ..., 128 and 255
   and built every code from the bit weights; that estimate was refused at
   ss_hot and ff_hot, where the superposition missed the simulated code 255
   by 0.16 and 1.66 LSB.
-- Fix, kept: one DC sweep from code 255 down to 0 in half codes after the
-  trim search (benches/sweep.sp), each point starting from the one before,
-  the code's bits moving linearly between neighbouring codes on the pins.
-  About 9 minutes at tt on one core (signoff sim, schematic), every code
-  measured and code 0 converged as the last point (11.5 uA at tt). Most of
-  the time goes into dynamic gmin stepping at a few code steps, about a
-  thousand Newton iterations each; finer steps, a larger itl2, rshunt and
-  gmin did not reduce it (operating-point runs of the sweep deck at tt).
+- Fix, second: one DC sweep from code 255 down to 0 in half codes after the
+  trim search, each point starting from the one before, the code's bits
+  moving linearly between neighbouring codes on the pins. About 9 minutes
+  at tt on one core, but in a whole CI run the sweeps at ss_cold, ss_hot
+  and ff_hot ran past an hour and the one at ff_cold stopped at code 109.5
+  with every node NaN, so the CI run ran out of its time.
+- Cause, found then: a DC step that turns a DAC bit on in one jump fails
+  Newton. In a deck of the DAC alone with ideal biases the iterates put NaN
+  on a unit's cascode node, and a single unit with its two drivers shows the
+  same (operating point at code 1 from scratch: 16 iterations; the step from
+  code 0 to 1: a gmin stepping). ngspice then falls back on dynamic gmin
+  stepping, which starts again from zero, about a thousand Newton
+  iterations a time. A step that only turns bits off converges from the
+  point before in about 20 iterations. The half-code points put every
+  changing bit at mid-rail at once, which reads as some unrelated code
+  (code 127.5 gave 6 uA at tt) and adds large swings of the loop.
+- Tried: whole-code steps (about 130 gmin steppings a corner), an order
+  that walks the 70 symmetric chains of the 8-bit code from their tops so
+  that only 69 steps turn a bit on (6.5 minutes at ff_cold, but slower at tt
+  and a point at ss_cold where gmin and source stepping both failed), and
+  a transient staircase read at the end of each 100 us window (the same
+  accuracy within 0.05 uA, but about 900 Newton iterations a code and a
+  step at one code edge that stopped with "timestep too small").
+- Fix, kept: the index of the sweep runs from 255 down to 0 in quarter
+  steps and the code on the pins is a Gray code of it that starts at 255,
+  so that between two whole indices exactly one pin moves, to 15, 85, 95
+  and 100 % of its swing (benches/sweep.sp). In steps of 1/64 moving
+  linearly, the sweep at ss_hot stopped at index 133.48 where every
+  fallback failed with one pin at mid-rail, and starting at code 128 the
+  first point failed at ff_cold; no point now rests near a gate's
+  threshold. About one step in two still falls back on gmin stepping (the
+  bits turned on), so a corner takes 15-25 minutes on a loaded machine.
 
 ### H-bridge clamps: 0.27 mm2 and a ringing coil
 - Failed: the clamps from COILA, COILB and FOOT to VBR were four
