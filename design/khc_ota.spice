@@ -33,18 +33,18 @@
 *   khc_ota_ac.sp and khc_ota_trim.sp at the five corners (A0 at OUT =
 *   0.61 V; noise 1 Hz-30 kHz; supply in run mode incl. the IB diode):
 *     tt: A0 123.5 dB, GBW 323 kHz (phase there -95 deg), gm2 4.24 mS,
-*       noise 13.7 uV rms, supply 194.1 uA, servo offset 6.0 uV, trim LSB
-*       36.0 uV, bits 2.00/4.00/7.99/15.98/31.95 LSB, M = 63 +-2.27 mV,
+*       noise 13.7 uV rms, supply 194.4 uA, servo offset 6.0 uV, trim LSB
+*       35.9 uV, bits 2.00/4.00/7.99/15.98/31.95 LSB, M = 63 +-2.26 mV,
 *       HALF -0.50 LSB
 *     ss_hot: A0 112.4 dB, GBW 247 kHz, gm2 3.78 mS, noise 17.0 uV, supply
-*       191.8 uA, trim LSB 44.6 uV, M = 63 +-2.81 mV
+*       192.1 uA, trim LSB 44.7 uV, M = 63 +-2.82 mV
 *     ff_cold: A0 124.1 dB, GBW 442 kHz, gm2 4.85 mS, noise 11.0 uV, supply
-*       197.2 uA, trim LSB 29.3 uV, M = 63 +-1.83 mV
-*     ss_cold: A0 117.8 dB, gm2 5.21 mS, noise 11.5 uV, supply 191.1 uA,
-*       trim LSB 36.7 uV (the deck's 0 dB crossing is not read there)
+*       197.5 uA, trim LSB 29.2 uV, M = 63 +-1.83 mV
+*     ss_cold: A0 117.8 dB, gm2 5.21 mS, noise 11.5 uV, supply 191.4 uA,
+*       trim LSB 36.6 uV (the deck's 0 dB crossing is not read there)
 *     ff_hot: A0 85.9 dB, GBW 301 kHz, gm2 3.56 mS, noise 16.7 uV, supply
-*       197.5 uA, trim LSB 42.7 uV, bits 1.94/3.81/7.55/15.05/30.03 LSB,
-*       M = 63 +-2.52 mV
+*       197.7 uA, trim LSB 42.9 uV, bits 1.94/3.81/7.56/15.05/30.04 LSB,
+*       M = 63 +-2.54 mV
 *   In the regulator (benches/review/ota_gain.sp, codes 64 and 255, trim
 *   word 0): 87.6 dB ff_hot (86.9-88.1 over 6 seeds), 106.7 dB ss_hot
 *   (102.7-118.4), 111.8 dB tt (108.3 or more).
@@ -292,10 +292,11 @@ XSWA DB  BAL  Y1  VSS sg13_lv_nmos w=0.3u l=0.13u
 XDWA Y1  BALB Y1  VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * ---------------- trim
-* reference 64 units: an NMOS copy of the folding-sink bias (VBN, from the
-* same kind of VBP mirror as the tail, so it tracks the tail) sinks about
-* 50 nA from a 64-finger PMOS diode; unit = one 0.3/18 um PMOS finger,
-* about 0.8 nA into the folding node: LSB = I_unit / gm1.
+* reference: an NMOS copy of the folding-sink bias (VBN, from the same
+* kind of VBP mirror as the tail, so it tracks the tail) sinks about 410 nA
+* from a PMOS diode of 256 fingers of 0.6/18 um; unit = one 0.6/36 um PMOS
+* finger (half a diode finger's W/L), about 0.8 nA into the folding node:
+* LSB = I_unit / gm1.
 * PMOS because the long NMOS fingers have VT near 65 mV at ff_hot: an NMOS
 * diode at 0.8 nA a finger sat at VDS = VGS = 22 mV there, out of
 * saturation, and its copies ran at 2.4 times the unit (LSB 87-105 uV);
@@ -303,22 +304,34 @@ XDWA Y1  BALB Y1  VSS sg13_lv_nmos w=0.15u l=0.13u
 * XMTR keeps the 8 um fingers of the VBN diode (4 um here) and only grows L:
 * no narrow-width shift in its ratio.
 * At 8/58 um its copy rises at the cold corners against VBN's moderate-
-* inversion diode, which offsets part of gm1's 1/T: trim step 34.2-37.1 uV
-* tt, 34.8-37.9 ss_cold, 42.6-45.8 ss_hot, 27.6-30.1 ff_cold, 38.2-41.1
-* ff_hot (ota_trim_step.sp, 6 seeds each), 0.77-1.27 of tt; 4/29, 6/58 and
-* 8/80 um spread 1.56-1.66 over the corners
-XMTR TR VBN  VSS VSS sg13_lv_nmos w=8u l=58u
-XMTD TR TR   VDD VDD sg13_lv_pmos w=38.4u l=18u ng=128
+* inversion diode, which offsets part of gm1's 1/T: trim step 34.2-36.8 uV
+* tt, 34.8-37.7 ss_cold, 42.9-45.9 ss_hot, 27.6-29.9 ff_cold, 38.5-41.2
+* ff_hot, 37.3-40.0 ff_hot_lowv (ota_trim_step.sp, 6 seeds each), 0.77-1.28
+* of tt; 4/29, 6/58 and 8/80 um spread 1.56-1.66 over the corners (0.3/18 um
+* units)
+* four such fingers for the diode's 410 nA
+XMTR TR VBN  VSS VSS sg13_lv_nmos w=32u l=58u ng=4
+* unit 0.6/36 um: four times the area of a 0.3/18 um finger at the same
+* W/L, so VSG stays and the mismatch halves; the step from word 31 to 32
+* sets 32 units against 31, and 0.3/18 um units left it up to 0.38 LSB off
+* at ff_cold (ota_trim_dnl.sp, 6 seeds)
+* diode of 0.6/18 um fingers at four times the reference current, so that
+* the gate line settles about as fast as with 0.3/18 um units: within 1 %
+* 8.2-10.8 us after IB arrives, against 7.5-10.0 us (khc_ota_trimstart.sp,
+* five corners). A diode of 0.6/36 um units at 100 nA took 28-38 us, and a
+* late IBIAS then moved the searched word by 25 LSB (r8_bias_late.sp, tt,
+* mismatch seed 6)
+XMTD TR TR   VDD VDD sg13_lv_pmos w=153.6u l=18u ng=256
 * binary sources, built of unit fingers
-XMT0 D0 TR VDD VDD sg13_lv_pmos w=0.3u l=18u ng=1
-XMT1 D1 TR VDD VDD sg13_lv_pmos w=0.6u l=18u ng=2
-XMT2 D2 TR VDD VDD sg13_lv_pmos w=1.2u l=18u ng=4
-XMT3 D3 TR VDD VDD sg13_lv_pmos w=2.4u l=18u ng=8
-XMT4 D4 TR VDD VDD sg13_lv_pmos w=4.8u l=18u ng=16
-XMT5 D5 TR VDD VDD sg13_lv_pmos w=9.6u l=18u ng=32
+XMT0 D0 TR VDD VDD sg13_lv_pmos w=0.6u l=36u ng=1
+XMT1 D1 TR VDD VDD sg13_lv_pmos w=1.2u l=36u ng=2
+XMT2 D2 TR VDD VDD sg13_lv_pmos w=2.4u l=36u ng=4
+XMT3 D3 TR VDD VDD sg13_lv_pmos w=4.8u l=36u ng=8
+XMT4 D4 TR VDD VDD sg13_lv_pmos w=9.6u l=36u ng=16
+XMT5 D5 TR VDD VDD sg13_lv_pmos w=19.2u l=36u ng=32
 * half cell: two unit fingers in series
-XMTH  DHS TR VDD VDD sg13_lv_pmos w=0.3u l=18u
-XMTH2 DH  TR DHS VDD sg13_lv_pmos w=0.3u l=18u
+XMTH  DHS TR VDD VDD sg13_lv_pmos w=0.6u l=36u
+XMTH2 DH  TR DHS VDD sg13_lv_pmos w=0.6u l=36u
 * dump node DM: a copy of the booster and its load holds DM at the level
 * of X, so that every off switch between DM and PM or X sees a few mV.
 * Dumped into VSS (or VDD, first cut), the off 0.13 um switches leaked

@@ -42,7 +42,7 @@ is off without moving a row.
        corner; the residual budget adds trim DNL, the output shift and the
        OTA noise at the decisions.
      - ``calib`` at every corner with 6 seeds (row ``zero_after_trim``):
-       at most 21.7 uA over ff_hot, ss_hot and ss_cold with 6 seeds each, 7.0 uA at tt nominal (calib, schematic). Met where run; the trim's own step error, a later finding (T1 below), is open. The logic-bench sweep of the offset in 0.1-LSB steps comes
+       at most 21.7 uA over ff_hot, ss_hot and ss_cold with 6 seeds each, 7.0 uA at tt nominal (calib, schematic). Met where run; the trim's own step error, a later finding (T1 below), is met since. The logic-bench sweep of the offset in 0.1-LSB steps comes
        with the model and the logic bench (in ``signoff/pending``).
    * - R3
      - The open OTA is too slow to leave a rail for a small residual: the
@@ -82,7 +82,7 @@ is off without moving a row.
        drawn wires.
      - ``signoff/khc_core.toml``, row ``r6_ratio_ff_cold``: the ratio N
        at full scale, ff_cold, on the drawn core's rc extraction, within
-       +-0.4 %: -0.065 % (ratio, ff_cold, extracted). Met. The benches of
+       +-0.4 %: -0.066 % (ratio, ff_cold, extracted). Met. The benches of
        the whole regulator still simulate the core's schematic (in
        ``signoff/pending``).
    * - R7
@@ -218,9 +218,13 @@ otherwise.
        the residual reaches 1.2 LSB, some 62 uA at code 0 at R4 = 0.55 ohm,
        about 81 uA with the comparator's error and the output shift.
      - medium
-     - Open. Row ``ota_trim_dnl`` (at most 0.25 LSB, tt and ff_cold, 6
-       seeds): 0.30 LSB at tt and 0.38 LSB at ff_cold (otadnl), in
-       ``signoff/pending``. Fix to make: units of 4 to 16 times the area.
+     - Met. Units of 0.6/36 um (four times the area at the same W/L) and
+       a diode of 0.6/18 um fingers at 410 nA, so that the trim currents
+       still settle within 1 % 8.2-10.8 us after IB arrives
+       (khc_ota_trimstart.sp). Row ``ota_trim_dnl`` (at most 0.25 LSB, tt
+       and ff_cold, 6 seeds): 0.14 LSB at tt and 0.20 LSB at ff_cold, from
+       0.30 and 0.38 LSB (otadnl, schematic); trim step 27.6-45.9 uV over
+       its six corners (otatrim).
    * - T2
      - khc_ota: the same trim
      - The trim LSB at ff_cold is 27.6-30.1 uV, so the range is 1.74 mV

@@ -540,25 +540,30 @@ OTA = [
     ("XMMB", "n", "DB", "DA", "VSS", "VSS", 1.4, 4, 1),
     ("XSWA", "n", "DB", "BAL", "Y1", "VSS", 0.3, 0.13, 1),
     ("XDWA", "n", "Y1", "BALB", "Y1", "VSS", 0.15, 0.13, 1),
-    ("XMTR", "n", "TR", "VBN", "VSS", "VSS", 8, 58, 1),
+    # the trim reference's four 8/58 um fingers, a piece each (latch-up)
+    ("XMTRa", "n", "TR", "VBN", "VSS", "VSS", 8, 58, 1),
+    ("XMTRb", "n", "TR", "VBN", "VSS", "VSS", 8, 58, 1),
+    ("XMTRc", "n", "TR", "VBN", "VSS", "VSS", 8, 58, 1),
+    ("XMTRd", "n", "TR", "VBN", "VSS", "VSS", 8, 58, 1),
     ("XMDB", "p", "DM", "IB", "VDD", "VDD", 1, 6.7, 1),
     ("XMDM", "n", "DM", "DM", "VSS", "VSS", 4, 6, 1),
 ] + [
-    # trim: every source is made of 0.3/18 um unit fingers, two to a piece
-    # and four pieces to a group (suffix a to d); a tap between pieces keeps
-    # every finger within the latch-up distance of one
-    ("XMTD%d%s" % (k, c), "p", "TR", "TR", "VDD", "VDD", 0.6, 18, 2) for k in range(16) for c in "abcd"
-] + [("XMT5%d%s" % (k, c), "p", "D5", "TR", "VDD", "VDD", 0.6, 18, 2) for k in range(4) for c in "abcd"] + [
-    ("XMT4%d%s" % (k, c), "p", "D4", "TR", "VDD", "VDD", 0.6, 18, 2) for k in range(2) for c in "abcd"
-] + [("XMT3%s" % c, "p", "D3", "TR", "VDD", "VDD", 0.6, 18, 2) for c in "abcd"] + [
-    ("DUMT%s" % c, "p", "VDD", "VDD", "VDD", "VDD", 0.6, 18, 2) for c in "abcd"
-] + [
-    ("XMT2a", "p", "D2", "TR", "VDD", "VDD", 0.6, 18, 2),
-    ("XMT2b", "p", "D2", "TR", "VDD", "VDD", 0.6, 18, 2),
-    ("XMT1", "p", "D1", "TR", "VDD", "VDD", 0.6, 18, 2),
-    ("XMT0", "p", "D0", "TR", "VDD", "VDD", 0.3, 18, 1),
-    ("XMTH", "p", "DHS", "TR", "VDD", "VDD", 0.3, 18, 1),
-    ("XMTH2", "p", "DH", "TR", "DHS", "VDD", 0.3, 18, 1),
+    # trim: every source is made of 0.6/36 um unit fingers, one to a piece,
+    # and the diode of 0.6/18 um fingers, two to a piece, so that every
+    # piece is about 37 um long; four pieces to a group (suffix a to d), and
+    # a tap between pieces keeps every finger within the latch-up distance
+    # of one
+    ("XMTD%d%s" % (k, c), "p", "TR", "TR", "VDD", "VDD", 1.2, 18, 2) for k in range(32) for c in "abcd"
+] + [("XMT5%d%s" % (k, c), "p", "D5", "TR", "VDD", "VDD", 0.6, 36, 1) for k in range(8) for c in "abcd"] + [
+    ("XMT4%d%s" % (k, c), "p", "D4", "TR", "VDD", "VDD", 0.6, 36, 1) for k in range(4) for c in "abcd"
+] + [("XMT3%d%s" % (k, c), "p", "D3", "TR", "VDD", "VDD", 0.6, 36, 1) for k in range(2) for c in "abcd"] + [
+    ("DUMT%d%s" % (k, c), "p", "VDD", "VDD", "VDD", "VDD", 0.6, 36, 1) for k in range(2) for c in "abcd"
+] + [("XMT2%s" % c, "p", "D2", "TR", "VDD", "VDD", 0.6, 36, 1) for c in "abcd"] + [
+    ("XMT1a", "p", "D1", "TR", "VDD", "VDD", 0.6, 36, 1),
+    ("XMT1b", "p", "D1", "TR", "VDD", "VDD", 0.6, 36, 1),
+    ("XMT0", "p", "D0", "TR", "VDD", "VDD", 0.6, 36, 1),
+    ("XMTH", "p", "DHS", "TR", "VDD", "VDD", 0.6, 36, 1),
+    ("XMTH2", "p", "DH", "TR", "DHS", "VDD", 0.6, 36, 1),
     ("XSTH", "n", "DH", "HALF", "QH", "VSS", 0.3, 0.13, 1),
     ("XSDH", "n", "DH", "HALFB", "DM", "VSS", 0.3, 0.13, 1),
     ("XSS1", "n", "PM", "T6", "X1", "VSS", 0.3, 0.13, 1),
@@ -582,25 +587,34 @@ def groups(*names):
     return [n + c for n in names for c in "abcd"]
 
 
-# the trim groups on a grid of 8 x 3 that is point-symmetric about its
-# centre: bit 5 and bit 4 on the centroid, bit 3 beside a dummy group, the
-# reference all round
+# the trim groups on a grid of 16 x 3 that is point-symmetric about its
+# centre: bit 5 and bit 3 on the centroid with a dummy group at each end of
+# bit 3, bit 4 above and below them, the reference all round
+GRID_ROWS = 16
 OTA_ROWS = [
     ("p", groups("XMTD0", "XMTD1", "XMTD2")),
     ("p", groups("XMTD3", "XMTD4", "XMTD5")),
-    ("p", groups("XMTD6", "XMT40", "XMTD7")),
-    ("p", groups("XMT50", "XMT3", "XMT51")),
-    ("p", groups("XMT52", "DUMT", "XMT53")),
-    ("p", groups("XMTD8", "XMT41", "XMTD9")),
-    ("p", groups("XMTD10", "XMTD11", "XMTD12")),
-    ("p", groups("XMTD13", "XMTD14", "XMTD15")),
-    ("p", ["XMT2a", "XMT2b", "XMT1", "XMT0", "XMTH", "XMTH2"]),
+    ("p", groups("XMTD6", "XMTD7", "XMTD8")),
+    ("p", groups("XMTD9", "XMTD10", "XMTD11")),
+    ("p", groups("XMTD12", "XMT40", "XMTD13")),
+    ("p", groups("XMTD14", "XMT41", "XMTD15")),
+    ("p", groups("XMT50", "DUMT0", "XMT51")),
+    ("p", groups("XMT52", "XMT30", "XMT53")),
+    ("p", groups("XMT54", "XMT31", "XMT55")),
+    ("p", groups("XMT56", "DUMT1", "XMT57")),
+    ("p", groups("XMTD16", "XMT42", "XMTD17")),
+    ("p", groups("XMTD18", "XMT43", "XMTD19")),
+    ("p", groups("XMTD20", "XMTD21", "XMTD22")),
+    ("p", groups("XMTD23", "XMTD24", "XMTD25")),
+    ("p", groups("XMTD26", "XMTD27", "XMTD28")),
+    ("p", groups("XMTD29", "XMTD30", "XMTD31")),
+    ("p", groups("XMT2") + ["XMT1a", "XMT1b", "XMT0", "XMTH", "XMTH2"]),
     ("n", ["XST%d" % k for k in range(6)] + ["XSD%d" % k for k in range(6)]
      + ["XSTH", "XSDH", "XSS1", "XSS2", "XSH1", "XSH2", "XMDM"]
      + ["XI%d1N" % k for k in range(7)] + ["XIC1N", "XIB1N", "XIH1N", "XIE1N", "XNA3", "XNA4"]),
     ("n", ["XMBN2a", "XMS1a", "XMS2a", "XMS2b", "XMS1b", "XMBN2b"]),
     ("n", ["XMB1", "XMC1", "XMC2", "XMB2", "XSP", "XSN", "XSC", "XMD", "XMG0", "XSWON", "XSWR",
-           "XSWI", "XDWI", "XSWA", "XDWA", "XMMA", "XMMB", "XMBC2", "XMTR"]),
+           "XSWI", "XDWI", "XSWA", "XDWA", "XMMA", "XMMB", "XMBC2", "XMTRa", "XMTRb", "XMTRc", "XMTRd"]),
     ("n", ["XRL%d" % k for k in range(1, 29)] + ["XLNA", "XLNB", "XLN", "XLIN", "XLK1", "XLK2", "XLO"]),
     ("p", ["DUM1", "XM1a", "XM2a", "XM2b", "XM1b", "DUM2"]),
     ("p", ["XMAA", "XMAB"]),
@@ -770,11 +784,11 @@ SPINE_SPAN = {}
 
 y_cursor = 0.0
 # give the trim grid's rows one pitch, so that the grid stays symmetric
-GRID_TRACKS = max(len(nets) for nets in ROW_NET_LIST[:8])
+GRID_TRACKS = max(len(nets) for nets in ROW_NET_LIST[:GRID_ROWS])
 for row, ((kind, names), nets) in enumerate(zip(OTA_ROWS, ROW_NET_LIST)):
     # channel: one track per net, then the devices above it
     track_y = {n: y_cursor + 0.3 + TRACK * i for i, n in enumerate(nets)}
-    base = y_cursor + TRACK * (GRID_TRACKS if row < 8 else len(nets)) + 1.6
+    base = y_cursor + TRACK * (GRID_TRACKS if row < GRID_ROWS else len(nets)) + 1.6
     below = 2.0 if kind == "c" else 0.2
     base += below
     terms, x, top, last_tap = [], ROW_X0, base, None

@@ -70,7 +70,7 @@ samples run in CI (`signoff run`); what they miss is listed in
 | loop phase margin at code 1 / 255 (>= 55 deg) | 90.1 / 75.1 deg | loop |
 | coil-current change at code 255, VBR 100 -> 140 mV (< 39 uA) | 0.14 uA | linereg |
 | settling from code -255 to +255 (78 uA in 80 us) | 15.9 us; peak 22.9 mA in the winding | settle |
-| current from the 1.2 V supply at code 255 (<= 650 uA) | 317.1 uA | power |
+| current from the 1.2 V supply at code 255 (<= 650 uA) | 317.4 uA | power |
 | worst DNL, steps of codes 1-255 (<= 0.5 LSB); gain error (<= 2 %) | 0.002 LSB (every code, one DC sweep; 11.5 uA at code 0); 0.52 % | sweep |
 
 With mismatch (6 seeds at each corner, schematic) the code-0 residual after
@@ -81,10 +81,10 @@ the same deck did not repeat (38.2 uA there). Full scale falls to 19.10 mA
 in one mismatch sample at ss_cold, where the current limiter trips early.
 Both are listed in `signoff/pending` with what was tried.
 
-The drawn core (`layout/khc_core.py`, 0.26 mm2 by the LVS check of `signoff run signoff/khc_core.toml`, `doc/img/khc_core_layout.png`)
+The drawn core (`layout/khc_core.py`, 0.29 mm2 by the LVS check of `signoff run signoff/khc_core.toml`, `doc/img/khc_core_layout.png`)
 passes the kit's DRC and LVS in `signoff run signoff/khc_core.toml`; on its rc
 extraction it regulates full scale at 199.87 times the replica's current at
-ff_cold, -0.065 % from N = 200 (benches/core/ratio.sp, extracted). With its
+ff_cold, -0.066 % from N = 200 (benches/core/ratio.sp, extracted). With its
 capacitance-only extraction in the whole regulator, the loop, fullscale and
 noise benches at tt gave 90.07 / 75.01 deg, 20.096 mA and 12.25 uA rms
 (extracted), within 0.05 % of the schematic's figures.

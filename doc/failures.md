@@ -437,3 +437,38 @@ Figures name the deck and corner that showed them.
   rails for a change of picoamperes at X1, and Newton finds no point there.
 - Not mended yet: the trips can be found from the balanced state (BAL
   high), where the loop is closed; in signoff/pending.
+
+### Trim step at the major carry up to 0.38 LSB off
+- Failed: the step from trim word 31 to 32 was off by up to 0.38 LSB at
+  ff_cold and 0.30 LSB at tt, against 0.25 LSB (ota_trim_dnl.sp, 6 seeds
+  each, schematic), and by 0.70 and 0.59 LSB over 12 and 20 seeds.
+- Cause: each trim unit was one 0.3/18 um PMOS finger at 0.8 nA in weak
+  inversion, and the carry sets the 32 units of bit 5 against the 31 below,
+  so the mismatch of 63 units adds up in one step.
+- Fix: units of 0.6/36 um, four times the area at the same W/L, so VSG and
+  the unit current stay. On the same seeds the step is off by at most
+  0.20 LSB at ff_cold and 0.14 LSB at tt (otadnl, schematic); the trim step
+  stays within 27.6-45.9 uV over the six corners of its row (otatrim,
+  6 seeds each), and the loop gain stays at 86.4 dB or more at ff_hot and
+  ff_hot_lowv (otagain, 6 seeds). The drawn array is a point-symmetric grid
+  of 16 x 3 groups of four one-finger pieces; the core grows from 0.26 to
+  0.29 mm2 and passes DRC, LVS and its ratio row.
+
+### Larger trim units: a late IBIAS moved the trim word by 25 LSB
+- Failed: with the diode built of the same 0.6/36 um units at 100 nA, the
+  trim currents took 28-38 us to settle within 1 % after IB arrived
+  (7.5-10.0 us with 0.3/18 um units; benches/blocks/khc_ota_trimstart.sp,
+  five corners). With IBIAS 10 us late, r8_bias_late.sp at tt with
+  mismatch seed 6 (an offset of about 23 LSB) ended at magnitude 48
+  instead of 23. The review's row r8_bias_late_word still passed, because
+  at tt with nominal devices the word is 0.
+- Cause: the gate line carries four times the charge from the same 100 nA,
+  and the search's first decisions come 5-9 us after BIAS_OK rises.
+- Fix: the diode is made of 256 fingers of 0.6/18 um (twice a unit's W/L)
+  and the reference sinks 410 nA through four 8/58 um fingers, so the
+  line's charge per ampere is about that of the first cut. The trim LSB
+  stays within 0.3 % of the 128-unit diode's at every corner
+  (khc_ota_trim.sp), the currents settle within 1 % 8.2-10.8 us after IB
+  arrives (khc_ota_trimstart.sp), and the same run gives word 87 both with
+  IBIAS present and 10 us late. The OTA draws 0.3 uA more (197.7 uA at
+  ff_hot, khc_ota_ac.sp).
