@@ -405,22 +405,14 @@ def test_post_r7_end_to_end(tmp_path):
     assert fig["r8_cal_exit_peak_ma"] == pytest.approx(0.03)
 
 
-def gray(n):
-    return (n ^ (n >> 1)) ^ 127
-
-
-def write_sweep(folder, cur, step=1 / 64, vg255=0.64):
-    """A sweep as the deck writes it: index from 255 down to 0, the code in
-    the deck's Gray order from 255 (one bit moving linearly between whole
-    indices), current, VG."""
+def write_sweep(folder, cur, step=0.5, vg255=0.64):
+    """A sweep from code 255 down to 0 as the deck writes it: whole codes
+    carry `cur`, points in between a value halfway."""
     x = np.arange(255, -step / 2, -step)
-    lo = np.floor(x).astype(int)
-    hi = np.minimum(lo + 1, 255)
-    frac = x - lo
-    code = np.array([gray(a) + f * (gray(b) - gray(a)) for a, b, f in zip(lo, hi, frac)])
-    c = np.interp(x, np.arange(256), np.asarray(cur)[[gray(k) for k in range(256)]])
-    vg = np.where(np.abs(code - 255) < 1e-9, vg255, 0.3)
-    np.savetxt(folder / "sweep.txt", np.column_stack([x, code, c, vg]))
+    c = np.interp(x, np.arange(256), cur)
+    vg = np.full_like(x, 0.3)
+    vg[0] = vg255
+    np.savetxt(folder / "sweep.txt", np.column_stack([x, c, vg]))
 
 
 def test_post_sweep_end_to_end(tmp_path):
@@ -461,25 +453,3 @@ def test_post_sweep_rejects_a_sweep_that_stops_short_of_code_0(tmp_path):
     np.savetxt(tmp_path / "sweep.txt", data[data[:, 0] > 0.75])
     r = run_post("sweep", tmp_path)
     assert r.returncode == 1 and " = " not in r.stdout
-
-
-def test_post_sweep_rejects_a_code_twice(tmp_path):
-    cur = np.arange(256) * 78.8e-6
-    write_sweep(tmp_path, cur)
-    data = np.loadtxt(tmp_path / "sweep.txt")
-    whole = np.flatnonzero(np.abs(data[:, 0] - np.round(data[:, 0])) < 1e-9)
-    data[whole[5], 1] = data[whole[6], 1]
-    np.savetxt(tmp_path / "sweep.txt", data)
-    r = run_post("sweep", tmp_path)
-    assert r.returncode == 1 and " = " not in r.stdout
-
-
-def test_post_sweep_rejects_a_whole_index_with_a_broken_code(tmp_path):
-    cur = np.arange(256) * 78.8e-6
-    write_sweep(tmp_path, cur)
-    data = np.loadtxt(tmp_path / "sweep.txt")
-    whole = np.flatnonzero(np.abs(data[:, 0] - np.round(data[:, 0])) < 1e-9)
-    data[whole[5], 1] += 0.3
-    np.savetxt(tmp_path / "sweep.txt", data)
-    r = run_post("sweep", tmp_path)
-    assert r.returncode == 1 and "not whole" in r.stderr

@@ -125,8 +125,7 @@ def settling(time, current, t0, band, window, spread_max):
 # --------------------------------------------------------------- code sweep
 
 def whole_codes(data):
-    """The rows of a sweep whose first column (the code, or the sweep's
-    index) is a whole number."""
+    """The rows of a sweep (code, current) whose code is a whole number."""
     data = np.asarray(data, dtype=float)
     keep = np.abs(data[:, 0] - np.round(data[:, 0])) < 1e-6
     if not np.any(keep):

@@ -55,11 +55,8 @@ def post_settle(d):
 
 
 def post_sweep(d):
-    # sweep.txt: index (whole and in between), code, coil current, VG
-    data = km.whole_codes(km.read_columns(os.path.join(d, "sweep.txt"), 4))[:, 1:]
-    if np.any(np.abs(data[:, 0] - np.round(data[:, 0])) > 1e-6):
-        raise km.MeasureError("sweep.txt: a whole index carries a code that is not whole")
-    data[:, 0] = np.round(data[:, 0])
+    # sweep.txt: code (whole and in between), coil current, VG
+    data = km.whole_codes(km.read_columns(os.path.join(d, "sweep.txt"), 3))
     data = data[np.argsort(data[:, 0])]
     if not np.array_equal(data[:, 0], np.arange(0, 256)):
         raise km.MeasureError("sweep.txt: the whole codes are not exactly 0..255")

@@ -81,7 +81,7 @@ at a saturated word. With the project's own shim to d_cosim
 (`doc/failures.md`) two `signoff sim` runs at ss_cold gave the same
 waveforms, 0.8-21.5 uA and 5.3 uA in sample 3. Full scale falls to
 19.10 mA in one mismatch sample at ss_cold, where the current limiter trips
-early. Both are listed in `signoff/pending` with what was tried.
+early; that row is listed in `signoff/pending` with what was tried.
 
 The drawn core (`layout/khc_core.py`, 0.29 mm2 by the LVS check of `signoff run signoff/khc_core.toml`, `doc/img/khc_core_layout.png`)
 passes the kit's DRC and LVS in `signoff run signoff/khc_core.toml`; on its rc

@@ -342,13 +342,15 @@ Figures name the deck and corner that showed them.
   and built every code from the bit weights; that estimate was refused at
   ss_hot and ff_hot, where the superposition missed the simulated code 255
   by 0.16 and 1.66 LSB.
-- Fix, second: one DC sweep from code 255 down to 0 in half codes after the
-  trim search, each point starting from the one before, the code's bits
-  moving linearly between neighbouring codes on the pins. About 9 minutes
-  at tt on one core, but in a whole CI run the sweeps at ss_cold, ss_hot
-  and ff_hot ran past an hour and the one at ff_cold stopped at code 109.5
-  with every node NaN, so the CI run ran out of its time.
-- Cause, found then: a DC step that turns a DAC bit on in one jump fails
+- Fix, kept for now: one DC sweep from code 255 down to 0 in half codes
+  after the trim search, each point starting from the one before, the
+  code's bits moving linearly between neighbouring codes on the pins
+  (benches/sweep.sp). About 9.5 minutes at tt with other simulations on the
+  machine (0.001 LSB, gain error 0.49 %, schematic), but in a whole CI run
+  the sweeps at ss_cold, ss_hot and ff_hot ran past an hour and the one at
+  ff_cold stopped at code 109.5 with every node NaN. The bench now stops at
+  40 minutes, so that CI ends in its time; those corners stay open.
+- Cause, found since: a DC step that turns a DAC bit on in one jump fails
   Newton. In a deck of the DAC alone with ideal biases the iterates put NaN
   on a unit's cascode node, and a single unit with its two drivers shows the
   same (operating point at code 1 from scratch: 16 iterations; the step from
@@ -358,22 +360,28 @@ Figures name the deck and corner that showed them.
   point before in about 20 iterations. The half-code points put every
   changing bit at mid-rail at once, which reads as some unrelated code
   (code 127.5 gave 6 uA at tt) and adds large swings of the loop.
-- Tried: whole-code steps (about 130 gmin steppings a corner), an order
-  that walks the 70 symmetric chains of the 8-bit code from their tops so
-  that only 69 steps turn a bit on (6.5 minutes at ff_cold, but slower at tt
-  and a point at ss_cold where gmin and source stepping both failed), and
-  a transient staircase read at the end of each 100 us window (the same
-  accuracy within 0.05 uA, but about 900 Newton iterations a code and a
-  step at one code edge that stopped with "timestep too small").
-- Fix, kept: the index of the sweep runs from 255 down to 0 in quarter
-  steps and the code on the pins is a Gray code of it that starts at 255,
-  so that between two whole indices exactly one pin moves, to 15, 85, 95
-  and 100 % of its swing (benches/sweep.sp). In steps of 1/64 moving
-  linearly, the sweep at ss_hot stopped at index 133.48 where every
-  fallback failed with one pin at mid-rail, and starting at code 128 the
-  first point failed at ff_cold; no point now rests near a gate's
-  threshold. About one step in two still falls back on gmin stepping (the
-  bits turned on), so a corner takes 15-25 minutes on a loaded machine.
+- Tried, each on the schematic with other simulations sharing the machine:
+  1. whole-code steps counting down: about 130 gmin steppings a corner,
+     18 minutes at tt and not done at the other corners after as long;
+  2. an order that walks the 70 symmetric chains of the 8-bit code from
+     their tops, so that only 69 steps turn a bit on: 6.5 minutes at
+     ff_cold, slower at tt, and at ss_cold a point where gmin stepping,
+     source stepping and the transient operating point all failed;
+  3. a transient staircase read at the end of each 100 us window: the DC
+     figures within 0.05 uA, but about 900 Newton iterations a code and a
+     code edge that stopped with "timestep too small" at every corner;
+  4. a Gray order (one pin moving at a time) in steps of 1/64: the sweep at
+     ss_hot stopped at index 133.48 where every fallback failed with one pin
+     at mid-rail, and starting at code 128 the first point failed at
+     ff_cold;
+  5. the Gray order from code 255 in quarter steps, the moving pin at 15,
+     85, 95 and 100 % of its swing: ff_hot done in 6 minutes (0.044 LSB,
+     gain error 0.38 %), but tt, ff_cold, ss_hot and ss_cold still running
+     after 18 minutes, each step that turns a bit on taking up to 40 s of
+     gmin stepping at tt.
+- Next: an operating point for a step that turns a bit on which does not
+  start from zero, or a DAC cell whose source node keeps a path in every
+  Newton iterate.
 
 ### H-bridge clamps: 0.27 mm2 and a ringing coil
 - Failed: the clamps from COILA, COILB and FOOT to VBR were four
