@@ -71,7 +71,7 @@ samples run in CI (`signoff run`); what they miss is listed in
 | coil-current change at code 255, VBR 100 -> 140 mV (< 39 uA) | 0.14 uA | linereg |
 | settling from code -255 to +255 (78 uA in 80 us) | 15.9 us; peak 22.9 mA in the winding | settle |
 | current from the 1.2 V supply at code 255 (<= 650 uA) | 317.4 uA | power |
-| worst DNL, steps of codes 1-255 (<= 0.5 LSB); gain error (<= 2 %) | 0.002 LSB (every code, one DC sweep; 11.5 uA at code 0); 0.52 % | sweep |
+| worst DNL, steps of codes 1-255 (<= 0.5 LSB); gain error (<= 2 %) | 0.001 LSB (every code, one DC sweep; 6.1 uA at code 0); 0.49 %; the other corners are open (`signoff/pending`) | sweep |
 
 With mismatch (6 seeds at each corner, schematic) the code-0 residual after
 the calibration by the logic stayed within 0.3-21.8 uA in 29 of the 30 runs
