@@ -306,17 +306,19 @@ XDWA Y1  BALB Y1  VSS sg13_lv_nmos w=0.15u l=0.13u
 * At 8/58 um its copy rises at the cold corners against VBN's moderate-
 * inversion diode, which offsets part of gm1's 1/T: trim step 34.2-36.8 uV
 * tt, 34.8-37.7 ss_cold, 42.9-45.9 ss_hot, 27.6-29.9 ff_cold, 38.5-41.2
-* ff_hot, 37.3-40.0 ff_hot_lowv (ota_trim_step.sp, 6 seeds each), 0.77-1.28
-* of tt; 4/29, 6/58 and 8/80 um spread 1.56-1.66 over the corners (0.3/18 um
-* units)
+* ff_hot, 37.3-40.0 ff_hot_lowv (ota_trim_step.sp, 6 seeds each, these
+* units), 0.77-1.28 of tt; with the earlier 0.3/18 um units, 4/29, 6/58 and
+* 8/80 um spread 1.56-1.66 over the corners
 * four such fingers for the diode's 410 nA
 XMTR TR VBN  VSS VSS sg13_lv_nmos w=32u l=58u ng=4
 * unit 0.6/36 um: four times the area of a 0.3/18 um finger at the same
 * W/L, so VSG stays and the mismatch halves; the step from word 31 to 32
 * sets 32 units against 31, and 0.3/18 um units left it up to 0.38 LSB off
 * at ff_cold (ota_trim_dnl.sp, 6 seeds)
-* diode of 0.6/18 um fingers at four times the reference current, so that
-* the gate line settles about as fast as with 0.3/18 um units: within 1 %
+* diode of 0.6/18 um fingers (twice a unit's W/L, 256 of them for 1/512 of
+* the 410 nA a unit, four times the 100 nA that a diode of units would
+* take), so that the gate line settles about as fast as with 0.3/18 um
+* units: within 1 %
 * 8.2-10.8 us after IB arrives, against 7.5-10.0 us (khc_ota_trimstart.sp,
 * five corners). A diode of 0.6/36 um units at 100 nA took 28-38 us, and a
 * late IBIAS then moved the searched word by 25 LSB (r8_bias_late.sp, tt,

@@ -221,10 +221,11 @@ otherwise.
      - Met. Units of 0.6/36 um (four times the area at the same W/L) and
        a diode of 0.6/18 um fingers at 410 nA, so that the trim currents
        still settle within 1 % 8.2-10.8 us after IB arrives
-       (khc_ota_trimstart.sp). Row ``ota_trim_dnl`` (at most 0.25 LSB, tt
-       and ff_cold, 6 seeds): 0.14 LSB at tt and 0.20 LSB at ff_cold, from
-       0.30 and 0.38 LSB (otadnl, schematic); trim step 27.6-45.9 uV over
-       its six corners (otatrim).
+       (khc_ota_trimstart.sp, five corners, schematic). Row
+       ``ota_trim_dnl`` (at most 0.25 LSB, tt and ff_cold, 6 seeds): 0.14
+       LSB at tt and 0.20 LSB at ff_cold, from 0.30 and 0.38 LSB (otadnl,
+       schematic); trim step 27.6-45.9 uV over its six corners (otatrim,
+       6 seeds each, schematic).
    * - T2
      - khc_ota: the same trim
      - The trim LSB at ff_cold is 27.6-30.1 uV, so the range is 1.74 mV

@@ -94,11 +94,13 @@ echo "r3_trip_b_na = $&tbn"
 echo "r3_lsb_na = $&lsbn"
 echo "r3_ios_na = $&iosn"
 alter ios dc = $&ios
+set lsb_a = $&lsbi
 
 * run both decisions
 * The transient's operating point takes the sources' values at t = 0, so
-* it starts from word A although their DC values now hold word B. Steps are held to 10 ns: at 20 ns the edge at 4 us stopped with the time
-* step too small when VG sat low there (Ios = 0, tt).
+* it starts from word A although their DC values now hold word B. Steps
+* are held to 10 ns: at 20 ns the edge at 4 us stopped with the time step
+* too small when VG sat low there (Ios = 0, tt).
 destroy all
 save v(xdut.xa.vg) v(xdut.xa.vg0) v(cmp) v(vdd_s)
 tran 10n 7.5u 0 10n
@@ -122,10 +124,14 @@ echo "r3_vg_move_a_mv = $&mva"
 echo "r3_vg_move_b_mv = $&mvb"
 echo "r3_cmp_a_v = $&cmp_a"
 echo "r3_cmp_b_v = $&cmp_b"
+* both decisions right, and only on trips in the order of the words: a
+* residual set from trips the wrong way round tests nothing
 let ok = 0
-if cmp_a > vdm/2
-  if cmp_b < vdm/2
-    let ok = 1
+if $lsb_a > 0
+  if cmp_a > vdm/2
+    if cmp_b < vdm/2
+      let ok = 1
+    end
   end
 end
 echo "r3_resolved = $&ok"

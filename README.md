@@ -74,22 +74,25 @@ samples run in CI (`signoff run`); what they miss is listed in
 | worst DNL, steps of codes 1-255 (<= 0.5 LSB); gain error (<= 2 %) | 0.001 LSB (every code, one DC sweep; 6.1 uA at code 0); 0.49 %; the other corners are open (`signoff/pending`) | sweep |
 
 With mismatch (6 seeds at each corner, schematic) the code-0 residual after
-the calibration by the logic stayed within 0.3-21.8 uA in 29 of the 30 runs
-of one whole CI run, in 34 cycles each (calib); in the 30th (ss_cold,
-sample 3) d_cosim had dropped a change of a trim line, so the logic ended
-at a saturated word. With the project's own shim to d_cosim
-(`doc/failures.md`) two `signoff sim` runs at ss_cold gave the same
-waveforms, 0.8-21.5 uA and 5.3 uA in sample 3. Full scale falls to
-19.10 mA in one mismatch sample at ss_cold, where the current limiter trips
-early; that row is listed in `signoff/pending` with what was tried.
+the calibration by the logic stayed within 0.38-22.2 uA in all 30 runs of
+the last whole CI run, worst at ff_hot sample 2, in 34 cycles each (calib).
+In the whole CI run before it, one of the 30 (ss_cold, sample 3) ended at a
+saturated word because d_cosim had dropped a change of a trim line; the
+project's own shim to d_cosim mends that (`doc/failures.md`). In the last
+whole CI run full scale fell to 19.10 mA at ss_cold and 19.14 mA at
+ff_cold, both in mismatch sample 9, where the current limiter trips early
+(fullscale, schematic); those rows are listed in `signoff/pending` with
+what was tried.
 
 The drawn core (`layout/khc_core.py`, 0.29 mm2 by the LVS check of `signoff run signoff/khc_core.toml`, `doc/img/khc_core_layout.png`)
 passes the kit's DRC and LVS in `signoff run signoff/khc_core.toml`; on its rc
 extraction it regulates full scale at 199.87 times the replica's current at
-ff_cold, -0.066 % from N = 200 (benches/core/ratio.sp, extracted). With its
-capacitance-only extraction in the whole regulator, the loop, fullscale and
-noise benches at tt gave 90.07 / 75.01 deg, 20.096 mA and 12.25 uA rms
-(extracted), within 0.05 % of the schematic's figures.
+ff_cold, -0.066 % from N = 200 (benches/core/ratio.sp, extracted). With the
+capacitance-only extraction of its earlier drawing (0.26 mm2, before the
+trim array grew) in the whole regulator, the loop, fullscale and noise
+benches at tt gave 90.07 / 75.01 deg, 20.096 mA and 12.25 uA rms
+(extracted), within 0.05 % of the schematic's figures; the present drawing
+has not been run so.
 
 The design review's runs (`signoff/khc_review.toml`, `doc/design_review.rst`)
 at tt: reset and VDD loss at full scale keep COILA, COILB and FOOT within
