@@ -12,13 +12,17 @@
 #                 hot at the low supply); figures and failures in
 #                 runs/crossed.txt (not in CI)
 #   make layout   the drawn core's GDS in build/layout
+#   make core-netlist  the netlist of the drawn core that the regulator's
+#                 benches simulate: Magic's capacitance extraction (signoff
+#                 extract) with its parallel fingers merged into one device
+#                 each (scripts/merge_parallel.py), build/core/khc_core.spice
 #   make layout-picture  doc/img/khc_core_layout.png from that GDS
 
 SHELL  := /bin/bash
 PYTHON ?= python3
 BUILD  := build
 
-.PHONY: all rtl signoff demo test blocks crossed layout layout-picture clean
+.PHONY: all rtl signoff demo test blocks crossed layout core-netlist layout-picture clean
 
 all: rtl
 
@@ -44,7 +48,7 @@ $(BUILD)/rtl/khc_cal_cosim.so: rtl/khc_cal.sv benches/khc_cal_cosim.v benches/kh
 	g++ -shared -fpic -O2 -I$(COSIM_OBJ) -I$(VERILATOR_INC) -I$(VERILATOR_INC)/vltstd -I$(NGSPICE_SRC) \
 	  -o $@ benches/khc_cal_cosim_shim.cpp $(COSIM_OBJ)/Vkhc_cal_cosim__ALL.a $(COSIM_OBJ)/libverilated.a -pthread
 
-signoff: rtl layout
+signoff: rtl layout core-netlist
 	@set -e; for cfg in signoff/*.toml; do \
 	  case $$cfg in *.limits.toml|signoff/corners.toml) continue;; esac; \
 	  echo "== signoff run $$cfg"; \
@@ -88,6 +92,14 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 layout:
 	mkdir -p $(BUILD)/layout
 	$(KLAYOUT) -rd out=$(BUILD)/layout/khc_sense.gds -r layout/khc_core.py
+
+# signoff/khucoilbias.toml simulates build/core/khc_core.spice ($$core_netlist);
+# with core_netlist empty, `signoff extract` writes Magic's own extraction
+core-netlist: layout
+	signoff extract signoff/khucoilbias.toml khc_core -D core_netlist=
+	mkdir -p $(BUILD)/core
+	cp $(BUILD)/extracted/khc_core.spice $(BUILD)/core/khc_core_magic_c.spice
+	$(PYTHON) scripts/merge_parallel.py $(BUILD)/core/khc_core_magic_c.spice $(BUILD)/core/khc_core.spice
 
 layout-picture: layout
 	$(KLAYOUT) -rd gds=$(BUILD)/layout/khc_core.gds -rd png=doc/img/khc_core_layout.png -r layout/plot_core.py

@@ -16,8 +16,9 @@
 *   L_CAL L_BAL L_HALF L_CMPCK L_T6..L_T0   from khc_cal (logic outputs)
 *   CMP BIAS_OK                              to khc_cal (logic inputs)
 *
-* Estimated wire loads (the 20 mA path inside khc_core and its Kelvin lines
-* are in the core's drawn netlist, not in its schematic; values
+* Estimated wire loads (the 20 mA path inside khc_core, its Kelvin lines
+* and the gate line from the OTA to the pass device are in the core's
+* drawn netlist, which the benches simulate, not in its schematic; values
 * from sheet resistances of a few tens of mohm/sq on the thick top metals
 * and 0.1 ohm/sq on thin metal, with the lengths of a 0.5 mm x 0.5 mm
 * floor plan):
@@ -26,9 +27,6 @@
 *   VS line, core pin VSD to INN:  10 ohm + 0.2 pF (current-free)
 *   DAC dump to the source star:   50 mohm (up to 100.5 uA: 5 uV)
 *   VR line DAC -> core:           5 ohm + 0.1 pF
-*   gate line OTA -> pass gate:    0.2 pF (inside the drawn core; kept
-*                                  here while the benches simulate the
-*                                  core's schematic)
 * The drain bus from M5 to M4 (about 3 mohm, outside the sense loop) has no
 * node of its own in the core's schematic; it costs 60 uV of the pass
 * device's headroom at 20 mA.
@@ -75,8 +73,6 @@ Cvs   VSK VSS 0.2p
 Rkgd  sstar kgnd_c 50m
 * M4's source star to the VSS pad
 Rss   sstar VSS 5m
-* gate line load
-Cvg   vg VSS 0.2p
 
 * ---- H-bridge --------------------------------------------------------
 Xsign sign_b SIGN VDD VSS sg13g2_buf_1

@@ -379,9 +379,23 @@ Figures name the deck and corner that showed them.
      gain error 0.38 %), but tt, ff_cold, ss_hot and ss_cold still running
      after 18 minutes, each step that turns a bit on taking up to 40 s of
      gmin stepping at tt.
-- Next: an operating point for a step that turns a bit on which does not
-  start from zero, or a DAC cell whose source node keeps a path in every
-  Newton iterate.
+- Cause, found next: the DAC alone, with VR into a resistor instead of the
+  core, turns its bits on without a fallback at ss_hot; with the core in,
+  every step that turns a bit on falls back, at whole, half or eighth
+  steps, with 400 Newton iterations allowed, with 1 uS from each unit's
+  source node to ground, and with a shunt across the OTA's high-impedance
+  nodes. The steering switch's first iterates push the unit's current into
+  VR and the loop's 86 dB turn that into a pass gate far off the rails. A
+  shunt at the DAC's VR pin during the step removed the fallback there,
+  which pointed at the loop.
+- Fix: between whole codes the sweep bench holds the DAC's switch gates
+  (GRk, GKk) with bench-side 10 mS helpers that are exactly zero at whole
+  codes. The CODE pins switch while the helpers hold the old state, the
+  gates then walk to the new state make-before-break, and the helpers let
+  go; 8 points a code. With the gate targets moving linearly, ss_cold
+  still fell back once a code (MK0 went from fully on to nearly off in one
+  eighth); with the targets squared none fell back. The whole sweep takes
+  1-2 minutes a corner on the c-extracted core (sweep, every corner).
 
 ### H-bridge clamps: 0.27 mm2 and a ringing coil
 - Failed: the clamps from COILA, COILB and FOOT to VBR were four
