@@ -1,32 +1,4 @@
 * khc_comp -- calibration comparator of khucoilbias
-*
-* An auto-zeroed preamplifier ahead of a StrongARM latch. While AZ (the
-* OTA's BAL) is high the OTA holds VG at its balanced level and the
-* preamplifier's outputs are stored on two coupling capacitors whose far
-* plates sit at VB. When AZ falls the plates are released, so the latch sees
-* only how far VG has moved against VG0 since the release, times the
-* preamplifier's gain. The balance level, VG0 and the preamplifier's own
-* offset cancel, and the latch's offset is divided by the gain.
-*
-* Ports: INP (VG), INN (VG0), CK (decides on its rising edge, CK low =
-* latch reset), AZ (high: store), EN (high: preamplifier biased, CAL),
-* OUT (1 when VG has risen against VG0 since AZ fell, held by an SR latch
-* until the next decision), VDD, VSS.
-*
-* Decision error, referred to the OTA's input, at the slowest corner
-* (ss_hot: the open OTA moves VG by G = 11.3 mV per trim LSB of residual in
-* the 2 us from the release to the clock, benches/blocks/khc_comp_decision.sp):
-*   offset after the auto-zero  sigma 0.82 mV, mean -0.21 mV
-*                               (khc_comp_os.sp at ss_hot, seeds 1-20)
-*                               = 0.073 LSB sigma, -0.018 LSB mean
-*   VG's move at zero residual  +0.08 mV = +0.007 LSB (release of BAL)
-*   kickback into VG or VG0     none before the decision (the preamplifier's
-*                               inputs never switch); after it 0.1-0.2 mV,
-*                               gone within the next 1 us of BAL
-*   4 sigma + |mean| + move     0.32 LSB, below the 0.5 LSB of the goal
-* Same sum at tt 0.24 LSB (G 13.1, sigma 0.72 mV, move +0.15 mV) and at
-* ff_hot 0.19 LSB (G 24.9, tt's sigma, move +1.66 mV); noise at the
-* decision is not in the sum (no noise run of this path).
 
 .subckt khc_comp INP INN CK AZ EN OUT VDD VSS
 
@@ -41,24 +13,32 @@ XVP  VB   VBP  VDD VDD sg13_lv_pmos w=2u l=2u
 XVN  VB   VB   VSS VSS sg13_lv_nmos w=1.5u l=2u
 
 * ---- preamplifier: PMOS pair, rhigh loads
-* tail 4 uA (twice the bias diode)
-XPT  CS   VBP  VDD VDD sg13_lv_pmos w=4u l=2u
-* 20/1 um at 2 uA each: near weak inversion, gain = CM / (n UT), 5 at
-* ss_hot to 9 at ff_cold with the outputs at 0.23-0.35 V; its offset is
-* stored, so the size is for noise rather than matching; bulk at VDD lifts
-* the tail above VG0 = 0.13 V at ff_hot, where bulk = CS left the pair in
-* triode (gain 1.7)
-XP1  OM   INP  CS  VDD sg13_lv_pmos w=20u l=1u ng=4
-XP2  OP   INN  CS  VDD sg13_lv_pmos w=20u l=1u ng=4
-* 150 kohm loads put the outputs at 0.3 V (same rhigh as the bias, so
-* the common mode follows VDD - VSG rather than the sheet resistance)
-XL1  OM   VSS  VSS rhigh w=0.5u l=55u
-XL2  OP   VSS  VSS rhigh w=0.5u l=55u
+* tail 8 uA (four times the bias diode)
+XPT  CS   VBP  VDD VDD sg13_lv_pmos w=8u l=2u
+* 40/1 um at 4 uA each: near weak inversion, gain = gm R = CM / (n UT),
+* 4.9 at ss_hot to 9.0 at ff_cold with the outputs at 0.22-0.33 V
+* (khc_comp_az.sp); its offset is stored, so the size is for gm/ID and
+* noise rather than matching; twice the width at twice the current keeps
+* VSG and the tail's headroom; bulk at VDD lifts the tail above VG0 =
+* 0.13 V at ff_hot, where bulk = CS left the pair in triode (gain 1.7)
+XP1  OM   INP  CS  VDD sg13_lv_pmos w=40u l=1u ng=8
+XP2  OP   INN  CS  VDD sg13_lv_pmos w=40u l=1u ng=8
+* 75 kohm loads (two 150 kohm in parallel) put the outputs at 0.3 V; the
+* same rhigh as the bias, so the common mode follows VDD - VSG rather than
+* the sheet resistance
+* The loads also set the settling within AZ. With about 1 pF on each output
+* it is 80 ns at tt and 130 ns with the loads cold at wcs, so a 99 mV jump
+* of VG as AZ rises is within 0.2 mV at the release (khc_comp_az.sp, five
+* corners, four crossings and tt at wcs and -40 C). At 150 kohm the outputs
+* were still up to 10 mV off and settled on into the stored plates, which
+* reversed 1 mV decisions after a 51 mV jump (khc_comp_tr.sp, ss_cold).
+XL1  OM   VSS  VSS rhigh w=0.5u l=55u m=2
+XL2  OP   VSS  VSS rhigh w=0.5u l=55u m=2
 
-* 0.5 pF on each output (85 ns with the load): the latch's input gate draws
-* its channel charge through the storage capacitor when CK rises, and
-* without this the kick (about twice the input difference, opposite in sign)
-* reversed large decisions when VG was stored 50 mV from VG0 (ff_hot)
+* 0.5 pF on each output: the latch's input gate draws its channel charge
+* through the storage capacitor when CK rises, and without this the kick
+* (about twice the input difference, opposite in sign) reversed large
+* decisions when VG was stored 50 mV from VG0 (ff_hot)
 XCO1 OM   VSS  cap_cmim w=18u l=18u
 XCO2 OP   VSS  cap_cmim w=18u l=18u
 
@@ -83,7 +63,7 @@ XPC CKB CK VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XNC CKB CK VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMT P   CKB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 * input pair 4/0.5 um: its offset, divided by the preamplifier's gain, is
-* most of the 0.72 mV left after the auto-zero
+* most of what is left after the auto-zero
 XM1 X1  SP  P   VDD sg13_lv_pmos w=4u l=0.5u ng=1
 XM2 X2  SM  P   VDD sg13_lv_pmos w=4u l=0.5u ng=1
 * cross-coupled PMOS (sources on the input drains) and NMOS

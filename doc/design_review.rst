@@ -245,3 +245,27 @@ otherwise.
      - The gate line's load is back in khc_analog; the drain bus, outside
        the sense loop, has no node in the schematic and costs 60 uV of
        headroom (stated there).
+   * - C3
+     - khc_comp: the preamplifier's loads halved to 75 kohm (two 150 kohm
+       rhigh in parallel), its tail doubled to 8 uA and its pair widened to
+       40/1 um, with the 0.5 pF output capacitors kept
+     - With VG stored 50 mV from VG0 after a 51 mV jump as AZ rose, the
+       1 mV decision after the release came out reversed at ss_cold and at
+       the crossings ff_cold_wcs and tt with wcs passives at -40 C (4 wrong
+       reads each, khc_comp_tr.sp). The outputs settled with about 0.25 us
+       (150 kohm, made larger by wcs and cold, against about 1 pF), so they
+       were still up to 10 mV off at the end of the 1 us of AZ and went on
+       into the stored plates.
+     - medium
+     - The same gain and output level at half the time constant: a 99 mV
+       jump is within 0.2 mV at the release at every corner and crossing
+       (khc_comp_az.sp), and khc_comp_tr.sp reads every decision right at
+       the five corners, the four crossings and tt at wcs and -40 C. Row
+       ``comp_far_decisions`` (``review/comp_settle.sp``, VG0 from
+       khc_bias, four decisions stored +-50 mV after 49-99 mV jumps, at
+       most 0 wrong reads) at ss_cold and at the new corner ff_cold_wcs: 0
+       of 8 at both (compsettle, schematic), against 8 of 8 with the first
+       cut's sizes run by hand. The block draws 1.7-5.8 uA more while CAL
+       is high (9.75 uA at tt). Decision error 0.22 LSB at tt and 0.25 LSB
+       at ss_hot; at ff_hot 0.39 LSB with tt's offset and 0.61 LSB with its
+       own (1.19 mV sigma, the same as the first cut's), which is open.

@@ -40,7 +40,7 @@ Xb ibias ibd ib vg0 bok vdd 0 khc_bias
 Rdl vdd ibd 10k
 Rinp inp 0 200
 Rinn inn 0 1
-Xs foot vg vs vs inp 0 0 vdd 0 khc_sense
+Xs foot vg vs inp 0 vdd 0 khc_sense
 Rft foot 0 1g
 Ios xo.x1 0 0
 Vcal cals 0 {vdd}

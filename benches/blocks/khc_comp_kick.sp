@@ -9,6 +9,11 @@
 * extremes of VG and VG0 in the 100 ns after the first CK rise, less their
 * values just before it (VG's source is flat from 3.5 us). A wrong decision
 * prints an error line.
+* AZ is low with EN high at t = 0, so the storage plates float in the
+* operating point. At ss_cold with VG0 = 0.45 V and the 75 kohm loads that
+* solution leaves VG 17 mV low at the release, still settling through
+* 1 Mohm, and the case decides wrong; khc_cal holds BAL high from reset,
+* and with AZ high from t = 0 the case decides right.
 * Corner: tt, 1.2 V, 27 C; for another corner set the .lib lines (mos_ss/mos_ff,
 * res_wcs/res_bcs, cap_wcs/cap_bcs), .temp and vdd as in signoff/corners.toml.
 .param vdd=1.2 vcm=0.265 dv=1m rg=1meg

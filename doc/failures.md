@@ -547,3 +547,24 @@ Figures name the deck and corner that showed them.
   arrives (khc_ota_trimstart.sp), and the same run gives word 87 both with
   IBIAS present and 10 us late. The OTA draws 0.3 uA more (197.7 uA at
   ff_hot, khc_ota_ac.sp).
+
+### khc_comp: 1 mV decisions reversed after a far stored level when cold
+- Failed: with VG stored 50 mV from VG0 after a 51 mV jump as AZ rose, and
+  moved 1 mV the other way after the release, the decision followed the
+  stored level instead (benches/blocks/khc_comp_tr.sp, cases 3 and 4,
+  4 wrong reads at ss_cold, at ff_cold_wcs and at tt with wcs passives at
+  -40 C; schematic).
+- Cause: the preamplifier's 150 kohm rhigh loads, larger at wcs and cold,
+  against about 1 pF on each output (the 0.5 pF output capacitors, the
+  storage capacitors and the pair's drains) gave a time constant of about
+  0.25 us, so the outputs were still 6-10 mV from their final value at the
+  end of the 1 us of AZ. They went on settling after the release, and the
+  stored plates moved by more than the gain times 1 mV.
+- Fix: loads of two 150 kohm in parallel, an 8 uA tail and a 40/1 um pair,
+  which keep the gain (4.9-9.0 over the corners), the output level and
+  the tail's headroom at half the time constant. A 99 mV jump is now
+  within 0.2 mV at the release (khc_comp_az.sp), every read of
+  khc_comp_tr.sp is right at the five corners, the four crossings and tt
+  at wcs and -40 C, and the review row comp_far_decisions reads 0 wrong
+  of 8 at ss_cold and ff_cold_wcs (compsettle, schematic). The block
+  draws 1.7-5.8 uA more while CAL is high.
