@@ -269,3 +269,8 @@ otherwise.
        is high (9.75 uA at tt). Decision error 0.22 LSB at tt and 0.25 LSB
        at ss_hot; at ff_hot 0.39 LSB with tt's offset and 0.61 LSB with its
        own (1.19 mV sigma, the same as the first cut's), which is open.
+       ff_hot budget: the offset there comes mostly from the StrongARM's
+       cross-coupled pairs and then its input pair (khc_comp_os.sp,
+       mos_ff_mismatch, VG0 0.127 V, one group at a time, schematic), and
+       two larger latches did not lower it, so the sum stays at 0.61 LSB
+       (0.64 LSB at VG0 0.127 V) and ff_hot remains open.

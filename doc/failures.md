@@ -568,3 +568,19 @@ Figures name the deck and corner that showed them.
   at wcs and -40 C, and the review row comp_far_decisions reads 0 wrong
   of 8 at ss_cold and ff_cold_wcs (compsettle, schematic). The block
   draws 1.7-5.8 uA more while CAL is high.
+
+### khc_comp: larger StrongARM devices left the ff_hot offset as it was
+- Failed: at ff_hot the decision error is 0.61 LSB against a goal of 0.5
+  (offset 1.19 mV sigma after the auto-zero). With the latch's input pair
+  at 8/1 um and its cross-coupled pairs at 2/0.5 um the offset was
+  1.57 mV sigma (seeds 1-10) against 1.27 mV for the present sizes, and
+  with the input pair alone at 16/0.5 um it was 1.32 mV (seeds 1-7 and
+  11-17) against 1.36 mV (khc_comp_os.sp, mos_ff_mismatch, VG0 0.127 V,
+  schematic).
+- Cause: not found. Runs with mismatch on one group at a time put most of
+  the offset in the cross-coupled pairs and then the input pair, with the
+  storage switches at 0.005 mV, but the offset did not follow those
+  devices' areas. The latch's input pair works at a large overdrive at
+  ff_hot (VB about 0.35 V, VDD 1.32 V), which was not simulated as a cause.
+- Fix: none yet. The netlist keeps the present sizes and ff_hot stays open
+  in doc/khc_comp.md.

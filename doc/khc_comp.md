@@ -134,10 +134,51 @@ Four sigma of the offset after the auto-zero plus its mean and the move is:
 | ss_hot | ss_hot's, 0.78 mV sigma, +0.07 mV mean | 0.25 LSB |
 | ff_hot | tt's | 0.39 LSB |
 | ff_hot | ff_hot's, 1.19 mV sigma, +0.004 mV mean | 0.61 LSB |
+| ff_hot | ff_hot's at VG0 = 0.127 V, 1.26 mV sigma, +0.004 mV mean | 0.64 LSB |
 
 The goal is half an LSB. It is met at tt and ss_hot. At ff_hot it is met
 only with tt's offset, as the budget has been kept so far, and with ff_hot's
-own offset the sum is 0.61 LSB, so ff_hot is open. The first cut gives the
+own offset the sum is 0.61 LSB, so ff_hot is open. With ff_hot's own VG0 of
+0.127 V in place of the deck's 0.35 V, the same run gives 1.26 mV sigma
+(+0.004 mV mean), and the sum is 0.64 LSB.
+
+The offset at ff_hot was split by running khc_comp_os.sp (mos_ff_mismatch,
+VG0 = 0.127 V, schematic) with mismatch on one group of devices at a time
+(the kit's mm_ok instance parameter set to 0 on the others):
+
+| mismatch on | seeds | sigma | mean |
+|---|---|---|---|
+| every device | 1-20 | 1.26 mV | +0.004 mV |
+| StrongARM input pair XM1, XM2 | 1-20 | 0.82 mV | -0.12 mV |
+| StrongARM cross-coupled pairs and resets (XM3-XM6, XR1-XR4, XMT) | 1-20 | 1.62 mV | -0.19 mV |
+| cross-coupled pairs XM3-XM6 alone | 1-5 | 1.38 mV | -0.83 mV |
+| resets XR1-XR4 alone | 1-5 | 0.19 mV | +0.27 mV |
+| storage switches XS1, XS2 | 1-10 | 0.005 mV | -0.010 mV |
+
+The storage switches' charge injection is negligible. The capacitors and
+resistors carry no mismatch in these runs (cap_bcs, res_bcs), and the
+preamplifier's own group was not run. Most of the offset comes from the
+StrongARM, its cross-coupled pairs first and its input pair second, divided
+by the preamplifier's gain of 5.5.
+
+Two changes of the StrongARM's sizes were tried at ff_hot (same deck,
+corner and VG0), and neither lowered the offset:
+
+| StrongARM sizes | seeds | sigma | mean |
+|---|---|---|---|
+| present: XM1, XM2 4/0.5 um, XM3-XM6 1/0.13 um | 1-10 | 1.27 mV | -0.07 mV |
+| XM1, XM2 8/1 um, XM3-XM6 2/0.5 um | 1-10 | 1.57 mV | +0.34 mV |
+| present, same seeds as the row below | 1-7, 11-17 | 1.36 mV | |
+| XM1, XM2 16/0.5 um, XM3-XM6 1/0.13 um | 1-7, 11-17 | 1.32 mV | +0.41 mV |
+
+The netlist keeps the present sizes. After two attempts the sum at ff_hot
+with its own offset is still above half an LSB, and the best figure is the
+present design's, 0.61 LSB (VG0 = 0.35 V) or 0.64 LSB (VG0 = 0.127 V). The
+offset did not follow the areas of the latch's devices, so a larger latch
+is not the fix. Note that the latch's input pair sees VB, set near 0.35 V,
+against VDD = 1.32 V at ff_hot, so it works at a large overdrive and a low
+gm/ID there; that may set how much of the cross-coupled pairs' mismatch
+reaches the input, but it was not simulated. The first cut gives the
 same offset there (1.17 mV sigma, khc_comp_os.sp at ff_hot, seeds 1-20).
 The budget was first drawn up with G = 24.9 mV per LSB at ff_hot. The
 decision deck gives the same G with either cut of the comparator at tt and
