@@ -773,7 +773,20 @@ SPINE_NETS = sorted({n for nets in ROW_NET_LIST for n in nets
                     | {"T%d" % k for k in range(7)})
 TRACK = 0.6
 SPINE_PITCH = 0.9
-SPINE_X = {n: -12.0 - SPINE_PITCH * i for i, n in enumerate(SPINE_NETS)}
+# Keep the lines that switch in calibration (logic, and the balance
+# transconductor's mirror, which moves when BAL falls) on the outer spines,
+# a gap away from the analog ones. In alphabetical order DA ran beside D5,
+# DB beside DH, ENIB beside G1 and ENI beside DM (22-60 fF each), and BAL's
+# release moved VG by -47 mV at zero residual (khc_comp_decision.sp on the
+# c extraction, tt), several trim LSBs.
+SWITCHING = ({"BAL", "BALB", "CAL", "CALB", "ENI", "ENIB", "HALF", "HALFB", "NA", "DA", "DB",
+              "AS", "CSA"} | {"T%d" % k for k in range(7)} | {"T%dB" % k for k in range(7)})
+SPINE_GAP = 4.0
+SPINE_NETS = ([n for n in SPINE_NETS if n not in SWITCHING]
+              + [n for n in SPINE_NETS if n in SWITCHING])
+N_QUIET = sum(n not in SWITCHING for n in SPINE_NETS)
+SPINE_X = {n: -12.0 - SPINE_PITCH * i - (SPINE_GAP if i >= N_QUIET else 0.0)
+           for i, n in enumerate(SPINE_NETS)}
 # Bring the supplies down TopMetal1 spines between the rows and the signal
 # spines, and reach under them with the rows' Metal5 straps. On 0.4 um
 # Metal5 spines the OTA's VSS sat 8 mV above its pin (ratio.sp, ff_cold, rc),
@@ -786,8 +799,17 @@ y_cursor = 0.0
 # give the trim grid's rows one pitch, so that the grid stays symmetric
 GRID_TRACKS = max(len(nets) for nets in ROW_NET_LIST[:GRID_ROWS])
 for row, ((kind, names), nets) in enumerate(zip(OTA_ROWS, ROW_NET_LIST)):
-    # channel: one track per net, then the devices above it
-    track_y = {n: y_cursor + 0.3 + TRACK * i for i, n in enumerate(nets)}
+    # channel: one track per net, then the devices above it. The switching
+    # nets take the last tracks, behind the row's supply track drawn the
+    # whole length as a shield: BAL's track beside X2 and Y2 over the
+    # channel coupled 6 fF into each, which alone moves VG by tens of mV
+    # when BAL falls.
+    supply = "VSS" if kind == "n" else "VDD"
+    shield = (kind in "np" and supply in nets and any(n in SWITCHING for n in nets)
+              and any(n not in SWITCHING and n != supply for n in nets))
+    order = ([n for n in nets if n not in SWITCHING and not (shield and n == supply)]
+             + ([supply] if shield else []) + [n for n in nets if n in SWITCHING])
+    track_y = {n: y_cursor + 0.3 + TRACK * i for i, n in enumerate(order)}
     base = y_cursor + TRACK * (GRID_TRACKS if row < GRID_ROWS else len(nets)) + 1.6
     below = 2.0 if kind == "c" else 0.2
     base += below
@@ -830,6 +852,10 @@ for row, ((kind, names), nets) in enumerate(zip(OTA_ROWS, ROW_NET_LIST)):
             rect("v4", lo - 0.095, yt - 0.095, lo + 0.095, yt + 0.095)
             a, b = SPINE_SPAN.get(net, (yt, yt))
             SPINE_SPAN[net] = (min(a, yt), max(b, yt))
+        if shield and net == supply:
+            lo = min([lo, ROW_X0 - 1.0] + [SPINE_X[n] - 0.6 for n in nets
+                                           if n in SWITCHING and n in SPINE_X])
+            hi = max(hi, x)
         rect("m4", lo - 0.25, yt - 0.15, hi + 0.25, yt + 0.15)
 
     # Strap the row's supply (in the pair's row, the common source) with
