@@ -778,11 +778,14 @@ SPINE_PITCH = 0.9
 # a gap away from the analog ones. In alphabetical order DA ran beside D5,
 # DB beside DH, ENIB beside G1 and ENI beside DM (22-60 fF each), and BAL's
 # release moved VG by -47 mV at zero residual (khc_comp_decision.sp on the
-# c extraction, tt), several trim LSBs.
+# c extraction, tt), several trim LSBs. The supply spines stand between the
+# groups: Y2's spine, last of the quiet ones, ran beside BAL's across the
+# whole block (2.6 fF) and alone moved VG by -26 mV.
 SWITCHING = ({"BAL", "BALB", "CAL", "CALB", "ENI", "ENIB", "HALF", "HALFB", "NA", "DA", "DB",
               "AS", "CSA"} | {"T%d" % k for k in range(7)} | {"T%dB" % k for k in range(7)})
 SPINE_GAP = 4.0
-SPINE_NETS = ([n for n in SPINE_NETS if n not in SWITCHING]
+SHIELDS = ["VDD", "VSS"]
+SPINE_NETS = ([n for n in SPINE_NETS if n not in SWITCHING and n not in SHIELDS] + SHIELDS
               + [n for n in SPINE_NETS if n in SWITCHING])
 N_QUIET = sum(n not in SWITCHING for n in SPINE_NETS)
 SPINE_X = {n: -12.0 - SPINE_PITCH * i - (SPINE_GAP if i >= N_QUIET else 0.0)
