@@ -32,6 +32,10 @@ Xdut vdd vss vbr coila coilb ibias
 + cmp bias_ok khc_loopbreak
 Vsg d_sign 0 0
 .options method=gear reltol=1e-4
+* 100 pA and 1 fC of tolerance: with the drawn core's extraction, runs at
+* ss_cold and ff_cold stopped where the clamp diodes' 150 um squares turn
+* on (timestep too small, or every fallback of an operating point failed)
+.options abstol=1e-10 chgtol=1e-15
 .include $ROOT/benches/trim_search.inc
 .control
 set wr_singlescale

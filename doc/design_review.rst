@@ -83,8 +83,8 @@ is off without moving a row.
      - ``signoff/khc_core.toml``, row ``r6_ratio_ff_cold``: the ratio N
        at full scale, ff_cold, on the drawn core's rc extraction, within
        +-0.4 %: -0.066 % (ratio, ff_cold, extracted). Met. The benches of
-       the whole regulator still simulate the core's schematic (in
-       ``signoff/pending``).
+       the whole regulator simulate the core's capacitance extraction
+       (its parallel fingers merged by ``scripts/merge_parallel.py``).
    * - R7
      - Reset at full scale opens the coil path: 20 mA into an open node
        of about 30 pF, some 11 V on 1.5 V devices; VDD loss does the same.
@@ -107,7 +107,7 @@ is off without moving a row.
        ``review/r8_bias_late.sp`` (rows ``r8_bias_late_word``,
        ``r8_bias_late_trimsat``), ``review/r8_vbr_step.sp`` (row
        ``r8_vbr_step_peak``), ``settle`` (row ``r8_reversal_peak``):
-       CAL-exit peak 20.7 uA at tt; late IBIAS gives the same trim correction (0 LSB apart) with TRIMSAT low; VBR-step peak 23.8 mA at tt and 24.1 mA at ff_cold; reversal peak 22.9 and 23.4 mA (schematic). Met. The limiter's own offset leaves full scale at 19.10 mA in one mismatch sample (``fullscale_pos``, in ``signoff/pending``).
+       CAL-exit peak 20.7 uA at tt; late IBIAS gives the same trim correction (0 LSB apart) with TRIMSAT low; VBR-step peak 23.8 mA at tt and 24.1 mA at ff_cold; reversal peak 22.9 and 23.4 mA (schematic). Met. The limiter's own offset left full scale at 19.10 mA in one mismatch sample of the schematic netlist (whole CI run of commit f054635); on the extracted core all 50 fullscale runs lie within 19.91-20.23 mA (fullscale, extracted), so the row is met, but the trip's margin against its offset stays thin.
    * - R9
      - CI time: 50 fullscale runs, 30 calibration transients with the
        logic, the sweep, the model, the flow and the core's checks.
@@ -242,9 +242,10 @@ otherwise.
      - While the benches simulate the core's schematic, the gate line's
        0.2 pF and the 3 mohm drain bus were simulated nowhere.
      - low
-     - The gate line's load is back in khc_analog; the drain bus, outside
-       the sense loop, has no node in the schematic and costs 60 uV of
-       headroom (stated there).
+     - The regulator's benches now simulate the drawn core's extraction,
+       which carries the gate line, so its estimated 0.2 pF left
+       khc_analog; the drain bus, outside the sense loop, has no node in
+       the schematic and costs 60 uV of headroom (stated there).
    * - C3
      - khc_comp: the preamplifier's loads halved to 75 kohm (two 150 kohm
        rhigh in parallel), its tail doubled to 8 uA and its pair widened to
@@ -274,3 +275,17 @@ otherwise.
        mos_ff_mismatch, VG0 0.127 V, one group at a time, schematic), and
        two larger latches did not lower it, so the sum stays at 0.61 LSB
        (0.64 LSB at VG0 0.127 V) and ff_hot remains open.
+   * - L1
+     - khc_core drawn and simulated from its capacitance extraction in the
+       regulator's benches
+     - The wiring coupled the calibration's switching lines into the
+       OTA's first stage: at BAL's release VG moved by -47 mV at zero
+       residual (khc_comp_decision.sp, tt, extracted) against +0.23 mV on
+       the schematic, and zero_after_trim missed in 24 of 30 calib runs
+       (19.7-241 uA, extracted).
+     - high
+     - The switching lines on the outer spines behind the VDD and VSS
+       spines, and behind each row's supply track in the channels
+       (``layout/khc_core.py``). VG's move at zero residual +3.0 mV (0.24
+       LSB); calib at tt, 6 seeds: 6.0-58.8 uA (extracted). The other
+       corners run in CI.

@@ -53,46 +53,48 @@ specification; the project's own rows for its design review are in
 
 Figures at the typical corner (tt: 1.2 V, 27 C, VBR 120 mV unless the row
 sets it), nominal devices, each from `signoff sim signoff/khucoilbias.toml
-BENCH --corner tt --samples 0` on the schematic netlist with estimated wire
-loads (the drawn core is judged on its own extraction in
-`signoff/khc_core.toml`; the whole regulator still simulates the core's
-schematic, see `signoff/pending`). The other corners and the mismatch
-samples run in CI (`signoff run`); what they miss is listed in
-`signoff/pending`.
+BENCH --corner tt --samples 0`: the drawn core from its capacitance
+extraction (`make core-netlist`: Magic's extraction through `signoff
+extract`, with each group of parallel fingers merged into one device by
+`scripts/merge_parallel.py`, which `signoff` checks against the schematic
+and Magic's capacitance), the other blocks from their schematics with
+estimated wire loads. The other corners and the mismatch samples run in CI
+(`signoff run`); what they miss is listed in `signoff/pending`.
 
 | row (limit) | figure | bench |
 |---|---|---|
 | coil current at code +255 / -255, VBR 100 mV (>= 19.5 mA) | 20.10 / 20.10 mA, VG 0.639 V | fullscale |
-| coil-current noise 1 Hz-30 kHz at code 255 (<= 39 uA rms) | 12.2 uA rms (.noise estimate) | noise |
-| coil current at code 0 after trim, with code 4 (<= 78 uA) | 7.0 uA (code 0: 6.1 uA; code 4: 320.8 uA) | calib |
+| coil-current noise 1 Hz-30 kHz at code 255 (<= 39 uA rms) | 12.3 uA rms (.noise estimate) | noise |
+| coil current at code 0 after trim, with code 4 (<= 78 uA) | 5.7 uA (code 0: 4.8 uA; code 4: 319.4 uA) | calib |
 | calibration done (<= 40 cycles) | 34 cycles | calib |
-| offset before trim (reported) | +5.2 uV | calib |
-| loop phase margin at code 1 / 255 (>= 55 deg) | 90.1 / 75.1 deg | loop |
-| coil-current change at code 255, VBR 100 -> 140 mV (< 39 uA) | 0.14 uA | linereg |
-| settling from code -255 to +255 (78 uA in 80 us) | 15.9 us; peak 22.9 mA in the winding | settle |
+| offset before trim (reported) | +3.8 uV | calib |
+| loop phase margin at code 1 / 255 (>= 55 deg) | 90.1 / 75.0 deg | loop |
+| coil-current change at code 255, VBR 100 -> 140 mV (< 39 uA) | 0.13 uA | linereg |
+| settling from code -255 to +255 (78 uA in 80 us) | 26.7 us; peak 23.7 mA in the winding | settle |
 | current from the 1.2 V supply at code 255 (<= 650 uA) | 317.4 uA | power |
-| worst DNL, steps of codes 1-255 (<= 0.5 LSB); gain error (<= 2 %) | 0.001 LSB (every code, one DC sweep; 6.1 uA at code 0); 0.49 %; the other corners are open (`signoff/pending`) | sweep |
+| worst DNL, steps of codes 1-255 (<= 0.5 LSB); gain error (<= 2 %) | 0.001 LSB (every code, one DC sweep; 4.8 uA at code 0); 0.48 % | sweep |
 
-With mismatch (6 seeds at each corner, schematic) the code-0 residual after
-the calibration by the logic stayed within 0.38-22.2 uA in all 30 runs of
-the last whole CI run, worst at ff_hot sample 2, in 34 cycles each (calib).
-In the whole CI run before it, one of the 30 (ss_cold, sample 3) ended at a
-saturated word because d_cosim had dropped a change of a trim line; the
-project's own shim to d_cosim mends that (`doc/failures.md`). In the last
-whole CI run full scale fell to 19.10 mA at ss_cold and 19.14 mA at
-ff_cold, both in mismatch sample 9, where the current limiter trips early
-(fullscale, schematic); those rows are listed in `signoff/pending` with
-what was tried.
+Over the five corners and the mismatch samples, in `signoff run
+signoff/khucoilbias.toml` on this version (extracted core): the code-0
+residual after the calibration by the logic stayed within 5.2-58.8 uA in
+all 30 calib runs (worst tt sample 4), in 34 cycles each; full scale lay
+within 19.91-20.23 mA in all 50 fullscale runs (`signoff sim`, the same
+netlist); the worst DNL was 0.046 LSB (ff_hot), 0.0004-0.0014 LSB at the
+other corners; the loop's phase margins were 90.0-94.1 deg at code 1 and
+75.0-86.6 deg at code 255. The full-scale runs on the schematic netlist,
+whose mismatch draws differ, fell to 19.10 mA at ss_cold and 19.14 mA at
+ff_cold (sample 9 each) in the whole CI run of commit f054635, where the
+current limiter trips early; its margin against its own offset stays thin
+(`doc/failures.md`).
 
 The drawn core (`layout/khc_core.py`, 0.29 mm2 by the LVS check of `signoff run signoff/khc_core.toml`, `doc/img/khc_core_layout.png`)
 passes the kit's DRC and LVS in `signoff run signoff/khc_core.toml`; on its rc
 extraction it regulates full scale at 199.87 times the replica's current at
-ff_cold, -0.066 % from N = 200 (benches/core/ratio.sp, extracted). With the
-capacitance-only extraction of its earlier drawing (0.26 mm2, before the
-trim array grew) in the whole regulator, the loop, fullscale and noise
-benches at tt gave 90.07 / 75.01 deg, 20.096 mA and 12.25 uA rms
-(extracted), within 0.05 % of the schematic's figures; the present drawing
-has not been run so.
+ff_cold, -0.066 % from N = 200 (benches/core/ratio.sp, extracted). Its
+capacitance extraction is what the regulator's benches simulate. The first
+extraction of this drawing misled the calibration (the wiring coupled the
+calibration's switching lines into the OTA's first stage); the lines were
+moved and shielded (`doc/failures.md`, review row L1).
 
 The design review's runs (`signoff/khc_review.toml`, `doc/design_review.rst`)
 at tt: reset and VDD loss at full scale keep COILA, COILB and FOOT within

@@ -598,3 +598,42 @@ Figures name the deck and corner that showed them.
   ff_hot (VB about 0.35 V, VDD 1.32 V), which was not simulated as a cause.
 - Fix: none yet. The netlist keeps the present sizes and ff_hot stays open
   in doc/khc_comp.md.
+
+### Calibration misled by the drawn core's wiring
+- Failed: with the drawn core's capacitance extraction in the regulator's
+  benches, zero_after_trim missed in 24 of 30 calib runs, 19.7-241 uA
+  (signoff run, the c extraction with its fingers merged); Magic's own
+  unmerged extraction missed in 6 of 6 at tt (140-197 uA), and the same
+  samples on the schematic gave 2.2-16.1 uA. Every miss had a trim word
+  short of the offset (-325 uV gave word 2 against 9).
+- Cause: the BAL release coupled into the OTA's first stage through the
+  wiring. khc_comp_decision.sp with the extracted core moved VG by -47 mV
+  at zero residual 2 us after the release (tt), against +0.23 mV on the
+  schematic, about 3.7 trim LSB. Removing capacitors from the netlist one
+  group at a time found them: the spines were in alphabetical order, so
+  the balance transconductor's DA and DB ran beside the trim sources' D5
+  and DH, ENIB beside G1 and ENI beside DM, and after they were moved the
+  Y2 spine, last of the analog ones, still ran beside BAL's for the whole
+  height of the block (2.6 fF, -26 mV on its own).
+- Fix: the lines that switch in calibration take the outer spines, 4 um
+  away, with the VDD and VSS spines between the two groups, and in each
+  row's channel they lie behind the row's supply track drawn the whole
+  length. VG's move at zero residual is +3.0 mV (0.24 LSB), and the six
+  calib runs at tt on the extraction gave 6.0-58.8 uA (calib, tt, 6
+  seeds, extracted). khc_core still passes DRC, LVS and its R6 row
+  (-0.066 %).
+
+### Runs that stopped on the drawn core's extraction
+- Failed: with the extraction in the benches, the loop run at ff_cold, two
+  fullscale runs at ss_cold and the settle runs at ss_cold, ff_cold and
+  ff_hot gave no value (signoff run): every fallback of an operating point
+  failed, or the transient stopped with "timestep too small", both naming
+  the dparea part of a 150 x 150 um clamp diode. With the schematic core
+  the same runs had finished.
+- Cause: not analysed further; the clamps conduct in the reversal and the
+  operating points of the trim search start from zero.
+- Fix: a current tolerance of 100 pA in the three decks (abstol=1e-10,
+  with chgtol=1e-15 in loop and fullscale). With the charge tolerance in
+  settle too, the run at ss_hot stopped instead, so settle keeps abstol
+  alone. Every run of the three benches then finished (signoff sim, every
+  corner and the 50 fullscale samples, extracted).
