@@ -128,6 +128,11 @@ The drawn core, its GDS in `build/layout/` and its picture
 
     make layout layout-picture
 
+The netlist of the drawn core that the regulator's benches simulate
+(`build/core/khc_core.spice`, CI builds it):
+
+    make core-netlist
+
 The project's own tests:
 
     make test
