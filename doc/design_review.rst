@@ -115,9 +115,12 @@ is off without moving a row.
      - CAL exits near VG0; the calibration transient stops once the
        code-0 current is shown; each configuration's time is printed.
      - The whole ``.ci/run``, with each configuration's time and its five
-       slowest runs: longer than 20 minutes (the code sweeps at the
-       corners other than tt take more than 35 minutes each; in
-       ``signoff/pending`` as ``ci_time``). Open.
+       slowest runs: 28 minutes 52 seconds on 8 cores on a clean clone of
+       commit 9713311 (khucoilbias 1188 s, khc_review 423 s, khc_core 84
+       s), with the code sweep at 1.5-2 minutes a corner and the drawn
+       core's extraction in the regulator's benches. Met against the
+       specification's 30 minutes; the model, the logic bench and the flow
+       are still to come.
    * - R10
      - Capacitance-only extraction merges every piece of a net, so a VS
        tap moved to the bus end changes neither LVS nor any figure.
@@ -141,7 +144,10 @@ is off without moving a row.
        bench and the flow are in leaves no room for them.
      - medium
      - CI time is cut last in the core work, to at most 20 minutes.
-     - ``.ci/run``'s printed times: see R9.
+     - ``.ci/run``'s printed times: 28 minutes 52 seconds (see R9), above
+       the 20 minutes that leave room for the model, the logic bench and
+       the flow (in ``signoff/pending`` as ``ci_time``). Open; the 30 calib
+       transients on the extraction take 4784 s of it.
    * - R13
      - A model whose ratio N is typed in, or fitted to the run it is
        compared with, agrees by construction.

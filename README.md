@@ -147,10 +147,10 @@ CI (`.ci/run`) builds the logic models and the drawn core, runs `signoff run`
 on each configuration in `signoff/`, runs `make test`, and prints
 `signoff/pending`, the time each configuration took and, for each, its five
 slowest runs and the time of each bench. The last whole run, on a clean
-clone of this version with an empty HOME, took about 74 minutes on 8 cores:
-khc_core 67 s (SIGNOFF PASS), khc_review 511 s (SIGNOFF PASS; slowest runs
-r8bias 471 s and r7 at tt 364 s) and khucoilbias 3359 s (SIGNOFF OPEN, every
-miss listed in `signoff/pending`). In khucoilbias the code sweeps at the
-four corners other than tt each stopped at their 40-minute limit, the one
-at tt took 437 s, the 30 calib runs 3598 s in all and the 50 fullscale runs
-1367 s.
+clone of commit 9713311 with an empty HOME, took 28 minutes 52 seconds on 8
+cores and exited 0: khc_core 84 s (SIGNOFF PASS), khc_review 423 s (SIGNOFF
+PASS, 16 of 16 rows; slowest runs r8bias 369 s and r7 at ss_cold 274 s) and
+khucoilbias 1188 s (SIGNOFF OPEN, 12 of its 21 rows met, the other 9 those
+of the model, the logic bench and the flow, listed in `signoff/pending`).
+In khucoilbias the 30 calib runs took 4784 s in all, the 50 fullscale runs
+1643 s and the five code sweeps 509 s.
