@@ -19,9 +19,10 @@ settle -- reversal from code -255 to +255 into the coil model
 .include $ROOT/benches/dut.inc
 Vsg d_sign 0 pwl(0 {vdd} 10u {vdd} 10.001u 0)
 .options method=gear reltol=1e-4
-* 100 pA of current tolerance: with the drawn core's extraction, runs at
-* ss_cold and ff_cold stopped where the clamp diodes' 150 um squares turn
-* on (timestep too small, or every fallback of an operating point failed)
+* 100 pA of current tolerance: with the drawn core's extraction the runs at
+* ss_cold, ff_cold and ff_hot stopped with "timestep too small" at a clamp
+* diode's 150 um square in the reversal; with chgtol=1e-15 as well (loop,
+* fullscale) the run at ss_hot stopped instead
 .options abstol=1e-10
 .include $ROOT/benches/trim_search.inc
 .control

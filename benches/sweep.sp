@@ -18,7 +18,8 @@ Vsg d_sign 0 0
 * into VR, and the loop's 86 dB turn that into a pass gate far off the
 * rails (every step that turned a bit on fell back on gmin stepping from
 * zero, 40 minutes a corner). So between whole codes bench-side helpers
-* hold the DAC's switch gates GRk and GKk with 10 mS each: the CODE pins
+* hold the DAC's switch gates GRk and GKk with 10 mS each (a driver's
+* few hundred uA then moves a held gate by tens of mV): the CODE pins
 * change while the helpers hold the old state, then the gates walk to the
 * new state make-before-break (the switch that turns on moves first), and
 * the helpers let go. hlp() is exactly 0 at whole codes, so the points

@@ -252,6 +252,8 @@ otherwise.
        which carries the gate line, so its estimated 0.2 pF left
        khc_analog; the drain bus, outside the sense loop, has no node in
        the schematic and costs 60 uV of headroom (stated there).
+       Open: ``signoff/khc_review.toml`` still simulates the core's
+       schematic, so its runs now have no gate-line load at all.
    * - C3
      - khc_comp: the preamplifier's loads halved to 75 kohm (two 150 kohm
        rhigh in parallel), its tail doubled to 8 uA and its pair widened to

@@ -12,9 +12,14 @@ w, ng, ad, as, pd and ps (a finger turned round gives its as to the drain).
 Every other line (capacitors, resistors, the subcircuit lines) is copied as it
 is, so the capacitance of each net stays Magic's.
 
-Mismatch: the kit's threshold mismatch scales as 1/sqrt(w*l) of the device
-that the model sees, so one merged device draws the sigma of its fingers'
-mean, as the fingers drawn apart would on average.
+Mismatch: the kit's threshold and mobility draws scale as 1/sqrt(w*l) of
+the device that the model sees, so one merged device draws the sigma of
+its fingers' mean, as the fingers drawn apart would. Its width and length
+draws (4 and 2 nm for the thin-oxide devices) are absolute and taken once
+for the merged device, so their share is understated by sqrt(fingers): for
+a 0.6/36 um trim unit that share is about 0.7 % of its current against
+about 1.4 % from the threshold. The schematic's ng devices take a single
+draw in the same way.
 
 Fails (exit 1) on a device line it cannot read, a continuation line, or a file
 with no subcircuit; it never drops a line silently.

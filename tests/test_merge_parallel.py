@@ -23,6 +23,14 @@ def devices(text):
     return out
 
 
+def merged_one(*device_lines):
+    """Merge the device lines in a cell; they must become one device."""
+    text, n_in, n_out = merge_parallel.merge([HEAD, *device_lines, TAIL])
+    assert (n_in, n_out) == (len(device_lines), 1)
+    (nets, params), = devices(text).values()
+    return nets, params
+
+
 def test_two_fingers_become_one_with_summed_sizes():
     lines = [HEAD,
              "X1 A G B VSS sg13_lv_nmos ad=1p pd=4u as=2p ps=6u w=2u l=0.5u pre_layout=0\n",
@@ -42,13 +50,8 @@ def test_two_fingers_become_one_with_summed_sizes():
 
 
 def test_finger_turned_round_gives_its_source_area_to_the_drain():
-    lines = [HEAD,
-             "X1 A G B VSS sg13_lv_nmos ad=1p pd=4u as=5p ps=9u w=2u l=0.5u\n",
-             "X2 B G A VSS sg13_lv_nmos ad=1p pd=4u as=5p ps=9u w=2u l=0.5u\n",
-             TAIL]
-    text, _, n_out = merge_parallel.merge(lines)
-    assert n_out == 1
-    (nets, p), = devices(text).values()
+    _, p = merged_one("X1 A G B VSS sg13_lv_nmos ad=1p pd=4u as=5p ps=9u w=2u l=0.5u\n",
+                      "X2 B G A VSS sg13_lv_nmos ad=1p pd=4u as=5p ps=9u w=2u l=0.5u\n")
     # X1's drain A: 1p from X1 and X2's source area 5p
     assert float(p["ad"]) == pytest.approx(6e-12)
     assert float(p["as"]) == pytest.approx(6e-12)
@@ -70,13 +73,8 @@ def test_different_length_gate_or_finger_width_stay_apart():
 
 def test_finger_width_counts_ng():
     # one 2-finger device of 4 um and a 2 um finger: same finger width
-    lines = [HEAD,
-             "X1 A G B VSS sg13_lv_nmos w=4u l=0.5u ng=2\n",
-             "X2 A G B VSS sg13_lv_nmos w=2u l=0.5u\n",
-             TAIL]
-    text, _, n_out = merge_parallel.merge(lines)
-    assert n_out == 1
-    (_, p), = devices(text).values()
+    _, p = merged_one("X1 A G B VSS sg13_lv_nmos w=4u l=0.5u ng=2\n",
+                      "X2 A G B VSS sg13_lv_nmos w=2u l=0.5u\n")
     assert p["ng"] == "3" and float(p["w"]) == pytest.approx(6e-6)
 
 

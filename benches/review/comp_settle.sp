@@ -30,21 +30,25 @@ Voff goff 0 pwl(0 0 2u 0 3.5u 0 3.501u 1m 6u 1m 6.001u 50m 7.5u 50m
 Rg gs inp 10k
 Cg inp 0 3.5p
 
-* logic lines through 1 kohm, 1 ns edges
+* logic lines through kit buffers, as khc_analog drives them
 Ven ens 0 pwl(0 0 1u 0 1.001u {vdd})
-Ren ens en 1k
+Ren ens eni 1k
+Xbe en eni vdd 0 sg13g2_buf_1
 Vaz azs 0 pwl(0 0 2u 0 2.001u {vdd} 3u {vdd} 3.001u 0 6u 0 6.001u {vdd} 7u
 + {vdd} 7.001u 0 10u 0 10.001u {vdd} 11u {vdd} 11.001u 0 14u 0 14.001u {vdd}
 + 15u {vdd} 15.001u 0 18u 0 18.001u {vdd} 19u {vdd} 19.001u 0 22u 0
 + 22.001u {vdd})
-Raz azs az 1k
+Raz azs azi 1k
+Xba az azi vdd 0 sg13g2_buf_1
 Vck cks 0 pwl(0 0 5u 0 5.001u {vdd} 6u {vdd} 6.001u 0 9u 0 9.001u {vdd} 10u
 + {vdd} 10.001u 0 13u 0 13.001u {vdd} 14u {vdd} 14.001u 0 17u 0 17.001u {vdd}
 + 18u {vdd} 18.001u 0 21u 0 21.001u {vdd} 22u {vdd} 22.001u 0)
-Rck cks ck 1k
+Rck cks cki 1k
+Xbc ck cki vdd 0 sg13g2_buf_1
 
 Xc inp vg0 ck az en out vdd 0 khc_comp
-Cout out 0 5f
+* the buffer that carries CMP to the logic in khc_analog
+Xco cmpo out vdd 0 sg13g2_buf_1
 
 * Gear, as the latch regenerates in ns after long quiet spans
 .options method=gear reltol=1e-4
@@ -53,10 +57,17 @@ set num_threads=1
 save v(vdd) v(out) v(vg0)
 tran 1n 23u 0 2n
 let vh = v(vdd)[0]/2
+* a run that stops early would leave the last reads to stand for the rest
+let tend = time[length(time) - 1]
+if tend < 22.9u
+  echo "Error: transient ended at $&tend s"
+end
 compose expv values 1 0 1 0 1
 let k = 1
 let wrong = 0
 while k < 5
+  unlet os
+  unlet oh
   let ts = 5.5u + 4u*k
   let th = 6.9u + 4u*k
   meas tran os find v(out) at=$&ts

@@ -74,12 +74,12 @@ estimated wire loads. The other corners and the mismatch samples run in CI
 | current from the 1.2 V supply at code 255 (<= 650 uA) | 317.4 uA | power |
 | worst DNL, steps of codes 1-255 (<= 0.5 LSB); gain error (<= 2 %) | 0.001 LSB (every code, one DC sweep; 4.8 uA at code 0); 0.48 % | sweep |
 
-Over the five corners and the mismatch samples, in `signoff run
-signoff/khucoilbias.toml` on this version (extracted core): the code-0
-residual after the calibration by the logic stayed within 5.2-58.8 uA in
-all 30 calib runs (worst tt sample 4), in 34 cycles each; full scale lay
-within 19.91-20.23 mA in all 50 fullscale runs (`signoff sim`, the same
-netlist); the worst DNL was 0.046 LSB (ff_hot), 0.0004-0.0014 LSB at the
+Over the five corners and the mismatch samples, in the whole CI run of
+commit 9713311 (`signoff run signoff/khucoilbias.toml`; khc_core from its
+extraction, the other blocks from their schematics): the code-0 residual
+after the calibration by the logic stayed within 5.2-58.8 uA in all 30
+calib runs (worst tt sample 4), in 34 cycles each; full scale lay within
+19.91-20.23 mA in all 50 fullscale runs; the worst DNL was 0.046 LSB (ff_hot), 0.0004-0.0014 LSB at the
 other corners; the loop's phase margins were 90.0-94.1 deg at code 1 and
 75.0-86.6 deg at code 255. The full-scale runs on the schematic netlist,
 whose mismatch draws differ, fell to 19.10 mA at ss_cold and 19.14 mA at
@@ -96,8 +96,8 @@ extraction of this drawing misled the calibration (the wiring coupled the
 calibration's switching lines into the OTA's first stage); the lines were
 moved and shielded (`doc/failures.md`, review row L1).
 
-The design review's runs (`signoff/khc_review.toml`, `doc/design_review.rst`)
-at tt: reset and VDD loss at full scale keep COILA, COILB and FOOT within
+The design review's runs (`signoff/khc_review.toml`, `doc/design_review.rst`;
+the whole CI run of commit 9713311, every block from its schematic) at tt: reset and VDD loss at full scale keep COILA, COILB and FOOT within
 -0.11 ... +1.06 V (r7); after the CAL exit at code 0 the coil current peaks
 at 20.7 uA (r7) and rings by 0.03 uA peak-to-peak 5 us after DONE (calib);
 IBIAS arriving 10 us after RST_N gives the same trim correction (r8bias);
