@@ -783,6 +783,7 @@ SPINE_PITCH = 0.9
 # whole block (2.6 fF) and alone moved VG by -26 mV.
 SWITCHING = ({"BAL", "BALB", "CAL", "CALB", "ENI", "ENIB", "HALF", "HALFB", "NA", "DA", "DB",
               "AS", "CSA"} | {"T%d" % k for k in range(7)} | {"T%dB" % k for k in range(7)})
+# 4 um was chosen, not swept: with the shields, BAL to Y2 is 0.09 fF
 SPINE_GAP = 4.0
 SHIELDS = ["VDD", "VSS"]
 SPINE_NETS = ([n for n in SPINE_NETS if n not in SWITCHING and n not in SHIELDS] + SHIELDS
