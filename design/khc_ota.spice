@@ -167,41 +167,25 @@ XML OUT IB VDD VDD sg13_lv_pmos w=85u l=1u ng=17
 * when the limiter lets go and the pair chatters (tried on a variant in the
 * R8 work, khc_ota_ilim.sp's two runs, not kept); into CB it stays on Cc.
 * Idle current 5.9 uA (tt, khc_ota_ac.sp against the cut before it).
-* VRL replica: 28 fingers of M3's kind (4.65/0.6 um, gate VDD) in series
-* from KGND = 56 x R3, so that 2 uA gives 1.11 x VR(FS)
-XRL1 VRL  VDD  RL1 VSS sg13_lv_nmos w=4.65u l=0.6u
-XRL2 RL1  VDD  RL2 VSS sg13_lv_nmos w=4.65u l=0.6u
-XRL3 RL2  VDD  RL3 VSS sg13_lv_nmos w=4.65u l=0.6u
-XRL4 RL3  VDD  RL4 VSS sg13_lv_nmos w=4.65u l=0.6u
-XRL5 RL4  VDD  RL5 VSS sg13_lv_nmos w=4.65u l=0.6u
-XRL6 RL5  VDD  RL6 VSS sg13_lv_nmos w=4.65u l=0.6u
-XRL7 RL6  VDD  RL7 VSS sg13_lv_nmos w=4.65u l=0.6u
-XRL8 RL7  VDD  RL8 VSS sg13_lv_nmos w=4.65u l=0.6u
-XRL9 RL8  VDD  RL9 VSS sg13_lv_nmos w=4.65u l=0.6u
-XRL10 RL9  VDD RL10 VSS sg13_lv_nmos w=4.65u l=0.6u
-XRL11 RL10 VDD RL11 VSS sg13_lv_nmos w=4.65u l=0.6u
-XRL12 RL11 VDD RL12 VSS sg13_lv_nmos w=4.65u l=0.6u
-XRL13 RL12 VDD RL13 VSS sg13_lv_nmos w=4.65u l=0.6u
-XRL14 RL13 VDD RL14 VSS sg13_lv_nmos w=4.65u l=0.6u
-XRL15 RL14 VDD RL15 VSS sg13_lv_nmos w=4.65u l=0.6u
-XRL16 RL15 VDD RL16 VSS sg13_lv_nmos w=4.65u l=0.6u
-XRL17 RL16 VDD RL17 VSS sg13_lv_nmos w=4.65u l=0.6u
-XRL18 RL17 VDD RL18 VSS sg13_lv_nmos w=4.65u l=0.6u
-XRL19 RL18 VDD RL19 VSS sg13_lv_nmos w=4.65u l=0.6u
-XRL20 RL19 VDD RL20 VSS sg13_lv_nmos w=4.65u l=0.6u
-XRL21 RL20 VDD RL21 VSS sg13_lv_nmos w=4.65u l=0.6u
-XRL22 RL21 VDD RL22 VSS sg13_lv_nmos w=4.65u l=0.6u
-XRL23 RL22 VDD RL23 VSS sg13_lv_nmos w=4.65u l=0.6u
-XRL24 RL23 VDD RL24 VSS sg13_lv_nmos w=4.65u l=0.6u
-XRL25 RL24 VDD RL25 VSS sg13_lv_nmos w=4.65u l=0.6u
-XRL26 RL25 VDD RL26 VSS sg13_lv_nmos w=4.65u l=0.6u
-XRL27 RL26 VDD RL27 VSS sg13_lv_nmos w=4.65u l=0.6u
-XRL28 RL27 VDD KGND VSS sg13_lv_nmos w=4.65u l=0.6u
-* its 2 uA: five 5/1 um PMOS in series, i.e. XMB0's own finger stacked 5
-* times (a 0.84/1 um device drifted +-5 % over tt/ss_hot/ff_cold by its
-* narrow width; the stack stays within 0.9 %). The limiter's sources take
-* VBP through rhigh + cmim to VDD: OUT's swing kicks VBP through XML's gate
-* by 20-40 mV, which moved VRL and released the limiter early.
+* VRL replica: 7 fingers of M3's kind (4.65/0.6 um, gate VDD) in series
+* from KGND = 14 x R3, so that 8 uA gives 1.12 x VR(FS). Few fingers at a
+* larger current, because each finger's gate current (about 14 nA at
+* ff_hot, 1.32 V, 105 C) adds to the stack's: 28 fingers at 2 uA ran 10 %
+* above M3's resistance there (VRL/VR(FS) 1.22, settle ff_hot), 7 fingers
+* at 8 uA leave about 0.6 %
+XRL1 VRL VDD RL1  VSS sg13_lv_nmos w=4.65u l=0.6u
+XRL2 RL1 VDD RL2  VSS sg13_lv_nmos w=4.65u l=0.6u
+XRL3 RL2 VDD RL3  VSS sg13_lv_nmos w=4.65u l=0.6u
+XRL4 RL3 VDD RL4  VSS sg13_lv_nmos w=4.65u l=0.6u
+XRL5 RL4 VDD RL5  VSS sg13_lv_nmos w=4.65u l=0.6u
+XRL6 RL5 VDD RL6  VSS sg13_lv_nmos w=4.65u l=0.6u
+XRL7 RL6 VDD KGND VSS sg13_lv_nmos w=4.65u l=0.6u
+* its 8 uA: five series groups of four 5/1 um fingers, i.e. XMB0's own
+* finger at 4/5 of its current (a 0.84/1 um device drifted +-5 % over
+* tt/ss_hot/ff_cold by its narrow width; the stack stays within 0.9 %).
+* The limiter's sources take VBP through rhigh + cmim to VDD: OUT's swing
+* kicks VBP through XML's gate by 20-40 mV, which moved VRL and released
+* the limiter early.
 * Third terminal of every rppd / rhigh here: the substrate under the poly
 * (the r3_cmc model's control node), tied to VSS as the kit intends. The
 * OSDI line "V(i1,c) voltage is greater than specified by vmax" comes from
@@ -210,36 +194,45 @@ XRL28 RL27 VDD KGND VSS sg13_lv_nmos w=4.65u l=0.6u
 * points, never at a converged point, so the connection stays.
 XRBL IB   VBL  VSS rhigh w=0.5u l=100u
 XCBL VBL  VDD  cap_cmim w=20u l=20u
-XLR1 LR1  VBL  VDD VDD sg13_lv_pmos w=5u l=1u
-XLR2 LR2  VBL  LR1 VDD sg13_lv_pmos w=5u l=1u
-XLR3 LR3  VBL  LR2 VDD sg13_lv_pmos w=5u l=1u
-XLR4 LR4  VBL  LR3 VDD sg13_lv_pmos w=5u l=1u
-XLR5 VRL  VBL  LR4 VDD sg13_lv_pmos w=5u l=1u
-* VS for the limiter only: 12 kohm rppd into the gate (no DC current), and
-* 0.6 pF to KGND on it and on VRL, about 7 ns each, against the ns ringing
-* of VS at each bridge edge (+70 / -48 mV at tt, khc_ota_ilim.sp)
-XRLF INN  LSF  VSS rppd w=0.5u l=23u
+XLR1 LR1  VBL  VDD VDD sg13_lv_pmos w=20u l=1u ng=4
+XLR2 LR2  VBL  LR1 VDD sg13_lv_pmos w=20u l=1u ng=4
+XLR3 LR3  VBL  LR2 VDD sg13_lv_pmos w=20u l=1u ng=4
+XLR4 LR4  VBL  LR3 VDD sg13_lv_pmos w=20u l=1u ng=4
+XLR5 VRL  VBL  LR4 VDD sg13_lv_pmos w=20u l=1u ng=4
+* VS for the limiter only: 3.1 kohm rppd into the pair's gate (no DC
+* current); with the gate's few pF and 0.6 pF to KGND about 15 ns, against
+* the ns ringing of VS at each bridge edge (+70 / -48 mV at tt,
+* khc_ota_ilim.sp)
+XRLF INN  LSF  VSS rppd w=0.5u l=6u
 XCLF LSF  KGND cap_cmim w=20u l=20u
 XCRL VRL  KGND cap_cmim w=20u l=20u
-* stage 1: 5-transistor comparator, 3.9 uA tail, PMOS pair with bulk at VDD
-* (its higher VT leaves the NMOS mirror 0.2 V of drain room); at the trip
-* point both NMOS see the same VDS, so their poor ro does not move it
-XLT  LCS  VBL  VDD VDD sg13_lv_pmos w=1.8u l=1u
-XLA  LDA  LSF  LCS VDD sg13_lv_pmos w=8u l=1u
-XLB  LDB  VRL  LCS VDD sg13_lv_pmos w=8u l=1u
-XLNA LDA  LDA  VSS VSS sg13_lv_nmos w=2u l=1.5u
-XLNB LDB  LDA  VSS VSS sg13_lv_nmos w=2u l=1.5u
-* stage 2: XLN (the mirror's size) against about 1 uA from VBL; XLP at
-* 1 um puts the trip -0.04 ... +0.17 mV from VS = VRL (tt, ss_hot, ff_cold;
-* DC sweep, khc_ota_limdc.sp; 2 um gave +2.4 mV at tt on an earlier cut);
-* LZ sits near VDD while idle
-XLN  LZ   LDB  VSS VSS sg13_lv_nmos w=2u l=1.5u
-XLP  LZ   VBL  VDD VDD sg13_lv_pmos w=1u l=1u
-* stage 3: LE = 0 V while idle; tripped, a weak PMOS lifts LE into a clamp
+* stage 1: 5-transistor comparator, 8 uA tail, PMOS pair with bulk at VDD
+* (its higher VT leaves the NMOS mirror drain room); at the trip point
+* both NMOS see the same VDS, so their ro does not move it.
+* Offset 0.55 mV sigma at tt (khc_ota_limos.sp, seeds 1-10), against
+* 2-3 mV with an 8/1 um pair and a 2/1.5 um mirror: the pair is large and
+* in weak inversion, the mirror long at W/L 0.5 so its gm stays low.
+* Larger devices lower the offset further (64/8 pair with a 6/12 mirror:
+* 0.4 mV) but slow the trip: the pair sits only 0.15 V above the mirror at
+* ff_hot, and more tail current (12, 16 uA) took that room and was slower
+XLT  LCS  VBL  VDD VDD sg13_lv_pmos w=4u l=1u
+XLA  LDA  LSF  LCS VDD sg13_lv_pmos w=64u l=8u ng=8
+XLB  LDB  VRL  LCS VDD sg13_lv_pmos w=64u l=8u ng=8
+XLNA LDA  LDA  VSS VSS sg13_lv_nmos w=4u l=8u
+XLNB LDB  LDA  VSS VSS sg13_lv_nmos w=4u l=8u
+* stage 2: XLN is the mirror's size at the mirror's current (XLP half the
+* tail), so the trip sits within 0.07 mV of VS = VRL at tt, ss_cold,
+* ff_cold and ff_hot (DC sweep, khc_ota_limdc.sp); a 1/2 um XLN at the same
+* W/L put it 4.4 mV high at tt. LZ sits near VDD while idle
+XLN  LZ   LDB  VSS VSS sg13_lv_nmos w=4u l=8u
+XLP  LZ   VBL  VDD VDD sg13_lv_pmos w=2u l=1u
+* stage 3: LE = 0 V while idle; tripped, a PMOS lifts LE into a clamp
 * of two NMOS diodes, XLK2 at XMD's current density (VGS = Y1's normal
 * level) under XLK1, a fifth of the follower XLO: LE is never driven to
-* VDD, so the push eases as CB comes up to its normal level
-XLIP LE   LZ   VDD VDD sg13_lv_pmos w=0.3u l=1u
+* VDD, so the push eases as CB comes up to its normal level. XLIP at
+* 1.2/1 um (0.3/1 um first) lifts LE sooner: VBR-step peak 24.80 against
+* 25.24 mA at ff_hot (khc_ota_ilim.sp), at 3-4 us more settling
+XLIP LE   LZ   VDD VDD sg13_lv_pmos w=1.2u l=1u
 XLIN LE   LZ   VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XLK1 LE   LE   LK  VSS sg13_lv_nmos w=2u l=0.13u
 XLK2 LK   LK   VSS VSS sg13_lv_nmos w=7u l=0.13u

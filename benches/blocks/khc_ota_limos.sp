@@ -6,7 +6,7 @@ khc_ota unit test: trip point of the coil-current limiter against full scale (tt
 * The OTA alone, INP (VR) at 20 mV, KGND at 0 V, trim 0. INN (VS) swept
 * from 0.8 to 1.2 x VRL in 4000 steps; the comparator trips where LZ falls
 * through VDD/2. VR at full scale is 255 x 394 nA through R3, and R3 is
-* read from the replica chain (56 x R3 carrying its own current I_RL).
+* read from the replica chain (14 x R3 carrying its own current I_RL).
 * Prints VRL, the comparator's offset (trip - VRL), the trip over VR(FS)
 * and the trip's margin above VR(FS) in mV.
 .param vdd=1.2
@@ -31,7 +31,7 @@ set num_threads=1
 op
 let vrl_mv = v(xo.vrl)*1e3
 let irl = @n.xo.xlr5.nsg13_lv_pmos[ids]
-let vrfs_mv = 255*394n*v(xo.vrl)/(56*irl)*1e3
+let vrfs_mv = 255*394n*v(xo.vrl)/(14*irl)*1e3
 print vrl_mv vrfs_mv
 set svrl = $&vrl_mv
 set svrfs = $&vrfs_mv
