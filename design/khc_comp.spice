@@ -57,13 +57,25 @@ XZP2 AZE  EN   VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XZN1 AZE  AZB  ZN  VSS sg13_lv_nmos w=0.6u l=0.13u
 XZN2 ZN   EN   VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 
-* ---- StrongARM latch, PMOS input (SP rises when VG rises)
+* ---- StrongARM latch, SR latch and output
+XSA  SP   SM   CK   VBP  OUT  VDD  VSS  khc_comp_latch
+.ends khc_comp
+
+.subckt khc_comp_latch SP SM CK VBP OUT VDD VSS
+
+* ---- StrongARM, PMOS input (SP rises when VG rises)
 * clock inverter: CKB low turns the tail on and the resets off
 XPC CKB CK VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XNC CKB CK VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMT P   CKB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-* input pair 4/0.5 um: its offset, divided by the preamplifier's gain, is
-* most of what is left after the auto-zero
+* tail: a switch, then about 6 uA from the preamplifier's bias, drawn only
+* until the latch has decided. A tail switched straight to VDD ran the input
+* pair at VSG = VDD - VB (1.0 V at ff_hot), where its gain before
+* regeneration was too low to hide the cross-coupled pairs' mismatch. The
+* mirror is short so that little gate charge is kicked into VBP as PT rises.
+XMT PT  CKB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XMS P   VBP PT  VDD sg13_lv_pmos w=2u l=0.5u
+* input pair 4/0.5 um, at a low overdrive on that tail: its offset, divided
+* by the preamplifier's gain, is most of what is left after the auto-zero
 XM1 X1  SP  P   VDD sg13_lv_pmos w=4u l=0.5u ng=1
 XM2 X2  SM  P   VDD sg13_lv_pmos w=4u l=0.5u ng=1
 * cross-coupled PMOS (sources on the input drains) and NMOS
@@ -97,4 +109,4 @@ XBN2 b1  Q   VSS VSS sg13_lv_nmos w=1u l=0.13u
 * output inverter from QB (OUT = Q)
 XOP OUT QB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XON OUT QB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-.ends khc_comp
+.ends khc_comp_latch

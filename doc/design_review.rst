@@ -277,12 +277,17 @@ otherwise.
        cut's sizes run by hand. The block draws 1.7-5.8 uA more while CAL
        is high (9.75 uA at tt). Decision error 0.22 LSB at tt and 0.25 LSB
        at ss_hot; at ff_hot 0.39 LSB with tt's offset and 0.61 LSB with its
-       own (1.19 mV sigma, the same as the first cut's), which is open.
-       ff_hot budget: the offset there comes mostly from the StrongARM's
+       own (1.19 mV sigma, the same as the first cut's), which was open.
+       ff_hot budget: the offset there came mostly from the StrongARM's
        cross-coupled pairs and then its input pair (khc_comp_os.sp,
        mos_ff_mismatch, VG0 0.127 V, one group at a time, schematic), and
-       two larger latches did not lower it, so the sum stays at 0.61 LSB
-       (0.64 LSB at VG0 0.127 V) and ff_hot remains open.
+       two larger latches did not lower it. The cause was the latch's tail,
+       switched straight to VDD, which ran its input pair at about 1.0 V of
+       VSG at ff_hot. With the tail limited to about 6 uA from the
+       preamplifier's bias the offset at ff_hot is 0.52 mV sigma (0.56 mV at
+       VG0 0.127 V) and the sum 0.34 LSB (0.36 LSB), so ff_hot is met;
+       0.14 LSB at tt and 0.18 LSB at ss_hot (khc_comp_os.sp, seeds 1-20,
+       schematic; doc/khc_comp.md).
    * - L1
      - khc_core drawn and simulated from its capacitance extraction in the
        regulator's benches

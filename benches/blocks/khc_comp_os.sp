@@ -81,6 +81,17 @@ while $sd <= $nmc
     reset
     save v(out)
     tran 1n 3.4u 0 2n
+
+    * run a transient that stopped early again with a finer step
+    let tlast = time[length(time) - 1]
+    if tlast < 3.39e-6
+      echo "seed $sd dv = $&mid: transient stopped early, run again with 1 ns steps"
+      destroy all
+      setseed $sd
+      reset
+      save v(out)
+      tran 1n 3.4u 0 1n
+    end
     meas tran o find v(out) at=3.39u
     if o > 0.6
       set hi = $&mid

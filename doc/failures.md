@@ -584,20 +584,41 @@ Figures name the deck and corner that showed them.
   draws 1.7-5.8 uA more while CAL is high.
 
 ### khc_comp: larger StrongARM devices left the ff_hot offset as it was
-- Failed: at ff_hot the decision error is 0.61 LSB against a goal of 0.5
+- Failed: at ff_hot the decision error was 0.61 LSB against a goal of 0.5
   (offset 1.19 mV sigma after the auto-zero). With the latch's input pair
   at 8/1 um and its cross-coupled pairs at 2/0.5 um the offset was
   1.57 mV sigma (seeds 1-10) against 1.27 mV for the present sizes, and
   with the input pair alone at 16/0.5 um it was 1.32 mV (seeds 1-7 and
   11-17) against 1.36 mV (khc_comp_os.sp, mos_ff_mismatch, VG0 0.127 V,
   schematic).
-- Cause: not found. Runs with mismatch on one group at a time put most of
-  the offset in the cross-coupled pairs and then the input pair, with the
-  storage switches at 0.005 mV, but the offset did not follow those
-  devices' areas. The latch's input pair works at a large overdrive at
-  ff_hot (VB about 0.35 V, VDD 1.32 V), which was not simulated as a cause.
-- Fix: none yet. The netlist keeps the present sizes and ff_hot stays open
-  in doc/khc_comp.md.
+- Cause: the latch's tail switched its pair's sources straight to VDD, so
+  the pair ran at VSG = VDD - VB, about 1.0 V at ff_hot against 0.86 V at
+  tt. At that overdrive the gain that the pair gives the input before the
+  cross-coupled pairs regenerate is low, and their mismatch reached the
+  input nearly whole, whatever the sizes. The latch alone
+  (benches/blocks/khc_comp_latch_os.sp, tail at VDD, seeds 1-20) gave
+  8.02 mV sigma at ff_hot with its inputs at 0.32 V, and 5.56,
+  3.99 and 3.58 mV with them at 0.5, 0.7 and 0.85 V, against
+  5.73 mV at tt. The preamplifier's gain, 5.5 at ff_hot against 6.8 at
+  tt (khc_comp_az.sp), divided that less at ff_hot as well. Runs with
+  mismatch on one group at a time had put most of the offset in the
+  cross-coupled pairs and then the input pair, with the storage switches
+  at 0.005 mV.
+- Fix: the tail is a switch followed by a 2/0.5 um PMOS on the
+  preamplifier's bias line VBP, about 6 uA, so the pair works near weak
+  inversion at every corner. The latch alone gives 2.78 mV at ff_hot
+  and 2.39 mV at tt, and the offset after the auto-zero is 0.52 mV
+  sigma at ff_hot (0.56 mV at VG0 0.127 V), 0.37 mV at tt and 0.55 mV at
+  ss_hot, so the decision error is 0.34 LSB (0.36 LSB) at ff_hot, 0.14 at
+  tt and 0.18 at ss_hot (khc_comp_os.sp, seeds 1-20, schematic). A first
+  cut of the mirror, 2/2 um five times over, kicked VBP up by 60 mV as the
+  tail switched on, and the preamplifier's tail passed that on to VG and
+  VG0 as -0.7 and -1.1 mV (khc_comp_kick.sp, tt, VBP probed). The short
+  mirror keeps the kickback to 0.10 mV or less at tt and ff_hot. CK to OUT rose from
+  0.38-1.46 ns to 2.5-8.2 ns over the corners and crossings
+  (khc_comp_tr.sp), against the 1 us before the logic reads CMP. The
+  calib bench at ff_hot (samples 1-6, the drawn core's extraction) leaves
+  12.5-45.6 uA at code 0 against 78 uA.
 
 ### Calibration misled by the drawn core's wiring
 - Failed: with the drawn core's capacitance extraction in the regulator's
