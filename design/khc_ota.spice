@@ -60,24 +60,17 @@
 *     exit (VG0 0.2645 V), a spike to 0.354 V within 1 ns, peak coil current
 *     23 uA, 20 uA at 34 us after exit.
 * Current limiter (review R8), khc_ota + khc_sense + khc_hbridge with ideal
-* DAC and IB (khc_ota_ilim.sp, khc_ota_ilim_op.sp; VBR 120 mV at tt, 140 mV
-* at ss_hot and ff_cold). The figures "without" are of the cut before the
-* limiter (commit fb3b81a) in the same rig, from the R8 work, not re-run:
-*   reversal -255 -> +255, peak / settling (78 uA): tt 22.87 mA / 15.7 us
-*     (27.93 / 20.7 without the limiter); ss_hot 22.93 / 15.8 (26.62 /
-*     21.4); ff_cold 23.43 / 10.7 (30.02 / 17.1)
-*   VBR 0 -> 140 mV in 100 ns at code 255: tt 24.25 mA / 12.6 us (45.4
-*     without); ss_hot 23.60 (33.9); ff_cold 24.45 (54.7)
-*   idle at code 255, VBR 100 and 140 mV: coil current 20.11 mA tt, 20.10
-*     ss_hot, 20.12 ff_cold, within 0.001 % of the cut without the limiter;
-*     VRL/VR = 1.108 tt, 1.112 ss_hot, 1.125 ff_cold; LE 0.5 mV (idle)
-*   khc_ota_ac.sp / khc_ota_loop.sp (tt), without -> with the limiter: supply
-*     188.2 -> 194.1 uA; A0 109.88 -> 109.87 dB; GBW 325 kHz; noise 13.44 uV
-*     both; servo offset 6.312 -> 6.324 uV (6.327 uV with the VG0 port);
-*     PM 88.79 / 73.84 deg both
-*   signoff settle (real top level, tt): positive peak 27.86 -> 22.87 mA,
-*     settling 20.8 -> 15.8 us; the bench's max |I| is now a -25.2 mA spike
-*     3 ns after the bridge edge (-25.15 mA without the limiter as well)
+* DAC and IB (khc_ota_ilim.sp; VBR 120 mV at tt, 140 mV at the others),
+* with the 7-finger reference and the 64/8 um comparator pair:
+*   reversal -255 -> +255, peak / settling (78 uA): tt 23.30 mA / 29.5 us;
+*     ss_hot 23.52 / 23.6; ff_cold 23.77 / 32.2; ff_hot 23.92 / 29.5
+*   VBR 0 -> 140 mV in 100 ns at code 255: tt 24.65 mA; ss_hot 24.30;
+*     ff_cold 24.65; ff_hot 24.80
+*   comparator offset, sigma over seeds 1-20 (khc_ota_limos.sp): 0.70 mV
+*     tt, 0.99 ss_hot, 0.67 ss_cold, 0.93 ff_hot, 0.70 ff_cold; trip at
+*     1.09-1.13 x VR(FS) without mismatch
+*   khc_ota_ac.sp (tt): supply 204.6 uA (194.4 uA with the first
+*     limiter), A0 123.5 dB, servo offset 6.0 uV as before
 
 .subckt khc_ota INP INN OUT IB CAL BAL HALF T6 T5 T4 T3 T2 T1 T0 KGND VG0 VDD VSS
 * ---------------- complements of the digital inputs (own transistors)
@@ -166,7 +159,8 @@ XML OUT IB VDD VDD sg13_lv_pmos w=85u l=1u ng=17
 * RZ + XSWI (about 6 kohm) and lifts Y1 by I x 6 kohm, so VG jumps back
 * when the limiter lets go and the pair chatters (tried on a variant in the
 * R8 work, khc_ota_ilim.sp's two runs, not kept); into CB it stays on Cc.
-* Idle current 5.9 uA (tt, khc_ota_ac.sp against the cut before it).
+* Idle current about 20 uA: 8 uA reference, 8 uA comparator tail, 4 uA
+* second stage; the block then exceeds its first-cut 200 uA by a few uA.
 * VRL replica: 7 fingers of M3's kind (4.65/0.6 um, gate VDD) in series
 * from KGND = 14 x R3, so that 8 uA gives 1.12 x VR(FS). Few fingers at a
 * larger current, because each finger's gate current (about 14 nA at

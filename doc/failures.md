@@ -446,9 +446,12 @@ Figures name the deck and corner that showed them.
   pole moves to a few MHz while the coil current rises 14 mA/us. The
   margin at ff_cold is only 1.1-1.3 mV (VR(FS) 14.3 mV there), so neither
   meets 4 sigma and the peak limit together; none was kept.
-- Fix to try: a faster comparator at low offset (more tail current, which
-  the OTA's 200 uA budget does not leave) or a faster output push, so that
-  the trip can move up while the peak stays under 25 mA.
+- Fix (partial): the reference and the comparator below ("Limiter
+  reference lifted by gate current at ff_hot", "Limiter: offset against
+  speed"). The offset is now 0.67-0.99 mV sigma, and the trip's mean margin
+  over its own sigma is 1.5 at ff_cold, 1.9 at ss_cold, 2.6 at tt, 3.1 at
+  ff_hot and 4.1 at ss_hot (khc_ota_limos.sp, seeds 1-20, schematic), so 4
+  sigma is still missed at four corners.
 
 ### Calibration residual of up to 6 trim LSBs with mismatch
 - Failed: the code-0 / code-4 residual after the calibration reached
@@ -658,3 +661,59 @@ Figures name the deck and corner that showed them.
   settle too, the run at ss_hot stopped instead, so settle keeps abstol
   alone. Every run of the three benches then finished (signoff sim, every
   corner and the 50 fullscale samples, extracted).
+
+### Limiter reference lifted by gate current at ff_hot
+- Failed: the reversal's peak was 25.8 mA at ff_hot on the extracted core
+  (settle, ff_hot), where the limiter should catch it near 22.5 mA. VRL
+  stood at 1.22 times the full-scale VS, against 1.11 at tt.
+- Cause: VRL came from 2 uA through 28 fingers of M3's kind in series, gate
+  at VDD. At ff_hot each finger's gate current (about 14 nA at 1.32 V and
+  105 C) joins the stack's, so the bottom finger carried 2.39 uA and the
+  stack read 10 % above 28 times one finger's resistance (a stack of the
+  fingers alone, DC, ff_hot). M3 at 100 uA does not see it.
+- Fix: 7 fingers at 8 uA (five series groups of four 5/1 um PMOS fingers
+  from VBL), the same VRL at a quarter of the fingers and four times the
+  current, so the gate current is 16 times smaller relative to it (about
+  0.6 %). Peak 24.0 mA at ff_hot with the old comparator (settle, ff_hot,
+  extracted).
+
+### Limiter: offset against speed
+- Failed: with the reference mended, 3 of 10 fullscale samples at ff_cold
+  stopped at 13.3-14.2 mA (fullscale, ff_cold, extracted). In sample 3 the
+  limiter's comparator balanced with LSF 5.8 mV below VRL.
+- Cause: the comparator's offset (2-3 mV sigma with an 8/1 um pair and a
+  2/1.5 um mirror) against a margin of 1.4 mV at ff_cold, where the
+  full-scale VS is 13.7 mV. The mended reference also took away 3 % of
+  margin at ff_cold that the gate current had added there.
+- Tried (khc_ota_limos.sp at tt, seeds 1-10; khc_ota_ilim.sp at ff_hot and
+  ff_cold, ideal DAC; schematic): a 64/8 um pair with a 6/12 um mirror at
+  8 uA gave 0.4 mV but a VBR-step peak of 25.8 mA at ff_hot and 26.4 mA at
+  ff_cold. At 12 and 16 uA of tail the peaks rose (to 29.3 mA at ff_hot),
+  because the pair sits only 0.15 V above the mirror at ff_hot and the
+  extra current takes that room. Smaller XLN than the mirror put the trip
+  0.5-4.4 mV high. 24/3 and 16/2 um pairs with 3/6 and 2/4 um mirrors gave
+  about 1 mV with peaks 0.5-1.1 mA above the old ones.
+- Fix: a 64/8 um pair, a 4/8 um mirror and XLN at 8 uA, and XLIP at 1.2/1
+  um so LE rises sooner: 0.70 mV sigma at tt (seeds 1-20), trip within
+  0.07 mV of VRL at four corners (khc_ota_limdc.sp), VBR-step peak 24.80 mA
+  at ff_hot and 24.65 mA at ff_cold (khc_ota_ilim.sp). Full scale
+  19.85-20.20 mA in all 10 samples at ff_cold and at ss_cold (fullscale,
+  extracted); reversal peak 24.43 mA at ff_hot and 24.72 mA at ff_cold
+  (settle, extracted), VBR-step peak 24.72 mA at ff_cold (r8vbr,
+  schematic). The 4-sigma margin is still missed (entry above).
+
+### Trim search failed near a trip
+- Failed: after the limiter's change, 2 of 10 fullscale runs at ff_cold
+  ended with "Transient op failed, timestep too small" in the trim search
+  (fullscale, ff_cold, extracted). 500 DC iterations mended one of them;
+  for the other, more gmin or source steps did not, and 10 pS from every
+  node did but moved its word by one.
+- Cause: each decision was the open OTA's own operating point, which near
+  a trip can sit anywhere between the rails for picoamperes (as in R3's
+  bisection earlier), so Newton's path decided whether a point was found.
+- Fix: benches/trim_search.inc decides with BAL high, where the balance
+  transconductor closes the loop, by the sign of the current it puts into
+  Y1 (V(DB) - V(Y1)), as the R3 run does. The 10 runs then finished with
+  the same words except the two that had failed (fullscale, ff_cold,
+  extracted), and the schematic run at tt gave word 0 (fullscale, tt,
+  khc_review).
