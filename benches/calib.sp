@@ -33,6 +33,9 @@ Vrst d_rst 0 pwl(0 0 2u 0 2.001u {vdd})
 Rrst d_rst rst_n 1k
 .include $ROOT/benches/logic_hold.inc
 .options method=gear reltol=1e-4
+* 100 pA of current tolerance, as in settle: the run at ss_cold, sample 4
+* stopped with "timestep too small" at a clamp diode mid-search
+.options abstol=1e-10
 .control
 set num_threads=1
 set wr_singlescale

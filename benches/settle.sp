@@ -30,7 +30,11 @@ foreach k 0 1 2 3 4 5 6 7
   alter vc$k dc = $vd
 end
 save i(vicoil) i(l.xcoil.lc) v(xdut.xa.vg)
-tran 50n 200u
+* steps of at most 10 ns: with the limiter's faster pull-down the runs at
+* ss_hot and ff_cold (extracted) and at tt (schematic core) stopped at a
+* clamp diode at the bridge edge or where the limiter acts; 20 ns still
+* stopped at ff_cold, and trtol=1 mended tt but stopped ff_cold
+tran 50n 200u 0 10n
 set wr_singlescale
 wrdata settle.txt i(l.xcoil.lc)
 .endc

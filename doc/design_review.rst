@@ -107,7 +107,12 @@ is off without moving a row.
        ``review/r8_bias_late.sp`` (rows ``r8_bias_late_word``,
        ``r8_bias_late_trimsat``), ``review/r8_vbr_step.sp`` (row
        ``r8_vbr_step_peak``), ``settle`` (row ``r8_reversal_peak``):
-       CAL-exit peak 20.7 uA at tt; late IBIAS gives the same trim correction (0 LSB apart) with TRIMSAT low; VBR-step peak 23.8 mA at tt and 24.1 mA at ff_cold; reversal peak 22.9 and 23.4 mA (schematic). Met. The limiter's own offset left full scale at 19.10 mA in one mismatch sample of the schematic netlist (whole CI run of commit f054635); on the extracted core all 50 fullscale runs lie within 19.91-20.23 mA (fullscale, extracted), so the row is met, but the trip's margin against its offset stays thin.
+       CAL-exit peak 20.7 uA at tt; late IBIAS gives the same trim
+       correction (0 LSB apart) with TRIMSAT low. With the limiter of C4,
+       VBR-step peak 24.72 mA at ff_cold (r8vbr, schematic); reversal peak
+       24.43 mA at ff_hot and 24.72 mA at ff_cold (settle, extracted). Met.
+       The limiter's trip is not 4 sigma of its own offset above full scale
+       (C4, ``signoff/pending``).
    * - R9
      - CI time: 50 fullscale runs, 30 calibration transients with the
        logic, the sweep, the model, the flow and the core's checks.
@@ -302,3 +307,22 @@ otherwise.
        (``layout/khc_core.py``). VG's move at zero residual +3.0 mV (0.24
        LSB); calib at tt, 6 seeds: 6.0-58.8 uA (extracted). The other
        corners run in CI.
+   * - C4
+     - khc_ota's current limiter: its reference as 7 fingers of M3's kind
+       at 8 uA (was 28 at 2 uA), its comparator with a 64/8 um pair, a
+       4/8 um mirror and an 8 uA tail (was 8/1 um, 2/1.5 um, 3.9 uA), and
+       a stronger pull-up of LE
+     - Each reference finger's gate current (about 14 nA at ff_hot) lifted
+       the 28-finger stack 10 % above M3's resistance, so the trip sat at
+       1.22 x full scale there and the reversal peaked at 25.8 mA (settle,
+       ff_hot, extracted). With that mended, the comparator's 2-3 mV
+       offset against a 1.4 mV margin left full scale at 13.3-14.2 mA in 3
+       of 10 samples at ff_cold (fullscale, extracted).
+     - high
+     - Trip at 1.09-1.13 x full scale over the corners (khc_ota_limdc.sp),
+       offset 0.67-0.99 mV sigma (khc_ota_limos.sp, seeds 1-20); full
+       scale 19.85-20.20 mA in all samples at ff_cold and ss_cold
+       (fullscale, extracted); peaks in R8. Open: the trip's mean margin
+       is 1.5 sigma of its spread at ff_cold against 4, and larger
+       comparators were slower than the peak limit allows
+       (``doc/failures.md``).

@@ -717,3 +717,19 @@ Figures name the deck and corner that showed them.
   the same words except the two that had failed (fullscale, ff_cold,
   extracted), and the schematic run at tt gave word 0 (fullscale, tt,
   khc_review).
+
+### Transients stopped at a clamp diode after the limiter's change
+- Failed: in the whole CI run of commit cd15462 the settle runs at ss_hot
+  and ff_cold (extracted) and khc_review's settle run at tt (schematic
+  core) stopped with "timestep too small" at the dparea part of a clamp
+  diode, at the bridge edge or where the limiter pulls VG down, and so
+  did calib at ss_cold, sample 4, mid-search with nothing switching but
+  the logic's clock.
+- Cause: not analysed further; the 150 um square clamps at zero or
+  forward bias and a timestep grown large just before an edge.
+- Fix: settle takes steps of at most 10 ns (20 ns still stopped at
+  ff_cold; trtol=1 mended tt and stopped ff_cold), and calib has the
+  100 pA current tolerance of the other transient decks (a 50 ns step
+  limit mended it as well, in about the same time). The runs that had
+  stopped finished (settle ss_hot, ff_cold, extracted; settle tt, schematic
+  core; calib ss_cold sample 4, extracted).
