@@ -33,9 +33,6 @@ Vrst d_rst 0 pwl(0 0 2u 0 2.001u {vdd})
 Rrst d_rst rst_n 1k
 .include $ROOT/benches/logic_hold.inc
 .options method=gear reltol=1e-4
-* 100 pA of current tolerance, as in settle: the run at ss_cold, sample 4
-* stopped with "timestep too small" at a clamp diode mid-search
-.options abstol=1e-10
 .control
 set num_threads=1
 set wr_singlescale
@@ -71,7 +68,10 @@ save i(vicoil) v(done) v(rst_n) v(trimsat) v(g_t6) v(g_t5) v(g_t4) v(g_t3) v(g_t
 let vdh = $vd/2
 set vdh = $&vdh
 stop when v(done) > $vdh
-tran 20n 52u 0 100n
+* steps of at most 50 ns: with 100 ns the run at ss_cold, sample 4, stopped
+* with "timestep too small" at a clamp diode mid-search, and with a 100 pA
+* current tolerance instead the one at ff_cold, sample 4
+tran 20n 52u 0 50n
 if v(done)[length(v(done)) - 1] > $vd/2
   let tstop = time[length(time) - 1] + 7u
   set tstop = $&tstop

@@ -4,7 +4,7 @@ settle -- reversal from code -255 to +255 into the coil model
 * SIGN = 1, code 255; SIGN falls at 10 us with a 1 ns edge through 1 kohm.
 * benches/meas/post.py: t_settle_us is the time from the edge until the coil
 * current last leaves the band final +- 78 uA; the final value is the mean
-* of the last 10 us of a 200 us run, and the run fails unless that window
+* of the last 10 us of a 130 us run, and the run fails unless that window
 * spans at most 20 uA (a run that has not settled cannot pass); i_peak_ma
 * is the largest |I| after the edge (the review's R8 run). The current is
 * the coil winding's, the current of the coil model's inductor: at each
@@ -33,8 +33,10 @@ save i(vicoil) i(l.xcoil.lc) v(xdut.xa.vg)
 * steps of at most 10 ns: with the limiter's faster pull-down the runs at
 * ss_hot and ff_cold (extracted) and at tt (schematic core) stopped at a
 * clamp diode at the bridge edge or where the limiter acts; 20 ns still
-* stopped at ff_cold, and trtol=1 mended tt but stopped ff_cold
-tran 50n 200u 0 10n
+* stopped at ff_cold, and trtol=1 mended tt but stopped ff_cold. The run
+* ends 120 us after the edge (190 us before), 1.5 times the 80 us limit,
+* which takes back part of the smaller steps' cost
+tran 50n 130u 0 10n
 set wr_singlescale
 wrdata settle.txt i(l.xcoil.lc)
 .endc

@@ -728,8 +728,10 @@ Figures name the deck and corner that showed them.
 - Cause: not analysed further; the 150 um square clamps at zero or
   forward bias and a timestep grown large just before an edge.
 - Fix: settle takes steps of at most 10 ns (20 ns still stopped at
-  ff_cold; trtol=1 mended tt and stopped ff_cold), and calib has the
-  100 pA current tolerance of the other transient decks (a 50 ns step
-  limit mended it as well, in about the same time). The runs that had
-  stopped finished (settle ss_hot, ff_cold, extracted; settle tt, schematic
-  core; calib ss_cold sample 4, extracted).
+  ff_cold; trtol=1 mended tt and stopped ff_cold) and ends 120 us after
+  the edge instead of 190 us, and calib takes steps of at most 50 ns (100
+  pA of current tolerance, as in settle, mended ss_cold sample 4 but
+  stopped ff_cold sample 4 in the next whole CI run, commit 0af64c6; with
+  it, 50 and 20 ns steps stopped there as well). The runs that had stopped
+  finished (settle ss_hot, ff_cold, extracted; settle tt, schematic core;
+  calib ss_cold and ff_cold sample 4, extracted).
