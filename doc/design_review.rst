@@ -120,12 +120,12 @@ is off without moving a row.
      - CAL exits near VG0; the calibration transient stops once the
        code-0 current is shown; each configuration's time is printed.
      - The whole ``.ci/run``, with each configuration's time and its five
-       slowest runs: 28 minutes 52 seconds on 8 cores on a clean clone of
-       commit 9713311 (khucoilbias 1188 s, khc_review 423 s, khc_core 84
+       slowest runs: 30 minutes 42 seconds on 8 cores on a clean clone of
+       commit ad6e72a (khucoilbias 1261 s, khc_review 472 s, khc_core 72
        s), with the code sweep at 1.5-2 minutes a corner and the drawn
-       core's extraction in the regulator's benches. Met against the
-       specification's 30 minutes; the model, the logic bench and the flow
-       are still to come.
+       core's extraction in the regulator's benches. Not met: above the
+       30 minutes that CI aims at and R12's 20, before the model, the
+       logic bench and the flow (``signoff/pending``).
    * - R10
      - Capacitance-only extraction merges every piece of a net, so a VS
        tap moved to the bus end changes neither LVS nor any figure.
@@ -321,8 +321,8 @@ otherwise.
      - high
      - Trip at 1.09-1.13 x full scale over the corners (khc_ota_limdc.sp),
        offset 0.67-0.99 mV sigma (khc_ota_limos.sp, seeds 1-20); full
-       scale 19.85-20.20 mA in all samples at ff_cold and ss_cold
-       (fullscale, extracted); peaks in R8. Open: the trip's mean margin
+       scale 19.85-20.21 mA in all 50 samples of the whole CI run of
+       commit ad6e72a (fullscale, extracted); peaks in R8. Open: the trip's mean margin
        is 1.5 sigma of its spread at ff_cold against 4, and larger
        comparators were slower than the peak limit allows
        (``doc/failures.md``).

@@ -69,23 +69,22 @@ estimated wire loads. The other corners and the mismatch samples run in CI
 | calibration done (<= 40 cycles) | 34 cycles | calib |
 | offset before trim (reported) | +3.8 uV | calib |
 | loop phase margin at code 1 / 255 (>= 55 deg) | 90.1 / 75.0 deg | loop |
-| coil-current change at code 255, VBR 100 -> 140 mV (< 39 uA) | 0.13 uA | linereg |
-| settling from code -255 to +255 (78 uA in 80 us) | 26.7 us; peak 23.7 mA in the winding | settle |
-| current from the 1.2 V supply at code 255 (<= 650 uA) | 317.4 uA | power |
+| coil-current change at code 255, VBR 100 -> 140 mV (< 39 uA) | 0.14 uA | linereg |
+| settling from code -255 to +255 (78 uA in 80 us) | 35.2 us; peak 23.9 mA in the winding | settle |
+| current from the 1.2 V supply at code 255 (<= 650 uA) | 328.5 uA | power |
 | worst DNL, steps of codes 1-255 (<= 0.5 LSB); gain error (<= 2 %) | 0.001 LSB (every code, one DC sweep; 4.8 uA at code 0); 0.48 % | sweep |
 
 Over the five corners and the mismatch samples, in the whole CI run of
-commit 9713311 (`signoff run signoff/khucoilbias.toml`; khc_core from its
+commit ad6e72a (`signoff run signoff/khucoilbias.toml`; khc_core from its
 extraction, the other blocks from their schematics): the code-0 residual
-after the calibration by the logic stayed within 5.2-58.8 uA in all 30
-calib runs (worst tt sample 4), in 34 cycles each; full scale lay within
-19.91-20.23 mA in all 50 fullscale runs; the worst DNL was 0.046 LSB (ff_hot), 0.0004-0.0014 LSB at the
-other corners; the loop's phase margins were 90.0-94.1 deg at code 1 and
-75.0-86.6 deg at code 255. The full-scale runs on the schematic netlist,
-whose mismatch draws differ, fell to 19.10 mA at ss_cold and 19.14 mA at
-ff_cold (sample 9 each) in the whole CI run of commit f054635, where the
-current limiter trips early; its margin against its own offset stays thin
-(`doc/failures.md`).
+after the calibration by the logic stayed within 1.0-33.8 uA in all 30
+calib runs (worst ss_cold sample 1), in 34 cycles each; full scale lay
+within 19.85-20.21 mA in all 50 fullscale runs; the worst DNL was 0.046 LSB
+(ff_hot), 0.0004-0.0011 LSB at the other corners; the loop's phase margins
+were 90.0-94.1 deg at code 1 and 75.0-86.6 deg at code 255; settling took
+31.5-50.7 us (ss_hot the slowest) with the reversal's peak at 22.8-24.7 mA
+(ff_cold the highest). The current limiter's trip is not yet 4 sigma of its
+own offset above full scale (`signoff/pending`, `doc/failures.md`).
 
 The drawn core (`layout/khc_core.py`, 0.29 mm2 by the LVS check of `signoff run signoff/khc_core.toml`, `doc/img/khc_core_layout.png`)
 passes the kit's DRC and LVS in `signoff run signoff/khc_core.toml`; on its rc
@@ -97,12 +96,15 @@ calibration's switching lines into the OTA's first stage); the lines were
 moved and shielded (`doc/failures.md`, review row L1).
 
 The design review's runs (`signoff/khc_review.toml`, `doc/design_review.rst`;
-the whole CI run of commit 9713311, every block from its schematic) at tt: reset and VDD loss at full scale keep COILA, COILB and FOOT within
--0.11 ... +1.06 V (r7); after the CAL exit at code 0 the coil current peaks
-at 20.7 uA (r7) and rings by 0.03 uA peak-to-peak 5 us after DONE (calib);
-IBIAS arriving 10 us after RST_N gives the same trim correction (r8bias);
-the OTA's loop gain is at least 86.4 dB at ff_hot and at the crossing of
-fast, hot, 1.08 V and slow passives (otagain, 6 seeds). The main curves are
+the whole CI run of commit ad6e72a, every block from its schematic): reset
+and VDD loss at full scale keep COILA, COILB and FOOT within -0.15 ...
++1.10 V at tt, ss_cold and ff_hot (r7); after the CAL exit at code 0 the
+coil current peaks at 20.7 uA at tt (r7) and rings by at most 0.20 uA peak
+to peak 5 us after DONE (calib, tt and ff_hot); IBIAS arriving 10 us after
+RST_N gives the same trim correction (r8bias); the VBR step and the
+reversal peak at 24.7 and 23.8 mA at ff_cold (r8vbr, settle); the OTA's
+loop gain is at least 86.6 dB at ff_hot and at the crossing of fast, hot,
+1.08 V and slow passives (otagain, 6 seeds). The main curves are
 in `doc/img/` (made by `make demo`); the datasheet is not written yet.
 
 ## Tools
@@ -147,10 +149,10 @@ CI (`.ci/run`) builds the logic models and the drawn core, runs `signoff run`
 on each configuration in `signoff/`, runs `make test`, and prints
 `signoff/pending`, the time each configuration took and, for each, its five
 slowest runs and the time of each bench. The last whole run, on a clean
-clone of commit 9713311 with an empty HOME, took 28 minutes 52 seconds on 8
-cores and exited 0: khc_core 84 s (SIGNOFF PASS), khc_review 423 s (SIGNOFF
-PASS, 16 of 16 rows; slowest runs r8bias 369 s and r7 at ss_cold 274 s) and
-khucoilbias 1188 s (SIGNOFF OPEN, 12 of its 21 rows met, the other 9 those
+clone of commit ad6e72a with an empty HOME, took 30 minutes 42 seconds on 8
+cores and exited 0: khc_core 72 s (SIGNOFF PASS), khc_review 472 s (SIGNOFF
+PASS, 16 of 16 rows; slowest runs r8bias 432 s and r7 at ss_cold 276 s) and
+khucoilbias 1261 s (SIGNOFF OPEN, 12 of its 21 rows met, the other 9 those
 of the model, the logic bench and the flow, listed in `signoff/pending`).
-In khucoilbias the 30 calib runs took 4784 s in all, the 50 fullscale runs
-1643 s and the five code sweeps 509 s.
+In khucoilbias the 30 calib runs took 5599 s in all, the 50 fullscale runs
+1712 s, the five settle runs 724 s and the five code sweeps 390 s.
