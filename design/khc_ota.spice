@@ -68,7 +68,8 @@
 *     ff_cold 24.65; ff_hot 24.80
 *   comparator offset, sigma over seeds 1-20 (khc_ota_limos.sp): 0.70 mV
 *     tt, 0.99 ss_hot, 0.67 ss_cold, 0.93 ff_hot, 0.70 ff_cold; trip at
-*     1.09-1.13 x VR(FS) without mismatch
+*     1.09-1.13 x VR(FS) without mismatch (khc_ota_limdc.sp's VRL over
+*     50 uA through one finger of M3's kind, five corners)
 *   khc_ota_ac.sp (tt): supply 204.6 uA (194.4 uA with the first
 *     limiter), A0 123.5 dB, servo offset 6.0 uV as before
 
@@ -162,11 +163,11 @@ XML OUT IB VDD VDD sg13_lv_pmos w=85u l=1u ng=17
 * Idle current about 20 uA: 8 uA reference, 8 uA comparator tail, 4 uA
 * second stage; the block then exceeds its first-cut 200 uA by a few uA.
 * VRL replica: 7 fingers of M3's kind (4.65/0.6 um, gate VDD) in series
-* from KGND = 14 x R3, so that 8 uA gives 1.12 x VR(FS). Few fingers at a
+* from KGND = 14 x R3, so that 8 uA gives 1.11 x VR(FS). Few fingers at a
 * larger current, because each finger's gate current (about 14 nA at
-* ff_hot, 1.32 V, 105 C) adds to the stack's: 28 fingers at 2 uA ran 10 %
-* above M3's resistance there (VRL/VR(FS) 1.22, settle ff_hot), 7 fingers
-* at 8 uA leave about 0.6 %
+* ff_hot, 1.32 V, 105 C) adds to the stack's: 28 fingers at 2 uA read
+* 565 ohm a finger there against 513 ohm for one finger alone (VRL/VR(FS)
+* 1.22, settle ff_hot), 7 fingers at 8 uA read 519 ohm (DC, schematic)
 XRL1 VRL VDD RL1  VSS sg13_lv_nmos w=4.65u l=0.6u
 XRL2 RL1 VDD RL2  VSS sg13_lv_nmos w=4.65u l=0.6u
 XRL3 RL2 VDD RL3  VSS sg13_lv_nmos w=4.65u l=0.6u
@@ -176,7 +177,9 @@ XRL6 RL5 VDD RL6  VSS sg13_lv_nmos w=4.65u l=0.6u
 XRL7 RL6 VDD KGND VSS sg13_lv_nmos w=4.65u l=0.6u
 * its 8 uA: five series groups of four 5/1 um fingers, i.e. XMB0's own
 * finger at 4/5 of its current (a 0.84/1 um device drifted +-5 % over
-* tt/ss_hot/ff_cold by its narrow width; the stack stays within 0.9 %).
+* tt/ss_hot/ff_cold by its narrow width); 7.76-8.02 uA over the five
+* corners from an ideal 10 uA (khc_ota_limdc.sp's operating point, a 0 V
+* probe on XLR5's drain).
 * The limiter's sources take VBP through rhigh + cmim to VDD: OUT's swing
 * kicks VBP through XML's gate by 20-40 mV, which moved VRL and released
 * the limiter early.
@@ -203,7 +206,7 @@ XCRL VRL  KGND cap_cmim w=20u l=20u
 * stage 1: 5-transistor comparator, 8 uA tail, PMOS pair with bulk at VDD
 * (its higher VT leaves the NMOS mirror drain room); at the trip point
 * both NMOS see the same VDS, so their ro does not move it.
-* Offset 0.55 mV sigma at tt (khc_ota_limos.sp, seeds 1-10), against
+* Offset 0.70 mV sigma at tt (khc_ota_limos.sp, seeds 1-20), against
 * 2-3 mV with an 8/1 um pair and a 2/1.5 um mirror: the pair is large and
 * in weak inversion, the mirror long at W/L 0.5 so its gm stays low.
 * Larger devices lower the offset further (64/8 pair with a 6/12 mirror:
@@ -225,7 +228,7 @@ XLP  LZ   VBL  VDD VDD sg13_lv_pmos w=2u l=1u
 * level) under XLK1, a fifth of the follower XLO: LE is never driven to
 * VDD, so the push eases as CB comes up to its normal level. XLIP at
 * 1.2/1 um (0.3/1 um first) lifts LE sooner: VBR-step peak 24.80 against
-* 25.24 mA at ff_hot (khc_ota_ilim.sp), at 3-4 us more settling
+* 25.24 mA at ff_hot (khc_ota_ilim.sp), at 4-6 us more settling
 XLIP LE   LZ   VDD VDD sg13_lv_pmos w=1.2u l=1u
 XLIN LE   LZ   VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XLK1 LE   LE   LK  VSS sg13_lv_nmos w=2u l=0.13u

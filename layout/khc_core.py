@@ -501,11 +501,10 @@ OTA = [
 ] + [
     ("XRBL", "rhigh", "IB", "VBL", 0.5, 100),
     ("XCBL", "cmim", "VBL", "VDD", 20, 20),
-    ("XLR1", "p", "LR1", "VBL", "VDD", "VDD", 20, 1, 4),
-    ("XLR2", "p", "LR2", "VBL", "LR1", "VDD", 20, 1, 4),
-    ("XLR3", "p", "LR3", "VBL", "LR2", "VDD", 20, 1, 4),
-    ("XLR4", "p", "LR4", "VBL", "LR3", "VDD", 20, 1, 4),
-    ("XLR5", "p", "VRL", "VBL", "LR4", "VDD", 20, 1, 4),
+] + [
+    ("XLR%d" % k, "p", "VRL" if k == 5 else "LR%d" % k, "VBL", "VDD" if k == 1 else "LR%d" % (k - 1), "VDD", 20, 1, 4)
+    for k in range(1, 6)
+] + [
     ("XRLF", "rppd", "INN", "LSF", 0.5, 6),
     ("XCLF", "cmim", "LSF", "KGND", 20, 20),
     ("XCRL", "cmim", "VRL", "KGND", 20, 20),

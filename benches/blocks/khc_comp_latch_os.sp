@@ -34,6 +34,7 @@ set nmc = 20
 set s1 = 0
 set s2 = 0
 set sd = 1
+set nvoid = 0
 while $sd <= $nmc
 
   * find the decision threshold of dv
@@ -57,6 +58,14 @@ while $sd <= $nmc
       save v(out)
       tran 0.1n 70n 0 0.1n
     end
+
+    * a transient that stopped again voids the sample's figures
+    let tlast = time[length(time) - 1]
+    if tlast < 69.5e-9
+      echo "Error: seed $sd dv = $&mid: transient stopped again, decision void"
+      let nv = $nvoid + 1
+      set nvoid = $&nv
+    end
     meas tran o find v(out) at=69n
     if o > 0.5
       set hi = $&mid
@@ -76,6 +85,10 @@ while $sd <= $nmc
 end
 let latch_offset_mean_mv = $s1/$nmc
 let latch_offset_sigma_mv = sqrt(($s2 - $nmc*latch_offset_mean_mv^2)/($nmc - 1))
-print latch_offset_mean_mv latch_offset_sigma_mv
+if $nvoid > 0
+  echo "Error: $nvoid decisions void, no offset printed"
+else
+  print latch_offset_mean_mv latch_offset_sigma_mv
+end
 .endc
 .end

@@ -46,6 +46,7 @@ set p1 = 0
 set p2 = 0
 set worst = 0
 set sd = 1
+set nvoid = 0
 while $sd <= $nmc
 
   * find the preamplifier's own offset: outputs balanced (no auto-zero)
@@ -92,6 +93,14 @@ while $sd <= $nmc
       save v(out)
       tran 1n 3.4u 0 1n
     end
+
+    * a transient that stopped again voids the sample's figures
+    let tlast = time[length(time) - 1]
+    if tlast < 3.39e-6
+      echo "Error: seed $sd dv = $&mid: transient stopped again, decision void"
+      let nv = $nvoid + 1
+      set nvoid = $&nv
+    end
     meas tran o find v(out) at=3.39u
     if o > 0.6
       set hi = $&mid
@@ -118,6 +127,10 @@ let offset_sigma_mv = sqrt(($s2 - $nmc*offset_mean_mv^2)/($nmc - 1))
 let offset_worst_mv = $worst
 let preamp_mean = $p1/$nmc
 let preamp_sigma_mv = sqrt(($p2 - $nmc*preamp_mean^2)/($nmc - 1))
-print offset_mean_mv offset_sigma_mv offset_worst_mv preamp_sigma_mv
+if $nvoid > 0
+  echo "Error: $nvoid decisions void, no offset printed"
+else
+  print offset_mean_mv offset_sigma_mv offset_worst_mv preamp_sigma_mv
+end
 .endc
 .end
