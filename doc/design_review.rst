@@ -120,12 +120,12 @@ is off without moving a row.
      - CAL exits near VG0; the calibration transient stops once the
        code-0 current is shown; each configuration's time is printed.
      - The whole ``.ci/run``, with each configuration's time and its five
-       slowest runs: 30 minutes 42 seconds on 8 cores on a clean clone of
-       commit ad6e72a (khucoilbias 1261 s, khc_review 472 s, khc_core 72
-       s), with the code sweep at 1.5-2 minutes a corner and the drawn
-       core's extraction in the regulator's benches. Not met: above the
-       30 minutes that CI aims at and R12's 20, before the model, the
-       logic bench and the flow (``signoff/pending``).
+       slowest runs: 26 minutes 44 seconds on 8 cores on a clean clone of
+       commit 1947d34 (khucoilbias 1124 s, khc_review 375 s, khc_core 71
+       s; 30 minutes 42 seconds for commit ad6e72a), with the code sweep
+       at 1.5-2 minutes a corner and the drawn core's extraction in the
+       regulator's benches. Not met: above R12's 20 minutes, before the
+       model, the logic bench and the flow (``signoff/pending``).
    * - R10
      - Capacitance-only extraction merges every piece of a net, so a VS
        tap moved to the bus end changes neither LVS nor any figure.

@@ -149,10 +149,13 @@ CI (`.ci/run`) builds the logic models and the drawn core, runs `signoff run`
 on each configuration in `signoff/`, runs `make test`, and prints
 `signoff/pending`, the time each configuration took and, for each, its five
 slowest runs and the time of each bench. The last whole run, on a clean
-clone of commit ad6e72a with an empty HOME, took 30 minutes 42 seconds on 8
-cores and exited 0: khc_core 72 s (SIGNOFF PASS), khc_review 472 s (SIGNOFF
-PASS, 16 of 16 rows; slowest runs r8bias 432 s and r7 at ss_cold 276 s) and
-khucoilbias 1261 s (SIGNOFF OPEN, 12 of its 21 rows met, the other 9 those
+clone of commit 1947d34 with an empty HOME, took 26 minutes 44 seconds on 8
+cores and exited 0: khc_core 71 s (SIGNOFF PASS), khc_review 375 s (SIGNOFF
+PASS, 16 of 16 rows; slowest runs r8bias 337 s and r7 at ss_cold 200 s) and
+khucoilbias 1124 s (SIGNOFF OPEN, 12 of its 21 rows met, the other 9 those
 of the model, the logic bench and the flow, listed in `signoff/pending`).
-In khucoilbias the 30 calib runs took 5599 s in all, the 50 fullscale runs
-1712 s, the five settle runs 724 s and the five code sweeps 390 s.
+In khucoilbias the 30 calib runs took 5069 s in all, the 50 fullscale runs
+1302 s, the five settle runs 768 s and the five code sweeps 407 s. The run
+of commit ad6e72a, whose figures the sections above quote (1947d34 changed
+comments, two block decks and the layout script's form, not its output),
+took 30 minutes 42 seconds.
