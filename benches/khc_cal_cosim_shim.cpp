@@ -87,6 +87,22 @@ extern "C" void Cosim_setup(co_info *info)
     model->context = std::make_unique<VerilatedContext>();
     model->top = std::make_unique<Vkhc_cal_cosim>(model->context.get());
 
+    // Start in the reset state, as the flops are with RST_N held low from
+    // power-up. The model acts on edges only, and RST_N low from the start
+    // is no edge, so raise RST_N, clock the synchroniser twice with BIAS_OK
+    // low, then drop RST_N; din = {clk, rst_n, bias_ok, cmp}.
+    auto &top = *model->top;
+    top.din = 0x4;
+    top.eval();
+    for (int k = 0; k < 2; ++k) {
+        top.din = 0xc;
+        top.eval();
+        top.din = 0x4;
+        top.eval();
+    }
+    top.din = 0x0;
+    top.eval();
+
     info->handle = model;
     info->in_count = input_count;
     info->out_count = output_count;

@@ -309,7 +309,7 @@ def test_post_loop_end_to_end(tmp_path):
 
 
 def test_post_fails_without_data_and_prints_no_figure(tmp_path):
-    for bench in ("loop", "settle", "sweep", "calib", "r7"):
+    for bench in ("loop", "settle", "sweep", "calib", "calib_ring", "r7"):
         r = run_post(bench, tmp_path)
         assert r.returncode == 1
         assert " = " not in r.stdout
@@ -364,17 +364,27 @@ def test_post_calib_ringing_from_5_to_7_us_after_done(tmp_path):
         amp = np.where(dt < 5e-6, 40e-6, 3e-6) * (dt > 0)
         return 20e-6 + amp * np.sin(2 * np.pi * 3.7e6 * dt)
     write_calib(tmp_path, 30e-6, 300e-6, ring=ring)
-    fig = figures(run_post("calib", tmp_path).stdout)
+    fig = figures(run_post("calib_ring", tmp_path).stdout)
     assert fig["ring_pp_ua"] == pytest.approx(6.0, rel=0.02)
+    assert fig["cal_cycles"] == 34
     # a step of 30 uA at 6 us after DONE shows in full, one at 4 us not at all
     for at, pp in ((6e-6, 30.0), (4e-6, 0.0)):
         write_calib(tmp_path, 30e-6, 300e-6, ring=lambda dt: np.where(dt > at, 30e-6, 0.0))
-        fig = figures(run_post("calib", tmp_path).stdout)
+        fig = figures(run_post("calib_ring", tmp_path).stdout)
         assert fig["ring_pp_ua"] == pytest.approx(pp, abs=1e-6)
+    # the short deck reads no ringing
+    fig = figures(run_post("calib", tmp_path).stdout)
+    assert "ring_pp_ua" not in fig
 
 
 def test_post_calib_fails_when_the_transient_ends_early(tmp_path):
+    # DONE at 38.5 us: the ring read needs 45.5 us, the short deck 39.1 us
     write_calib(tmp_path, 30e-6, 300e-6, done_at=38.502e-6, t_end=44e-6)
+    r = run_post("calib_ring", tmp_path)
+    assert r.returncode == 1 and " = " not in r.stdout
+    r = run_post("calib", tmp_path)
+    assert r.returncode == 0, r.stderr
+    write_calib(tmp_path, 30e-6, 300e-6, done_at=38.502e-6, t_end=38.9e-6)
     r = run_post("calib", tmp_path)
     assert r.returncode == 1 and " = " not in r.stdout
 

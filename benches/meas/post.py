@@ -76,26 +76,28 @@ def post_sweep(d):
     emit("superposition_err_lsb", sup)
 
 
-def post_calib(d):
+def post_calib(d, ring=False):
     # calib.txt: time, coil current, DONE, RST_N, TRIMSAT (the transient)
     data = km.read_columns(os.path.join(d, "calib.txt"), 5)
     t, done, rst, sat = data[:, 0], data[:, 2], data[:, 3], data[:, 4]
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     t_rst = km.first_crossing(t, rst, vdd / 2, rising=True)
-    # the deck stops 1 us after DONE; without DONE the count to the end,
-    # plus one, is a lower bound that fails the row
+    # the deck stops 1 us (calib) or 7 us (calib_ring) after DONE; without
+    # DONE the count to the end, plus one, is a lower bound that fails the row
     try:
         t_done = km.first_crossing(t, done, vdd / 2, t_from=t_rst, rising=True)
     except km.MeasureError:
         emit("cal_cycles", km.clock_edges_between(t_rst, t[-1], 0.5e-6, 1e-6) + 1)
         emit("trimsat_v", sat[-1])
     else:
+        tail = 7e-6 if ring else 0.6e-6
+        if t[-1] < t_done + tail - 1e-9:
+            raise km.MeasureError(f"calib.txt: the transient ends before DONE + {tail * 1e6:g} us")
         emit("cal_cycles", km.clock_edges_between(t_rst, t_done, 0.5e-6, 1e-6))
         emit("trimsat_v", km.window_extremes(t, sat, t_done + 0.4e-6, t_done + 0.6e-6)[1])
-        if t[-1] < t_done + 7e-6 - 1e-9:
-            raise km.MeasureError("calib.txt: the transient ends before DONE + 7 us")
-        lo, hi = km.window_extremes(t, data[:, 1], t_done + 5e-6, t_done + 7e-6)
-        emit("ring_pp_ua", (hi - lo) * 1e6)
+        if ring:
+            lo, hi = km.window_extremes(t, data[:, 1], t_done + 5e-6, t_done + 7e-6)
+            emit("ring_pp_ua", (hi - lo) * 1e6)
     # calib_dc.txt: code, settled coil current (operating points, word held)
     dc = km.read_columns(os.path.join(d, "calib_dc.txt"), 2)
     if list(dc[:, 0]) != [0.0, 4.0]:
@@ -106,6 +108,10 @@ def post_calib(d):
     emit("i_code4_ua", i4 * 1e6)
     emit("i_code4_err_ua", e4 * 1e6)
     emit("i0_ua", max(i0, e4) * 1e6)
+
+
+def post_calib_ring(d):
+    post_calib(d, ring=True)
 
 
 def post_r7(d):
@@ -130,7 +136,7 @@ def post_r7(d):
 
 
 POSTS = {"loop": post_loop, "settle": post_settle, "sweep": post_sweep,
-         "calib": post_calib, "r7": post_r7}
+         "calib": post_calib, "calib_ring": post_calib_ring, "r7": post_r7}
 
 
 def main(argv):
