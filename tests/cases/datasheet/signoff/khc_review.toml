@@ -1,0 +1,6 @@
+[[spec]]
+name = "r7_node_max"
+figure = "r7.r7_max_v"
+max = 1.5
+unit = "V"
+about = "R7: highest voltage of COILA, COILB, FOOT in the same events"
