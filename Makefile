@@ -3,7 +3,11 @@
 #   make rtl      compile the calibration logic for the benches (Icarus, d_cosim)
 #   make signoff  signoff run on each configuration in signoff/ (CI does this)
 #   make demo     the regulator at typical: code sweep and a reversal into the
-#                 coil, with a plot (doc/img/demo_tt.png)
+#                 coil, with a plot (doc/img/demo_tt.png); builds the logic
+#                 models and the core netlist that it simulates first
+#   make plots    the datasheet's curves at typical in doc/img/ (benches at
+#                 tt through signoff sim, the model bench's one-LSB steps and
+#                 the layout picture)
 #   make test     the project's own tests (measurement scripts, RTL smoke test)
 #   make blocks   every block characterisation deck in benches/blocks/, one
 #                 ngspice at a time, logs in build/blocks/NAME.log (not in CI)
@@ -22,7 +26,7 @@ SHELL  := /bin/bash
 PYTHON ?= python3
 BUILD  := build
 
-.PHONY: all rtl signoff demo test blocks crossed layout core-netlist layout-picture clean
+.PHONY: all rtl signoff demo plots test blocks crossed layout core-netlist layout-picture clean
 
 all: rtl
 
@@ -57,8 +61,11 @@ signoff: rtl layout core-netlist
 	  echo "== $$cfg took $$(( $$(date +%s) - start )) s"; \
 	done
 
-demo: rtl
+demo: rtl core-netlist
 	$(PYTHON) scripts/demo.py
+
+plots: rtl core-netlist layout-picture
+	$(PYTHON) scripts/plots.py
 
 test: rtl
 	$(PYTHON) -m pytest -q tests

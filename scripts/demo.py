@@ -1,10 +1,11 @@
 """demo.py -- khucoilbias at the typical corner: code sweep and a reversal.
 
-Runs two of the project's benches through `signoff sim` at tt (schematic
-netlist, no mismatch): benches/sweep.sp (coil current at every code after
-the trim search, one DC sweep) and benches/settle.sp (reversal from code -255 to +255 into the
-coil model), prints their figures and draws doc/img/demo_tt.png from the
-data the decks wrote. The PNG in doc/img is made by this script.
+Runs two of the project's benches through `signoff sim` at tt (the drawn
+core's extraction and the other blocks' schematics, no mismatch):
+benches/sweep.sp (coil current at every code after the trim search, one DC
+sweep) and benches/settle.sp (reversal from code -255 to +255 into the coil
+model), prints their figures and draws doc/img/demo_tt.png from the data
+the decks wrote. The PNG in doc/img is made by this script.
 """
 
 import os
@@ -21,7 +22,7 @@ CONFIG = "signoff/khucoilbias.toml"
 
 
 def run_bench(bench):
-    cmd = ["signoff", "sim", CONFIG, bench, "--corner", "tt", "--samples", "0"]
+    cmd = ["signoff", "sim", CONFIG, bench, "--corner", "tt", "--samples", "0", "-j", "1"]
     print("$", " ".join(cmd), flush=True)
     r = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
     print(r.stdout.strip())
@@ -57,8 +58,8 @@ def main():
               title="reversal -255 -> +255 at 10 us")
     for a in ax:
         a.grid(True, alpha=0.3)
-    fig.suptitle("khucoilbias, tt 1.2 V 27 C, VBR 120 mV, schematic netlist "
-                 "(benches sweep.sp and settle.sp)", fontsize=9)
+    fig.suptitle("khucoilbias, tt 1.2 V 27 C, VBR 120 mV, core extracted (c), other "
+                 "blocks schematic (benches sweep.sp and settle.sp)", fontsize=9)
     fig.tight_layout()
     out = os.path.join(ROOT, "doc", "img", "demo_tt.png")
     os.makedirs(os.path.dirname(out), exist_ok=True)
