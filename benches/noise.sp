@@ -31,5 +31,9 @@ noise v(nout) vnref dec 20 1 30k
 * the current plot is now the integrated one (onoise_total)
 let inrms = onoise_total*1e6
 echo "in_rms_ua = $&inrms"
+* write the spectrum for the datasheet's plot (A/rtHz against Hz)
+set wr_singlescale
+setplot noise1
+wrdata noise.txt onoise_spectrum
 .endc
 .end
