@@ -26,12 +26,11 @@ import tomllib
 BEGIN = "<!-- begin: tables written by scripts/datasheet_table.py -->"
 END = "<!-- end: tables written by scripts/datasheet_table.py -->"
 
-# configurations, in the order of the tables, with the netlists that their
-# benches simulate
+# configurations, in the order of the tables
 CONFIGS = (
-    ("khucoilbias", "spec", "core extracted (c), other blocks schematic"),
-    ("khc_review", "review", "schematic"),
-    ("khc_core", "review", "core extracted (rc)"),
+    ("khucoilbias", "spec"),
+    ("khc_review", "review"),
+    ("khc_core", "review"),
 )
 
 # command benches that simulate no netlist of their own configuration
@@ -50,13 +49,8 @@ class TableError(Exception):
 
 # ---------------------------------------------------------------- inputs
 
-def read_config(root, path, seen=None):
-    """[[spec]] rows of a configuration and of every file it includes."""
-    seen = set() if seen is None else seen
+def read_toml(root, path):
     full = os.path.join(root, path)
-    if full in seen:
-        return []
-    seen.add(full)
     try:
         with open(full, "rb") as fh:
             data = tomllib.load(fh)
@@ -64,6 +58,16 @@ def read_config(root, path, seen=None):
         raise TableError(f"missing configuration {path}")
     except tomllib.TOMLDecodeError as err:
         raise TableError(f"{path}: {err}")
+    return data
+
+
+def read_config(root, path, seen=None):
+    """[[spec]] rows of a configuration and of every file it includes."""
+    seen = set() if seen is None else seen
+    if path in seen:
+        return []
+    seen.add(path)
+    data = read_toml(root, path)
     rows = []
     inc = data.get("include", [])
     for sub in [inc] if isinstance(inc, str) else inc:
@@ -73,6 +77,20 @@ def read_config(root, path, seen=None):
             raise TableError(f"{path}: a [[spec]] without name or figure")
         rows.append(spec)
     return rows
+
+
+def netlist_text(root, path):
+    """The netlists that a configuration's benches simulate, in words."""
+    data = read_toml(root, path)
+    drawn, plain = [], list(data.get("library", {}).get("cells", []))
+    for cell in data.get("cell", []):
+        if "layout" in cell:
+            drawn.append(f"{cell['name']} extracted ({cell.get('parasitics', 'c')})")
+        else:
+            plain.append(cell["name"])
+    if not drawn:
+        return "schematic"
+    return ", ".join(drawn) + (", other blocks schematic" if plain else "")
 
 
 def read_pending(root):
@@ -221,9 +239,10 @@ def netlist_of(figure, config_netlist):
     return BENCH_NETLIST.get(bench, config_netlist)
 
 
-def table_rows(root, name, config_netlist, pending):
+def table_rows(root, name, pending):
     """Markdown lines of one configuration's rows."""
     specs = read_config(root, os.path.join("signoff", f"{name}.toml"))
+    config_netlist = netlist_text(root, os.path.join("signoff", f"{name}.toml"))
     values = read_values(root, name)
     report = read_report(root, name)
     lines = []
@@ -263,8 +282,8 @@ def build_tables(root, run):
     parts = {"spec": [], "review": []}
     verdicts = []
     area = None
-    for name, part, netlist in CONFIGS:
-        lines, report = table_rows(root, name, netlist, pending)
+    for name, part in CONFIGS:
+        lines, report = table_rows(root, name, pending)
         parts[part] += lines
         verdicts.append(f"{name} {report['verdict']}")
         fig = report["figures"].get("khc_core.area_um2")
@@ -306,7 +325,7 @@ def main(argv):
     parser.add_argument("--doc", default=os.path.join("doc", "datasheet.md"))
     args = parser.parse_args(argv[1:])
     try:
-        print("reading build/signoff/{" + ",".join(n for n, _, _ in CONFIGS) + "}", flush=True)
+        print("reading build/signoff/{" + ",".join(n for n, _ in CONFIGS) + "}", flush=True)
         text = build_tables(args.root, args.run)
         write_between_markers(os.path.join(args.root, args.doc), text)
     except TableError as err:

@@ -49,17 +49,24 @@ def test_known_answers(case):
     assert r.returncode == 0, r.stderr
     cells = table_line(case, "fullscale_pos")
     assert cells[2:7] == ["19.86", "20.1", "20.31", ">= 19.5", "mA"]
+    assert cells[7] == "khc_core extracted (c), other blocks schematic"
     assert cells[8] == "fullscale, tt, ss_cold, ff_hot, 4 runs; met"
     cells = table_line(case, "noise_fullscale")
     assert cells[2:6] == ["9.8", "12.3", "17.2", "<= 39"]
     cells = table_line(case, "r6_ratio_ff_cold")
     assert cells[2:6] == ["-0.05021", "-", "-0.05021", "-0.4 to 0.4"]
-    assert cells[7] == "core extracted (rc)"
+    assert cells[7] == "khc_core extracted (rc)"
     text = (case / "doc" / "datasheet.md").read_text()
     assert text.startswith("# A datasheet for the tests\n\nText before the tables.\n")
     assert text.endswith("\nText after the tables.\n")
     assert "(tables)" not in text
     assert "the test run" in text and "0.296 mm2" in text
+
+
+def test_netlists_of_each_configuration(case):
+    assert run(case).returncode == 0
+    assert table_line(case, "r7_node_max")[7] == "schematic"
+    assert table_line(case, "model_agreement")[7] == "-"
 
 
 def test_signed_values_and_tt_samples(case):

@@ -1,3 +1,9 @@
+[[cell]]
+name = "khc_core"
+schematic = "design/khc_core.spice"
+layout = "build/layout/khc_core.gds"
+parasitics = "rc"
+
 [[spec]]
 name = "r6_ratio_ff_cold"
 figure = "ratio.ratio_err_pct"
