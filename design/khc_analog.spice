@@ -1,36 +1,15 @@
-* khc_analog -- the analog level of khucoilbias above its leaf blocks
-*
-* Leaf blocks: khc_bias, khc_dac, khc_core (khc_sense + khc_ota),
-* khc_hbridge, khc_comp. Kit standard cells (sg13g2_stdcell) form the
-* digital boundary to the calibration logic khc_cal and to the CODE and SIGN
-* pins. Wires carry estimated loads: the 20 mA path's metal as resistors,
-* the Kelvin lines and the gate line with their resistance and capacitance.
-*
-* khc_analog_open brings the VS Kelvin line out as two ports, VSK (at the
-* sense array) and INN (at the OTA), so that the loop bench can break the
-* loop there with a series source; khc_analog joins them (the line's
-* resistance sits in khc_analog_open). Everything else is shared.
-*
-* Ports (IP pins first, then the boundary to khc_cal)
-*   VDD VSS VBR COILA COILB IBIAS CODE0..CODE7 SIGN
-*   L_CAL L_BAL L_HALF L_CMPCK L_T6..L_T0   from khc_cal (logic outputs)
-*   CMP BIAS_OK                              to khc_cal (logic inputs)
-*
-* Estimated wire loads (the 20 mA path inside khc_core, its Kelvin lines
-* and the gate line from the OTA to the pass device are in the core's
-* drawn netlist, which the benches simulate, not in its schematic; values
-* from sheet resistances of a few tens of mohm/sq on the thick top metals
-* and 0.1 ohm/sq on thin metal, with the lengths of a 0.5 mm x 0.5 mm
-* floor plan):
-*   VBR, COILA, COILB, FOOT buses: 5 mohm each (TopMetal, 20 mA)
-*   M4 source star to VSS pad:     5 mohm (20 mA)
-*   VS line, core pin VSD to INN:  10 ohm + 0.2 pF (current-free)
-*   DAC dump to the source star:   50 mohm (up to 100.5 uA: 5 uV)
-*   VR line DAC -> core:           5 ohm + 0.1 pF
-* The drain bus from M5 to M4 (about 3 mohm, outside the sense loop) has no
-* node of its own in the core's schematic; it costs 60 uV of the pass
-* device's headroom at 20 mA.
+* khc_analog: the analog level above the leaf blocks
 
+* Wires carry estimated loads for a 0.5 x 0.5 mm floor plan: a few tens of
+* mohm/sq on the thick top metals, 0.1 ohm/sq on thin metal. The 20 mA path
+* inside khc_core, its Kelvin lines and the gate line are in the core's
+* drawn netlist instead. The drain bus from M5 to M4 (about 3 mohm, outside
+* the sense loop) has no node in the core's schematic; it costs 60 uV of
+* the pass device's headroom at 20 mA.
+
+* khc_analog_open brings the VS Kelvin line out as VSK (at the sense array)
+* and INN (at the OTA), so that the loop bench can break the loop there;
+* khc_analog joins them.
 .subckt khc_analog_open VDD VSS VBR COILA COILB IBIAS
 + CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 SIGN
 + L_CAL L_BAL L_HALF L_CMPCK L_T6 L_T5 L_T4 L_T3 L_T2 L_T1 L_T0
@@ -50,6 +29,7 @@ Xd5   d5    CODE5 run VDD VSS sg13g2_and2_1
 Xd6   d6    CODE6 run VDD VSS sg13g2_and2_1
 Xd7   d7    CODE7 run VDD VSS sg13g2_and2_1
 Xdac  vr_d kgnd_c ib_dac d0 d1 d2 d3 d4 d5 d6 d7 VDD VSS khc_dac
+* VR line from the DAC to the core
 Rvr   vr_d vr 5
 Cvr   vr VSS 0.1p
 
@@ -66,17 +46,18 @@ Xt1   t1 L_T1 VDD VSS sg13g2_buf_1
 Xt0   t0 L_T0 VDD VSS sg13g2_buf_1
 Xcore foot_c vg vsd vr sstar INN ib_ota cal_b bal_b half_b
 + t6 t5 t4 t3 t2 t1 t0 vg0 VDD VSS khc_core
-* VS line from the core's tap pin towards the OTA's input pin
+* VS line from the core's tap pin towards the OTA's input pin (current-free)
 Rvs   vsd VSK 10
 Cvs   VSK VSS 0.2p
-* DAC dump line to M4's source star
+* DAC dump line to M4's source star: 100.5 uA at most, 5 uV
 Rkgd  sstar kgnd_c 50m
-* M4's source star to the VSS pad
+* M4's source star to the VSS pad, TopMetal at 20 mA
 Rss   sstar VSS 5m
 
 * ---- H-bridge --------------------------------------------------------
 Xsign sign_b SIGN VDD VSS sg13g2_buf_1
 Xhb   vbr_i coila_i coilb_i foot_h run sign_b VDD VSS khc_hbridge
+* VBR, COILA, COILB and FOOT buses, TopMetal at 20 mA
 Rvbr  VBR vbr_i 5m
 Rca   COILA coila_i 5m
 Rcb   COILB coilb_i 5m

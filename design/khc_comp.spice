@@ -1,4 +1,4 @@
-* khc_comp -- calibration comparator of khucoilbias
+* khc_comp: auto-zeroed calibration comparator
 
 .subckt khc_comp INP INN CK AZ EN OUT VDD VSS
 

@@ -1,61 +1,14 @@
-* khc_dac -- 8-bit binary-weighted PMOS current-steering DAC of khucoilbias
-*
-* Bit k steers 2^k unit currents (394 nA each, full scale 255 units =
-* 100.5 uA) into VR (the replica drain: 20.6 mV at full scale at tt, 13.8-34.5 mV
-* over the five corners, benches/blocks/khc_dac_dc.sp) when Dk = 1, else into the
-* dump KGND (the Kelvin ground). All biases come from the 10 uA that
-* khc_bias sinks out of IB.
-*
-* Ports
-*   VR      replica drain (khc_sense M3); receives the steered current
-*   KGND    Kelvin ground; receives the current of the bits at 0
-*   IB      10 uA sunk by khc_bias; the PMOS reference diode sits here
-*   D0..D7  full-swing digital code (0 / VDD), D0 = LSB, 1 = current into VR
-*   VDD,VSS supply; all PMOS bulks at VDD (one n-well), NMOS bulks at VSS
-*
-* Structure: low-voltage cascode mirror. Reference: MD (gate IB) and its
-* cascode MDC (gate VCP) carry the 10 uA. Each bit: source MSk (gate IB),
-* cascode MCk (gate VCP) to node Sk, then the steering pair MRk (to VR) and
-* MKk (to KGND). MDC and MCk run at one current density, so the sources see
-* the drain voltage of MD whatever VDD and VR do.
-*
-* Ratio 10 uA -> 394 nA = 25.38: a unit is one finger W = 2 um, L = 8 um;
-* the reference MD is 27 fingers of 1.87 um = 50.49 um = 25.25 unit widths,
-* trimmed in simulation (an earlier 27 x 1.88 um gave 391.97 nA at tt;
-* 1.87 um gives 394.2 nA, benches/blocks/khc_dac_dc.sp, tt). This is a non-integer width ratio (finger 1.87 um against
-* 2.00 um), accepted in this first cut; its narrow-width share will move
-* with process in a way the corners here do not show.
-* MDC copies the same 27 x 1.87 um pattern at the cascode length.
-*
-* Cascode gate VCP: one unit current (copied by MBP from the reference,
-* turned by the NMOS mirror MBN1/MBN2) through MBX and MBC, a triode
-* replica of a source under a replica of a cascode.
-
-* Simulated (first cut; IB from khc_bias, VR into khc_sense's M3):
-*   code 255 / code 1 / code 0 into VR: tt 100.46 uA / 394.2 nA / 0.3 nA;
-*   ss_hot 100.55 uA / 400.8 nA / 6.6 nA; ff_cold 100.31 uA / 394.0 nA /
-*   0.6 nA (code 0 is leakage of the off switches, 12 nA at ff_hot)
-*   [benches/blocks/khc_dac_dc.sp at tt, ss_hot, ff_cold, ff_hot]
-*   VR forced 0 -> 20 mV at code 255: full scale moves +1 ppm at tt
-*   [benches/blocks/khc_dac_dc.sp]; -2.3 to -3.3 ppm over the five corners
-*   with an ideal 10 uA at IB [benches/blocks/khc_dac_ideal.sp]
-*   mismatch, 60 seeds, mos_tt_mismatch, tt: sigma(unit)/unit 0.69 %; sigma
-*   of full scale against IB 0.11 %, against IBIAS through khc_bias 0.22 %;
-*   bit 7 0.22 % [benches/blocks/khc_dac_mc.sp]
-*   noise into VR at code 255, 1 Hz - 30 kHz: 5.1 nA rms with an ideal IB,
-*   6.2 nA rms with khc_bias (0.006 % of full scale) at tt; 6.2 nA ss_hot,
-*   6.1 nA ff_cold [benches/blocks/khc_dac_noise.sp]
-*   VDD current at code 255: 111.3 uA at tt (100.5 to VR, 10 through IB to
-*   khc_bias, 0.8 in the VCP branch) [benches/blocks/khc_dac_dc.sp]
-*   step 0 -> 255 through kit buffers (sg13g2_buf_1): within 1/2 LSB of
-*   final 16 ns after the edge at tt (22 ns ss_hot, 12 ns ff_cold); glitch
-*   peaks -408 uA (ss_hot -226, ff_cold -662) for about 1 ns, net charge
-*   -1.2 pC on the rise and +1.3 pC on the fall at tt
-*   [benches/blocks/khc_dac_tran.sp at tt, ss_hot, ff_cold]
-* Corner runs: the same deck with that corner's .lib, .temp and vdd lines
-* (signoff/corners.toml).
+* khc_dac: 8-bit binary-weighted PMOS current-steering DAC
 
 .subckt khc_dac VR KGND IB D0 D1 D2 D3 D4 D5 D6 D7 VDD VSS
+
+* Bit k steers 2^k units of 394 nA (one 2/8 um finger each) into VR or into
+* the dump KGND. The reference MD is 27 fingers of 1.87 um, 25.25 unit
+* widths for the 10 uA to 394 nA ratio of 25.38, trimmed in simulation
+* (27 x 1.88 um gave 391.97 nA at tt). Its narrow-width share will move with
+* process in a way that the corners do not show. MDC and every cascode MCk
+* run at one current density, so the sources see MD's drain voltage
+* whatever VDD and VR do.
 
 * ---- reference (10 uA from IB) ----
 * W/L = 1/4 per unit finger: VSG 0.52 V at tt, strong enough inversion that

@@ -1,47 +1,4 @@
-* khc_hbridge -- all-NMOS H-bridge of khucoilbias with make-before-break drivers
-*
-* HA: VBR -> COILA, HB: VBR -> COILB, LA: COILA -> FOOT, LB: COILB -> FOOT.
-* FOOT is the drain of the pass device (khc_sense); the loop sets its current.
-*
-*   RUN SIGN | HA HB LA LB
-*    0   x   | on on  -  -    freewheel: coil shorted to VBR, FOOT held at VBR
-*    1   0   | on  -  -  on   VBR -> HA -> COILA -> coil -> COILB -> LB -> FOOT
-*    1   1   |  - on on  -    VBR -> HB -> COILB -> coil -> COILA -> LA -> FOOT
-*
-* In every state HA = not LA and HB = not LB, so each side is a leg whose two
-* switches must never be off together. Per leg (A shown, B uses not SIGN):
-*   GHA = NAND3(RUN, SIGN, SLA)        SLA = "GLA above the sense threshold"
-*   GLA = NAND2(NAND2(RUN, SIGN), SHA) SHA = "GHA above the sense threshold"
-* A switch turns on at once when asked; the other one of its leg is released
-* only after the new gate has crossed the sense threshold (make-before-break,
-* sensed from the gate nodes). Entering freewheel, LA/LB therefore open only
-* once HA/HB conduct. The two gate equations have one solution for each input
-* state, so there is no stuck state at power-up.
-*
-* Ports: VBR bridge supply; COILA, COILB coil pins; FOOT regulated foot;
-*        RUN, SIGN full-swing digital (0 / VDD); VDD, VSS (VSS = substrate).
-*
-* Sizes (Ron*W of sg13_lv_nmos L=0.13u, gate at VDD, source at VBR, VDS 10 mV,
-* 100u/20 fingers, benches/blocks/khc_hbridge_ron.sp): 758 ohm*um tt (1.2 V,
-* VBR 0.12 V, 27 C); 1113 ohm*um ss_hot (1.08 V, VBR 0.10 V, 105 C).
-*   switches W = 4000u in 800 fingers of 5u: 0.19 ohm tt, 0.28 ohm ss_hot
-*   (limits 0.22 / 0.38 ohm); the 10-15% margin is for the finger metal.
-*
-* Simulated (benches/blocks/khc_hbridge_tr.sp at tt, ss_hot, ff_cold;
-* khc_hbridge_r7.sp at tt, ss_cold, ff_hot; khc_hbridge_dc.sp at the five
-* corners; each corner = the same deck with that corner's .lib, .temp, vdd
-* and vbr lines, signoff/corners.toml; foot sized for about 20 mA):
-*   Ron at 20 mA: HA/HB 0.187, LA/LB 0.179 ohm (tt); 0.273 / 0.258 ohm
-*   (ss_hot); 0.233 / 0.217 (ss_cold); 0.146 / 0.142 (ff_cold) [dc, tr].
-*   Every transition (RUN/SIGN pin at VDD/2 to gate at VDD/2): new gate up
-*   after 0.49-0.55 ns, old gate down after 1.32-1.41 ns (tt); 0.75-0.85 /
-*   2.05-2.19 ns (ss_hot); 0.32-0.36 / 0.86-0.94 ns (ff_cold). Overlap (new
-*   up to old down) 0.83-0.87 ns (tt), 1.30-1.34 (ss_hot), 0.54-0.59
-*   (ff_cold) [tr].
-*   Sense threshold 0.70 V (tt, DC sweep, benches/blocks/khc_hbridge_sense.sp).
-*   VDD: static 0.17 uA (tt), 0.055 (ss_hot), 0.72 (ff_cold), 2.7-3.0
-*   (ff_hot) [dc]; charge per reversal 13.3 pC, per RUN fall 6.0 pC, per RUN
-*   rise 6.8 pC (tt) [tr].
+* khc_hbridge: all-NMOS H-bridge with make-before-break drivers
 
 * -- logic cells of the drivers (LV devices, L = 0.13u) ----------------------
 * 2-input NAND: series NMOS doubled to match the single PMOS pull-up
@@ -103,6 +60,14 @@ XRPF RUNN PFG VSS rhigh w=0.5u l=180u
 XCPF PFG VSS cap_cmim w=36u l=36u
 XPF VBR PFG FOOT VSS sg13_lv_nmos w=10u l=0.13u ng=2
 
+* Each leg is a high and a low switch that must never be off together
+* (HA = not LA, HB = not LB in every state). A switch turns on at once when
+* asked, and its partner is released only once the new gate has crossed the
+* sense threshold, so that entering freewheel LA and LB open only after HA
+* and HB conduct. The gate equations have one solution for each input
+* state, so there is no stuck state at power-up. Leg A:
+*   GHA = NAND3(RUN, SIGN, SLA), SLA = GLA above the sense threshold
+*   GLA = NAND2(NAND2(RUN, SIGN), SHA), SHA = GHA above the sense threshold
 * leg A (LA on for RUN & SIGN)
 XNAA RUN SIGN  NA        VDD VSS khc_hb_nand2
 XNHA RUN SIGN  SLA PHA   VDD VSS khc_hb_nand3
@@ -121,7 +86,9 @@ XDLB PLB GLB             VDD VSS khc_hb_drv
 XSHB GHB SHB             VDD VSS khc_hb_sense
 XSLB GLB SLB             VDD VSS khc_hb_sense
 
-* switches: 4000u, 800 fingers of 5u, L = 0.13u (least Ron per gate area)
+* switches: 4000u, 800 fingers of 5u, L = 0.13u (least Ron per gate area).
+* Ron*W 758 ohm*um at tt and 1113 at ss_hot (khc_hbridge_ron.sp) give 0.19
+* and 0.28 ohm against 0.22 and 0.38, the margin kept for the finger metal
 XHA VBR   GHA COILA VSS sg13_lv_nmos w=4000u l=0.13u ng=800
 XHB VBR   GHB COILB VSS sg13_lv_nmos w=4000u l=0.13u ng=800
 XLA COILA GLA FOOT  VSS sg13_lv_nmos w=4000u l=0.13u ng=800

@@ -1,79 +1,7 @@
-* khc_ota -- regulation amplifier of khucoilbias: two-stage Miller OTA with a
-* PMOS input pair, folded-cascode first stage, class-A NMOS second stage into
-* the pass gate VG, a 7-bit (sign + 6) offset trim in the first-stage folding
-* load plus a half-LSB cell, and the CAL / BAL modes of the power-up search.
-*
-* Ports
-*   INP   non-inverting input, VR (replica drain, 0-20 mV)
-*   INN   inverting input, VS (sense Kelvin tap, 0-40 mV)
-*   OUT   VG, gate of the pass device M5 (about 3.5 pF)
-*   IB    khc_bias sinks 10 uA out of this pin; the PMOS diode XMB0 at IB
-*         gives VBP, from which every current of the block is mirrored
-*   CAL   1: inputs shorted (INN's gate taken from INP), Cc out, OUT free
-*   BAL   1 (only while CAL = 1): OUT held at VG0 (the VG0 port) by
-*         an auxiliary transconductor into Y1 (first stage "balanced");
-*         falling BAL releases the open OTA, which integrates the residual
-*   HALF  1: half-LSB cell on, steered opposite to the magnitude current
-*   T6    trim sign; T5..T0 trim magnitude M (T0 = LSB)
-*   KGND  Kelvin ground of the sense replica (M4's source star)
-*   VG0   khc_bias's VG0, the comparator's reference: the balance
-*         transconductor holds OUT at it while BAL = 1
-*   VDD, VSS (VSS = substrate and ground)
-* Trim law: input-referred correction = s*(M - HALF/2)*LSB, s = +1 for T6 = 1,
-* -1 for T6 = 0; a positive correction lowers OUT (cancels an offset that
-* drives OUT high with INP and INN shorted). All digital inputs full swing;
-* complements are made here by the block's own inverters.
-* Leave CAL with BAL high and drop both together: OUT then starts at the
-* balanced level (= VG0 replica) and Cc holds the charge it has in the loop
-* at OUT = VG0.
-*
-* Figures (ngspice 45, one thread; decks in benches/blocks/, each corner =
-* the same deck with that corner's .lib, .temp, vdd and vbr lines as in
-* signoff/corners.toml; VG0 from an 18/0.13 um x 4 NMOS diode at 394 nA):
-*   khc_ota_ac.sp and khc_ota_trim.sp at the five corners (A0 at OUT =
-*   0.61 V; noise 1 Hz-30 kHz; supply in run mode incl. the IB diode):
-*     tt: A0 123.5 dB, GBW 323 kHz (phase there -95 deg), gm2 4.24 mS,
-*       noise 13.7 uV rms, supply 194.4 uA, servo offset 6.0 uV, trim LSB
-*       35.9 uV, bits 2.00/4.00/7.99/15.98/31.95 LSB, M = 63 +-2.26 mV,
-*       HALF -0.50 LSB
-*     ss_hot: A0 112.4 dB, GBW 247 kHz, gm2 3.78 mS, noise 17.0 uV, supply
-*       192.1 uA, trim LSB 44.7 uV, M = 63 +-2.82 mV
-*     ff_cold: A0 124.1 dB, GBW 442 kHz, gm2 4.85 mS, noise 11.0 uV, supply
-*       197.5 uA, trim LSB 29.2 uV, M = 63 +-1.83 mV
-*     ss_cold: A0 117.8 dB, gm2 5.21 mS, noise 11.5 uV, supply 191.4 uA,
-*       trim LSB 36.6 uV (the deck's 0 dB crossing is not read there)
-*     ff_hot: A0 85.9 dB, GBW 301 kHz, gm2 3.56 mS, noise 16.7 uV, supply
-*       197.7 uA, trim LSB 42.9 uV, bits 1.94/3.81/7.56/15.05/30.04 LSB,
-*       M = 63 +-2.54 mV
-*   In the regulator (benches/review/ota_gain.sp, codes 64 and 255, trim
-*   word 0): 87.6 dB ff_hot (86.9-88.1 over 6 seeds), 106.7 dB ss_hot
-*   (102.7-118.4), 111.8 dB tt (108.3 or more).
-*   Loop (signoff loop, tt): PM 90.1 deg at code 1 (fc 0.80 kHz), 75.1 deg
-*   at code 255 (fc 38.9 kHz); VG0R = 0.2517 V.
-*   CAL (khc_ota_cal.sp, tt, earlier first stage, not re-run; offset made
-*     by a current sink on X1): residual
-*     +1.9 LSB then -0.1 LSB; after the second BAL release OUT crosses VG0
-*     after 0.62 us and sits 1.40 mV below VG0 at 2 us (+24.8 mV above it
-*     2 us after the +1.9 LSB release).
-*   CAL exit into the code-0 loop (khc_ota_calexit.sp, tt, earlier first
-*     stage, not re-run): VG 0.2641 V at
-*     exit (VG0 0.2645 V), a spike to 0.354 V within 1 ns, peak coil current
-*     23 uA, 20 uA at 34 us after exit.
-* Current limiter (review R8), khc_ota + khc_sense + khc_hbridge with ideal
-* DAC and IB (khc_ota_ilim.sp; VBR 120 mV at tt, 140 mV at the others),
-* with the 7-finger reference and the 64/8 um comparator pair:
-*   reversal -255 -> +255, peak / settling (78 uA): tt 23.30 mA / 29.5 us;
-*     ss_hot 23.52 / 23.6; ff_cold 23.77 / 32.2; ff_hot 23.92 / 29.5
-*   VBR 0 -> 140 mV in 100 ns at code 255: tt 24.65 mA; ss_hot 24.30;
-*     ff_cold 24.65; ff_hot 24.80
-*   comparator offset, sigma over seeds 1-20 (khc_ota_limos.sp): 0.70 mV
-*     tt, 0.99 ss_hot, 0.67 ss_cold, 0.93 ff_hot, 0.70 ff_cold; trip at
-*     1.09-1.13 x VR(FS) without mismatch (khc_ota_limdc.sp's VRL over
-*     50 uA through one finger of M3's kind, five corners)
-*   khc_ota_ac.sp (tt): supply 204.6 uA (194.4 uA with the first
-*     limiter), A0 123.5 dB, servo offset 6.0 uV as before
+* khc_ota: two-stage Miller OTA with offset trim and current limiter
 
 .subckt khc_ota INP INN OUT IB CAL BAL HALF T6 T5 T4 T3 T2 T1 T0 KGND VG0 VDD VSS
+
 * ---------------- complements of the digital inputs (own transistors)
 XIC1 CALB  CAL  VDD VSS khc_ota_inv
 XIB1 BALB  BAL  VDD VSS khc_ota_inv
@@ -153,13 +81,13 @@ XMD OUT Y1 VSS VSS sg13_lv_nmos w=240u l=0.13u ng=24
 * load: 17 x the IB diode = 170 uA; L = 1 um, saturated to OUT = 1.0 V
 XML OUT IB VDD VDD sg13_lv_pmos w=85u l=1u ng=17
 
-* ---------------- coil-current limiter (review R8)
+* ---------------- coil-current limiter
 * Idle (LE = 0 V) unless the filtered VS exceeds VRL = about 1.11 x the
 * full-scale VR; then it pushes current into Cc's inner plate CB, which
 * slews OUT down at I/Cc. Into CB rather than Y1: current into Y1 crosses
 * RZ + XSWI (about 6 kohm) and lifts Y1 by I x 6 kohm, so VG jumps back
-* when the limiter lets go and the pair chatters (tried on a variant in the
-* R8 work, khc_ota_ilim.sp's two runs, not kept); into CB it stays on Cc.
+* when the limiter lets go and the pair chatters (tried on a variant in
+* khc_ota_ilim.sp, not kept); into CB it stays on Cc.
 * Idle current about 20 uA: 8 uA reference, 8 uA comparator tail, 4 uA
 * second stage; the block then exceeds its first-cut 200 uA by a few uA.
 * VRL replica: 7 fingers of M3's kind (4.65/0.6 um, gate VDD) in series
@@ -235,14 +163,17 @@ XLK1 LE   LE   LK  VSS sg13_lv_nmos w=2u l=0.13u
 XLK2 LK   LK   VSS VSS sg13_lv_nmos w=7u l=0.13u
 * output: NMOS follower into CB; idle its gate is 0 V, about 0.36 V below
 * its source (off: 6.7 fA at tt, 75 fA at ss_hot, khc_ota_ac.sp; a PMOS
-* switch here, tried in the R8 work, leaked 30-60 pA into Y1, a 1.5-2.6 uV
+* switch here, tried in khc_ota_ilim.sp, leaked 30-60 pA into Y1, a 1.5-2.6 uV
 * offset shift at tt); its drain current capped by an always-on PMOS (gate
 * at VSS, no tie to VBP); 10/10 um measured best of 2/6/10/16 um
-* (khc_ota_ilim.sp's two runs on each width, R8 work)
+* (khc_ota_ilim.sp's two runs on each width)
 XLOC LO   VSS  VDD VDD sg13_lv_pmos w=10u l=1u
 XLO  LO   LE   CB  VSS sg13_lv_nmos w=10u l=0.13u
 
 * ---------------- Miller compensation and its CAL handling
+* CAL must be left with BAL high and both dropped together: OUT then starts
+* at the balanced level and Cc holds the charge that it has in the loop at
+* OUT = VG0.
 * Cc = 10 pF (81.6 um square cmim) with gm1 = 21.9 uS: GBW 325 kHz
 * outer plate CT: on OUT in run (transmission gate), on the VG0 replica in
 * CAL, so it keeps the voltage it has with OUT at VG0
@@ -282,6 +213,9 @@ XSWA DB  BAL  Y1  VSS sg13_lv_nmos w=0.3u l=0.13u
 XDWA Y1  BALB Y1  VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * ---------------- trim
+* Input-referred correction s*(M - HALF/2)*LSB, with s = +1 for T6 = 1 and
+* M = T5..T0. A positive correction lowers OUT, so it cancels an offset
+* that drives OUT high with the inputs shorted.
 * reference: an NMOS copy of the folding-sink bias (VBN, from the same
 * kind of VBP mirror as the tail, so it tracks the tail) sinks about 410 nA
 * from a PMOS diode of 256 fingers of 0.6/18 um; unit = one 0.6/36 um PMOS

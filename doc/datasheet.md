@@ -1,0 +1,406 @@
+# khucoilbias datasheet
+
+khucoilbias is a bidirectional DC coil-current regulator for IHP SG13G2 (1.2 V
+devices). It drives up to ±20 mA into an off-chip bias coil (1 Ω, 10 uH) from
+a bridge supply of 100 to 140 mV, in 255 steps of 78.4 uA set by an 8-bit
+magnitude and a sign. It was designed to hold the NV resonance of a diamond
+magnetometer on a fixed microwave tone, where a quiet and repeatable field
+matters more than speed.
+
+The coil current is sensed by a triode replica. A replica NMOS (M3) and a
+sense array (M4), 1 : 200 in width, both have their gates at VDD and work
+deep in triode. The DAC's current flows into the replica, and an OTA drives
+the pass device (M5) in series with the sense array until the sense drain
+equals the replica drain. The coil current is then 200 times the DAC
+current, which is IBIAS times 255/25.4 at full scale. The direction is set
+by an all-NMOS H-bridge whose common foot is the pass device.
+
+At every release of RST_N the IP nulls its OTA's offset. A
+successive-approximation search sets a 7-bit current trim in the OTA's first
+stage from a comparator's reading of the open OTA's output, which takes 34
+clock cycles at 1 MHz.
+
+```
+ IBIAS 10 uA ─► khc_bias ──► DAC, OTA bias; VG0; BIAS_OK
+ CODE[7:0] ─► (forced to 0 in CAL) ─► khc_dac (PMOS, 0..100.5 uA) ─► VR
+                                  khc_core: khc_sense + khc_ota (drawn)
+        VDD ─┤ M3 replica, 1/200 (triode)  VR ──► + khc_ota (trim, CAL, BAL, HALF) ─► VG
+                                           VS ──► −                                │
+ VBR ─► khc_hbridge: HA,HB (VBR→COILA/B)  LA,LB (COILA/B→FOOT) ── coil (off chip)   │
+                     FOOT ─► M5 pass (gate VG) ─► M4 sense, 200 × M3 (gate VDD) ─► VSS
+ SIGN ─► khc_hbridge (make-before-break, clamps to VBR)
+ CLK, RST_N ─► khc_cal ─► TRIM[6:0], CAL, HALF, BAL, CMPCK, DONE, TRIMSAT
+               khc_comp (auto-zeroed preamplifier + StrongARM: VG against VG0) ─► khc_cal
+```
+
+## Pins
+
+| pin | direction | level | use |
+|---|---|---|---|
+| VDD | supply | 1.08 to 1.32 V | every block but the coil path |
+| VSS | supply | 0 V | ground and substrate; returns the coil current from the sense array |
+| VBR | supply | 100 to 140 mV | bridge supply, carries the coil current (±20 mA DC) |
+| COILA, COILB | analog | 0 to VBR | bias coil; current flows from COILA to COILB through the coil for SIGN = 0 |
+| IBIAS | current in | 10 uA sunk by the IP, pin near 0.6 V | reference of every bias and of the DAC step |
+| CLK | digital in | 1 MHz | calibration clock; only the calibration uses it |
+| RST_N | digital in | asynchronous, active low | low: freewheel; rising: calibrate, then regulate (synchronised inside) |
+| CODE[7:0] | digital in | full swing | magnitude of the coil current, CODE0 the LSB |
+| SIGN | digital in | full swing | direction: 0 for COILA to COILB, 1 for COILB to COILA |
+| DONE | digital out | full swing | high once the calibration has finished and the loop regulates |
+| TRIMSAT | digital out | full swing | high when the trim magnitude ended at its end of range (63) |
+
+The benches drive every digital input through 1 kΩ with 1 ns edges, and
+IBIAS from a 10 uA source with 100 MΩ in parallel.
+
+## Operation
+
+| state | HA | HB | LA | LB | DAC | OTA | comparator |
+|---|---|---|---|---|---|---|---|
+| RST_N low (freewheel) | on | on | off | off | code 0 | CAL | off |
+| calibrating (DONE low) | on | on | off | off | code 0 | CAL | clocked |
+| regulating, SIGN = 0 | on | off | off | on | CODE | loop closed | off |
+| regulating, SIGN = 1 | off | on | on | off | CODE | loop closed | off |
+
+In freewheel the coil is shorted to VBR, and FOOT is held at VBR by a small
+switch. With SIGN = 0 the current flows from VBR through HA, COILA, the
+coil, COILB and LB into FOOT, and with SIGN = 1 through HB, COILB, the
+coil, COILA and LA.
+
+### Start-up and calibration
+
+Hold RST_N low until VDD, VBR and IBIAS are present. While RST_N is low the
+H-bridge freewheels (HA and HB on, LA and LB off), so the coil is shorted to
+VBR and carries no drive, and the DAC is forced to code 0.
+
+When RST_N rises, khc_cal synchronises it (two clock cycles) and keeps the
+OTA in its CAL state, with its inputs shorted and its Miller capacitor on a
+replica of VG0. The search starts once BIAS_OK, a current comparator on
+IBIAS inside khc_bias, reads high. BIAS_OK rises when IBIAS exceeds 3.5 to
+5.2 uA over the corners. Each of the seven decisions takes four clock
+cycles. The first stage is balanced with VG at VG0, released, and the
+comparator reads 2 us later whether VG has risen or fallen. The first
+decision sets the trim's sign, the other six its magnitude, MSB first. A
+half-LSB cell is on during the search so that the final residual is
+centred within ±½ trim LSB. DONE rises 34 clock cycles after RST_N, the
+CAL state ends with VG near its code-0 level, and the loop regulates
+the code on CODE[7:0] and SIGN from then on.
+
+If IBIAS arrives after RST_N, the search waits for BIAS_OK, and the trim
+word that it finds is the same as with IBIAS present (design review R8). If
+the trim magnitude ends at 63, TRIMSAT is raised: the OTA's offset then lay
+outside the trim range (about ±1.8 mV at ff_cold to ±2.8 mV at ss_hot), and
+the code-0 current may exceed its limit.
+
+### Setting the current
+
+CODE[7:0] and SIGN are not clocked. They reach the DAC and the H-bridge
+through kit standard cells, and the loop follows them at once. The coil
+current is
+
+    I_coil = (1 - 2 SIGN) x CODE x 200 x IBIAS / 25.38
+
+which is 78.8 uA a step and 20.1 mA at code 255 with IBIAS = 10 uA. The
+offset left after the trim adds to or subtracts from the magnitude. The pass
+device only sinks current, so the offset never reverses the current, and a
+negative one leaves code 0 at zero.
+
+A change of the magnitude settles with the loop's crossover, which follows
+the pass current: about 39 kHz at code 255 and 0.7 to 0.8 kHz at code 1 at
+tt. A step from code 0 to 1 takes about 0.6 ms to settle within half an
+LSB and 1.04 ms within 0.1 LSB, a step from 1 to 2 about 0.33 ms (tt,
+design review R18). Allow for this slow settling near zero when you step
+the field by single LSBs.
+
+A change of SIGN is make-before-break. The new switch of each leg closes
+before the old one opens, so the coil always has a path. A reversal from
+code -255 to +255 settles within 78 uA in 31.5 to 50.7 us (ss_hot the
+slowest). The coil current overshoots to 22.8 to 24.7 mA during a
+reversal, and a current limiter inside the OTA kept every transient that
+was run below 25 mA, 1.25 times full scale. At tt the limiter then turns
+the pass device off, and the current falls to zero through a clamp before
+the loop takes it up again (see Clamps and substrate current).
+
+### Reset
+
+Pull RST_N low to return to freewheel at any time. LA and LB open only once
+HA and HB conduct (sensed from their gate nodes), and the pass device is
+never forced off, so the coil current decays through the bridge with
+L/(R_coil + 2 R_switch), about 7 us, and the coil nodes stay within -0.15
+to +1.10 V. A loss of VDD at full scale is held the same way by diode
+clamps from COILA, COILB and FOOT to VBR, which need no VDD. Each release
+of RST_N runs a new calibration.
+
+## Electrical characteristics
+
+The figures are from `signoff run` on each configuration in signoff/, at
+the five corners of the specification and with fixed-seed mismatch samples
+where a row asks for them.
+
+| corner | process | VDD | temperature | VBR |
+|---|---|---|---|---|
+| tt | typical | 1.2 V | 27 C | 120 mV |
+| ss_cold | slow | 1.08 V | -40 C | 100 mV |
+| ss_hot | slow | 1.08 V | 105 C | 100 mV |
+| ff_cold | fast | 1.32 V | -40 C | 140 mV |
+| ff_hot | fast | 1.32 V | 105 C | 140 mV |
+
+The slow corners take the kit's worst-case passives and the fast ones its
+best case. The benches of the whole regulator simulate the
+drawn core's capacitance extraction and the other blocks' schematics with
+estimated wire loads. The design review's rows simulate every block from its
+schematic.
+
+<!-- begin: tables written by scripts/datasheet_table.py -->
+
+These tables were filled by hand. No whole run of this version exists yet,
+so each figure is taken from the run named beside it: the whole CI run of
+commit ad6e72a (as quoted in README.md), `signoff sim` at a single corner on
+this version (design unchanged since ad6e72a), or doc/design_review.rst.
+`python3 scripts/datasheet_table.py --run "..."` replaces them with the
+figures of a whole run. Where only a range over both signs or both rows was
+recorded, both rows show it.
+
+### The specification's rows
+
+| row | what | min | typ | max | limit | unit | netlist | run; status |
+|---|---|---|---|---|---|---|---|---|
+| fullscale_pos | coil current at code +255 with the bridge supply at 100 mV, after trim | 19.85 | 20.10 | 20.21 | >= 19.5 | mA | core extracted (c), other blocks schematic | fullscale, 5 corners × 10 samples, CI ad6e72a (min and max of both signs); typ: signoff sim, tt nominal; met |
+| fullscale_neg | coil current magnitude at code -255 with the bridge supply at 100 mV, after trim | 19.85 | 20.10 | 20.21 | >= 19.5 | mA | core extracted (c), other blocks schematic | as fullscale_pos; met |
+| noise_fullscale | coil-current noise from 1 Hz to 30 kHz at code 255, integrated from .noise | 7.83 | 12.25 | 14.89 | <= 39 | uA rms | core extracted (c), other blocks schematic | noise, 5 corners, nominal, signoff sim on this version (min: ss_hot, max: ff_cold); met |
+| zero_after_trim | coil current magnitude at code 0 after the start-up calibration | 1.0 | 5.7 | 33.8 | <= 78 | uA | core extracted (c), other blocks schematic | calib, 5 corners × 6 samples, CI ad6e72a (max: ss_cold sample 1); typ: signoff sim, tt nominal; met |
+| calibration_cycles | clock cycles from reset release to calibration done | 34 | 34 | 34 | <= 40 | clock cycles | core extracted (c), other blocks schematic | calib, 5 corners × 6 samples, CI ad6e72a; met |
+| offset_before_trim | OTA input-referred offset before trim, reported only | -660 | 3.8 | 810 | reported | uV | schematic | calib, 6 samples each at ff_hot, ss_hot, ss_cold (doc/design_review.rst, T2); typ: signoff sim, tt nominal, core extracted |
+| pm_code1 | regulation-loop phase margin at code 1 | 90.0 | 90.1 | 94.1 | >= 55 | deg | core extracted (c), other blocks schematic | loop, 5 corners, CI ad6e72a; met |
+| pm_code255 | regulation-loop phase margin at code 255 | 75.0 | 75.0 | 86.6 | >= 55 | deg | core extracted (c), other blocks schematic | loop, 5 corners, CI ad6e72a; met |
+| line_regulation | change of the code-255 coil current as the bridge supply goes from 100 to 140 mV | 0.062 | 0.14 | 2.68 | <= 39 | uA | core extracted (c), other blocks schematic | linereg, 5 corners, nominal, signoff sim on this version (min: ss_cold, max: ff_hot); met |
+| settling | time from the sign change until the coil current stays within 78 uA of its final value | 31.5 | 35.2 | 50.7 | <= 80 | us | core extracted (c), other blocks schematic | settle, 5 corners, CI ad6e72a (max: ss_hot); met |
+| supply_current | mean current from the 1.2 V supply at code 255 | 328.5 | 328.5 | 328.5 | <= 650 | uA | core extracted (c), other blocks schematic | power, tt, CI ad6e72a; met |
+| inl_model | worst INL over all 256 codes with mismatch, on the real-number model | - | - | - | <= 1 (stretch) | LSB | model | not run: the model bench is not built |
+| code_sweep_dnl | worst \|DNL\| of the coil current over the steps from code 1 to code 255, after trim | 0.0004 | 0.0011 | 0.046 | <= 0.5 | LSB | core extracted (c), other blocks schematic | sweep, 5 corners, CI ad6e72a (max: ff_hot); met |
+| gain_typical | \|I(255) / (255 x 78.43 uA) - 1\| at the nominal bridge supply, after trim | 0.48 | 0.48 | 0.48 | <= 2 | % | core extracted (c), other blocks schematic | sweep, tt, CI ad6e72a; met |
+| model_agreement | \|model - transistors\| / transistors for the code-255 coil current, both at the same corner | - | - | - | <= 1 | % | model | not run: the model bench is not built |
+| logic_failures | failed checks of the self-checking calibration-logic bench around the model | - | - | - | <= 0 | count | RTL in Icarus | not run: the logic bench is not built |
+| logic_checks | checks that the calibration-logic bench executed | - | - | - | >= 100 | count | RTL in Icarus | not run: the logic bench is not built |
+| logic_reset | output bits unknown (x or z) after reset in the Icarus reset test | - | - | - | <= 0 | bits | RTL in Icarus | not run: the reset test is not built |
+| flow_setup_slow | worst setup slack of the routed calibration logic at the slow corner, 5% derate | - | - | - | >= 0 | ns | routed logic | not run: the flow is not built |
+| flow_setup_fast | worst setup slack of the routed calibration logic at the fast corner, 5% derate | - | - | - | >= 0 | ns | routed logic | not run: the flow is not built |
+| flow_hold_slow | worst hold slack of the routed calibration logic at the slow corner, 5% derate | - | - | - | >= 0 | ns | routed logic | not run: the flow is not built |
+| flow_hold_fast | worst hold slack of the routed calibration logic at the fast corner, 5% derate | - | - | - | >= 0 | ns | routed logic | not run: the flow is not built |
+| flow_route | violations left after detailed routing of the calibration logic | - | - | - | <= 0 | count | routed logic | not run: the flow is not built |
+
+### The design review's rows and the drawn core's
+
+| row | what | min | typ | max | limit | unit | netlist | run; status |
+|---|---|---|---|---|---|---|---|---|
+| r1_beta_code255 | R1: feedback factor dVS/dVG of the pass device at code 255 | - | - | - | reported | | schematic | r1, tt, ff_cold, ff_hot, CI ad6e72a (figure not quoted) |
+| r1_pm_code255 | R1: phase margin at code 255 where the loop gain is largest | 75.1 | 75.1 | 76.4 | >= 55 | deg | schematic | loop, tt, ff_cold, ff_hot (doc/design_review.rst, R1); met |
+| r3_resolved | R3: calibration step, residual +1.9 LSB then -0.1 LSB | 1 | 1 | 1 | >= 1 | 1 = both decisions right | schematic | r3, tt, ss_hot, ss_cold (doc/design_review.rst, R3); met |
+| r5_vg_headroom | R5: VDD - 0.2 V - VG at code +-255 and VBR = 100 mV | - | 0.361 | - | >= 0 | V | schematic | fullscale, tt (doc/design_review.rst, R5); ss_hot and ss_cold met in CI ad6e72a |
+| r7_node_min | R7: lowest voltage of COILA, COILB, FOOT after RST_N falls at code +-255 and after VDD falls to 0 in 100 ns | -0.15 | - | - | >= -0.7 | V | schematic | r7, tt, ss_cold, ff_hot, CI ad6e72a; met |
+| r7_node_max | R7: highest voltage of COILA, COILB, FOOT in the same events | - | - | 1.10 | <= 1.5 | V | schematic | r7, tt, ss_cold, ff_hot, CI ad6e72a; met |
+| r8_cal_exit_peak | R8: peak coil current after the CAL exit at code 0, following a reset from code 255 | 0.0207 | 0.0207 | 0.0207 | <= 0.078 | mA | schematic | r7, tt, CI ad6e72a; met |
+| r8_bias_late_word | R8: trim correction with IBIAS arriving 10 us after RST_N rises, against the one with IBIAS present | 0 | 0 | 0 | <= 0 | LSB | schematic | r8bias, tt, CI ad6e72a; met |
+| r8_bias_late_trimsat | R8: TRIMSAT stays low when IBIAS arrives late | - | - | - | <= 0.3 | V | schematic | r8bias, tt, CI ad6e72a (figure not quoted); met |
+| r8_vbr_step_peak | R8: peak coil current when VBR steps 0 -> 140 mV at code 255 | - | - | 24.7 | <= 25 | mA | schematic | r8vbr, tt, ff_cold, CI ad6e72a (max: ff_cold); met |
+| r8_reversal_peak | R8: peak coil current in a reversal from code -255 to +255 | - | - | 23.8 | <= 25 | mA | schematic | settle, tt, ff_cold, CI ad6e72a (max: ff_cold); met |
+| r4_vs_vr_code0 | R4: V(VS) - V(VR) at the OTA's pins at code 0, after the calibration by the logic | 1.3 | 6.2 | 18.5 | reported | uV | schematic | calib, tt nominal and ff_hot × 6 samples (doc/design_review.rst, R4) |
+| case1_code4_error | \|I(4) - 4 x 78.43 uA\| after the calibration by the logic | - | 7.0 | - | <= 78 | uA | schematic | calib, tt (doc/design_review.rst, case 1); met |
+| ota_loop_gain | khc_ota's low-frequency gain read from the loop's own error between codes 64 and 255, trim word 0 | 86.6 | - | - | >= 85 | dB | schematic | otagain, tt, ss_hot, ff_hot, ff_hot_lowv × 6 samples, CI ad6e72a; met |
+| ota_trim_step | trim step at the OTA's input per LSB | 27.6 | - | 45.9 | 24 to 54 | uV | schematic | otatrim, 6 corners × 6 samples (doc/design_review.rst, T1); met |
+| ring_after_done | peak-to-peak coil current from 5 to 7 us after DONE at code 0 | - | - | 0.20 | <= 8 | uA | schematic | calib, tt and ff_hot, CI ad6e72a; met |
+| ota_trim_dnl | \|step error\| of the trim at its major carry | - | 0.14 | 0.20 | <= 0.25 | LSB | schematic | otadnl, tt and ff_cold × 6 samples (doc/design_review.rst, T1; max: ff_cold); met |
+| comp_far_decisions | khc_comp: wrong reads of 1 mV decisions after VG was stored 50 mV from VG0 | 0 | - | 0 | <= 0 | reads | schematic | compsettle, ss_cold, ff_cold_wcs (doc/design_review.rst, C3); met |
+| r6_ratio_ff_cold | Coil current over the current into VR at code 255, against N = 200, on the rc extraction | -0.066 | - | -0.066 | -0.4 to 0.4 | % | core extracted (rc) | ratio, ff_cold, CI ad6e72a; met |
+
+<!-- end: tables written by scripts/datasheet_table.py -->
+
+The supply figures that the specification does not judge, at tt unless a
+corner is named:
+
+| figure | value | run |
+|---|---|---|
+| full scale against VDD, 1.08 to 1.32 V | about 58 uA/V (14 uA over the range) | fullscale at three supplies, tt (design review R18) |
+| full scale against IBIAS | one to one (the DAC unit is IBIAS / 25.38) | by construction; khc_bias_dc.sp, IB_DAC / IBIAS 0.9996 to 1.0020 over the corners, schematic |
+| VDD current of the blocks at code 255 | DAC 111.3, OTA 204.6, bias 9.9, H-bridge 0.17 uA | khc_dac_dc.sp, khc_ota_ac.sp, khc_bias_dc.sp, khc_hbridge_dc.sp, tt, schematic |
+| VDD current of khc_comp | 9.75 uA while CAL is high, none in run | khc_comp's block decks, tt, schematic (design review C3) |
+
+### Curves at tt
+
+Each curve is from one bench at tt (1.2 V, 27 C, VBR 120 mV) with nominal
+devices, simulated on the drawn core's capacitance extraction and the other
+blocks' schematics by `make plots` (`scripts/plots.py`).
+
+![code sweep and DNL](img/sweep_tt.png)
+
+The coil current at every code after the trim search, and the DNL of each
+step against the mean step from code 1 to 255 (benches/sweep.sp).
+
+![noise spectrum](img/noise_tt.png)
+
+The spectrum of the coil current's noise at code 255, a .noise estimate
+(benches/noise.sp).
+
+![loop gain](img/loop_tt.png)
+
+The regulation loop's gain at code 1 and code 255, broken at the OTA's
+inverting input (benches/loop.sp).
+
+![reversal](img/reversal_tt.png)
+
+A reversal from code -255 to +255 into the coil model (benches/settle.sp).
+The current limiter trips at 23.9 mA and the current falls to zero through a
+clamp before the loop takes it up again.
+
+![calibration](img/calib_tt.png)
+
+The start-up calibration at code 0, with the logic running in d_cosim
+(benches/calib.sp). When DONE rises the current steps to about 21 uA, from
+which the slow code-0 loop settles towards the 4.8 uA of its operating
+point. The bench ends 7 us after DONE. The spikes at the bridge's edges (a
+few mA for tens of nanoseconds, into the coil's and the nodes'
+capacitance) are clipped.
+
+![one-LSB steps](img/lsb_step_tt.png)
+
+One-LSB steps at low codes, the transistors against the real-number model
+(the model bench).
+
+## Integration
+
+### What you must provide
+
+| item | requirement |
+|---|---|
+| Pads | One pad each for VDD, VSS, VBR, COILA, COILB, IBIAS and the digital pins. VBR, VSS, COILA and COILB carry the coil current. The benches put 25 mΩ and 1 nH of bond wire and pad in each, and the headroom at 20.4 mA, VBR = 100 mV and ss_hot allows 0.1 Ω in all for bond wires and pads. |
+| ESD | The IP contains none. Place your pad cells' ESD on every pin. On COILA, COILB and VBR it must stay off between -0.15 and +1.10 V against VSS, the range that the coil nodes reach in a reset or a VDD loss at full scale. Leakage from COILA or COILB to VSS passes the coil but not the sense array, so it adds one to one to the coil current's error (1 uA is 1.3 % of an LSB). |
+| Bridge supply | 100 to 140 mV, able to source and sink 20 mA. While the clamps conduct, the coil's 2 nJ drains into VBR within about 200 ns, so decouple VBR at the pad as the benches do (1 uF behind 10 mΩ). |
+| IBIAS | 10 uA into the pin, which sits at about 0.6 V. Full scale follows IBIAS one to one. The worst of the 50 full-scale samples was 19.85 mA at 10 uA, so IBIAS must not be more than 1.7 % low to keep 19.5 mA, and the reversal peak of 24.7 mA at ff_cold leaves it 1.2 % to rise before transients reach 25 mA. Its output resistance must be at least 100 MΩ (10 MΩ costs 0.5 % of full scale). Every 1 nA rms of IBIAS noise from 1 Hz to 30 kHz adds 2 uA rms to the coil current. |
+| VDD | 1.08 to 1.32 V from a source of about 1 Ω with 100 nF, as in the benches. Full scale moves by about 58 uA/V. |
+| Clock | 1 MHz, at least while DONE is low. The calibration was simulated at 1 MHz only. Each decision reads the comparator two clock cycles after the OTA's release, and the OTA needs those 2 us, so do not run CLK faster. |
+
+### Clamps and substrate current
+
+The clamps from COILA, COILB and FOOT to VBR are the kit's p+ in n-well
+diodes (dpantenna, 150 × 150 um each) with the well at VBR. Each one is also
+the emitter and base of a vertical PNP whose collector is the p-substrate.
+In a reset or a VDD loss at full scale a large part of the 20 mA flyback
+then flows into VSS through the substrate for about 200 ns, at most about
+2 nC (20 mA falling to zero in 200 ns). A reversal at full scale does the
+same. When the current limiter trips, near 24 mA, the pass device turns
+off and the coil's current falls to zero through a clamp within about
+0.3 us (settle, tt, the reversal curve above), about 3 nC. The kit's diode
+model has no path to the substrate, so the substrate current was not
+simulated, and no figure of this datasheet includes it.
+
+Place the clamps away from the core and from any other sensitive circuit,
+inside a substrate-tie ring of their own connected to VSS by a short, wide
+path, so that the substrate current returns there and not under the sense
+array, the replica or the OTA. The H-bridge is not drawn yet, and its layout
+must follow this rule.
+
+### Placement
+
+The drawn core (khc_core) holds the sense array, the replica, the pass
+device and the OTA. Its Kelvin lines are drawn inside it, so the lines to
+VS and to the sense array's source star must not be extended or shared
+outside. Keep the 20 mA buses (VBR, COILA, COILB, FOOT and the source star
+to the VSS pad) on the thick top metals. Each mΩ of metal shared between
+the sense array and the replica's ground costs 0.18 % of full scale at
+ff_cold, where the sense array is 0.55 Ω.
+
+## Blocks
+
+| block | contents | ports | area |
+|---|---|---|---|
+| khc_bias | IBIAS mirrors, VG0, BIAS_OK | IBIAS; IB_DAC, IB_OTA (10 uA sunk each); VG0; BIAS_OK; VDD, VSS | 0.065 mm2 (estimate) |
+| khc_dac | 8-bit binary-weighted PMOS current-steering DAC, unit 394 nA | VR (to the replica); KGND (dump, to the source star); IB; D0 to D7; VDD, VSS | 0.077 mm2 (estimate) |
+| khc_core | khc_sense (M3, M4, M5) and khc_ota, drawn | FOOT; VG; VSD (Kelvin tap of VS); VR; SSTAR (source star); INN; IB; CAL, BAL, HALF, T6 to T0; VG0; VDD, VSS | 0.296 mm2 (drawn, from its LVS check) |
+| khc_hbridge | HA, HB, LA, LB (4000/0.13 um each), make-before-break drivers, clamps to VBR | VBR; COILA, COILB; FOOT; RUN; SIGN; VDD, VSS | 0.19 mm2 (estimate; the clamps 0.0675 mm2 of it) |
+| khc_comp | auto-zeroed preamplifier, StrongARM latch, SR latch | INP (VG), INN (VG0); CK; AZ; EN; OUT; VDD, VSS | 0.019 mm2 (estimate) |
+| khc_cal | the calibration logic in SystemVerilog, kit standard cells | CLK, RST_N, BIAS_OK, CMP; TRIM[6:0], CAL, HALF, BAL, CMPCK, DONE, TRIMSAT | comes with the flow |
+
+The drawn core measures 0.296 mm2 by the LVS check of `signoff run
+signoff/khc_core.toml`, which is 9.73 times the sum of its devices'
+footprints. The other areas are estimates, not drawings. They are
+`scripts/device_area.py --scale 9.73` on each block's netlist, which sums
+the devices' footprints and applies the core's factor to all of them but
+the clamps, which are counted at their own size. The estimate of the whole
+IP without the logic is 0.65 mm2.
+
+![the drawn core](img/khc_core_layout.png)
+
+The figures below characterise each block alone, from its own deck in
+benches/blocks/ on its schematic, with each corner's models, temperature
+and supplies. They are not judged by signoff, and they were not rerun for
+this datasheet.
+
+### khc_bias
+
+| figure | tt | over the corners | deck |
+|---|---|---|---|
+| IB_DAC / IBIAS | 1.0009 | 0.9996 to 1.0020 | khc_bias_dc.sp |
+| sigma of IB_DAC / IBIAS, 60 seeds | 0.19 % | | khc_dac_mc.sp |
+| VG0 | 264.8 mV | 126.8 (ff_hot) to 393.5 mV (ss_cold) | khc_bias_dc.sp |
+| own VDD current | 9.9 uA | 8.9 to 10.7 uA | khc_bias_dc.sp |
+| BIAS_OK rising threshold | 4.28 uA | 3.48 (ss_hot) to 5.22 uA (ff_cold) | khc_bias_dc.sp |
+| after IBIAS arrives: BIAS_OK, VG0 within 5 mV, DAC full scale within 0.2 % | 0.43, 1.9, 2.1 us | 0.44, 2.6, 2.7 us at most (tt, ss_hot, ff_cold) | khc_bias_tran.sp |
+
+### khc_dac
+
+| figure | tt | over the corners | deck |
+|---|---|---|---|
+| current into VR at codes 255, 1 and 0 | 100.46 uA, 394.2 nA, 0.3 nA | 100.31 to 100.55 uA, 394.0 to 400.8 nA, code 0 up to 12 nA (ff_hot leakage) | khc_dac_dc.sp (tt, ss_hot, ff_cold, ff_hot) |
+| mismatch sigma, 60 seeds: unit, full scale against IBIAS | 0.69 %, 0.22 % | | khc_dac_mc.sp |
+| noise into VR at code 255, 1 Hz to 30 kHz | 6.2 nA rms (0.006 % of full scale) | 6.1 to 6.2 nA rms | khc_dac_noise.sp |
+| step 0 to 255 through kit buffers, within ½ LSB | 16 ns | 12 (ff_cold) to 22 ns (ss_hot) | khc_dac_tran.sp |
+| glitch at that step | -408 uA for about 1 ns, net -1.2 pC | -226 to -662 uA | khc_dac_tran.sp |
+
+### khc_ota
+
+| corner | A0 | GBW | second-stage gm | input noise, 1 Hz to 30 kHz | trim LSB | trim range |
+|---|---|---|---|---|---|---|
+| tt | 123.5 dB | 323 kHz | 4.24 mS | 13.7 uV rms | 35.9 uV | ±2.26 mV |
+| ss_hot | 112.4 dB | 247 kHz | 3.78 mS | 17.0 uV rms | 44.7 uV | ±2.82 mV |
+| ss_cold | 117.8 dB | not read | 5.21 mS | 11.5 uV rms | 36.6 uV | |
+| ff_cold | 124.1 dB | 442 kHz | 4.85 mS | 11.0 uV rms | 29.2 uV | ±1.83 mV |
+| ff_hot | 85.9 dB | 301 kHz | 3.56 mS | 16.7 uV rms | 42.9 uV | ±2.54 mV |
+
+From khc_ota_ac.sp and khc_ota_trim.sp, with A0 at OUT = 0.61 V. The block
+draws 204.6 uA at tt with its current limiter. Inside the regulator its gain,
+read from the loop's own error between codes 64 and 255, is 111.8 dB at tt,
+106.7 dB at ss_hot and 87.6 dB at ff_hot (ota_gain.sp, 6 seeds at least
+108.3, 102.7 and 86.9 dB).
+
+The current limiter trips at 1.09 to 1.13 times the full-scale VR over the
+corners (khc_ota_limdc.sp). Its comparator's offset is 0.67 to 0.99 mV
+sigma over seeds 1 to 20 (khc_ota_limos.sp). With the OTA, the sense devices
+and the H-bridge alone (khc_ota_ilim.sp, ideal DAC and IB) a reversal peaks
+at 23.30 to 23.92 mA and a VBR step from 0 to 140 mV at code 255 at 24.30
+to 24.80 mA.
+
+### khc_hbridge
+
+| figure | tt | ss_hot | ss_cold | ff_cold | deck |
+|---|---|---|---|---|---|
+| on-resistance at 20 mA, HA and HB | 0.187 Ω | 0.273 Ω | 0.233 Ω | 0.146 Ω | khc_hbridge_dc.sp |
+| on-resistance at 20 mA, LA and LB | 0.179 Ω | 0.258 Ω | 0.217 Ω | 0.142 Ω | khc_hbridge_dc.sp |
+| overlap of the new and the old switch | 0.83 to 0.87 ns | 1.30 to 1.34 ns | | 0.54 to 0.59 ns | khc_hbridge_tr.sp |
+| static VDD current | 0.17 uA | 0.055 uA | | 0.72 uA | khc_hbridge_dc.sp (2.7 to 3.0 uA at ff_hot) |
+
+A reversal draws 13.3 pC from VDD at tt. The clamps take 20 mA at 1.06 V at
+-40 C, 0.97 V at 27 C and 0.86 V at 105 C (khc_hbridge_dio.sp), and add
+18 pF to each coil node.
+
+### khc_comp
+
+The comparator is described in doc/khc_comp.md, with its figures and runs.
+
+## Open items
+
+The current limiter's trip lies only 1.5 sigma of its own offset above
+full scale at ff_cold. It still holds full scale in all 50 samples of the
+whole CI run, but some parts at ff_cold could be limited below 19.5 mA
+(signoff/pending, row limiter_margin). The real-number model, the logic's
+own bench and reset test and its flow are listed in signoff/pending until
+they are built. CI takes longer than the design review's 20 minutes
+(signoff/pending, row ci_time).
