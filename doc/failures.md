@@ -662,6 +662,20 @@ Figures name the deck and corner that showed them.
   alone. Every run of the three benches then finished (signoff sim, every
   corner and the 50 fullscale samples, extracted).
 
+### Reversal at full scale: the coil current cut to zero by a clamp
+- Failed: in the reversal from code -255 to +255 the coil current rises to
+  23.9 mA 4.9 us after the edge, falls to zero within 0.28 us, rings about
+  zero for about 5 us and only then rises to 20.1 mA, about 25 us later
+  (settle, tt, extracted core, drawn in doc/img/reversal_tt.png). The
+  settling and peak rows are met (35.2 us, 23.9 mA).
+- Cause: not analysed. The current falls at about 86 mA/us, which is 0.86 V
+  across the 10 uH, the forward drop of a clamp. The pass device was
+  therefore off and the coil's current ran through a clamp to VBR, at the
+  moment that the current limiter trips. The clamps then inject into the
+  substrate as in a reset (the design review's R17).
+- Fix: none yet. The datasheet states that the clamps conduct in a
+  full-scale reversal as well as in a reset.
+
 ### Limiter reference lifted by gate current at ff_hot
 - Failed: the reversal's peak was 25.8 mA at ff_hot on the extracted core
   (settle, ff_hot), where the limiter should catch it near 22.5 mA. VRL
