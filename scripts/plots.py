@@ -24,6 +24,7 @@ CONFIG = "signoff/khucoilbias.toml"
 IMG = os.path.join(ROOT, "doc", "img")
 DPI = 80
 SIZE = (6.4, 3.6)
+WIDE = (8.0, 3.6)
 CORNER = "tt 1.2 V 27 C, VBR 120 mV"
 NETLIST = "core extracted (c), other blocks schematic"
 LSB = 78.43e-6
@@ -85,11 +86,11 @@ def plot_sweep(folder, out):
     lsb = (cur[255] - cur[1]) / 254
     dnl = np.diff(cur[1:]) / lsb - 1
     plt = pyplot()
-    fig, ax = plt.subplots(1, 2, figsize=SIZE)
+    fig, ax = plt.subplots(1, 2, figsize=WIDE)
     ax[0].plot(codes, cur * 1e3, lw=1)
     ax[0].set(xlabel="code", ylabel="coil current (mA)", title="transfer, SIGN = 0")
     ax[1].plot(codes[2:], dnl, ".", ms=2)
-    ax[1].set(xlabel="code", ylabel="DNL (LSB)", title="DNL of the steps to codes 2-255")
+    ax[1].set(xlabel="code", ylabel="DNL (LSB)", title="DNL, steps to codes 2-255")
     for a in ax:
         a.grid(True, alpha=0.3)
     fig.suptitle(caption("sweep.sp (one DC sweep after trim)"), fontsize=8)
@@ -111,7 +112,7 @@ def plot_noise(folder, out):
 
 def plot_loop(folder, out):
     plt = pyplot()
-    fig, ax = plt.subplots(1, 2, figsize=SIZE)
+    fig, ax = plt.subplots(1, 2, figsize=WIDE)
     for code in ("code1", "code255"):
         data = km.read_columns(os.path.join(folder, f"loop_{code}.txt"), 3)
         f, t = data[:, 0], data[:, 1] + 1j * data[:, 2]
@@ -150,8 +151,11 @@ def plot_calib(folder, out):
     plt = pyplot()
     fig, ax = plt.subplots(2, 1, figsize=SIZE, sharex=True,
                            gridspec_kw={"height_ratios": [3, 1]})
+    # clip the bridge edges' capacitive spikes (mA for tens of ns), so that
+    # the code-0 current shows
     ax[0].plot(t * 1e6, i * 1e6, lw=1)
-    ax[0].set(ylabel="coil current (uA)", title="start-up calibration at code 0")
+    ax[0].set(ylabel="coil current (uA)", ylim=(-20, 60),
+              title="start-up calibration at code 0 (edge spikes clipped)")
     ax[1].plot(t * 1e6, rst, lw=1, label="RST_N")
     ax[1].plot(t * 1e6, done, lw=1, label="DONE")
     ax[1].set(xlabel="time (us)", ylabel="V")
