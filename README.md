@@ -51,61 +51,39 @@ specification; the project's own rows for its design review are in
 
 ## Results
 
-Figures at the typical corner (tt: 1.2 V, 27 C, VBR 120 mV unless the row
-sets it), nominal devices, each from `signoff sim signoff/khucoilbias.toml
-BENCH --corner tt --samples 0`: the drawn core from its capacitance
-extraction (`make core-netlist`: Magic's extraction through `signoff
-extract`, with each group of parallel fingers merged into one device by
-`scripts/merge_parallel.py`, which `signoff` checks against the schematic
-and Magic's capacitance), the other blocks from their schematics with
-estimated wire loads. The other corners and the mismatch samples run in CI
-(`signoff run`); what they miss is listed in `signoff/pending`.
+The datasheet (`doc/datasheet.md`) is the user guide of the IP: its pins,
+its operation, every row of the specification and of the design review with
+its least, typical and greatest figure and the run that made it, the area
+of each block and what you must provide around it. The table below is its
+short form. Its figures come from the whole CI run of commit ad6e72a over
+the five corners and the mismatch samples (`signoff run
+signoff/khucoilbias.toml`), except noise and line regulation, which come
+from `signoff sim ... --corner C --samples 0` at each corner, and the
+typical values, from `signoff sim ... --corner tt --samples 0`. The
+regulator's benches simulate the drawn core's capacitance extraction and
+the other blocks' schematics with estimated wire loads.
 
-| row (limit) | figure | bench |
-|---|---|---|
-| coil current at code +255 / -255, VBR 100 mV (>= 19.5 mA) | 20.10 / 20.10 mA, VG 0.639 V | fullscale |
-| coil-current noise 1 Hz-30 kHz at code 255 (<= 39 uA rms) | 12.3 uA rms (.noise estimate) | noise |
-| coil current at code 0 after trim, with code 4 (<= 78 uA) | 5.7 uA (code 0: 4.8 uA; code 4: 319.4 uA) | calib |
-| calibration done (<= 40 cycles) | 34 cycles | calib |
-| offset before trim (reported) | +3.8 uV | calib |
-| loop phase margin at code 1 / 255 (>= 55 deg) | 90.1 / 75.0 deg | loop |
-| coil-current change at code 255, VBR 100 -> 140 mV (< 39 uA) | 0.14 uA | linereg |
-| settling from code -255 to +255 (78 uA in 80 us) | 35.2 us; peak 23.9 mA in the winding | settle |
-| current from the 1.2 V supply at code 255 (<= 650 uA) | 328.5 uA | power |
-| worst DNL, steps of codes 1-255 (<= 0.5 LSB); gain error (<= 2 %) | 0.001 LSB (every code, one DC sweep; 4.8 uA at code 0); 0.48 % | sweep |
+| row (limit) | typical (tt) | over the corners | bench |
+|---|---|---|---|
+| coil current at code +255 / -255, VBR 100 mV (>= 19.5 mA) | 20.10 / 20.10 mA | 19.85-20.21 mA (50 runs) | fullscale |
+| coil-current noise 1 Hz-30 kHz at code 255 (<= 39 uA rms) | 12.3 uA rms | 7.8-14.9 uA rms (.noise estimate) | noise |
+| coil current at code 0 after trim (<= 78 uA) | 5.7 uA | 1.0-33.8 uA (30 runs) | calib |
+| calibration done (<= 40 cycles) | 34 cycles | 34 cycles | calib |
+| loop phase margin at code 1 / 255 (>= 55 deg) | 90.1 / 75.0 deg | 90.0-94.1 / 75.0-86.6 deg | loop |
+| coil-current change at code 255, VBR 100 -> 140 mV (< 39 uA) | 0.14 uA | 0.06-2.68 uA | linereg |
+| settling from code -255 to +255 (78 uA in 80 us) | 35.2 us | 31.5-50.7 us | settle |
+| current from the 1.2 V supply at code 255 (<= 650 uA) | 328.5 uA | tt only | power |
+| worst DNL, codes 1-255 (<= 0.5 LSB); gain error (<= 2 %) | 0.001 LSB; 0.48 % | 0.0004-0.046 LSB | sweep |
 
-Over the five corners and the mismatch samples, in the whole CI run of
-commit ad6e72a (`signoff run signoff/khucoilbias.toml`; khc_core from its
-extraction, the other blocks from their schematics): the code-0 residual
-after the calibration by the logic stayed within 1.0-33.8 uA in all 30
-calib runs (worst ss_cold sample 1), in 34 cycles each; full scale lay
-within 19.85-20.21 mA in all 50 fullscale runs; the worst DNL was 0.046 LSB
-(ff_hot), 0.0004-0.0011 LSB at the other corners; the loop's phase margins
-were 90.0-94.1 deg at code 1 and 75.0-86.6 deg at code 255; settling took
-31.5-50.7 us (ss_hot the slowest) with the reversal's peak at 22.8-24.7 mA
-(ff_cold the highest). The current limiter's trip is not yet 4 sigma of its
-own offset above full scale (`signoff/pending`, `doc/failures.md`).
-
-The drawn core (`layout/khc_core.py`, 0.29 mm2 by the LVS check of `signoff run signoff/khc_core.toml`, `doc/img/khc_core_layout.png`)
-passes the kit's DRC and LVS in `signoff run signoff/khc_core.toml`; on its rc
-extraction it regulates full scale at 199.87 times the replica's current at
-ff_cold, -0.066 % from N = 200 (benches/core/ratio.sp, extracted). Its
-capacitance extraction is what the regulator's benches simulate. The first
-extraction of this drawing misled the calibration (the wiring coupled the
-calibration's switching lines into the OTA's first stage); the lines were
-moved and shielded (`doc/failures.md`, review row L1).
-
-The design review's runs (`signoff/khc_review.toml`, `doc/design_review.rst`;
-the whole CI run of commit ad6e72a, every block from its schematic): reset
-and VDD loss at full scale keep COILA, COILB and FOOT within -0.15 ...
-+1.10 V at tt, ss_cold and ff_hot (r7); after the CAL exit at code 0 the
-coil current peaks at 20.7 uA at tt (r7) and rings by at most 0.20 uA peak
-to peak 5 us after DONE (calib, tt and ff_hot); IBIAS arriving 10 us after
-RST_N gives the same trim correction (r8bias); the VBR step and the
-reversal peak at 24.7 and 23.8 mA at ff_cold (r8vbr, settle); the OTA's
-loop gain is at least 86.6 dB at ff_hot and at the crossing of fast, hot,
-1.08 V and slow passives (otagain, 6 seeds). The main curves are
-in `doc/img/` (made by `make demo`); the datasheet is not written yet.
+The real-number model, the logic's own bench and reset test and its flow
+are not built yet, and the current limiter's trip is not yet 4 sigma of its
+own offset above full scale (`signoff/pending`, `doc/failures.md`). The
+drawn core (`layout/khc_core.py`, 0.296 mm2, `doc/img/khc_core_layout.png`)
+passes the kit's DRC and LVS in `signoff run signoff/khc_core.toml`, and on
+its rc extraction the coil current is 199.87 times the replica's at ff_cold
+(-0.066 % from N = 200, benches/core/ratio.sp). The design review's runs
+(`signoff/khc_review.toml`, `doc/design_review.rst`) and their figures are
+in the datasheet.
 
 ## Tools
 
@@ -121,9 +99,22 @@ in `doc/img/` (made by `make demo`); the datasheet is not written yet.
 ## Use
 
 The regulator at typical, a code sweep and a reversal into the coil model,
-with a plot (`doc/img/demo_tt.png`):
+with a plot (`doc/img/demo_tt.png`). It builds the logic models and the
+drawn core's netlist first, which takes about half a minute:
 
     make demo
+
+The datasheet's curves at typical in `doc/img/` (the code sweep, the noise
+spectrum, the loop gain, the reversal, the calibration, the one-LSB steps
+of the model bench and the layout), one bench after another on one core:
+
+    make plots
+
+After a whole run of `signoff run` on each configuration (as CI makes it),
+the datasheet's tables of figures are written from what the runs left in
+`build/signoff/`:
+
+    python3 scripts/datasheet_table.py --run "the whole CI run of commit 1234567"
 
 The drawn core, its GDS in `build/layout/` and its picture
 (`doc/img/khc_core_layout.png`):
