@@ -263,7 +263,8 @@ capacitance) are clipped.
 ![one-LSB steps](img/lsb_step_tt.png)
 
 One-LSB steps at low codes, the transistors against the real-number model
-(the model bench).
+(the model bench). `make plots` draws it from the two step files that the
+model bench writes, and it is not drawn yet because that bench is not built.
 
 ## Integration
 
