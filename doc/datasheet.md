@@ -375,9 +375,9 @@ read from the loop's own error between codes 64 and 255, is 111.8 dB at tt,
 The current limiter trips at 1.09 to 1.13 times the full-scale VR over the
 corners (khc_ota_limdc.sp). Its comparator's offset is 0.67 to 0.99 mV
 sigma over seeds 1 to 20 (khc_ota_limos.sp). With the OTA, the sense devices
-and the H-bridge alone (khc_ota_ilim.sp, ideal DAC and IB) a reversal peaks
-at 23.30 to 23.92 mA and a VBR step from 0 to 140 mV at code 255 at 24.30
-to 24.80 mA.
+and the H-bridge alone (khc_ota_ilim.sp, ideal DAC and IB, VBR 120 mV at tt
+and 140 mV at ss_hot, ff_cold and ff_hot) a reversal peaks at 23.30 to
+23.92 mA and a VBR step from 0 to 140 mV at code 255 at 24.30 to 24.80 mA.
 
 ### khc_hbridge
 
