@@ -47,7 +47,8 @@ specification; the project's own rows for its design review are in
 | `benches/*.sp` | one plain ngspice deck per row of the specification; `benches/review/` the design review's runs; `benches/core/` the drawn core's deck; `benches/blocks/` block decks |
 | `benches/meas/` | the measurements that post-process the decks' waveforms |
 | `signoff/` | the sign-off configurations, the locked limits and `pending` |
-| `doc/` | the design review (`design_review.rst`), the design failures (`failures.md`), the comparator's sheet and the plots |
+| `doc/` | the datasheet (`datasheet.md`), the design review (`design_review.rst`), the design failures (`failures.md`), the comparator's sheet and the plots |
+| `scripts/` | the demo, the datasheet's plots and tables, the area estimate of the blocks not drawn, the merge of the core netlist's fingers and CI's bench times |
 
 ## Results
 
