@@ -308,6 +308,71 @@ def test_post_loop_end_to_end(tmp_path):
     assert fig["pm_code255_deg"] == pytest.approx(exact_pm(1e4, 10.0, 1e5)[0], abs=0.3)
 
 
+def test_phase_margin_wrapped_ignores_a_full_turn_above_the_crossover():
+    f = grid()
+    base = two_pole(f, 1e4, 10.0, 1e5)
+    pm0, fc0 = exact_pm(1e4, 10.0, 1e5)
+    # a full turn of phase between 1 and 10 kHz, where |T| is about 60 dB
+    turn = np.exp(2j * math.pi * np.clip(np.log10(f / 1e3), 0, 1))
+    for sign in (1, -1):
+        t = base * turn ** sign
+        pm, fc = km.phase_margin_wrapped(f, t)
+        assert pm == pytest.approx(pm0, abs=0.3)
+        assert fc == pytest.approx(fc0, rel=0.01)
+        # the plain margin carries the turn
+        assert km.phase_margin(f, t)[0] == pytest.approx(pm0 + 360 * sign, abs=0.3)
+    # a delay's lag at the crossover (63 deg at 79 kHz) takes the margin below 0
+    t = two_pole(f, 1e4, 10.0, 1e5) * np.exp(-1j * f / 7.1e4)
+    pm, _ = km.phase_margin_wrapped(f, t)
+    assert pm == pytest.approx(pm0 - math.degrees(fc0 / 7.1e4), abs=0.3)
+    assert pm < 0
+
+
+def test_phase_margin_wrapped_fails_like_the_plain_one():
+    f = grid()
+    with pytest.raises(km.MeasureError):
+        km.phase_margin_wrapped(f, two_pole(f, 0.5, 10.0, 1e5))
+    with pytest.raises(km.MeasureError):
+        km.phase_margin_wrapped(f[:-1], two_pole(f, 1e4, 10.0, 1e5))
+
+
+def second_order_step(t, t0, height, zeta, f0):
+    """Unit-gain second-order step response (underdamped) from t0."""
+    w0 = 2 * math.pi * f0
+    wd = w0 * math.sqrt(1 - zeta ** 2)
+    x = np.clip(t - t0, 0, None)
+    y = 1 - np.exp(-zeta * w0 * x) * (np.cos(wd * x) + zeta * w0 / wd * np.sin(wd * x))
+    return height * y
+
+
+def test_step_response_overshoot_and_settling():
+    t = np.linspace(0, 4e-6, 40001)
+    for zeta, height in ((0.2, 5e-3), (0.5, -5e-3)):
+        v = 0.26 + second_order_step(t, 1e-6, height, zeta, 10e6)
+        over, ts, step = km.step_response(t, v, 1e-6, 3e-6, pre=0.2e-6, window=0.3e-6, band=0.02)
+        assert over == pytest.approx(100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2)), abs=0.5)
+        assert step == pytest.approx(height, rel=1e-3)
+        # the envelope's 2 % time, within one ringing half-period
+        envelope = -math.log(0.02 * math.sqrt(1 - zeta ** 2)) / (zeta * 2 * math.pi * 10e6)
+        assert ts == pytest.approx(envelope, abs=0.06e-6)
+    # a slower loop settles later: the later of two is not mixed up
+    slow = 0.26 + second_order_step(t, 1e-6, 5e-3, 0.2, 2e6)
+    _, ts_slow, _ = km.step_response(t, slow, 1e-6, 3e-6, pre=0.2e-6, window=0.3e-6, band=0.02)
+    assert ts_slow > 4 * ts
+
+
+def test_step_response_fails_without_a_settled_step():
+    t = np.linspace(0, 4e-6, 40001)
+    flat = np.full_like(t, 0.26)
+    with pytest.raises(km.MeasureError):
+        km.step_response(t, flat, 1e-6, 3e-6, pre=0.2e-6, window=0.3e-6, band=0.02)
+    ringing = 0.26 + 5e-3 * (t > 1e-6) * (1 + 0.5 * np.sin(2 * math.pi * 5e6 * t))
+    with pytest.raises(km.MeasureError):
+        km.step_response(t, ringing, 1e-6, 3e-6, pre=0.2e-6, window=0.3e-6, band=0.02)
+    with pytest.raises(km.MeasureError):
+        km.step_response(t[:100], flat[:100], 1e-6, 3e-6, pre=0.2e-6, window=0.3e-6, band=0.02)
+
+
 def test_post_fails_without_data_and_prints_no_figure(tmp_path):
     for bench in ("loop", "settle", "sweep", "calib", "calib_ring", "r7"):
         r = run_post(bench, tmp_path)

@@ -80,6 +80,22 @@ def phase_margin(freq, loop_gain):
     return 180.0 + ph, fc
 
 
+def phase_margin_wrapped(freq, loop_gain):
+    """Phase margin at the first crossover, with the phase taken modulo 360.
+
+    For a loop whose phase turns by a full turn where |T| is far above 1
+    (a pole-zero doublet), unwrapping from the lowest frequency carries
+    that turn to the crossover; only the angle of T at the crossover
+    matters there, so the margin is 180 deg + that angle, wrapped into
+    (-180, 180]. Returns (pm_deg, fc_hz).
+    """
+    pm, fc = phase_margin(freq, loop_gain)
+    wrapped = (pm + 180.0) % 360.0 - 180.0
+    if wrapped == -180.0:
+        wrapped = 180.0
+    return wrapped, fc
+
+
 # ---------------------------------------------------------------- settling
 
 def settling(time, current, t0, band, window, spread_max):
@@ -120,6 +136,42 @@ def settling(time, current, t0, band, window, spread_max):
     x = e0 / (e0 - e1) if e0 != e1 else 0.0
     t_last = ta[k] + x * (ta[k + 1] - ta[k])
     return float(t_last - t0), i_final, i_peak
+
+
+def step_response(time, values, t_step, t_end, pre, window, band):
+    """Overshoot and settling of a step that starts at t_step.
+
+    The start level is the mean over `pre` seconds before t_step, the final
+    level the mean over the last `window` seconds before t_end. The
+    overshoot is how far the response goes past the final level in the
+    step's own direction, in per cent of the step; the settling time runs
+    from t_step until the response last leaves final +- band x |step|.
+    Returns (overshoot_pct, t_settle, step).
+    """
+    t = np.asarray(time, dtype=float)
+    v = np.asarray(values, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 3:
+        raise MeasureError("step: time and values do not match")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("step: time not increasing")
+    if not (t[0] <= t_step - pre and t_step < t_end - window and t_end <= t[-1]):
+        raise MeasureError("step: the step or its windows lie outside the run")
+    v0 = window_mean(t, v, t_step - pre, t_step)
+    vf = window_mean(t, v, t_end - window, t_end)
+    step = vf - v0
+    spread = float(np.ptp(_window("step", t, v, t_step - pre, t_step)[1]))
+    if abs(step) <= 10 * spread or step == 0:
+        raise MeasureError("step: no step above the level's own spread")
+    sel = (t >= t_step) & (t <= t_end)
+    ts, vs = t[sel], v[sel]
+    over = float(max(0.0, np.max((vs - vf) * np.sign(step))) / abs(step) * 100)
+    outside = np.abs(vs - vf) > band * abs(step)
+    if not np.any(outside):
+        return over, 0.0, float(step)
+    k = np.nonzero(outside)[0][-1]
+    if k == len(ts) - 1 or ts[k + 1] > t_end - window:
+        raise MeasureError("step: not settled within the band before the final window")
+    return over, float(ts[k + 1] - t_step), float(step)
 
 
 # --------------------------------------------------------------- code sweep
