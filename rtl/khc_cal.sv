@@ -1,32 +1,4 @@
-// khc_cal -- start-up offset calibration of khucoilbias
-//
-// At reset release (RST_N synchronised here) the OTA is held in its CAL
-// state (inputs shorted, Miller capacitor out, DAC forced to 0, H-bridge
-// freewheeling). Once BIAS_OK (synchronised here) is high, a
-// successive-approximation search runs on the 7-bit trim word:
-//   decision 0: the sign bit TRIM[6], taken with the magnitude at zero;
-//   decisions 1..6: the magnitude bits TRIM[5:0], MSB first.
-// Each decision takes PERIOD = 4 clock cycles:
-//   phase 0: the trial word is applied and BAL is raised (the OTA's first
-//            stage is held at its trip point);
-//   phase 1: BAL falls, the open OTA starts to resolve;
-//   phase 3: CMPCK rises, 2 clock cycles (2 us at 1 MHz) after BAL fell: the
-//            comparator decides VG > VG0 and holds its answer in its latch;
-//   next phase 0: CMP is read, the trial bit kept or cleared.
-// HALF is high during the whole search, so that the OTA's half-LSB cell
-// centres the final residual in +-1/2 LSB once it is switched off.
-//
-// Trim law of khc_ota: correction = s * (M - HALF/2) * LSB, s = +1 when
-// TRIM[6] = 1; a positive correction lowers VG. CMP = 1 means VG > VG0,
-// i.e. the residual offset is still positive. Hence:
-//   sign decision:   TRIM[6] <= CMP
-//   magnitude bit:   kept when CMP == TRIM[6] (not yet corrected enough)
-//
-// Cycle count from reset release to DONE: 2 (RST_N synchroniser) +
-// 2 (BIAS_OK synchroniser, overlapping when BIAS_OK is already high) +
-// 7 decisions x 4 + 1 = 33 at the most when BIAS_OK is already high.
-//
-// Outputs are registered, and all of them are defined while RST_N is low.
+// khucoilbias offset calibration
 
 `timescale 1ns / 1ps
 
@@ -44,9 +16,7 @@ module khc_cal (
     output logic       trimsat    // magnitude ended at its full range (63)
 );
 
-    localparam int PERIOD = 4;
-
-    // reset synchroniser: asynchronous assertion, synchronous release
+    // reset synchroniser
     logic [1:0] rst_sync;
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) rst_sync <= 2'b00;
@@ -61,10 +31,16 @@ module khc_cal (
         if (!rst_n_s) bias_sync <= 2'b00;
         else          bias_sync <= {bias_sync[0], bias_ok};
     end
+    logic bias_ok_s;
+    assign bias_ok_s = bias_sync[1];
 
+    // Each decision takes four cycles: phase 1 drops BAL, phase 3 raises
+    // CMPCK (two cycles after BAL fell, for the open OTA to resolve) and the
+    // next phase 0 reads CMP. Step 0 decides the sign with the magnitude at
+    // zero, steps 1 to 6 the magnitude bits from the MSB.
     typedef enum logic [1:0] {S_WAIT, S_SEARCH, S_DONE} state_t;
     state_t     state;
-    logic [2:0] step;     // 0: sign, 1..6: magnitude bits 5..0
+    logic [2:0] step;
     logic [1:0] phase;
 
     always_ff @(posedge clk or negedge rst_n_s) begin
@@ -79,42 +55,62 @@ module khc_cal (
             cmpck   <= 1'b0;
             done    <= 1'b0;
             trimsat <= 1'b0;
+        end else if (state != S_WAIT && !done && !bias_ok_s) begin
+            // Return to the wait state when BIAS_OK falls before DONE,
+            // because a starved comparator may have answered. The
+            // synchroniser shows the level at the last decision's CMPCK edge
+            // one cycle after that decision is read, so the first cycle of
+            // S_DONE still checks it before DONE rises.
+            state   <= S_WAIT;
+            step    <= 3'd0;
+            phase   <= 2'd0;
+            trim    <= 7'd0;
+            half    <= 1'b0;
+            bal     <= 1'b1;
+            cmpck   <= 1'b0;
         end else begin
             case (state)
             S_WAIT: begin
-                if (bias_sync[1]) begin
+                if (bias_ok_s) begin
                     state <= S_SEARCH;
                     step  <= 3'd0;
                     phase <= 2'd1;
-                    trim  <= 7'd0;       // sign trial: magnitude zero, sign 0
+                    trim  <= 7'd0;
                     half  <= 1'b1;
                     bal   <= 1'b1;
                 end
             end
+
             S_SEARCH: begin
                 phase <= phase + 2'd1;
                 case (phase)
                 2'd1: bal   <= 1'b0;
                 2'd3: cmpck <= 1'b1;
                 2'd0: begin
-                    // read the decision of the previous phase 3
                     cmpck <= 1'b0;
                     bal   <= 1'b1;
+
+                    // Keep or clear the trial bit. CMP = 1 means the residual
+                    // is still positive; a set sign bit makes the correction
+                    // positive, so a magnitude bit stays while CMP equals it.
                     if (step == 3'd0) begin
                         trim[6] <= cmp;
                     end else if (cmp != trim[6]) begin
                         trim[3'd6 - step] <= 1'b0;
                     end
+
+                    // Set the next trial bit
                     if (step == 3'd6) begin
                         state <= S_DONE;
                     end else begin
                         step <= step + 3'd1;
-                        trim[3'd5 - step] <= 1'b1;   // next trial bit
+                        trim[3'd5 - step] <= 1'b1;
                     end
                 end
                 default: ;
                 endcase
             end
+
             S_DONE: begin
                 cal     <= 1'b0;
                 half    <= 1'b0;
@@ -123,6 +119,7 @@ module khc_cal (
                 done    <= 1'b1;
                 trimsat <= (trim[5:0] == 6'h3f);
             end
+
             default: state <= S_WAIT;
             endcase
         end
