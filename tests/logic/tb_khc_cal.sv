@@ -421,12 +421,47 @@ module tb_khc_cal;
                  checks - first_checks, failures - first_failures);
     endtask
 
+    // dense offset sweep at 1 MHz, with the worst residual in range
+    task automatic run_sweep(input real step_lsb);
+        int  count;
+        real worst, worst_offset, residual;
+        count = $rtoi((range_v / lsb_v + 2.0) / step_lsb);
+        worst = 0.0;
+        worst_offset = 0.0;
+        for (int k = -count; k <= count; k++) begin
+            default_scenario;
+            vos_lsb = step_lsb * k;
+            run_case($sformatf("sweep %.3f LSB", vos_lsb));
+            residual = model.v_res / lsb_v;
+            if (residual < 0.0)
+                residual = -residual;
+            if (vos_lsb * lsb_v <= range_v && vos_lsb * lsb_v >= -range_v && residual > worst) begin
+                worst = residual;
+                worst_offset = vos_lsb;
+            end
+            if (k % 2000 == 0)
+                $display("sweep at %.2f LSB: %0d checks, %0d failures", vos_lsb, checks, failures);
+        end
+        $display("sweep worst residual %.4f LSB at an offset of %.2f LSB, bound %.4f LSB",
+                 worst, worst_offset, (0.5 * lsb_v + step_error_v) / lsb_v);
+    endtask
+
+    real sweep_step_lsb;
+
     initial begin
         rst_n = 1'b0;
         #10;
         read_weights;
         $display("trim LSB %.2f uV, half cell %.2f uV, worst step error %.3f LSB, range +-%.2f mV",
                  lsb_v * 1e6, half_v * 1e6, step_error_v / lsb_v, range_v * 1e3);
+
+        if ($value$plusargs("sweep_step_lsb=%f", sweep_step_lsb)) begin
+            run_sweep(sweep_step_lsb);
+            $display("result cases %0d", cases);
+            $display("result checks %0d", checks);
+            $display("result failures %0d", failures);
+            $finish;
+        end
 
         // Run at 1 MHz, then at 0.8 and 1.2 MHz, the spread of an untrimmed
         // on-chip RC oscillator, the least exact clock an integrator would
