@@ -11,6 +11,13 @@
 #                 transistors with fast passives and the reverse, fast and
 #                 hot at the low supply); figures and failures in
 #                 runs/crossed.txt (not in CI)
+#   make logic    the calibration logic's bench around the model and its
+#                 reset test (Icarus), as signoff's logic bench runs them
+#   make flow     khc_cal through the stock OpenROAD flow in build/flow,
+#                 with its slack at the slow and fast corners
+#   make calsweep the calibration over every 0.01 LSB of offset, at tt's
+#                 trim and at three corners' trim steps; worst residual and
+#                 failures in runs/calsweep.txt (not in CI)
 #   make layout   the drawn core's GDS in build/layout
 #   make core-netlist  the netlist of the drawn core that the regulator's
 #                 benches simulate: Magic's capacitance extraction (signoff
@@ -22,7 +29,7 @@ SHELL  := /bin/bash
 PYTHON ?= python3
 BUILD  := build
 
-.PHONY: all rtl signoff demo test blocks crossed layout core-netlist layout-picture clean
+.PHONY: all rtl signoff demo test blocks crossed logic flow calsweep layout core-netlist layout-picture clean
 
 all: rtl
 
@@ -87,6 +94,15 @@ blocks:
 
 crossed:
 	$(PYTHON) scripts/crossed.py
+
+logic:
+	$(PYTHON) tests/logic/run_logic.py
+
+flow:
+	$(PYTHON) flow/run_flow.py
+
+calsweep:
+	$(PYTHON) scripts/calsweep.py
 # KLayout with the kit's PCells, headless
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 layout:

@@ -735,3 +735,30 @@ Figures name the deck and corner that showed them.
   it, 50 and 20 ns steps stopped there as well). The runs that had stopped
   finished (settle ss_hot, ff_cold, extracted; settle tt, schematic core;
   calib ss_cold and ff_cold sample 4, extracted).
+
+## Calibration logic
+
+### A starved comparator's answer kept by the search
+- Failed: with BIAS_OK low for a few cycles during the search and the
+  comparator answering one way while it is low, khc_cal kept deciding and
+  raised DONE with a word up to 9.6 LSB off (design review R15). The logic
+  bench (tests/logic/tb_khc_cal.sv, Icarus, model with tt's parameters)
+  gave 2361 failed checks on the earlier RTL, in the cases that drop
+  BIAS_OK around a decision or let it bounce into the search.
+- Cause: BIAS_OK was only waited for before the search, never watched
+  during it.
+- Fix: a fall of the synchronised BIAS_OK before DONE returns the logic to
+  its wait state (CAL and BAL high, word zero), and the search restarts
+  once BIAS_OK is back. The synchroniser shows BIAS_OK's level at the last
+  decision one cycle after that decision is read, so the first cycle of
+  the done state checks it too. DONE still comes 34 cycles after RST_N's
+  release with BIAS_OK high (calib, tt, nominal, extracted core).
+
+### Flow: hold repair ran out of buffers
+- Failed: the first run of the stock flow stopped in clock-tree synthesis
+  with RSZ-0060 (maximum buffer count) after 102 hold buffers, with hold
+  still 0.28 ns short.
+- Cause: the constraints set 1 ns of clock uncertainty for hold as well
+  as setup, so every register-to-register path needed 1.1 ns of delay.
+- Fix: 0.5 ns of uncertainty for setup and 0.05 ns for hold; the 5 %
+  derate stays on both.
