@@ -15,6 +15,7 @@
 #                 reset test (Icarus), as signoff's logic bench runs them
 #   make flow     khc_cal through the stock OpenROAD flow in build/flow,
 #                 with its slack at the slow and fast corners
+#   make flow-picture  doc/img/khc_cal_routed.png from the flow's own picture
 #   make calsweep the calibration over every 0.01 LSB of offset, at tt's
 #                 trim and at three corners' trim steps; worst residual and
 #                 failures in runs/calsweep.txt (not in CI)
@@ -29,7 +30,7 @@ SHELL  := /bin/bash
 PYTHON ?= python3
 BUILD  := build
 
-.PHONY: all rtl signoff demo test blocks crossed logic flow calsweep layout core-netlist layout-picture clean
+.PHONY: all rtl signoff demo test blocks crossed logic flow flow-picture calsweep layout core-netlist layout-picture clean
 
 all: rtl
 
@@ -100,6 +101,9 @@ logic:
 
 flow:
 	$(PYTHON) flow/run_flow.py
+
+flow-picture: flow
+	$(PYTHON) scripts/flow_picture.py
 
 calsweep:
 	$(PYTHON) scripts/calsweep.py
