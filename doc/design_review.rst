@@ -42,8 +42,13 @@ is off without moving a row.
        corner; the residual budget adds trim DNL, the output shift and the
        OTA noise at the decisions.
      - ``calib`` at every corner with 6 seeds (row ``zero_after_trim``):
-       at most 21.7 uA over ff_hot, ss_hot and ss_cold with 6 seeds each, 7.0 uA at tt nominal (calib, schematic). Met where run; the trim's own step error, a later finding (T1 below), is met since. The logic-bench sweep of the offset in 0.1-LSB steps comes
-       with the model and the logic bench (in ``signoff/pending``).
+       at most 21.7 uA over ff_hot, ss_hot and ss_cold with 6 seeds each, 7.0 uA at tt nominal (calib, schematic). Met where run; the trim's own step error, a later finding (T1 below), is met since. The logic bench (``logic``, row ``logic_failures``,
+       Icarus, model with tt's trim) sweeps the offset over +-3 LSB in
+       0.1-LSB steps and the whole trim range in 0.25-LSB steps at 0.8, 1
+       and 1.2 MHz: every residual within 0.5 LSB plus the trim's step
+       error (0.52 LSB), no failure. ``make calsweep`` repeats it every
+       0.01 LSB with the trim of tt, ss_hot, ff_cold and ff_hot: worst
+       residual 0.500 LSB in each, no failure (``runs/calsweep.txt``). Met.
    * - R3
      - The open OTA is too slow to leave a rail for a small residual: the
        comparator reads the previous bit's sign.
