@@ -198,12 +198,14 @@ XMG0P VG0R IB   VDD VDD sg13_lv_pmos w=0.16u l=1.02u
 XMG0  VG0R VG0R VSS VSS sg13_lv_nmos w=18u l=0.13u ng=2
 
 * ---------------- balance transconductor (on only while BAL = 1)
-* 4 uA PMOS pair compares OUT with VG0 (the port: the same node that the
+* PMOS pair compares OUT with VG0 (the port: the same node that the
 * comparator compares OUT with, so that each decision starts at the
-* comparator's threshold) and feeds Y1: loop gain
-* gm_a*A2/(2 pi (Cc + C_Y1)) ~ 10 MHz, settles in < 0.2 us
+* comparator's threshold) and feeds Y1
 XMAS AS  BALB VDD VDD sg13_lv_pmos w=2u l=0.13u
-XMAT CSA IB   AS  VDD sg13_lv_pmos w=2u l=1u
+* 1 uA tail: with 4 uA the loop crossed over at 14-38 MHz with 34 deg of
+* margin at ss_cold, where XSWI barely conducts and Cc leaves Y1 (review
+* R16); 1 uA still restores OUT from a rail within BAL's 1 us
+XMAT CSA IB   AS  VDD sg13_lv_pmos w=0.5u l=1u
 XMAA DA  OUT  CSA CSA sg13_lv_pmos w=10u l=1u
 XMAB DB  VG0  CSA CSA sg13_lv_pmos w=10u l=1u
 * mirror sized so its diode DA (0.398 V) sits near Y1 (0.380 V)

@@ -154,6 +154,23 @@ Figures name the deck and corner that showed them.
 - Cause: narrow-finger effects on the threshold.
 - Fix: one 18 um finger at 5 uA, and the VG0 source's width trimmed.
 
+### khc_ota: balance loop with 34 deg of phase margin at ss_cold
+- Failed: with CAL and BAL high, the loop that holds OUT at VG0 (OUT, the
+  balance pair, XSWA, Y1, the second stage) crossed over at 14-38 MHz with
+  a phase margin of 49.6 deg at tt, 33.9 deg at ss_cold and 78.7 deg at
+  ff_hot, broken at XMAA's gate (review row r16_bal_pm, 45 deg; schematic).
+  A 200 nA step at the folding node overshot by 161 % at ss_cold.
+- Cause: Cc was meant to compensate this loop, but in CAL its outer plate
+  sits on VG0R, a diode node of about 86 kohm, and its inner plate reaches
+  Y1 through XSWI, which barely conducts at ss_cold (1.08 V, -40 C), so Y1
+  carries little more than XMD's gate. A 2.6 pF cmim on VG0R (tried on a
+  copy) left ss_cold at 34.4 deg.
+- Fix: the balance tail from 4 uA to 1 uA (XMAT 0.5/1 um), which lowers the
+  crossover: 62.4 deg at tt, 50.2 deg at ss_cold, 70.3 deg at ff_hot
+  (r16, schematic). R3's decisions stay right at tt, ss_hot and ss_cold
+  (r3, schematic), and the calibration at ss_cold with seeds 1-3 ended at
+  4.7-23.1 uA, one of them from an offset of -544 uV (calib, schematic).
+
 ## Drawn core (khc_core)
 
 ### Ratio 4.9 % low on the extracted core
