@@ -163,8 +163,9 @@ Figures name the deck and corner that showed them.
 - Cause: Cc was meant to compensate this loop, but in CAL its outer plate
   sits on VG0R, a diode node of about 86 kohm, and its inner plate reaches
   Y1 through XSWI, which barely conducts at ss_cold (1.08 V, -40 C), so Y1
-  carries little more than XMD's gate. A 2.6 pF cmim on VG0R (tried on a
-  copy) left ss_cold at 34.4 deg.
+  carries little more than XMD's gate. A 36 x 36 um cmim (about 2 pF) on
+  VG0R, tried on a copy, left ss_cold at 34.4 deg (it did remove the slow
+  tail of the step response at ff_hot).
 - Fix: the balance tail from 4 uA to 1 uA (XMAT 0.5/1 um), which lowers the
   crossover: 62.4 deg at tt, 50.2 deg at ss_cold, 70.3 deg at ff_hot
   (r16, schematic). R3's decisions stay right at tt, ss_hot and ss_cold
