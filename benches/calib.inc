@@ -42,10 +42,9 @@ set wr_singlescale
 * one ff_cold sample without it (calib, schematic)
 option gshunt=1e-12
 * ---- 1. offset before trim (static sources hold the logic's lines) ----
-destroy all
-op
-let tsx = v(vdd_s)
-set vd = $&tsx
+let tsx = @vdd[pwl]
+let tsv = tsx[1]
+set vd = $&tsv
 foreach ln t6 t5 t4 t3 t2 t1 t0 cal bal half ck
   alter rl$ln r = 1e12
   alter rs$ln r = 1

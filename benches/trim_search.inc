@@ -41,10 +41,13 @@ set num_threads=1
 * points at ss_hot failed with NaN node voltages (sweep, schematic); 1 pA
 * per volt is a thousandth of a trim unit
 option gshunt=1e-12
-destroy all
-op
-let tsx = v(vdd_s)
-set vd = $&tsx
+* every operating point of the static benches needs gmin stepping: skip the
+* plain Newton iterations that fail first (a fifth of fullscale's time)
+option noopiter
+* the supply level for the logic's sources, off VDD's source
+let tsx = @vdd[pwl]
+let tsv = tsx[1]
+set vd = $&tsv
 alter vcal  dc = $vd
 alter vhalf dc = $vd
 alter vbal  dc = $vd

@@ -17,11 +17,13 @@ set num_threads=1
 * point of this deck failed with NaN node voltages at ss_hot in one seed
 option gshunt=1e-12
 
-* find the supply level for the digital sources
-destroy all
-op
-let vddx = v(vdd_s)
-set vd = $&vddx
+* read the supply level for the digital sources off VDD's source
+let vddx = @vdd[pwl]
+let vddv = vddx[1]
+set vd = $&vddv
+* every operating point here needs gmin stepping: skip the plain Newton
+* iterations that fail first (a quarter of a static run's time at tt)
+option noopiter
 
 * set code 64 and the word T6 = 1, M = 16
 alter vc6 dc = $vd
