@@ -234,7 +234,7 @@ module khc_model #(
             a = 2.0 * PI * (10.0 ** k);
             decay[k] = $exp(-a * dt);
             amp[k] = $sqrt(a * noise_s[k] / 4.0 * (1.0 - decay[k] * decay[k]));
-            band[k] = 0.0;
+            band[k] = quiet ? 0.0 : $sqrt(a * noise_s[k] / 4.0) * gauss();
         end
 
         // start at the DC solution, as an operating point would

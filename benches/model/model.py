@@ -95,11 +95,28 @@ class Run:
         return out
 
     def compile_model(self):
-        cmd = ["iverilog", "-g2012", "-o", os.path.join(self.dir, "tb_model.vvp"), "-s", "tb_model",
-               os.path.join(HERE, "tb_model.sv"), os.path.join(ROOT, "model", "khc_model.sv")]
-        res = subprocess.run(cmd, capture_output=True, text=True)
-        if res.returncode != 0:
-            raise mm.MeasureError(f"iverilog failed: {res.stderr.strip()}")
+        compile_model(self.dir)
+
+
+def compile_model(folder, step_ns=None):
+    """Build the model's testbench into folder/tb_model.vvp."""
+    cmd = ["iverilog", "-g2012", "-o", os.path.join(folder, "tb_model.vvp"), "-s", "tb_model"]
+    if step_ns:
+        cmd.append(f"-Ptb_model.STEP_NS={step_ns}")
+    cmd += [os.path.join(HERE, "tb_model.sv"), os.path.join(ROOT, "model", "khc_model.sv")]
+    res = subprocess.run(cmd, capture_output=True, text=True)
+    if res.returncode != 0:
+        raise mm.MeasureError(f"iverilog failed: {res.stderr.strip()}")
+
+
+def printed(text):
+    """The figures `name = number` that a run of this bench printed."""
+    out = {}
+    for line in text.splitlines():
+        m = re.match(r"^(\w+) = (\S+)$", line)
+        if m:
+            out[m.group(1)] = float(m.group(2))
+    return out
 
 
 def block_params(run, static_only):

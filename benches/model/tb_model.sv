@@ -2,7 +2,9 @@
 
 `timescale 1ns / 1ps
 
-module tb_model;
+module tb_model #(
+    parameter real STEP_NS = 100.0
+);
 
     logic [7:0] code = 8'd0;
     logic       sign = 1'b0;
@@ -12,7 +14,7 @@ module tb_model;
     logic       cmp, bias_ok;
     real        i_coil;
 
-    khc_model dut (.*);
+    khc_model #(.STEP_NS(STEP_NS)) dut (.*);
 
     string mode, out_name;
     int fd, word;
