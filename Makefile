@@ -11,6 +11,14 @@
 #                 transistors with fast passives and the reverse, fast and
 #                 hot at the low supply); figures and failures in
 #                 runs/crossed.txt (not in CI)
+#   make linearity  the model's INL and DNL at tt over 200 mismatch seeds of
+#                 the DAC; record in runs/model_linearity.txt (not in CI)
+#   make noise-long  .noise of the coil current from 0.1 Hz to 1 MHz at the
+#                 five corners and the model's seeded noise against it;
+#                 record in runs/model_noise_long.txt (not in CI)
+#   make model-corner-swap  the model with tt's parameters against the
+#                 transistors at ff_cold (row model_lowcode); record in
+#                 runs/model_corner_swap.txt (not in CI)
 #   make layout   the drawn core's GDS in build/layout
 #   make core-netlist  the netlist of the drawn core that the regulator's
 #                 benches simulate: Magic's capacitance extraction (signoff
@@ -22,7 +30,7 @@ SHELL  := /bin/bash
 PYTHON ?= python3
 BUILD  := build
 
-.PHONY: all rtl signoff demo test blocks crossed layout core-netlist layout-picture clean
+.PHONY: all rtl signoff demo test blocks crossed linearity noise-long model-corner-swap layout core-netlist layout-picture clean
 
 all: rtl
 
@@ -87,6 +95,17 @@ blocks:
 
 crossed:
 	$(PYTHON) scripts/crossed.py
+
+# the model's records; each runs the model bench through `signoff sim`
+# (build/records) and needs the drawn core's netlist
+linearity: core-netlist
+	$(PYTHON) scripts/model_records.py linearity --seeds 200 --jobs 3
+
+noise-long: core-netlist
+	$(PYTHON) scripts/model_records.py noise-long --jobs 3
+
+model-corner-swap: core-netlist
+	$(PYTHON) scripts/model_records.py corner-swap
 # KLayout with the kit's PCells, headless
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 layout:

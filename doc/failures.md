@@ -735,3 +735,30 @@ Figures name the deck and corner that showed them.
   it, 50 and 20 ns steps stopped there as well). The runs that had stopped
   finished (settle ss_hot, ff_cold, extracted; settle tt, schematic core;
   calib ss_cold and ff_cold sample 4, extracted).
+
+## The real-number model
+
+### Limiter's trip read at a second solution
+- Failed: the model bench's operating point at code 255 with a quarter of
+  full scale more into VR (benches/model/core.sp, ff_cold, extracted core)
+  gave 5.0 mA with VG low, where the limiter holds 22.0 mA.
+- Cause: with the limiter's loop closed as well the circuit has more than
+  one DC solution, and a lone operating point from the start found the
+  other one.
+- Fix: a DC sweep of the extra demand from 0 to 30 uA, which follows the
+  regulated branch into the limiter; the trip is read at the sweep's end
+  (22.02 mA at ff_cold, 22.22 mA at tt).
+
+### Low-code row blind to another corner's parameters
+- Failed: with the transistors' searched trim word alone, the model's
+  currents at codes +-1 and +-4 could not show a model built at another
+  corner. The nominal offset is about 4 uV, so the word is 0 at every
+  corner and neither R4 (1.02 ohm at tt, 0.68 ohm at ff_cold) nor the trim
+  unit (36 and 29 uV) enters the current at those codes.
+- Cause: the comparison exercised only N, the DAC weights and a residual
+  of a few uA, which corners hardly move.
+- Fix: lowcode.sp also sets a second trim word, 8 trim units below the
+  found one, and compares codes +1 and +4 there; a residual of about
+  8 trim units on R4 then enters the current (364 uA at code 1, tt). The
+  record runs/model_corner_swap.txt shows the row with tt's parameters at
+  ff_cold.
