@@ -209,9 +209,10 @@ module khc_model #(
         return $sqrt(-2.0 * $ln(u1)) * $cos(2.0 * PI * u2);
     endfunction
 
-    // coil-current noise: one first-order band per decade from 1 Hz, each
-    // with the one-sided plateau noise_s[k] (A^2/Hz) and corner 10^k Hz;
-    // their sum follows the PSD of .noise at full scale
+    // coil-current noise, added to the loop's demand: one first-order band
+    // per decade from 1 Hz, each with the one-sided plateau noise_s[k]
+    // (A^2/Hz) and corner 10^k Hz; through the loop at full scale their sum
+    // follows the PSD of .noise there
     function automatic real noise_current();
         real sum = 0.0;
         if (quiet)

@@ -234,8 +234,8 @@ def noise_corner(corner, span_ms):
     run = run_env(run_dir, d, corner)
     run.deck("loop", "blk", {"nz_lo": "0.1", "nz_hi": "1meg", "nz_ppd": "10"})
     noise = mm.read_noise(os.path.join(d, "noise_c255.txt"))
-    bands = mm.fit_noise(noise[:, 0], noise[:, 1])
     params = mm.read_params(os.path.join(run_dir, "khc_params.txt"))
+    bands = mm.fit_noise(noise[:, 0], noise[:, 1], fc=params["fc_max_hz"])
     for k, s in enumerate(bands):
         params[f"noise_s{k}"] = float(s)
     path = os.path.join(d, "khc_params.txt")
@@ -249,7 +249,7 @@ def noise_corner(corner, span_ms):
     f_seq, s_seq = welch(seq[:, 1], 5e-6, 100000)
     lines = [f"{corner}: .noise rms 1 Hz-30 kHz {mm.integrated_rms(noise[:, 0], noise[:, 1], 1, 30e3) * 1e6:.2f} uA, "
              f"0.1 Hz-1 MHz {mm.integrated_rms(noise[:, 0], noise[:, 1], 0.1, 1e6) * 1e6:.2f} uA; "
-             f"bands {mm.integrated_rms(noise[:, 0], mm.band_psd(noise[:, 0], bands), 1, 30e3) * 1e6:.2f} uA; "
+             f"bands through the model's loop {mm.integrated_rms(noise[:, 0], mm.loop_psd(noise[:, 0], bands, params['fc_max_hz']), 1, 30e3) * 1e6:.2f} uA; "
              f"model sequence {mm.integrated_rms(f_seq[1:], s_seq[1:], 2, 30e3) * 1e6:.2f} uA (2 Hz-30 kHz)",
              f"  {'band Hz':<16}{'.noise uA':>10}{'model uA':>10}"]
     for lo, hi in ((2, 10), (10, 100), (100, 1e3), (1e3, 1e4), (1e4, 3e4)):
@@ -270,9 +270,10 @@ def noise_long(args):
     lines = ["The coil current's noise at code 255: .noise of the regulator's loop",
              "(benches/model/loop.sp, 0.1 Hz-1 MHz, 10 points a decade, trim word 0) and",
              f"the model's seeded sequence (seed 1, {args.span_ms:g} ms at 1 us steps, sampled every",
-             "5 us, Welch PSD in 0.5 s Hann segments) with its bands fitted to that spectrum.",
-             "The model's bands start at 1 Hz, so below 1 Hz its spectrum is flat. The",
-             "specification's row: 1 Hz-30 kHz at most 39 uA rms.", ""]
+             "5 us, Welch PSD in 0.5 s Hann segments) with its bands fitted to that spectrum",
+             "from 1 Hz up, through the model's own loop at full scale. The model's bands",
+             "start at 1 Hz, so below 1 Hz its spectrum is flat. The specification's row:",
+             "1 Hz-30 kHz at most 39 uA rms.", ""]
     for corner in CORNERS:
         lines += results[corner] + [""]
     write_record("model_noise_long.txt", f"make noise-long (span {args.span_ms:g} ms)", lines)

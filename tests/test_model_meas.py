@@ -143,7 +143,18 @@ def test_fit_noise_recovers_bands():
     true = np.array([1e-11, 1e-12, 1e-13, 1e-14, 1e-15, 5e-15, 0.0])
     s = mm.band_psd(f, true)
     fit = mm.fit_noise(f, s)
-    assert mm.band_psd(f, fit) == pytest.approx(s, rel=0.01)
+    assert mm.band_psd(f, fit) / s == pytest.approx(np.ones_like(s), rel=0.01, abs=0)
+    # through a loop at 100 kHz the fit asks for 10 % more at 31.6 kHz
+    fit_loop = mm.fit_noise(f, s, fc=100e3)
+    assert mm.loop_psd(f, fit_loop, 100e3) / s == pytest.approx(np.ones_like(s), rel=0.03, abs=0)
+    assert mm.band_psd(f, fit_loop)[-1] / s[-1] == pytest.approx(1.1, rel=0.03)
+    # a factor of 2 in the PSD is a factor of 2 in the plateaus
+    got = mm.fit_noise(f, 2 * s)
+    assert mm.band_psd(f, got) / s == pytest.approx(2 * np.ones_like(s), rel=0.01, abs=0)
+    # points below f_min are left out
+    low = np.concatenate([[0.1, 0.3], f])
+    got = mm.fit_noise(low, np.concatenate([[1.0, 1.0], s]))
+    assert mm.band_psd(f, got) / s == pytest.approx(np.ones_like(s), rel=0.01, abs=0)
     with pytest.raises(mm.MeasureError):
         mm.fit_noise(f, -s)
     with pytest.raises(mm.MeasureError):

@@ -132,7 +132,7 @@ def block_params(run, static_only):
     params.update(mm.loop_params(params, core, loop, fc[1], fc[255], run.vdd, run.vbr,
                                  coil_l, coil_r))
     noise = mm.read_noise(os.path.join(run.dir, "noise_c255.txt"))
-    bands = mm.fit_noise(noise[:, 0], noise[:, 1])
+    bands = mm.fit_noise(noise[:, 0], noise[:, 1], fc=fc[255])
     for k, s in enumerate(bands):
         params[f"noise_s{k}"] = float(s)
 
@@ -143,7 +143,8 @@ def block_params(run, static_only):
     emit("fc_code4_law_hz", fc4_law)
     emit("fc_code255_hz", fc[255])
     emit("noise_rms_ua", mm.integrated_rms(noise[:, 0], noise[:, 1], 1, 30e3) * 1e6)
-    emit("noise_fit_rms_ua", mm.integrated_rms(noise[:, 0], mm.band_psd(noise[:, 0], bands), 1, 30e3) * 1e6)
+    emit("noise_fit_rms_ua", mm.integrated_rms(noise[:, 0], mm.loop_psd(noise[:, 0], bands, fc[255]),
+                                               1, 30e3) * 1e6)
     return params
 
 

@@ -178,17 +178,33 @@ def band_psd(freq, plateaus, corners=NOISE_CORNERS):
     return np.sum(np.asarray(plateaus)[None, :] / (1 + (f / np.asarray(corners)[None, :]) ** 2), axis=1)
 
 
-def fit_noise(freq, psd, corners=NOISE_CORNERS):
-    """Plateaus (A^2/Hz, >= 0) of the bands whose sum fits the PSD, each
-    point weighted by 1/PSD so that the fit is in relative terms."""
+def fit_noise(freq, psd, fc=None, f_min=1.0, corners=NOISE_CORNERS):
+    """Plateaus (A^2/Hz, >= 0) of the bands whose sum fits the PSD from
+    f_min up, each point weighted by 1/PSD so that the fit is in relative
+    terms. The PSD is that of the coil current at full scale; the model
+    adds the bands to the loop's demand, so with fc (the full-scale
+    crossover) they are fitted to PSD * (1 + (f/fc)^2), which its loop's
+    first-order response then takes back to the PSD."""
     f = np.asarray(freq, dtype=float)
     s = np.asarray(psd, dtype=float)
-    if f.ndim != 1 or f.shape != s.shape or len(f) < len(corners):
+    if f.ndim != 1 or f.shape != s.shape:
         raise MeasureError("noise: frequency and PSD arrays do not match")
     if not (np.all(np.isfinite(s)) and np.all(s > 0) and np.all(np.diff(f) > 0) and f[0] > 0):
         raise MeasureError("noise: PSD not positive or frequencies not increasing")
+    keep = f >= f_min * (1 - 1e-9)
+    if np.count_nonzero(keep) < len(corners):
+        raise MeasureError(f"noise: too few points from {f_min:g} Hz")
+    f, s = f[keep], s[keep]
+    if fc is not None:
+        s = s * (1 + (f / fc) ** 2)
     basis = 1 / (1 + (f[:, None] / np.asarray(corners)[None, :]) ** 2)
     return nnls(basis / s[:, None], np.ones_like(s))
+
+
+def loop_psd(freq, plateaus, fc):
+    """The bands' PSD after the model's full-scale loop (crossover fc)."""
+    f = np.asarray(freq, dtype=float)
+    return band_psd(f, plateaus) / (1 + (f / fc) ** 2)
 
 
 def integrated_rms(freq, psd, f_lo, f_hi):
