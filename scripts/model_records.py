@@ -80,7 +80,7 @@ def write_record(name, command, lines):
     now = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     with open(path, "w") as fh:
         fh.write(f"Command: {command}\n")
-        fh.write(f"Commit: {git_head()}; run {now}\n")
+        fh.write(f"Commit: {STARTED_AT}; run started {STARTED}, ended {now}\n")
         fh.write("Netlists: khc_core from its capacitance extraction (make core-netlist); "
                  "khc_bias, khc_dac, khc_hbridge, khc_comp from their schematics\n\n")
         fh.write("\n".join(lines) + "\n")
@@ -279,7 +279,13 @@ def noise_long(args):
     write_record("model_noise_long.txt", f"make noise-long (span {args.span_ms:g} ms)", lines)
 
 
+STARTED = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+STARTED_AT = ""
+
+
 def main(argv):
+    global STARTED_AT
+    STARTED_AT = git_head()
     ap = argparse.ArgumentParser(description="the model's long records")
     sub = ap.add_subparsers(dest="what", required=True)
     sub.add_parser("corner-swap")
