@@ -1,10 +1,4 @@
-"""modelmeas -- the measurements of the model bench (benches/model/model.py).
-
-Parameters of the real-number model from the block runs' figures, the
-noise bands fitted to a .noise spectrum, and the comparisons of model and
-transistors. Every function raises MeasureError when its input is missing,
-garbled or cannot give an answer.
-"""
+"""modelmeas -- the measurements of the model bench."""
 
 import math
 import os

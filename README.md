@@ -182,7 +182,12 @@ to 1 on the transistors and after 641 and 1073 us in the model, and after
 inl_model); CI runs ten. The largest low-code error, at ff_hot, is the
 offset's dependence on VG through the OTA's finite gain there (86 dB):
 the model takes the offset at codes 16-64, and at code 1 its current is
-8.9 uA below the transistors'. The model bench takes 60-115 s of CPU time
+8.9 uA below the transistors'. A reversal from code -255 to +255 in the
+model (tt's parameters, no noise; run by hand, not a bench) peaks at the
+limiter's trip, 22.2 mA, and settles within 78 uA in 17 us, against 23.9 mA
+and 35.2 us on the transistors (settle): the model has neither the OTA's
+slewing nor the limiter's delay, so no row compares it there. The model
+bench takes 60-115 s of CPU time
 a corner (tt with its transient) and about 20 s a mismatch sample.
 
 The records too long for CI are in `runs/`: `make model-corner-swap`
