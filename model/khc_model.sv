@@ -231,11 +231,20 @@ module khc_model #(
         i_knee = gm_max * pass_n_ut_v;
         vg_knee = pass_vg_ref_v + pass_n_ut_v * $ln(i_knee / pass_i_ref_a);
         vg_lim = pass_gate(lim_trip_a);
+        // A band whose corner lies above the step's rate is white noise of
+        // its plateau, so that the loop, which integrates over each step,
+        // sees the same PSD at any STEP_NS; a sample of a faster band would
+        // fold its whole power below the step's Nyquist frequency.
         for (int k = 0; k < NBANDS; k++) begin
             a = 2.0 * PI * (10.0 ** k);
-            decay[k] = $exp(-a * dt);
-            amp[k] = $sqrt(a * noise_s[k] / 4.0 * (1.0 - decay[k] * decay[k]));
-            band[k] = quiet ? 0.0 : $sqrt(a * noise_s[k] / 4.0) * gauss();
+            if (a * dt > 1.0) begin
+                decay[k] = 0.0;
+                amp[k] = $sqrt(noise_s[k] / (2.0 * dt));
+            end else begin
+                decay[k] = $exp(-a * dt);
+                amp[k] = $sqrt(a * noise_s[k] / 4.0 * (1.0 - decay[k] * decay[k]));
+            end
+            band[k] = quiet ? 0.0 : amp[k] / $sqrt(1.0 - decay[k] * decay[k]) * gauss();
         end
 
         // start at the DC solution, as an operating point would

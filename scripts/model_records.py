@@ -219,7 +219,10 @@ def linearity(args):
 def welch(x, dt, seg):
     """One-sided PSD of x by averaged Hann-windowed periodograms of `seg`
     samples, half overlapping."""
-    x = np.asarray(x, dtype=float) - np.mean(x)
+    x = np.asarray(x, dtype=float)
+    if x.ndim != 1 or len(x) < seg or seg < 16 or not np.all(np.isfinite(x)):
+        raise mm.MeasureError(f"welch: {x.size} samples, fewer than a segment of {seg}")
+    x = x - np.mean(x)
     w = np.hanning(seg)
     scale = 2 * dt / np.sum(w ** 2)
     starts = range(0, len(x) - seg + 1, seg // 2)

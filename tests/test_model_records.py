@@ -29,6 +29,13 @@ def test_welch_sine_power_and_frequency():
     assert np.sum(s) * (f[1] - f[0]) == pytest.approx(3e-6 ** 2 / 2, rel=0.05)
 
 
+def test_welch_short_or_garbled_record_fails():
+    with pytest.raises(rec.mm.MeasureError):
+        rec.welch(np.zeros(100), 5e-6, 1000)
+    with pytest.raises(rec.mm.MeasureError):
+        rec.welch(np.full(2000, np.nan), 5e-6, 1000)
+
+
 def test_printed_reads_figures_only():
     text = "model: dac.sp at tt took 3 s\nfs_err_pct = 0.002\nn_ratio = 199.99\nnot a = figure here\n"
     assert model.printed(text) == {"fs_err_pct": 0.002, "n_ratio": 199.99}

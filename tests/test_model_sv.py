@@ -144,3 +144,20 @@ def test_dc_mode_needs_only_the_static_parameters(tb, tmp_path):
     assert ok, log
     ok, log, _ = run(tb, tmp_path, "lsbstep", "+trim=0", params=params)
     assert not ok
+
+
+def test_noise_does_not_follow_the_step(tb, tmp_path):
+    # a band far above the step's rate: the loop must see the same PSD at
+    # 100 ns and 1 us steps (a sampled band would give 1.8 times the rms)
+    slow = str(tmp_path / "tb_1us.vvp")
+    subprocess.run(["iverilog", "-g2012", "-Ptb_model.STEP_NS=1000", "-o", slow, "-s", "tb_model",
+                    os.path.join(ROOT, "benches", "model", "tb_model.sv"),
+                    os.path.join(ROOT, "model", "khc_model.sv")], check=True)
+    params = edited(tmp_path, set_={f"noise_s{k}": "0" for k in range(6)} | {"noise_s6": "4e-15"})
+    rms = []
+    for vvp in (tb, slow):
+        ok, log, out = run(vvp, tmp_path, "noise", "+trim=0", "+span_ms=10", "+every_ns=1000",
+                           params=params)
+        assert ok, log
+        rms.append(np.std(np.loadtxt(out)[:, 1]))
+    assert rms[1] == pytest.approx(rms[0], rel=0.2)
