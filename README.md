@@ -127,7 +127,8 @@ integrates back from there. A SIGN change reverses the coil current through
 the coil's L and the bridge's series resistance, and CAL forces the DAC to
 0 and lets the coil freewheel with VG held at VG0. The coil-current noise
 is a seeded sequence of one first-order band per decade from 1 Hz to
-1 MHz, fitted to the .noise spectrum at full scale.
+1 MHz, added to the loop's demand and fitted so that, through the model's
+loop at full scale, it follows the .noise spectrum there.
 
 You give the model its parameters in a plain file of `name value` lines
 (`+khc_params=FILE`); a missing, repeated, unknown or garbled name stops it.
@@ -195,7 +196,9 @@ The records too long for CI are in `runs/`: `make model-corner-swap`
 0.77 LSB while model_agreement stays at 0.15 %), `make linearity`
 (model_linearity.txt, 200 mismatch seeds of the DAC) and `make noise-long`
 (model_noise_long.txt, .noise from 0.1 Hz to 1 MHz at the five corners
-against the model's seeded sequence).
+against the model's seeded sequence, which reads 3-17 % above .noise from
+2 Hz to 30 kHz, most of it between 10 and 30 kHz, near the loop's
+crossover).
 
 ## Tools
 

@@ -762,3 +762,25 @@ Figures name the deck and corner that showed them.
   8 trim units on R4 then enters the current (364 uA at code 1, tt). The
   record runs/model_corner_swap.txt shows the row with tt's parameters at
   ff_cold.
+
+### Model noise filtered twice
+- Failed: the first long noise record (make noise-long) read 9.6 uA rms
+  from 2 Hz to 30 kHz in the model's sequence at tt against 11.8 uA from
+  .noise, and 0.72 against 4.22 uA from 10 to 30 kHz at ss_hot.
+- Cause: the bands were fitted to the coil current's PSD, which is already
+  the loop's output, and the model's own loop filtered them once more (its
+  crossover at full scale is 14 kHz at ss_hot); the fit also reached down
+  to 0.1 Hz, below the model's lowest band.
+- Fix: the bands are fitted from 1 Hz up to the PSD times |1 + j f/fc|^2,
+  with fc the full-scale crossover, which the model's loop takes back.
+
+### Model noise folded at long time steps
+- Failed: the next long record, at the model's 1 us steps, read 19.5 uA
+  rms at ss_cold against 11.3 uA from .noise, 1.7 times the floor from 1
+  to 30 kHz at every corner.
+- Cause: the 1 MHz band, which carries the white floor, was sampled once a
+  step; at 1 us its samples are uncorrelated, and the loop saw pi times
+  its plateau below 500 kHz.
+- Fix: a band whose corner lies above the step's rate is drawn as white
+  noise of its plateau; 100 ns and 1 us steps then give the same rms
+  (tests/test_model_sv.py).
