@@ -794,3 +794,52 @@ Figures name the deck and corner that showed them.
   as setup, so every register-to-register path needed 1.1 ns of delay.
 - Fix: 0.5 ns of uncertainty for setup and 0.05 ns for hold; the 5 %
   derate stays on both.
+
+## The real-number model
+
+### Limiter's trip read at a second solution
+- Failed: the model bench's operating point at code 255 with a quarter of
+  full scale more into VR (benches/model/core.sp, ff_cold, extracted core)
+  gave 5.0 mA with VG low, where the limiter holds 22.0 mA.
+- Cause: with the limiter's loop closed as well the circuit has more than
+  one DC solution, and a lone operating point from the start found the
+  other one.
+- Fix: a DC sweep of the extra demand from 0 to 30 uA, which follows the
+  regulated branch into the limiter; the trip is read at the sweep's end
+  (22.02 mA at ff_cold, 22.22 mA at tt).
+
+### Low-code row blind to another corner's parameters
+- Failed: with the transistors' searched trim word alone, the model's
+  currents at codes +-1 and +-4 could not show a model built at another
+  corner. The nominal offset is about 4 uV, so the word is 0 at every
+  corner and neither R4 (1.02 ohm at tt, 0.68 ohm at ff_cold) nor the trim
+  unit (36 and 29 uV) enters the current at those codes.
+- Cause: the comparison exercised only N, the DAC weights and a residual
+  of a few uA, which corners hardly move.
+- Fix: lowcode.sp also sets a second trim word, 8 trim units below the
+  found one, and compares codes +1 and +4 there; a residual of about
+  8 trim units on R4 then enters the current (364 uA at code 1, tt). The
+  record runs/model_corner_swap.txt shows the row with tt's parameters at
+  ff_cold.
+
+### Model noise filtered twice
+- Failed: the first long noise record (make noise-long) read 9.6 uA rms
+  from 2 Hz to 30 kHz in the model's sequence at tt against 11.8 uA from
+  .noise, and 0.72 against 4.22 uA from 10 to 30 kHz at ss_hot.
+- Cause: the bands were fitted to the coil current's PSD, which is already
+  the loop's output, and the model's own loop filtered them once more (its
+  crossover at full scale is 14 kHz at ss_hot); the fit also reached down
+  to 0.1 Hz, below the model's lowest band.
+- Fix: the bands are fitted from 1 Hz up to the PSD times |1 + j f/fc|^2,
+  with fc the full-scale crossover, which the model's loop takes back.
+
+### Model noise folded at long time steps
+- Failed: the next long record, at the model's 1 us steps, read 19.5 uA
+  rms at ss_cold against 11.3 uA from .noise, 1.7 times the floor from 1
+  to 30 kHz at every corner.
+- Cause: the 1 MHz band, which carries the white floor, was sampled once a
+  step; at 1 us its samples are uncorrelated, and the loop saw pi times
+  its plateau below 500 kHz.
+- Fix: a band whose corner lies above the step's rate is drawn as white
+  noise of its plateau; 100 ns and 1 us steps then give the same rms
+  (tests/test_model_sv.py).
