@@ -38,7 +38,7 @@ def main():
         # sweep each parameter set
         for name, file_name in PARAMETER_SETS:
             params = os.path.join(ROOT, "tests", "cases", file_name)
-            text = rl.run(["vvp", "-n", bench, "+khc_params=" + params,
+            text = rl.run(["vvp", "-n", bench, "+khc_dc", "+khc_params=" + params,
                            f"+sweep_step_lsb={STEP_LSB}"], "sweep.log")
             results = rl.read_results(text, ["cases", "checks", "failures"])
             summary = [line for line in text.splitlines()

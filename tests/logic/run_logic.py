@@ -67,7 +67,7 @@ def main():
         bench = os.path.join(BUILD, "tb_khc_cal.vvp")
         run(["iverilog", "-g2012", "-o", bench, os.path.join(HERE, "tb_khc_cal.sv"), RTL, MODEL],
             "iverilog_bench.log")
-        text = run(["vvp", "-n", bench, "+khc_params=" + PARAMS], "bench.log")
+        text = run(["vvp", "-n", bench, "+khc_dc", "+khc_params=" + PARAMS], "bench.log")
         bench_results = read_results(text, ["cases", "checks", "failures"])
 
         # compile and run the reset test

@@ -259,7 +259,7 @@ module tb_khc_cal;
         want = expected_word(vos);
         check(trim === want, $sformatf("word %b, expected %b (offset %.2f LSB)", trim, want, vos_lsb));
         bound = 0.5 * lsb_v + step_error_v + 1e-12;
-        residual = model.v_res;
+        residual = model.v_res();
         if (vos <= range_v && vos >= -range_v)
             check(residual <= bound && residual >= -bound,
                   $sformatf("residual %.3f LSB, bound %.3f LSB", residual / lsb_v, bound / lsb_v));
@@ -432,7 +432,7 @@ module tb_khc_cal;
             default_scenario;
             vos_lsb = step_lsb * k;
             run_case($sformatf("sweep %.3f LSB", vos_lsb));
-            residual = model.v_res / lsb_v;
+            residual = model.v_res() / lsb_v;
             if (residual < 0.0)
                 residual = -residual;
             if (vos_lsb * lsb_v <= range_v && vos_lsb * lsb_v >= -range_v && residual > worst) begin
