@@ -5,7 +5,8 @@ r8_bias_late -- IBIAS switched on 10 us after RST_N rises
 * come out the same and TRIMSAT stay low: the search waits for BIAS_OK.
 * Prints both words (0..127, T6 = 64), the difference of their corrections
 * (sign times magnitude, in trim LSB), TRIMSAT of the late run and the
-* cycles from RST_N's rise to DONE in each.
+* cycles from RST_N's rise to DONE in each; the word and TRIMSAT are read 2
+* us after DONE, where each run ends.
 .param ibias=10u
 .include $ROOT/benches/rig.inc
 .include $ROOT/benches/dut.inc
@@ -27,22 +28,35 @@ Rrst d_rst rst_n 1k
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
+* ngspice's own trtol for the analog circuit, where XSPICE devices would cut
+* it to 1, as in benches/calib.inc
+option xtrtol=7
 save v(done) v(rst_n) v(trimsat) v(g_t6) v(g_t5) v(g_t4) v(g_t3) v(g_t2) v(g_t1) v(g_t0)
 * run 0: IBIAS present from the start; run 1: IBIAS from 15 us
 foreach nrun 0 1
   if $nrun = 1
     alter @ibias[pwl] = [ 0 0 15u 0 15.1u 10u ]
   end
+  * run on to 2 us after DONE (to 55 us if it never rises), where the word
+  * and TRIMSAT are read
+  delete all
+  stop when v(done) > 0.6
   tran 50n 55u
+  if v(done)[length(v(done)) - 1] > 0.6
+    let tstop = time[length(time) - 1] + 2u
+    set tstop = $&tstop
+    delete all
+    stop when time > $tstop
+    resume
+  end
+  delete all
   meas tran trst when v(rst_n)=0.6 rise=1
   meas tran tdone when v(done)=0.6 rise=1
   let ncyc = floor((tdone - 0.5u)/1u) - floor((trst - 0.5u)/1u)
   let w = 0
-  let tb = 0
   foreach k 6 5 4 3 2 1 0
-    unlet tb
-    meas tran tb avg v(g_t$k) from=52u to=55u
-    if tb > 0.6
+    let lv = v(g_t$k)[length(v(g_t$k)) - 1]
+    if lv > 0.6
       let w = w + 2^$k
     end
   end
@@ -52,7 +66,7 @@ foreach nrun 0 1
   if w >= 64
     let corr = w - 64
   end
-  meas tran sat avg v(trimsat) from=52u to=55u
+  let sat = v(trimsat)[length(v(trimsat)) - 1]
   echo "run $nrun: cycles $&ncyc word $&w correction $&corr LSB trimsat $&sat"
   if $nrun = 0
     set w_early = $&w
