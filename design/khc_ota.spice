@@ -82,21 +82,25 @@ XMD OUT Y1 VSS VSS sg13_lv_nmos w=240u l=0.13u ng=24
 XML OUT IB VDD VDD sg13_lv_pmos w=85u l=1u ng=17
 
 * ---------------- coil-current limiter
-* Idle (LE = 0 V) unless the filtered VS exceeds VRL = about 1.11 x the
-* full-scale VR; then it pushes current into Cc's inner plate CB, which
-* slews OUT down at I/Cc. Into CB rather than Y1: current into Y1 crosses
-* RZ + XSWI (about 6 kohm) and lifts Y1 by I x 6 kohm, so VG jumps back
-* when the limiter lets go and the pair chatters (tried on a variant in
-* khc_ota_ilim.sp, not kept); into CB it stays on Cc.
-* Idle current about 20 uA: 8 uA reference, 8 uA comparator tail, 4 uA
-* second stage; the block then exceeds its first-cut 200 uA by a few uA.
-* VRL replica: 7 fingers of M3's kind (4.65/0.6 um, gate VDD) in series
-* from KGND = 14 x R3, so that 8 uA gives 1.11 x VR(FS). Few fingers at a
-* larger current, because each finger's gate current (about 14 nA at
-* ff_hot, 1.32 V, 105 C) adds to the stack's: 28 fingers at 2 uA read
-* 565 ohm a finger there against 513 ohm for one finger alone (VRL/VR(FS)
-* 1.22, settle ff_hot), 7 fingers at 8 uA read 519 ohm (DC, schematic)
-XRL1 VRL VDD RL1  VSS sg13_lv_nmos w=4.65u l=0.6u
+* Two paths. The demand clamp holds VR (INP) at VRL, about 1.12-1.18 x the
+* full-scale VR, by shunting the DAC's excess from VR, so that a demand
+* above the trip is held by the regulation loop itself, at its own phase
+* margin. The surge path catches the coil current when VS runs more than
+* about 2.5 mV above VR (a reversal, VBR arriving with VG at its rail) and
+* pushes VG down into CB, Cc's inner plate, no further than VGL, the gate
+* voltage of a pass replica at full scale, so the current lands near full
+* scale instead of being cut to zero.
+*
+* VRL: 7.5 fingers of M3's kind (4.65/0.6 um, gate VDD) in series from KGND,
+* 15 x R3, so that 8 uA gives 1.19 x VR(FS) nominally (1.12 at ff_cold,
+* where the fingers read low). Few fingers at a larger current, because each
+* finger's gate current (about 14 nA at ff_hot, 1.32 V, 105 C) adds to the
+* stack's: 28 fingers at 2 uA read 565 ohm a finger there against 513 ohm
+* for one finger alone
+XRL8a VRL VDD RL0 VSS sg13_lv_nmos w=4.65u l=0.6u
+XRL8b VRL VDD RL0 VSS sg13_lv_nmos w=4.65u l=0.6u
+XRL8c VRL VDD RL0 VSS sg13_lv_nmos w=4.65u l=0.6u
+XRL1 RL0 VDD RL1  VSS sg13_lv_nmos w=4.65u l=0.6u
 XRL2 RL1 VDD RL2  VSS sg13_lv_nmos w=4.65u l=0.6u
 XRL3 RL2 VDD RL3  VSS sg13_lv_nmos w=4.65u l=0.6u
 XRL4 RL3 VDD RL4  VSS sg13_lv_nmos w=4.65u l=0.6u
@@ -105,12 +109,10 @@ XRL6 RL5 VDD RL6  VSS sg13_lv_nmos w=4.65u l=0.6u
 XRL7 RL6 VDD KGND VSS sg13_lv_nmos w=4.65u l=0.6u
 * its 8 uA: five series groups of four 5/1 um fingers, i.e. XMB0's own
 * finger at 4/5 of its current (a 0.84/1 um device drifted +-5 % over
-* tt/ss_hot/ff_cold by its narrow width); 7.76-8.02 uA over the five
-* corners from an ideal 10 uA (khc_ota_limdc.sp's operating point, a 0 V
-* probe on XLR5's drain).
+* tt/ss_hot/ff_cold by its narrow width)
 * The limiter's sources take VBP through rhigh + cmim to VDD: OUT's swing
-* kicks VBP through XML's gate by 20-40 mV, which moved VRL and released
-* the limiter early.
+* kicks VBP through XML's gate by 20-40 mV, which moved VRL and the
+* limiter's tails.
 * Third terminal of every rppd / rhigh here: the substrate under the poly
 * (the r3_cmc model's control node), tied to VSS as the kit intends. The
 * OSDI line "V(i1,c) voltage is greater than specified by vmax" comes from
@@ -124,51 +126,83 @@ XLR2 LR2  VBL  LR1 VDD sg13_lv_pmos w=20u l=1u ng=4
 XLR3 LR3  VBL  LR2 VDD sg13_lv_pmos w=20u l=1u ng=4
 XLR4 LR4  VBL  LR3 VDD sg13_lv_pmos w=20u l=1u ng=4
 XLR5 VRL  VBL  LR4 VDD sg13_lv_pmos w=20u l=1u ng=4
+XCRL VRL  KGND cap_cmim w=20u l=20u
+
+* demand clamp: VR against VRL. The first stage's diode is on the VRL side,
+* so its output CDA is high while idle and the second stage XCN2 holds CZ,
+* the shunt's gate, within a few mV of VSS: the shunt (1/0.13 um, short for
+* its higher VT) then leaks about 1 nA at ff_hot, 0.2 uV across R3. Its
+* loop is local (VR is 200 ohm), so the amplifier can be large and slow:
+* pair and mirror sized for offset only, Miller capacitor XCM
+XCT  CCS  VBL  VDD VDD sg13_lv_pmos w=4u l=1u
+XCA  CDA  INP  CCS VDD sg13_lv_pmos w=256u l=2u ng=32
+XCB  CDB  VRL  CCS VDD sg13_lv_pmos w=256u l=2u ng=32
+XCNA CDA  CDB  VSS VSS sg13_lv_nmos w=16u l=16u
+XCNB CDB  CDB  VSS VSS sg13_lv_nmos w=16u l=16u
+XCN2 CZ   CDA  VSS VSS sg13_lv_nmos w=10u l=16u
+XCL  CZ   VBL  VDD VDD sg13_lv_pmos w=1u l=1u
+XCM  CZ   CDA  cap_cmim w=20u l=20u
+XCS  INP  CZ   VSS VSS sg13_lv_nmos w=1u l=0.13u
+
+* surge path, preamplifier: VS (filtered) against VR, 16 uA tail, rppd
+* loads at about 0.2 V; XFD adds about 0.35 uA to FA, so FB overtakes FA
+* only when VS exceeds VR by about 2.5 mV
 * VS for the limiter only: 3.1 kohm rppd into the pair's gate (no DC
 * current); with the gate's few pF and 0.6 pF to KGND about 15 ns, against
 * the ns ringing of VS at each bridge edge (+70 / -48 mV at tt,
 * khc_ota_ilim.sp)
 XRLF INN  LSF  VSS rppd w=0.5u l=6u
 XCLF LSF  KGND cap_cmim w=20u l=20u
-XCRL VRL  KGND cap_cmim w=20u l=20u
-* stage 1: 5-transistor comparator, 8 uA tail, PMOS pair with bulk at VDD
-* (its higher VT leaves the NMOS mirror drain room); at the trip point
-* both NMOS see the same VDS, so their ro does not move it.
-* Offset 0.70 mV sigma at tt (khc_ota_limos.sp, seeds 1-20), against
-* 2-3 mV with an 8/1 um pair and a 2/1.5 um mirror: the pair is large and
-* in weak inversion, the mirror long at W/L 0.5 so its gm stays low.
-* Larger devices lower the offset further (64/8 pair with a 6/12 mirror:
-* 0.4 mV) but slow the trip: the pair sits only 0.15 V above the mirror at
-* ff_hot, and more tail current (12, 16 uA) took that room and was slower
+XFT  FCS  VBL  VDD VDD sg13_lv_pmos w=8u l=1u
+XFA  FA   LSF  FCS VDD sg13_lv_pmos w=256u l=2u ng=32
+XFB  FB   INP  FCS VDD sg13_lv_pmos w=256u l=2u ng=32
+XRFA FA   VSS  VSS rppd w=1u l=96u
+XRFB FB   VSS  VSS rppd w=1u l=96u
+XFD  FA   VBL  VDD VDD sg13_lv_pmos w=2u l=16u
+* comparator: 5-transistor stage on FB against FA, 8 uA tail; its offset
+* is divided by the preamplifier's gain
 XLT  LCS  VBL  VDD VDD sg13_lv_pmos w=4u l=1u
-XLA  LDA  LSF  LCS VDD sg13_lv_pmos w=64u l=8u ng=8
-XLB  LDB  VRL  LCS VDD sg13_lv_pmos w=64u l=8u ng=8
+XLA  LDA  FB   LCS VDD sg13_lv_pmos w=32u l=4u ng=4
+XLB  LDB  FA   LCS VDD sg13_lv_pmos w=32u l=4u ng=4
 XLNA LDA  LDA  VSS VSS sg13_lv_nmos w=4u l=8u
 XLNB LDB  LDA  VSS VSS sg13_lv_nmos w=4u l=8u
-* stage 2: XLN is the mirror's size at the mirror's current (XLP half the
-* tail), so the trip sits within 0.07 mV of VS = VRL at tt, ss_cold,
-* ff_cold and ff_hot (DC sweep, khc_ota_limdc.sp); a 1/2 um XLN at the same
-* W/L put it 4.4 mV high at tt. LZ sits near VDD while idle
+* second stage: XLN is the mirror's size at the mirror's current (XLP half
+* the tail); LZ sits near VDD while idle
 XLN  LZ   LDB  VSS VSS sg13_lv_nmos w=4u l=8u
 XLP  LZ   VBL  VDD VDD sg13_lv_pmos w=2u l=1u
-* stage 3: LE = 0 V while idle; tripped, a PMOS lifts LE into a clamp
-* of two NMOS diodes, XLK2 at XMD's current density (VGS = Y1's normal
-* level) under XLK1, a fifth of the follower XLO: LE is never driven to
-* VDD, so the push eases as CB comes up to its normal level. XLIP at
-* 1.2/1 um (0.3/1 um first) lifts LE sooner: VBR-step peak 24.80 against
-* 25.24 mA at ff_hot (khc_ota_ilim.sp), at 4-6 us more settling
-XLIP LE   LZ   VDD VDD sg13_lv_pmos w=1.2u l=1u
+* tripped, XLIP passes XLIC's 10 uA into the diode XPK, and XPT copies
+* 2.5 times that as the landing pair's tail; idle XLTN holds LT at 0 V
+XLIC LI   VBL  VDD VDD sg13_lv_pmos w=5u l=1u
+XLIP LT   LZ   LI  VDD sg13_lv_pmos w=1.2u l=0.13u
+XLTN LT   LZ   VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XPK  LT   LT   VSS VSS sg13_lv_nmos w=2u l=0.5u
+XPT  PCS  LT   VSS VSS sg13_lv_nmos w=5u l=0.5u
+* landing pair: OUT against VGL; XPM1, XPM2 return XPB's current to XPA,
+* so XPD carries only the part of XPA's current above XPB's, which is zero
+* from OUT = VGL down, and XPO passes 0.8 of it into the clamp XLK1, XLK2
+XPA  PQ   OUT  PCS VSS sg13_lv_nmos w=10u l=0.5u
+XPB  PB   VGL  PCS VSS sg13_lv_nmos w=10u l=0.5u
+XPM1 PB   PB   VDD VDD sg13_lv_pmos w=5u l=0.5u
+XPM2 PQ   PB   VDD VDD sg13_lv_pmos w=5u l=0.5u
+XPD  PQ   PQ   VDD VDD sg13_lv_pmos w=5u l=0.5u
+XPO  LE   PQ   VDD VDD sg13_lv_pmos w=4u l=0.5u
+* LE = 0 V while idle (XLIN); tripped, the landing current flows into
+* the clamp of two NMOS diodes, XLK2 at XMD's current density (VGS = Y1's
+* normal level) under XLK1, a fifth of the follower XLO, so XLO pushes five
+* times the landing current into CB while CB is near its normal level
 XLIN LE   LZ   VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XLK1 LE   LE   LK  VSS sg13_lv_nmos w=2u l=0.13u
 XLK2 LK   LK   VSS VSS sg13_lv_nmos w=7u l=0.13u
 * output: NMOS follower into CB; idle its gate is 0 V, about 0.36 V below
-* its source (off: 6.7 fA at tt, 75 fA at ss_hot, khc_ota_ac.sp; a PMOS
-* switch here, tried in khc_ota_ilim.sp, leaked 30-60 pA into Y1, a 1.5-2.6 uV
-* offset shift at tt); its drain current capped by an always-on PMOS (gate
-* at VSS, no tie to VBP); 10/10 um measured best of 2/6/10/16 um
-* (khc_ota_ilim.sp's two runs on each width)
+* its source (off: 6.7 fA at tt, 75 fA at ss_hot), its drain current
+* capped by an always-on PMOS (gate at VSS)
 XLOC LO   VSS  VDD VDD sg13_lv_pmos w=10u l=1u
 XLO  LO   LE   CB  VSS sg13_lv_nmos w=10u l=0.13u
+* VGL: one 1/1800 unit of the pass on one 1/1800 unit of the sense
+* device, at 1/1800 of full scale (11.2 uA, XMB0's finger at 1.12 times)
+XGLP VGL  IB   VDD VDD sg13_lv_pmos w=5.6u l=1u
+XGL  VGL  VGL  GLS VSS sg13_lv_nmos w=1u l=0.13u
+XGS  GLS  VDD  VSS VSS sg13_lv_nmos w=1.04u l=0.6u
 
 * ---------------- Miller compensation and its CAL handling
 * CAL must be left with BAL high and both dropped together: OUT then starts
