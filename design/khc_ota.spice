@@ -200,7 +200,7 @@ XLOC LO   VSS  VDD VDD sg13_lv_pmos w=10u l=1u
 XLO  LO   LE   CB  VSS sg13_lv_nmos w=10u l=0.13u
 * VGL: one 1/1800 unit of the pass on one 1/1800 unit of the sense
 * device, at 1/1800 of full scale (11.2 uA, XMB0's finger at 1.12 times)
-XGLP VGL  IB   VDD VDD sg13_lv_pmos w=5.6u l=1u
+XGLP VGL  IB   VDD VDD sg13_lv_pmos w=6.4u l=1u
 XGL  VGL  VGL  GLS VSS sg13_lv_nmos w=1u l=0.13u
 XGS  GLS  VDD  VSS VSS sg13_lv_nmos w=1.04u l=0.6u
 

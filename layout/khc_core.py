@@ -562,7 +562,7 @@ OTA = [
     ("XLK2", "n", "LK", "LK", "VSS", "VSS", 7, 0.13, 1),
     ("XLOC", "p", "LO", "VSS", "VDD", "VDD", 10, 1, 1),
     ("XLO", "n", "LO", "LE", "CB", "VSS", 10, 0.13, 1),
-    ("XGLP", "p", "VGL", "IB", "VDD", "VDD", 5.6, 1, 1),
+    ("XGLP", "p", "VGL", "IB", "VDD", "VDD", 6.4, 1, 1),
     ("XGL", "n", "VGL", "VGL", "GLS", "VSS", 1, 0.13, 1),
     ("XGS", "n", "GLS", "VDD", "VSS", "VSS", 1.04, 0.6, 1),
     ("XSWON", "n", "OUT", "CALB", "CT", "VSS", 2, 0.13, 1),
@@ -658,23 +658,26 @@ OTA_ROWS = [
     ("n", ["XMBN2a", "XMS1a", "XMS2a", "XMS2b", "XMS1b", "XMBN2b"]),
     ("n", ["XMB1", "XMC1", "XMC2", "XMB2", "XSP", "XSN", "XSC", "XMD", "XMG0", "XSWON", "XSWR",
            "XSWI", "XDWI", "XSWA", "XDWA", "XMMA", "XMMB", "XMBC2", "XMTRa", "XMTRb", "XMTRc", "XMTRd"]),
-    ("n", ["XRL8a", "XRL8b", "XRL8c"] + ["XRL%d" % k for k in range(1, 8)]
-     + ["XLN", "XLNA", "XLNB", "XLIN", "XLK1", "XLK2", "XLO", "XLTN", "XPK", "XPT", "XPA", "XPB", "XCS",
-        "XGL", "XGS"]),
-    ("n", ["XCNA", "XCNB", "XCN2"]),
+    ("n", ["XRL%d" % k for k in range(1, 8)] + ["XLN", "XLNA", "XLNB", "XLIN", "XLK1", "XLK2", "XLO"]),
     ("p", ["DUM1", "XM1a", "XM2a", "XM2b", "XM1b", "DUM2"]),
     ("p", ["XMAA", "XMAB"]),
-    ("p", ["XCAa", "XCBa", "XCBb", "XCAb", "XCAc", "XCBc", "XCBd", "XCAd"]),
-    ("p", ["XFAa", "XFBa", "XFBb", "XFAb", "XFAc", "XFBc", "XFBd", "XFAd"]),
     ("p", ["XLAa", "XLBa", "XLBb", "XLAb"]),
     ("p", ["XMB0", "XMBN1", "XMBC1", "XMT", "XMBL1", "XMBL2", "XMP1a", "XMP2a", "XMP2b", "XMP1b",
            "XMPC1", "XMPC2", "XML"]),
-    ("p", ["XMG0P", "XMAS", "XMAT", "XLR1", "XLR2", "XLR3", "XLR4", "XLR5", "XLT", "XLP", "XLIC", "XLIP",
-           "XLOC", "XSWOP", "XNA1", "XNA2", "XMDB"]),
-    ("p", ["XCT", "XCL", "XFT", "XFD", "XPM1", "XPM2", "XPD", "XPO", "XGLP"]
+    ("p", ["XMG0P", "XMAS", "XMAT", "XLR1", "XLR2", "XLR3", "XLR4", "XLR5", "XLT", "XLP", "XGLP",
+           "XLOC", "XSWOP", "XNA1", "XNA2", "XMDB"]
      + ["XI%d1P" % k for k in range(7)] + ["XIC1P", "XIB1P", "XIH1P", "XIE1P"]),
-    ("r", ["XRBL", "XRLF", "XRZ", "XRFA", "XRFB"]),
-    ("c", ["XCCa", "XCCb", "XCBL", "XCLF", "XCRL", "XCM"]),
+    ("r", ["XRBL", "XRLF", "XRZ"]),
+    ("c", ["XCCa", "XCCb", "XCBL", "XCLF", "XCRL"]),
+    # the limiter's later devices, above the rest, so that the rows and
+    # spines of the OTA keep the places that its calibration was tuned in
+    ("n", ["XRL8a", "XRL8b", "XRL8c", "XLTN", "XPK", "XPT", "XPA", "XPB", "XCS", "XGL", "XGS",
+           "XCNA", "XCNB", "XCN2"]),
+    ("p", ["XCAa", "XCBa", "XCBb", "XCAb", "XCAc", "XCBc", "XCBd", "XCAd",
+           "XFAa", "XFBa", "XFBb", "XFAb", "XFAc", "XFBc", "XFBd", "XFAd"]),
+    ("p", ["XCT", "XCL", "XFT", "XFD", "XLIC", "XLIP", "XPM1", "XPM2", "XPD", "XPO"]),
+    ("r", ["XRFA", "XRFB"]),
+    ("c", ["XCM"]),
 ]
 placed = [n for _, names in OTA_ROWS for n in names]
 assert sorted(placed) == sorted(DEVICES), set(DEVICES) ^ set(placed)
@@ -836,7 +839,11 @@ SWITCHING = ({"BAL", "BALB", "CAL", "CALB", "ENI", "ENIB", "HALF", "HALFB", "NA"
 # 4 um was chosen, not swept: with the shields, BAL to Y2 is 0.09 fF
 SPINE_GAP = 4.0
 SHIELDS = ["VDD", "VSS"]
-SPINE_NETS = ([n for n in SPINE_NETS if n not in SWITCHING and n not in SHIELDS] + SHIELDS
+# The limiter's later nets follow the others, so that every spine of the
+# OTA keeps its place and its neighbours
+LATER = {"CCS", "CDA", "CDB", "CZ", "FA", "FB", "FCS", "LI", "LT", "PB", "PQ", "RL0", "VGL"}
+SPINE_NETS = ([n for n in SPINE_NETS if n not in SWITCHING | LATER and n not in SHIELDS]
+              + [n for n in SPINE_NETS if n in LATER] + SHIELDS
               + [n for n in SPINE_NETS if n in SWITCHING])
 N_QUIET = sum(n not in SWITCHING for n in SPINE_NETS)
 SPINE_X = {n: -12.0 - SPINE_PITCH * i - (SPINE_GAP if i >= N_QUIET else 0.0)

@@ -1,9 +1,11 @@
 r24 -- the current limiter holding the coil current
 * Code 255, SIGN 0, with a bench source adding 20.1 uA (a fifth of the DAC's
-* full scale) into VR once the trim word is found, so that the regulation
-* loop asks for about 24 mA while IBIAS, which sets the limiter's trip,
-* stays at 10 uA. The transient starts from the operating point and runs
-* 260 us; over its last 200 us the coil winding's current gives
+* full scale) into VR, so that the regulation loop asks for about 24 mA
+* while IBIAS, which sets the limiter's trip, stays at 10 uA. The trim word
+* is found without it; the transient starts at full scale, the extra
+* demand rises from 5 to 6 us, and the run ends at 260 us, so the limiter
+* must take over and then hold. Over the last 200 us the coil winding's
+* current gives
 * r24_hold_mean_ma and r24_hold_ripple_ua (peak to peak). The means of the
 * demand clamp's shunt gate (clamp_gate_v, above about 0.3 V while it
 * shunts) and of VR - VRL (vr_minus_vrl_mv) show that the clamp holds the
@@ -18,7 +20,7 @@ Vsg d_sign 0 0
 
 * extra demand into VR, from its own 1.2 V source like IBIAS
 Vdms vdm_s 0 1.2
-Idem vdm_s xdut.xa.vr dc 0
+Idem vdm_s xdut.xa.vr dc 0 pwl(0 0 5u 0 6u 20.1u)
 Rdem vdm_s xdut.xa.vr 100meg
 
 * LE under its schematic and extracted names; the missing one is held at 0 V
@@ -47,7 +49,6 @@ Bvl vrlsum 0 v=v(vrl_s)+v(vrl_e)
 foreach k 0 1 2 3 4 5 6 7
   alter vc$k dc = $vd
 end
-alter idem dc = 20.1u
 save i(l.xcoil.lc) v(lesum) v(czsum) v(vrlsum) v(xdut.xa.vr) v(xdut.xa.vg)
 tran 100n 260u 0 100n
 set wr_singlescale
