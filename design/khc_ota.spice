@@ -82,21 +82,20 @@ XMD OUT Y1 VSS VSS sg13_lv_nmos w=240u l=0.13u ng=24
 XML OUT IB VDD VDD sg13_lv_pmos w=85u l=1u ng=17
 
 * ---------------- coil-current limiter
-* Two paths. The demand clamp holds VR (INP) at VRL, about 1.12-1.18 x the
-* full-scale VR, by shunting the DAC's excess from VR, so that a demand
-* above the trip is held by the regulation loop itself, at its own phase
-* margin. The surge path catches the coil current when VS runs more than
-* about 2.5 mV above VR (a reversal, VBR arriving with VG at its rail) and
-* pushes VG down into CB, Cc's inner plate, no further than VGL, the gate
-* voltage of a pass replica at full scale, so the current lands near full
-* scale instead of being cut to zero.
-*
-* VRL: 7.5 fingers of M3's kind (4.65/0.6 um, gate VDD) in series from KGND,
-* 15 x R3, so that 8 uA gives 1.19 x VR(FS) nominally (1.12 at ff_cold,
-* where the fingers read low). Few fingers at a larger current, because each
-* finger's gate current (about 14 nA at ff_hot, 1.32 V, 105 C) adds to the
-* stack's: 28 fingers at 2 uA read 565 ohm a finger there against 513 ohm
-* for one finger alone
+* Two paths. The demand clamp shunts the DAC's excess from VR (INP) so that
+* VR never exceeds VRL, and the regulation loop itself holds a demand above
+* the trip. The surge path acts when VS runs about 1.1-1.7 mV above VR (a
+* reversal, VBR arriving with VG at its rail): it pushes VG down through CB,
+* Cc's inner plate, but no further than VGL, the gate voltage of a pass
+* replica at 1.14 x full scale, so a caught current lands near full scale.
+* Neither path acts at DC while VS = VR <= VRL, so neither offset moves full
+* scale until it exceeds its path's margin.
+
+* VRL: 7 1/3 fingers of M3's kind (4.65/0.6 um, gate VDD) in series from
+* KGND, 14.7 x R3 at 8 uA: 1.13-1.18 x VR(FS) over the corners. The third
+* of a finger is three fingers in parallel. Few fingers at a larger current,
+* because each finger's gate current (about 14 nA at ff_hot) adds to the
+* stack's: 28 fingers at 2 uA read 10 % high there
 XRL8a VRL VDD RL0 VSS sg13_lv_nmos w=4.65u l=0.6u
 XRL8b VRL VDD RL0 VSS sg13_lv_nmos w=4.65u l=0.6u
 XRL8c VRL VDD RL0 VSS sg13_lv_nmos w=4.65u l=0.6u
@@ -128,39 +127,44 @@ XLR4 LR4  VBL  LR3 VDD sg13_lv_pmos w=20u l=1u ng=4
 XLR5 VRL  VBL  LR4 VDD sg13_lv_pmos w=20u l=1u ng=4
 XCRL VRL  KGND cap_cmim w=20u l=20u
 
-* demand clamp: VR against VRL. The first stage's diode is on the VRL side,
-* so its output CDA is high while idle and the second stage XCN2 holds CZ,
-* the shunt's gate, within a few mV of VSS: the shunt (1/0.13 um, short for
-* its higher VT) then leaks about 1 nA at ff_hot, 0.2 uV across R3. Its
-* loop is local (VR is 200 ohm), so the amplifier can be large and slow:
-* pair and mirror sized for offset only, Miller capacitor XCM
+* demand clamp: two-stage amplifier, VR against VRL, into a shunt from VR.
+* Its loop is local (VR is R3, about 200 ohm), so it can be large and slow.
+* 8 uA tail; the pair at W/L = 128 runs in weak inversion, so the mirror's
+* mismatch counts for little
 XCT  CCS  VBL  VDD VDD sg13_lv_pmos w=4u l=1u
 XCA  CDA  INP  CCS VDD sg13_lv_pmos w=256u l=2u ng=32
 XCB  CDB  VRL  CCS VDD sg13_lv_pmos w=256u l=2u ng=32
+* the diode on the VRL side, so CDA is high while idle; W/L = 1 leaves the
+* pair 0.27 V (an 8/16 um mirror left 0.18 V and a gain of 50)
 XCNA CDA  CDB  VSS VSS sg13_lv_nmos w=16u l=16u
 XCNB CDB  CDB  VSS VSS sg13_lv_nmos w=16u l=16u
+* second stage at XCNB's current density against XCL's 2.3 uA, so the
+* clamp engages within 0.07 mV of VRL at the five corners; idle it holds
+* CZ, the shunt's gate, 30-90 mV above VSS
 XCN2 CZ   CDA  VSS VSS sg13_lv_nmos w=10u l=16u
 XCL  CZ   VBL  VDD VDD sg13_lv_pmos w=1u l=1u
 XCM  CZ   CDA  cap_cmim w=20u l=20u
+* shunt: short, for its higher VT, so that idle it leaks at most a few nA
+* (about 1 uV across R3)
 XCS  INP  CZ   VSS VSS sg13_lv_nmos w=1u l=0.13u
 
-* surge path, preamplifier: VS (filtered) against VR, 16 uA tail, rppd
-* loads at about 0.2 V; XFD adds about 0.35 uA to FA, so FB overtakes FA
-* only when VS exceeds VR by about 2.5 mV
-* VS for the limiter only: 3.1 kohm rppd into the pair's gate (no DC
-* current); with the gate's few pF and 0.6 pF to KGND about 15 ns, against
-* the ns ringing of VS at each bridge edge (+70 / -48 mV at tt,
-* khc_ota_ilim.sp)
+* surge path: VS for the limiter only, 3.1 kohm rppd into the pair's gate
+* (no DC current); with the gate's few pF and 0.6 pF to KGND about 15 ns,
+* against the ns ringing of VS at each bridge edge
 XRLF INN  LSF  VSS rppd w=0.5u l=6u
 XCLF LSF  KGND cap_cmim w=20u l=20u
+* preamplifier, VS against VR: 16 uA tail, pair in weak inversion for gain
+* and offset (gain about 5), rppd loads of 25 kohm at about 0.2 V, which
+* leaves the pair 0.2 V at ff_hot. XFD adds 0.29 uA to FA, so FB overtakes
+* FA only when VS exceeds VR by 1.1-1.7 mV (PTAT, with the pair's gm)
 XFT  FCS  VBL  VDD VDD sg13_lv_pmos w=8u l=1u
 XFA  FA   LSF  FCS VDD sg13_lv_pmos w=256u l=2u ng=32
 XFB  FB   INP  FCS VDD sg13_lv_pmos w=256u l=2u ng=32
 XRFA FA   VSS  VSS rppd w=1u l=96u
 XRFB FB   VSS  VSS rppd w=1u l=96u
 XFD  FA   VBL  VDD VDD sg13_lv_pmos w=2u l=16u
-* comparator: 5-transistor stage on FB against FA, 8 uA tail; its offset
-* is divided by the preamplifier's gain
+* comparator on FB against FA, 8 uA tail: smaller than the preamplifier,
+* whose gain divides its offset, so its output node is light
 XLT  LCS  VBL  VDD VDD sg13_lv_pmos w=4u l=1u
 XLA  LDA  FB   LCS VDD sg13_lv_pmos w=32u l=4u ng=4
 XLB  LDB  FA   LCS VDD sg13_lv_pmos w=32u l=4u ng=4
@@ -177,29 +181,34 @@ XLIP LT   LZ   LI  VDD sg13_lv_pmos w=1.2u l=0.13u
 XLTN LT   LZ   VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XPK  LT   LT   VSS VSS sg13_lv_nmos w=2u l=0.5u
 XPT  PCS  LT   VSS VSS sg13_lv_nmos w=5u l=0.5u
-* landing pair: OUT against VGL; XPM1, XPM2 return XPB's current to XPA,
-* so XPD carries only the part of XPA's current above XPB's, which is zero
-* from OUT = VGL down, and XPO passes 0.8 of it into the clamp XLK1, XLK2
+* landing pair, OUT against VGL: XPM1, XPM2 return XPB's current to XPA,
+* so XPD carries only what XPA takes above XPB, nothing from OUT = VGL
+* down (a plain pair still pushed half its tail at VGL and left VG 0.12 V
+* below it); XPO passes 0.8 of it into the clamp XLK1, XLK2
 XPA  PQ   OUT  PCS VSS sg13_lv_nmos w=10u l=0.5u
 XPB  PB   VGL  PCS VSS sg13_lv_nmos w=10u l=0.5u
 XPM1 PB   PB   VDD VDD sg13_lv_pmos w=5u l=0.5u
 XPM2 PQ   PB   VDD VDD sg13_lv_pmos w=5u l=0.5u
 XPD  PQ   PQ   VDD VDD sg13_lv_pmos w=5u l=0.5u
 XPO  LE   PQ   VDD VDD sg13_lv_pmos w=4u l=0.5u
-* LE = 0 V while idle (XLIN); tripped, the landing current flows into
-* the clamp of two NMOS diodes, XLK2 at XMD's current density (VGS = Y1's
-* normal level) under XLK1, a fifth of the follower XLO, so XLO pushes five
-* times the landing current into CB while CB is near its normal level
+* LE = 0 V while idle (XLIN). Tripped, the landing current flows into two
+* NMOS diodes, XLK2 at XMD's current density (VGS = Y1's normal level)
+* under XLK1, a fifth of the follower XLO, so XLO pushes five times the
+* landing current into CB while CB is near its normal level
 XLIN LE   LZ   VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XLK1 LE   LE   LK  VSS sg13_lv_nmos w=2u l=0.13u
 XLK2 LK   LK   VSS VSS sg13_lv_nmos w=7u l=0.13u
 * output: NMOS follower into CB; idle its gate is 0 V, about 0.36 V below
-* its source (off: 6.7 fA at tt, 75 fA at ss_hot), its drain current
-* capped by an always-on PMOS (gate at VSS)
+* its source, so it leaks femtoamperes into Cc (a PMOS mirror output into
+* CB, tried first, idled near its threshold); its drain current capped by
+* an always-on PMOS (gate at VSS)
 XLOC LO   VSS  VDD VDD sg13_lv_pmos w=10u l=1u
 XLO  LO   LE   CB  VSS sg13_lv_nmos w=10u l=0.13u
-* VGL: one 1/1800 unit of the pass on one 1/1800 unit of the sense
-* device, at 1/1800 of full scale (11.2 uA, XMB0's finger at 1.12 times)
+* VGL: one 1/1800 unit of the pass on one 1/1800 unit of the sense device
+* (so VGL follows VS over the corners), at 1/1800 of 1.14 x full scale:
+* 12.8 uA, XMB0's finger at 1.28 times. At full scale the coil was left
+* 3-8 mA low after a catch; much above 1.14 x the pass could carry more
+* than 1.25 x full scale at VGL
 XGLP VGL  IB   VDD VDD sg13_lv_pmos w=6.4u l=1u
 XGL  VGL  VGL  GLS VSS sg13_lv_nmos w=1u l=0.13u
 XGS  GLS  VDD  VSS VSS sg13_lv_nmos w=1.04u l=0.6u

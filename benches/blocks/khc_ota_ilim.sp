@@ -7,9 +7,14 @@ khc_ota unit test: the coil-current limiter (review R8), tt
 * 1 ohm; the DAC and khc_bias replaced by ideal sources (test deck only).
 * Run 1: reversal code -255 -> +255 (SIGN 1 -> 0 at 2 us), VBR 120 mV.
 * Run 2: VBR 0 -> 140 mV in 100 ns at 2 us, code +255, VG wound up before.
-* Prints the peak coil current (limit 25 mA, target 23 mA) and the time
-* from the edge until the current last leaves final +- 78 uA; for the
-* reversal also the extremes of VS in the 200 ns after the bridge edge.
+* Run 3: the DAC at 1.2 x full scale with IB at 10 uA, from its operating
+* point, 100 us: the demand clamp holds the current.
+* Runs 1 and 2 print the coil winding's peak current (limit 25 mA), its
+* least value in the 10 us from the first crossing of 0.999 of the peak
+* (the surge path lands the current instead of cutting it to zero) and the
+* time from the edge until the current last leaves final +- 78 uA; run 1
+* also the extremes of VS in the 200 ns after the bridge edge. Run 3 prints
+* the mean and the peak to peak of the current over its last 60 us.
 * For other corners edit the model section, .temp, vdd and vbr (the corner
 * figures in design/khc_ota.spice used VBR 140 mV at ss_hot and ff_cold).
 .param vdd=1.2 vbr=0.12
@@ -63,26 +68,45 @@ Ig0 vdd vg0 394n
 XG0 vg0 vg0 vss vss sg13_lv_nmos w=18u l=0.13u ng=4
 .control
 set num_threads=1
-save i(vicoil) v(vg) v(vsk) v(xo.vrl) v(xo.le)
+save i(vicoil) i(lc) v(vg) v(vsk)
 tran 10n 60u
-meas tran ipk max i(vicoil) from=2u to=60u
-meas tran ifin avg i(vicoil) from=55u to=60u
-let err = abs(i(vicoil) - ifin)
+meas tran ipk max i(lc) from=2u to=60u
+let ipk9 = 0.999*ipk
+meas tran tpk when i(lc)=ipk9 cross=1
+let tpk10 = tpk + 10u
+meas tran idip min i(lc) from=tpk to=tpk10
+meas tran ifin avg i(lc) from=55u to=60u
+let err = abs(i(lc) - ifin)
 meas tran tlast when err=78e-6 cross=last
 let ts=(tlast-2u)*1e6
 let ipm=ipk*1e3
-echo "reversal: i_peak_ma = $&ipm  t_settle_us = $&ts"
+let idm=idip*1e3
+echo "reversal: i_peak_ma = $&ipm  i_dip_ma = $&idm  t_settle_us = $&ts"
 meas tran vs_edge_max max v(vsk) from=1.99u to=2.2u
 meas tran vs_edge_min min v(vsk) from=1.99u to=2.2u
 alter @vsgn[pwl] = [ 0 0 1 0 ]
 alter @vbrs[pwl] = [ 0 0 2u 0 2.1u 0.14 1 0.14 ]
 tran 10n 60u
-meas tran ipk max i(vicoil) from=2u to=60u
-meas tran ifin avg i(vicoil) from=55u to=60u
-let err = abs(i(vicoil) - ifin)
+meas tran ipk max i(lc) from=2u to=60u
+let ipk9 = 0.999*ipk
+meas tran tpk when i(lc)=ipk9 cross=1
+let tpk10 = tpk + 10u
+meas tran idip min i(lc) from=tpk to=tpk10
+meas tran ifin avg i(lc) from=55u to=60u
+let err = abs(i(lc) - ifin)
 meas tran tlast when err=78e-6 cross=last
 let ts=(tlast-2u)*1e6
 let ipm=ipk*1e3
-echo "VBR step: i_peak_ma = $&ipm  t_settle_us = $&ts"
+let idm=idip*1e3
+echo "VBR step: i_peak_ma = $&ipm  i_dip_ma = $&idm  t_settle_us = $&ts"
+alter @vbrs[pwl] = [ 0 {vbr} 1 {vbr} ]
+alter idac dc = 120.6u
+tran 20n 100u
+meas tran ihm avg i(lc) from=40u to=100u
+meas tran ihx max i(lc) from=40u to=100u
+meas tran ihn min i(lc) from=40u to=100u
+let hmean = ihm*1e3
+let hpp = (ihx - ihn)*1e6
+echo "hold at 1.2 x full scale: i_mean_ma = $&hmean  i_pp_ua = $&hpp"
 .endc
 .end
