@@ -326,3 +326,31 @@ otherwise.
        is 1.5 sigma of its spread at ff_cold against 4, and larger
        comparators were slower than the peak limit allows
        (``doc/failures.md``).
+   * - C5
+     - khc_ota's current limiter in two paths: a demand clamp that shunts
+       the DAC's excess from VR above VRL (now 7 1/3 fingers, 1.13-1.18 x
+       full scale), and a surge path that trips when VS runs 1.1-1.7 mV
+       above VR and pushes VG down no further than a pass replica's gate
+       voltage at 1.14 x full scale; its rows and spines drawn after the
+       OTA's
+     - The comparator of C4 held a demand above its trip as a relaxation
+       oscillation of about 20 us (mean 6-8 mA, 24.5 mA peak to peak; r24,
+       ff_cold), cut every caught surge to zero through the bridge clamps,
+       and its trip lay 1.5 sigma of its offset above full scale at ff_cold
+       (design review R24 and R19).
+     - high
+     - Rows ``r24_hold_mean`` and ``r24_hold_ripple``: 23.07 mA and 0.01 uA
+       at ff_cold, 23.83 mA and 0 uA at ff_hot (r24, schematic core, the
+       demand stepped in at 5 us). R19: full scale at ff_cold with both
+       paths' offsets forced to -4 and +4 sigma is 20.068 mA, as without
+       them (fullscale, a copy of khc_ota with offset sources, schematic
+       core); offsets 0.22 mV sigma (clamp, margin 7.8 sigma) and 0.19 mV
+       sigma (surge, 5.7 sigma from VR) at ff_cold (khc_ota_limos.sp, seeds
+       1-20). Peaks: VBR step 23.40 mA at tt and 23.82 mA at ff_cold
+       (r8vbr, schematic core); reversal 23.04, 23.97, 21.71 and 23.25 mA
+       at tt, ff_cold, ss_hot and ff_hot, least current after the catch
+       17.07, 18.45, 14.92 and 15.56 mA, settling in 16.8, 11.9, 42.0 and
+       15.3 us (settle, extracted). Phase margin at code 1 and 255: 90.1
+       and 74.9 deg at tt, 90.0 and 76.2 deg at ff_cold (loop, extracted).
+       The OTA draws 243.9 uA at tt (khc_ota_ac.sp), the IP 365.8 uA
+       (power, tt, extracted); the core is 0.359 mm2.

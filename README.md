@@ -77,12 +77,11 @@ the other blocks' schematics with estimated wire loads.
 | worst DNL, codes 1-255 (<= 0.5 LSB); gain error (<= 2 %) | 0.001 LSB; 0.48 % | 0.0004-0.046 LSB | sweep |
 
 The real-number model, the logic's own bench and reset test and its flow
-are not built yet, and the current limiter's trip is not yet 4 sigma of its
-own offset above full scale (`signoff/pending`, `doc/failures.md`). The
-drawn core (`layout/khc_core.py`, 0.296 mm2, `doc/img/khc_core_layout.png`)
-passes the kit's DRC and LVS in `signoff run signoff/khc_core.toml`, and on
-its rc extraction the coil current is 199.87 times the replica's at ff_cold
-(-0.066 % from N = 200, benches/core/ratio.sp). The design review's runs
+are not built yet (`signoff/pending`). The drawn core (`layout/khc_core.py`,
+0.359 mm2, `doc/img/khc_core_layout.png`) passes the kit's DRC and LVS in
+`signoff run signoff/khc_core.toml`, and on its rc extraction the coil
+current is 199.91 times the replica's at ff_cold (-0.047 % from N = 200,
+benches/core/ratio.sp). The design review's runs
 (`signoff/khc_review.toml`, `doc/design_review.rst`) and their figures are
 in the datasheet.
 

@@ -673,8 +673,12 @@ Figures name the deck and corner that showed them.
   therefore off and the coil's current ran through a clamp to VBR, at the
   moment that the current limiter trips. The clamps then inject into the
   substrate as in a reset (the design review's R17).
-- Fix: none yet. The datasheet states that the clamps conduct in a
-  full-scale reversal as well as in a reset.
+- Fix: the limiter's surge path of the entry "Limiter: a demand above the
+  trip held as a relaxation oscillation" below lands VG at a pass replica
+  instead of driving it to the rail. The reversal now peaks at 23.04 mA,
+  its least current in the 10 us after the peak is 17.07 mA, and it settles
+  in 16.8 us (settle, tt, extracted); at ff_cold, ss_hot and ff_hot the
+  least current is 18.45, 14.92 and 15.56 mA.
 
 ### Limiter reference lifted by gate current at ff_hot
 - Failed: the reversal's peak was 25.8 mA at ff_hot on the extracted core
@@ -749,3 +753,111 @@ Figures name the deck and corner that showed them.
   it, 50 and 20 ns steps stopped there as well). The runs that had stopped
   finished (settle ss_hot, ff_cold, extracted; settle tt, schematic core;
   calib ss_cold and ff_cold sample 4, extracted).
+
+### Limiter: a demand above the trip held as a relaxation oscillation
+- Failed: with the demand at 1.2 x full scale and IBIAS at 10 uA, the
+  limiter of the entry "Limiter: offset against speed" ran a relaxation
+  oscillation of about 20 us period instead of holding the current: mean
+  about 6-8 mA, 24.5 mA peak to peak (r24, ff_cold, schematic core), and a
+  run out to 260 us once stopped with "timestep too small" at a bridge
+  clamp. The same limiter cut every caught surge to zero (entry "Reversal
+  at full scale" above). Its trip also lay only 1.5 sigma of its own offset
+  above full scale at ff_cold, and a part beyond it would have oscillated
+  the same way at full scale.
+- Cause: the comparator path is bang-bang. Tripped, LE went to its clamp
+  and the follower pushed VG down at about 12 V/us for the 50 ns the
+  comparator took to release, past the level where the pass takes over
+  (0.6-0.7 V) to a few mV; the OTA then brought VG back at its own rate
+  and the current overshot into the trip again. A path with that gain
+  cannot hold a current, and a linear path through Cc, the pass and the
+  coil stays stable only with a gain near gm1, far too weak for a surge.
+- Fix (R24 attempt 1, R19 attempt 4): two paths. A demand clamp holds VR at
+  VRL (7 1/3 fingers of M3's kind, 1.13-1.18 x full scale over the
+  corners) by shunting the DAC's excess from VR, so the regulation loop
+  itself holds the demand; its loop is local to VR and its amplifier is
+  sized for offset only. A surge path trips when VS runs 1.1-1.7 mV above
+  VR (never at DC, where VS = VR), through a weak-inversion preamplifier
+  and a small comparator, and pushes VG down through CB no further than
+  VGL, a pass replica's gate voltage at 1.14 x full scale. Rows
+  r24_hold_mean and r24_hold_ripple: 23.07 mA and 0.01 uA at ff_cold,
+  23.83 mA and 0 uA at ff_hot, the demand stepped in at 5 us (r24,
+  schematic core). Offsets over seeds 1-20 (khc_ota_limos.sp, schematic):
+  clamp 0.22-0.25 mV sigma, its margin above VR(FS) 7.8 sigma at ff_cold
+  (1.94 mV mean) and 8.6-16 at the other corners; surge trip 1.11 mV mean
+  and 0.19 mV sigma at ff_cold (5.7 sigma from VR), 6.1-7.1 sigma
+  elsewhere. Full scale at ff_cold with both offsets forced to -4 sigma
+  (-0.89 mV on the clamp, -0.77 mV on the surge path) and to +4 sigma is
+  20.068 mA, as without them (fullscale, schematic core, a copy of khc_ota
+  with sources in series with XCB's and XFB's gates); it first falls with
+  -2.5 mV on the clamp (19.43 mA, 11 sigma) and with -1.5 mV on the surge
+  path (19.59 mA, 7.8 sigma). Peaks: VBR step 23.40 mA at tt and 23.82 mA
+  at ff_cold (r8vbr, schematic core); reversal 23.04, 23.97, 21.71 and
+  23.25 mA at tt, ff_cold, ss_hot and ff_hot (settle, extracted).
+
+### Limiter, first cut of the two paths: full scale 1.6 % low
+- Failed: full scale at tt came out at 19.77 mA against 20.10 mA
+  (operating point of khc_ota_ilim_op.sp's rig, schematic).
+- Cause: two leaks, changed together, so their shares were not separated.
+  The clamp was a 5-transistor amplifier driving the shunt directly; idle
+  its output sat at 0.21 V, where its mirror leaves triode, and the shunt
+  conducted. The surge path pushed into CB through a PMOS mirror whose
+  output idled near its threshold.
+- Fix: the clamp's diode on the VRL side, so that its first stage idles
+  high, and a common-source second stage that holds the shunt's gate at
+  30-90 mV; the push through the existing NMOS follower, whose gate idles
+  0.36 V below its source. Full scale is 20.105, 20.107, 20.053, 20.106
+  and 20.101 mA at tt, ff_cold, ff_hot, ss_cold and ss_hot, as before the
+  change (same rig).
+
+### Limiter clamp: the shunt off 0.45 mV above VRL
+- Failed: with the demand at 1.2 x full scale the clamp let VR sit 0.45 mV
+  above VRL with its shunt carrying 10 pA (khc_ota_ilim.sp's rig, tt,
+  operating point).
+- Cause: the first stage's gain was about 50. With an 8/16 um mirror the
+  pair kept only 0.18 V of VSD and both its devices and the mirror ran
+  near the edge of saturation; the second stage, not matched to the
+  mirror, needed 30 mV more swing than that gain gave.
+- Fix: a 16/16 um mirror, which leaves the pair 0.27 V, and the second
+  stage at the mirror's current density (10/16 um against 2.3 uA): the
+  clamp engages within 0.07 mV of VRL at the five corners
+  (khc_ota_limos.sp, nominal).
+
+### Limiter surge path, first cut: trip 5 mV above VR, 300 ns late
+- Failed: the surge path tripped 5.1 mV above VR at tt, not the 2.5 mV
+  intended, about 300 ns after the crossing, and the peaks at the coil's
+  pins rose to 26.1 mA (reversal) and 27.8 mA (VBR step) at tt (a DC sweep
+  of VS as in khc_ota_limdc.sp, and khc_ota_ilim.sp, schematic).
+- Cause: the preamplifier's 64/8 um pair ran in moderate inversion (gm
+  about 90 uS at 8 uA), so its gain into 25 kohm was 2.2, and its outputs
+  carried the gates of the old 64/8 um comparator pair, about 2 pF.
+- Fix: a 256/2 um pair in weak inversion (gain about 5) and a smaller
+  comparator, a 32/4 um pair on a 4/8 um mirror: the trip is 1.1-1.7 mV
+  above VR over the corners, 120-130 ns after the crossing, with peaks of
+  22.5 and 23.4 mA at tt and 23.2 and 23.9 mA at ff_cold (khc_ota_ilim.sp,
+  winding current, schematic).
+
+### Limiter landing pair: VG left 0.12 V below VGL
+- Failed: after a catch VG came to rest at 0.46 V against VGL at 0.58 V,
+  and the coil current fell to about 4 mA (khc_ota_ilim.sp, tt).
+- Cause: a plain differential pair still steers half its tail into the
+  push at OUT = VGL, so the push stopped only about 0.1 V lower.
+- Fix: XPM1, XPM2 return XPB's current to XPA's side, so the diode XPD
+  carries only what XPA takes above XPB: no push from OUT = VGL down. VG
+  then rests within about 10 mV of VGL.
+
+### Calibration moved by the limiter's spines
+- Failed: with the two-path limiter drawn, the trim word at tt was 1
+  instead of 0, the code-0 residual 40.4 uV against 4.9 uV and the code-0
+  current 40.9 uA against 5.7 uA (calib, tt, extracted); the schematic
+  gave word 0 (6.2 uV).
+- Cause: the limiter's new nets took Metal5 spines among the OTA's in
+  alphabetical order, so every spine from CR on moved and changed
+  neighbours (VG to TR 56.8 fF became 23.6 fF, DM to G1 22.4 fF became 2.3
+  fF, CB to CR 40.1 fF became 21.3 fF, from the two extractions). Which
+  change moved the decision was not isolated.
+- Fix: the limiter's later rows are drawn above the Miller capacitors and
+  its later spines after the OTA's, so every spine of the OTA keeps its
+  place and its neighbours (each pair of neighbours gains the same 13 fF
+  along the taller block). Word 0, residual 4.9 uV and 5.8 uA again
+  (calib, tt, extracted); DRC, LVS and the R6 row pass (khc_core).
+
