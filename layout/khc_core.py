@@ -496,33 +496,75 @@ OTA = [
     ("XMD", "n", "OUT", "Y1", "VSS", "VSS", 240, 0.13, 24),
     ("XML", "p", "OUT", "IB", "VDD", "VDD", 85, 1, 17),
 ] + [
-    ("XRL%d" % k, "n", "VRL" if k == 1 else "RL%d" % (k - 1), "VDD", "KGND" if k == 7 else "RL%d" % k, "VSS", 4.65, 0.6, 1)
+    ("XRL%d" % k, "n", "RL%d" % (k - 1), "VDD", "KGND" if k == 7 else "RL%d" % k, "VSS", 4.65, 0.6, 1)
     for k in range(1, 8)
-] + [
+] + [("XRL8%s" % c, "n", "VRL", "VDD", "RL0", "VSS", 4.65, 0.6, 1) for c in "abc"] + [
     ("XRBL", "rhigh", "IB", "VBL", 0.5, 100),
     ("XCBL", "cmim", "VBL", "VDD", 20, 20),
 ] + [
     ("XLR%d" % k, "p", "VRL" if k == 5 else "LR%d" % k, "VBL", "VDD" if k == 1 else "LR%d" % (k - 1), "VDD", 20, 1, 4)
     for k in range(1, 6)
 ] + [
+    ("XCRL", "cmim", "VRL", "KGND", 20, 20),
+    # demand clamp
+    ("XCT", "p", "CCS", "VBL", "VDD", "VDD", 4, 1, 1),
+    ("XCAa", "p", "CDA", "INP", "CCS", "VDD", 64, 2, 8),
+    ("XCAb", "p", "CDA", "INP", "CCS", "VDD", 64, 2, 8),
+    ("XCAc", "p", "CDA", "INP", "CCS", "VDD", 64, 2, 8),
+    ("XCAd", "p", "CDA", "INP", "CCS", "VDD", 64, 2, 8),
+    ("XCBa", "p", "CDB", "VRL", "CCS", "VDD", 64, 2, 8),
+    ("XCBb", "p", "CDB", "VRL", "CCS", "VDD", 64, 2, 8),
+    ("XCBc", "p", "CDB", "VRL", "CCS", "VDD", 64, 2, 8),
+    ("XCBd", "p", "CDB", "VRL", "CCS", "VDD", 64, 2, 8),
+    ("XCNA", "n", "CDA", "CDB", "VSS", "VSS", 16, 16, 1),
+    ("XCNB", "n", "CDB", "CDB", "VSS", "VSS", 16, 16, 1),
+    ("XCN2", "n", "CZ", "CDA", "VSS", "VSS", 10, 16, 1),
+    ("XCL", "p", "CZ", "VBL", "VDD", "VDD", 1, 1, 1),
+    ("XCM", "cmim", "CZ", "CDA", 20, 20),
+    ("XCS", "n", "INP", "CZ", "VSS", "VSS", 1, 0.13, 1),
+    # surge path: preamplifier, comparator, landing pair, VGL replica
     ("XRLF", "rppd", "INN", "LSF", 0.5, 6),
     ("XCLF", "cmim", "LSF", "KGND", 20, 20),
-    ("XCRL", "cmim", "VRL", "KGND", 20, 20),
+    ("XFT", "p", "FCS", "VBL", "VDD", "VDD", 8, 1, 1),
+    ("XFAa", "p", "FA", "LSF", "FCS", "VDD", 64, 2, 8),
+    ("XFAb", "p", "FA", "LSF", "FCS", "VDD", 64, 2, 8),
+    ("XFAc", "p", "FA", "LSF", "FCS", "VDD", 64, 2, 8),
+    ("XFAd", "p", "FA", "LSF", "FCS", "VDD", 64, 2, 8),
+    ("XFBa", "p", "FB", "INP", "FCS", "VDD", 64, 2, 8),
+    ("XFBb", "p", "FB", "INP", "FCS", "VDD", 64, 2, 8),
+    ("XFBc", "p", "FB", "INP", "FCS", "VDD", 64, 2, 8),
+    ("XFBd", "p", "FB", "INP", "FCS", "VDD", 64, 2, 8),
+    ("XRFA", "rppd", "FA", "VSS", 1, 96),
+    ("XRFB", "rppd", "FB", "VSS", 1, 96),
+    ("XFD", "p", "FA", "VBL", "VDD", "VDD", 2, 16, 1),
     ("XLT", "p", "LCS", "VBL", "VDD", "VDD", 4, 1, 1),
-    ("XLAa", "p", "LDA", "LSF", "LCS", "VDD", 32, 8, 4),
-    ("XLAb", "p", "LDA", "LSF", "LCS", "VDD", 32, 8, 4),
-    ("XLBa", "p", "LDB", "VRL", "LCS", "VDD", 32, 8, 4),
-    ("XLBb", "p", "LDB", "VRL", "LCS", "VDD", 32, 8, 4),
+    ("XLAa", "p", "LDA", "FB", "LCS", "VDD", 16, 4, 2),
+    ("XLAb", "p", "LDA", "FB", "LCS", "VDD", 16, 4, 2),
+    ("XLBa", "p", "LDB", "FA", "LCS", "VDD", 16, 4, 2),
+    ("XLBb", "p", "LDB", "FA", "LCS", "VDD", 16, 4, 2),
     ("XLNA", "n", "LDA", "LDA", "VSS", "VSS", 4, 8, 1),
     ("XLNB", "n", "LDB", "LDA", "VSS", "VSS", 4, 8, 1),
     ("XLN", "n", "LZ", "LDB", "VSS", "VSS", 4, 8, 1),
     ("XLP", "p", "LZ", "VBL", "VDD", "VDD", 2, 1, 1),
-    ("XLIP", "p", "LE", "LZ", "VDD", "VDD", 1.2, 1, 1),
+    ("XLIC", "p", "LI", "VBL", "VDD", "VDD", 5, 1, 1),
+    ("XLIP", "p", "LT", "LZ", "LI", "VDD", 1.2, 0.13, 1),
+    ("XLTN", "n", "LT", "LZ", "VSS", "VSS", 0.5, 0.13, 1),
+    ("XPK", "n", "LT", "LT", "VSS", "VSS", 2, 0.5, 1),
+    ("XPT", "n", "PCS", "LT", "VSS", "VSS", 5, 0.5, 1),
+    ("XPA", "n", "PQ", "OUT", "PCS", "VSS", 10, 0.5, 1),
+    ("XPB", "n", "PB", "VGL", "PCS", "VSS", 10, 0.5, 1),
+    ("XPM1", "p", "PB", "PB", "VDD", "VDD", 5, 0.5, 1),
+    ("XPM2", "p", "PQ", "PB", "VDD", "VDD", 5, 0.5, 1),
+    ("XPD", "p", "PQ", "PQ", "VDD", "VDD", 5, 0.5, 1),
+    ("XPO", "p", "LE", "PQ", "VDD", "VDD", 4, 0.5, 1),
     ("XLIN", "n", "LE", "LZ", "VSS", "VSS", 0.5, 0.13, 1),
     ("XLK1", "n", "LE", "LE", "LK", "VSS", 2, 0.13, 1),
     ("XLK2", "n", "LK", "LK", "VSS", "VSS", 7, 0.13, 1),
     ("XLOC", "p", "LO", "VSS", "VDD", "VDD", 10, 1, 1),
     ("XLO", "n", "LO", "LE", "CB", "VSS", 10, 0.13, 1),
+    ("XGLP", "p", "VGL", "IB", "VDD", "VDD", 6.4, 1, 1),
+    ("XGL", "n", "VGL", "VGL", "GLS", "VSS", 1, 0.13, 1),
+    ("XGS", "n", "GLS", "VDD", "VSS", "VSS", 1.04, 0.6, 1),
     ("XSWON", "n", "OUT", "CALB", "CT", "VSS", 2, 0.13, 1),
     ("XSWOP", "p", "OUT", "CAL", "CT", "VDD", 4, 0.13, 1),
     ("XSWR", "n", "CT", "CAL", "VG0R", "VSS", 1, 0.13, 1),
@@ -622,11 +664,20 @@ OTA_ROWS = [
     ("p", ["XLAa", "XLBa", "XLBb", "XLAb"]),
     ("p", ["XMB0", "XMBN1", "XMBC1", "XMT", "XMBL1", "XMBL2", "XMP1a", "XMP2a", "XMP2b", "XMP1b",
            "XMPC1", "XMPC2", "XML"]),
-    ("p", ["XMG0P", "XMAS", "XMAT", "XLR1", "XLR2", "XLR3", "XLR4", "XLR5", "XLT", "XLP", "XLIP",
+    ("p", ["XMG0P", "XMAS", "XMAT", "XLR1", "XLR2", "XLR3", "XLR4", "XLR5", "XLT", "XLP", "XGLP",
            "XLOC", "XSWOP", "XNA1", "XNA2", "XMDB"]
      + ["XI%d1P" % k for k in range(7)] + ["XIC1P", "XIB1P", "XIH1P", "XIE1P"]),
     ("r", ["XRBL", "XRLF", "XRZ"]),
     ("c", ["XCCa", "XCCb", "XCBL", "XCLF", "XCRL"]),
+    # the limiter's later devices, above the rest, so that the rows and
+    # spines of the OTA keep the places that its calibration was tuned in
+    ("n", ["XRL8a", "XRL8b", "XRL8c", "XLTN", "XPK", "XPT", "XPA", "XPB", "XCS", "XGL", "XGS",
+           "XCNA", "XCNB", "XCN2"]),
+    ("p", ["XCAa", "XCBa", "XCBb", "XCAb", "XCAc", "XCBc", "XCBd", "XCAd",
+           "XFAa", "XFBa", "XFBb", "XFAb", "XFAc", "XFBc", "XFBd", "XFAd"]),
+    ("p", ["XCT", "XCL", "XFT", "XFD", "XLIC", "XLIP", "XPM1", "XPM2", "XPD", "XPO"]),
+    ("r", ["XRFA", "XRFB"]),
+    ("c", ["XCM"]),
 ]
 placed = [n for _, names in OTA_ROWS for n in names]
 assert sorted(placed) == sorted(DEVICES), set(DEVICES) ^ set(placed)
@@ -788,7 +839,11 @@ SWITCHING = ({"BAL", "BALB", "CAL", "CALB", "ENI", "ENIB", "HALF", "HALFB", "NA"
 # 4 um was chosen, not swept: with the shields, BAL to Y2 is 0.09 fF
 SPINE_GAP = 4.0
 SHIELDS = ["VDD", "VSS"]
-SPINE_NETS = ([n for n in SPINE_NETS if n not in SWITCHING and n not in SHIELDS] + SHIELDS
+# The limiter's later nets follow the others, so that every spine of the
+# OTA keeps its place and its neighbours
+LATER = {"CCS", "CDA", "CDB", "CZ", "FA", "FB", "FCS", "LI", "LT", "PB", "PQ", "RL0", "VGL"}
+SPINE_NETS = ([n for n in SPINE_NETS if n not in SWITCHING | LATER and n not in SHIELDS]
+              + [n for n in SPINE_NETS if n in LATER] + SHIELDS
               + [n for n in SPINE_NETS if n in SWITCHING])
 N_QUIET = sum(n not in SWITCHING for n in SPINE_NETS)
 SPINE_X = {n: -12.0 - SPINE_PITCH * i - (SPINE_GAP if i >= N_QUIET else 0.0)
