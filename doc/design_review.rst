@@ -5,6 +5,8 @@ The plan of khucoilbias was reviewed before any circuit existed, by reading
 and hand analysis, in two rounds: R1-R9 on the first plan, R10-R14 on the
 plan for the corners, the drawn core, the model and the logic. A later case
 (case 1) was found by reading the specification against the built circuit.
+Two later rounds, on the built circuit (R15-R20) and on the plan of the
+model, the logic bench and the datasheet (R21-R25), are in the last section.
 Each finding below has its failing case, its severity, the fix or the reason
 for none, and the run that shows it, with its figure. The short runs are rows
 of ``signoff/khc_review.toml`` at the corners each finding names. Unless a
@@ -359,3 +361,147 @@ otherwise.
        and 74.9 deg at tt, 90.0 and 76.2 deg at ff_cold (loop, extracted).
        The OTA draws 243.9 uA at tt (khc_ota_ac.sp), the IP 365.8 uA
        (power, tt, extracted); the core is 0.359 mm2.
+
+Third and fourth rounds: the built circuit, the model, the logic and the datasheet
+------------------------------------------------------------------------------------
+
+The third round read the netlists, the logic and the pending list of the
+built circuit, with short runs of copies (R15-R20); the fourth read the plan
+of the model, the logic bench and the datasheet (R21-R25). Figures are from
+the runs named in the last column, on the netlist that they name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 25 35
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - run and figure
+   * - R15
+     - BIAS_OK falling for a few us during the search, with a starved
+       comparator answering one way, left the word up to 9.6 LSB off with
+       DONE raised.
+     - high
+     - A fall of the synchronised BIAS_OK before DONE returns khc_cal to
+       its wait state (CAL and BAL high, word zero); the search restarts
+       once BIAS_OK is back.
+     - The logic bench (``logic``, rows ``logic_failures`` and
+       ``logic_checks``, Icarus around the model's DC form with tt's
+       parameters) drops BIAS_OK around every decision with the comparator
+       starved low and high, bounces it and delays it, at 0.8, 1 and 1.2
+       MHz: 0 failures in 33744 checks, against 2361 failures on the
+       earlier RTL. The planted fault ``cal_bias_drop_search_only`` (the
+       restart during the search only) gives 120. Met.
+   * - R16
+     - The balance loop (OUT, balance pair, Y1, second stage), closed while
+       BAL is high, had no stability run.
+     - medium
+     - Its loop gain, broken at the balance pair's input, at tt, ss_cold and
+       ff_hot; the first cut had 33.9 deg at ss_cold, where Cc's series
+       switch barely conducts and Cc leaves Y1, and the balance tail went
+       from 4 to 1 uA (``doc/failures.md``).
+     - ``review/r16_bal_loop.py`` (rows ``r16_bal_pm``, at least 45 deg,
+       and ``r16_bal_settle``, reported): 62.4 deg at tt, 50.2 deg at
+       ss_cold, 70.3 deg at ff_hot, crossover 10.7-18 MHz; a 200 nA step
+       at the folding node settles within 2 % in 0.23-1.0 us (r16,
+       schematic). R3's decisions stay right at tt, ss_hot and ss_cold
+       with the smaller tail (r3, schematic). Met.
+   * - R17
+     - The coil-node clamps (p+ in an n-well at VBR) form a vertical PNP to
+       the substrate; a reset at full scale sends part of the flyback into
+       VSS, which the kit's diode model does not show.
+     - medium
+     - The datasheet states it, not simulated, with where the clamps must
+       sit (away from the core, inside a substrate-tie ring).
+     - ``doc/datasheet.md``, section on the clamps and the substrate
+       current. Not simulated.
+   * - R18
+     - Figures an integrator needs were not shown: the VDD rejection of the
+       coil current, the settling of a one-LSB step at low codes, how full
+       scale follows IBIAS.
+     - low
+     - Reported rows of the project's own and datasheet entries.
+     - ``review/vdd_rej.sp`` (row ``r18_vdd_rejection``, reported, every
+       corner): 57.4 uA/V at tt (vddrej, schematic), the other corners in
+       the datasheet. The one-LSB steps are the model bench's transistor
+       run at tt (``model``, row ``model_lsb_step``): code 0 to 1 reaches
+       0.5 and 0.1 LSB after 604 and 1038 us, code 1 to 2 after 124 and
+       328 us (lsbstep, extracted). Full scale follows IBIAS one to one;
+       the datasheet gives the IBIAS accuracy it needs. Reported.
+   * - R19
+     - The current limiter's trip lay 1.5 sigma of its own offset above
+       full scale at ff_cold, so that 1-2 % of parts lose full scale.
+     - medium
+     - The limiter in two paths (C5): a demand clamp whose offset lowers
+       full scale only by a fraction of it, and a surge path that never
+       acts at DC.
+     - Full scale at ff_cold with both paths' offsets forced to -4 and +4
+       sigma: 20.068 mA, as without them (fullscale, a patched copy of
+       khc_ota, schematic core); it first falls below 19.5 mA at -2.5 mV on
+       the clamp (11 sigma). Met; the pending row ``limiter_margin`` is
+       gone.
+   * - R20
+     - CI's CPU time: 40 minutes on 8 cores and 264 CPU-minutes before the
+       model, the logic bench and the flow; a 2-core machine would pass
+       CI's limit.
+     - medium
+     - CI prints its CPU time; the calibration transient starts in the
+       reset state and ends 1 us after DONE; the static benches skip the
+       Newton iterations that every operating point fails first; the model
+       bench runs no whole-regulator transient but R23's.
+     - ``.ci/run``'s printed times (R12's row ``ci_time``, see the
+       pending list and the datasheet). calib at tt: 107 s against 140 s
+       before the first cut (calib, extracted); fullscale at tt 23 s
+       against 34 s; r8_bias_late 200 s against 388 s.
+   * - R21
+     - A model with N typed in, no R4, no residual and tt's DAC weights at
+       every corner stayed within 0.04-0.11 % of the transistors at code
+       255: model_agreement alone could not fail.
+     - high
+     - N from the difference of two core operating points at codes 16 and
+       64; a row on codes +-1 and +-4 after trim, and +1 and +4 at a second
+       trim word 8 units lower, with the transistors' words as the model's
+       state.
+     - ``model`` (row ``model_lowcode``, at most 0.25 LSB, every corner):
+       0.008-0.113 LSB (model and extracted core, five corners);
+       ``runs/model_corner_swap.txt``: with tt's parameters at ff_cold the
+       row reads 0.77 LSB while model_agreement stays at 0.15 %. Met.
+   * - R22
+     - CI budget: the model bench, R18's runs, the flow, the logic bench and
+       two faults add 50-60 CPU-minutes.
+     - medium
+     - R18's step run at tt only with steps of up to 1 us; no
+       whole-regulator transient in the model bench otherwise.
+     - ``model``: 60-115 s of CPU time a corner (tt with its transient,
+       41 s of it), about 20 s a mismatch sample; the logic bench about 12
+       s, the flow about 130 s. See R20.
+   * - R23
+     - A model with one fixed pole settles a one-LSB step at code 1 four
+       times faster than the transistors, whose pass device works in weak
+       inversion.
+     - medium
+     - The model's crossover follows the pass current; it clips at zero and
+       integrates VG back from its rail.
+     - ``model`` at tt (row ``model_lsb_step``, within 20 %): 6.0 % (641
+       and 1073 us in the model against 604 and 1038 us from code 0 to 1;
+       124 and 328 us from 1 to 2 in both). Met.
+   * - R24
+     - Where the limiter held the DC current, no run showed that second
+       loop's stability.
+     - high
+     - A row with the demand at 1.2 x full scale and IBIAS fixed, at
+       ff_cold and ff_hot; the limiter of C4 failed it (a relaxation
+       oscillation of 20 us) and was rebuilt (C5).
+     - ``review/r24_limit_hold.sp`` (rows ``r24_hold_mean``, 19.5-25 mA,
+       and ``r24_hold_ripple``, at most 78 uA): 23.07 mA and 0 uA at
+       ff_cold, 23.83 mA and 0 uA at ff_hot (r24, schematic core);
+       fullscale prints LE. Met.
+   * - R25
+     - The plan's model put the residual outside the sign and let the pass
+       source current: 0.86 LSB off at code 1 with SIGN = 1.
+     - high
+     - ``|I| = max(0, N x sum + v_res / R4)``, the sign outside.
+     - ``model`` (row ``model_lowcode`` covers codes -1 and -4): see R21.
+       Met.

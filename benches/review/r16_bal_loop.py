@@ -34,8 +34,8 @@ import khcmeas as km  # noqa: E402
 
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
-STEP_DECK = """r16 balance loop, disturbance steps at X1
-.include {header}
+# the whole IP in the bench's rig, with the logic's lines static
+RIG = """.include {header}
 .include {cells}
 .include {stdcells}
 .param ibias=10u
@@ -44,7 +44,10 @@ STEP_DECK = """r16 balance loop, disturbance steps at X1
 .include {root}/benches/rig_code.inc
 .include {root}/benches/dut.inc
 Vsg d_sign 0 0
-Idis xdut.xa.xcore.xota.x1 0 pwl(0 0 1u 0 1.01u 200n 3u 200n 3.01u 0)
+"""
+
+STEP_DECK = """r16 balance loop, disturbance steps at X1
+{rig}Idis xdut.xa.xcore.xota.x1 0 pwl(0 0 1u 0 1.01u 200n 3u 200n 3.01u 0)
 .options method=gear reltol=1e-5
 .control
 set num_threads=1
@@ -61,16 +64,7 @@ wrdata r16_step.txt v(xdut.xa.vg)
 """
 
 LOOP_DECK = """r16 balance loop, broken at XMAA's gate
-.include {header}
-.include {cells}
-.include {stdcells}
-.param ibias=10u
-.include {root}/benches/rig.inc
-.include {root}/benches/rig_static.inc
-.include {root}/benches/rig_code.inc
-.include {root}/benches/dut.inc
-Vsg d_sign 0 0
-.options method=gear reltol=1e-4
+{rig}.options method=gear reltol=1e-4
 .control
 set num_threads=1
 option gshunt=1e-12
@@ -143,8 +137,8 @@ def main():
 
     print("r16: disturbance steps on the closed loop", flush=True)
     with open(os.path.join(run, "r16_step.sp"), "w") as fh:
-        fh.write(STEP_DECK.format(header=header, cells=netlist, stdcells=stdcells,
-                                  root=ROOT, vdd=vdd))
+        rig = RIG.format(header=header, cells=netlist, stdcells=stdcells, root=ROOT)
+        fh.write(STEP_DECK.format(rig=rig, vdd=vdd))
     simulate(run, "r16_step")
     data = km.read_columns(os.path.join(run, "r16_step.txt"), 2)
     worst_over, worst_settle = 0.0, 0.0
@@ -159,8 +153,8 @@ def main():
     with open(os.path.join(run, "cells_brk.spice"), "w") as fh:
         fh.write(cells)
     with open(os.path.join(run, "r16_loop.sp"), "w") as fh:
-        fh.write(LOOP_DECK.format(header=header, cells="cells_brk.spice", stdcells=stdcells,
-                                  root=ROOT, vdd=vdd))
+        rig = RIG.format(header=header, cells="cells_brk.spice", stdcells=stdcells, root=ROOT)
+        fh.write(LOOP_DECK.format(rig=rig, vdd=vdd))
     text = simulate(run, "r16_loop")
     vg = re.search(r"^r16_vg_v = (\S+)", text, re.M)
     if not vg:

@@ -87,96 +87,14 @@ in the datasheet.
 
 ## The real-number model
 
-`model/khc_model.sv` is a SystemVerilog real-number model of the regulator,
-with the ports of the analog boundary (CODE, SIGN, TRIM, CAL, HALF, BAL,
-CMPCK and IBIAS in; CMP, BIAS_OK and the coil current out). The calibration
-logic's bench and the long records run it in Icarus. Its DC transfer is
-
-    |I| = min(I_lim, max(0, N * (I_leak + sum of w_k for the bits set) * IBIAS / IBIAS_nom + v_res / R4))
-
-with the sign from the bridge, because the pass device only sinks. The
-residual v_res is the OTA offset left after the trim law s * (M - HALF/2) *
-LSB, and CMP decides on CMPCK's rising edge whether v_res is positive (VG
-above VG0). In time, the OTA integrates its input error into VG at its GBW
-and the pass device follows VG in weak inversion, so the loop's crossover
-grows with the pass current (GBW * R4 * I / (n UT)) up to its full-scale
-value. A negative residual drives VG to its rail, and the next step
-integrates back from there. A SIGN change reverses the coil current through
-the coil's L and the bridge's series resistance, and CAL forces the DAC to
-0 and lets the coil freewheel with VG held at VG0. The coil-current noise
-is a seeded sequence of one first-order band per decade from 1 Hz to
-1 MHz, added to the loop's demand and fitted so that, through the model's
-loop at full scale, it follows the .noise spectrum there.
-
-You give the model its parameters in a plain file of `name value` lines
-(`+khc_params=FILE`); a missing, repeated, unknown or garbled name stops it.
-Other plusargs: `+khc_seed=N` sets the noise seed (1 if absent),
-`+khc_quiet` turns the noise off, and `+khc_dc` holds the output at the DC
-transfer and needs only the first 22 parameters. The module parameter
-STEP_NS (100 ns) is the loop's time step. The testbench may set
-`cmp_starved`, the comparator's answer while BIAS_OK is low.
-
-| parameters | block run (benches/model/) |
-|---|---|
-| dac_w0..dac_w7, dac_leak, ibias_nom, bias_ok_trip | dac.sp: khc_bias and khc_dac, each bit alone into 0 V, BIAS_OK as IBIAS rises |
-| n_ratio, r4_ohm, vos_v | core.sp: operating points at codes 16 and 64 (N from their difference, which cancels the residual; R4 from the sense voltage) |
-| trim_w0..trim_w5, trim_half_v | core.sp: code 64, T6 high and one bit at a time, then T0 with HALF |
-| lim_trip_a | core.sp: code 255 with up to 30 uA more into VR, a DC sweep into the limiter |
-| switch_r_ohm | core.sp: the bridge switches' drops at code 64 |
-| pass_i_ref_a, pass_vg_ref_v, pass_n_ut_v, vg0_v | loop.sp: operating points at codes 1 and 4 |
-| gbw_hz, fc_max_hz | loop.sp: the loop gain at codes 1 and 255, read as the loop bench reads it |
-| noise_s0..noise_s6 | loop.sp: .noise of the coil current at code 255 |
-| vdd_v, vbr_v, coil_l_h, coil_r_ohm | the corner and `benches/coil.spice` |
-
-The model bench (`model` in `signoff/khucoilbias.toml`, driver
-`benches/model/model.py`) runs these block runs at each corner, with the
-drawn core's extraction, and writes `khc_params.txt` into its run folder.
-In the same run, `lowcode.sp` takes the whole regulator through its trim
-search and operating points at codes +-255, +-1 and +-4, and at +1 and +4
-with a second trim word 8 trim units lower; these feed no parameter. The
-model, given the transistors' trim words as its state, is compared with
-them. At tt, `lsbstep.sp` is the one transient: code 0 to 1 at 50 us and 1
-to 2 at 1.55 ms, steps of at most 1 us, beside the model's
-(`lsb_step_transistors.txt` and `lsb_step_model.txt` in the run folder,
-time and coil current). A mismatch sample runs dac.sp and core.sp only and
-prints the INL of the model's DC transfer after its own trim search.
-
-Figures of `signoff sim signoff/khucoilbias.toml model --corner C --samples
-0` at each corner (khc_core extracted, the other blocks from their
-schematics):
-
-| corner | N | R4 (ohm) | offset (uV) | trim word | full scale, transistors / model (mA) | fs_err_pct | lowcode_err_lsb | crossover at code 1 / 255 (Hz) | limiter (mA) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 199.989 | 1.021 | +4.2 | 0 | 20.096 / 20.095 | 0.002 | 0.015 | 738 / 38800 | 22.22 |
-| ss_cold | 199.994 | 0.868 | +5.5 | 0 | 20.090 / 20.090 | 0.0004 | 0.023 | 966 / 30700 | 21.78 |
-| ss_hot | 199.985 | 1.690 | +3.0 | 0 | 20.113 / 20.113 | 0.001 | 0.028 | 769 / 14400 | 22.72 |
-| ff_cold | 199.990 | 0.685 | +3.9 | 0 | 20.066 / 20.065 | 0.002 | 0.008 | 850 / 55000 | 22.02 |
-| ff_hot | 199.849 | 1.281 | -51.3 | 1 | 20.072 / 20.067 | 0.028 | 0.113 | 431 / 44300 | 22.97 |
-
-At tt the model's worst DNL is 0.0002 LSB (row model_dnl, at most 0.5).
-The one-LSB steps reach 0.5 and 0.1 LSB after 604 and 1038 us from code 0
-to 1 on the transistors and after 641 and 1073 us in the model, and after
-124 and 328 us from code 1 to 2 on both (row model_lsb_step, within 20 %:
-6.0 %). Two mismatch samples at tt gave an INL of 0.22 and 0.26 LSB (row
-inl_model); CI runs ten. The largest low-code error, at ff_hot, is the
-offset's dependence on VG through the OTA's finite gain there (86 dB):
-the model takes the offset at codes 16-64, and at code 1 its current is
-8.9 uA below the transistors'. A reversal from code -255 to +255 in the
-model (tt's parameters, no noise; run by hand, not a bench) peaks at the
-limiter's trip, 22.2 mA, and settles within 78 uA in 17 us, against 23.9 mA
-and 35.2 us on the transistors (settle): the model has neither the OTA's
-slewing nor the limiter's delay, so no row compares it there. The model
-bench takes 60-115 s of CPU time
-a corner (tt with its transient) and about 20 s a mismatch sample.
-
-The records too long for CI are in `runs/`: `make model-corner-swap`
-(model_corner_swap.txt: tt's parameters at ff_cold miss model_lowcode by
-0.77 LSB while model_agreement stays at 0.15 %), `make linearity`
-(model_linearity.txt, 200 mismatch seeds of the DAC) and `make noise-long`
-(model_noise_long.txt, .noise from 0.1 Hz to 1 MHz at the five corners
-against the model's seeded sequence, which reads 3-17 % above .noise from
-2 Hz to 30 kHz, most of it between 10 and 30 kHz, near the loop's
-crossover).
+`model/khc_model.sv` is a SystemVerilog real-number model of the regulator
+with the ports of the analog boundary. The model bench (`model` in
+`signoff/khucoilbias.toml`) takes its parameters from block runs of the
+transistors at each corner and compares it with the whole regulator at
+codes +-255, +-1 and +-4 and, at tt, with the transistors' one-LSB steps.
+The datasheet's section "Real-number model" gives its equations, its
+parameters and where each comes from, and its figures; the records too long
+for CI are in `runs/`.
 
 ## Tools
 

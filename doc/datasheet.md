@@ -86,7 +86,13 @@ CAL state ends with VG near its code-0 level, and the loop regulates
 the code on CODE[7:0] and SIGN from then on.
 
 If IBIAS arrives after RST_N, the search waits for BIAS_OK, and the trim
-word that it finds is the same as with IBIAS present (design review R8). If
+word that it finds is the same as with IBIAS present (design review R8).
+If BIAS_OK falls before DONE, because IBIAS was lost or ramps slowly
+through the threshold, the search returns to its wait state with the trim
+word at zero and starts again once BIAS_OK is back, so a starved
+comparator's answers are never kept (design review R15). DONE then rises
+at most 32 cycles after BIAS_OK's return. Once DONE is high, BIAS_OK is
+no longer watched. If
 the trim magnitude ends at 63, TRIMSAT is raised: the OTA's offset then lay
 outside the trim range (about ±1.8 mV at ff_cold to ±2.8 mV at ss_hot), and
 the code-0 current may exceed its limit.
@@ -105,20 +111,25 @@ device only sinks current, so the offset never reverses the current, and a
 negative one leaves code 0 at zero.
 
 A change of the magnitude settles with the loop's crossover, which follows
-the pass current: about 39 kHz at code 255 and 0.7 to 0.8 kHz at code 1 at
-tt. A step from code 0 to 1 takes about 0.6 ms to settle within half an
-LSB and 1.04 ms within 0.1 LSB, a step from 1 to 2 about 0.33 ms (tt,
-design review R18). Allow for this slow settling near zero when you step
-the field by single LSBs.
+the pass current: about 39 kHz at code 255 and 0.74 kHz at code 1 at tt.
+A step from code 0 to 1 comes within half an LSB of its final current
+after 604 us and within 0.1 LSB after 1038 us, and a step from 1 to 2
+after 124 and 328 us (the model bench's transistor run at tt, extracted
+core; design review R18). Allow for this slow settling near zero when you
+step the field by single LSBs.
 
 A change of SIGN is make-before-break. The new switch of each leg closes
 before the old one opens, so the coil always has a path. A reversal from
 code -255 to +255 settles within 78 uA in 31.5 to 50.7 us (ss_hot the
-slowest). The coil current overshoots to 22.8 to 24.7 mA during a
-reversal, and a current limiter inside the OTA kept every transient that
-was run below 25 mA, 1.25 times full scale. At tt the limiter then turns
-the pass device off, and the current falls to zero through a clamp before
-the loop takes it up again (see Clamps and substrate current).
+slowest). The coil current overshoots to 21.7 to 24.0 mA during a reversal (settle,
+four corners, extracted core). The OTA's current limiter keeps every
+transient below 25 mA, 1.25 times full scale, in two ways. A surge path,
+which trips when VS runs 1.1 to 1.7 mV above VR, pulls VG down, but no
+further than the gate voltage of a pass-device replica at 1.14 times full
+scale, so the pass device stays on and the current dips to 15 to 18 mA
+before the loop takes it up. A demand clamp shunts away the DAC's current
+above 1.13 to 1.18 times full scale, so a demand above that (a high IBIAS,
+say) is held there by the regulation loop itself (design review R24).
 
 ### Reset
 
@@ -221,7 +232,7 @@ corner is named:
 |---|---|---|
 | full scale against VDD, 1.08 to 1.32 V | about 58 uA/V (14 uA over the range) | fullscale at three supplies, tt (design review R18) |
 | full scale against IBIAS | one to one (the DAC unit is IBIAS / 25.38) | by construction; khc_bias_dc.sp, IB_DAC / IBIAS 0.9996 to 1.0020 over the corners, schematic |
-| VDD current of the blocks at code 255 | DAC 111.3, OTA 204.6, bias 9.9, H-bridge 0.17 uA | khc_dac_dc.sp, khc_ota_ac.sp, khc_bias_dc.sp, khc_hbridge_dc.sp, tt, schematic |
+| VDD current of the blocks at code 255 | DAC 111.3, OTA 243.9, bias 9.9, H-bridge 0.17 uA | khc_dac_dc.sp, khc_ota_ac.sp, khc_bias_dc.sp, khc_hbridge_dc.sp, tt, schematic |
 | VDD current of khc_comp | 9.75 uA while CAL is high, none in run | khc_comp's block decks, tt, schematic (design review C3) |
 
 ### Curves at tt
@@ -248,23 +259,25 @@ inverting input (benches/loop.sp).
 ![reversal](img/reversal_tt.png)
 
 A reversal from code -255 to +255 into the coil model (benches/settle.sp).
-The current limiter trips at 23.9 mA and the current falls to zero through a
-clamp before the loop takes it up again.
+The current limiter's surge path catches the overshoot at 23.0 mA and lands
+VG at its pass replica's level, so the current dips to about 17 mA and the
+loop takes it up without the pass device turning off.
 
 ![calibration](img/calib_tt.png)
 
 The start-up calibration at code 0, with the logic running in d_cosim
 (benches/calib.sp). When DONE rises the current steps to about 21 uA, from
 which the slow code-0 loop settles towards the 4.8 uA of its operating
-point. The bench ends 7 us after DONE. The spikes at the bridge's edges (a
+point. The bench ends 1 us after DONE (benches/review/calib_ring.sp runs
+on to 7 us for the ringing row). The spikes at the bridge's edges (a
 few mA for tens of nanoseconds, into the coil's and the nodes'
 capacitance) are clipped.
 
 ![one-LSB steps](img/lsb_step_tt.png)
 
-One-LSB steps at low codes, the transistors against the real-number model
-(the model bench). `make plots` draws it from the two step files that the
-model bench writes, and it is not drawn yet because that bench is not built.
+One-LSB steps at low codes, code 0 to 1 and then 1 to 2, the transistors
+against the real-number model (the model bench at tt, benches/model/lsbstep.sp
+on the extracted core beside the model with that corner's parameters).
 
 ## Integration
 
@@ -277,7 +290,7 @@ model bench writes, and it is not drawn yet because that bench is not built.
 | Bridge supply | 100 to 140 mV, able to source and sink 20 mA. While the clamps conduct, the coil's 2 nJ drains into VBR within about 200 ns, so decouple VBR at the pad as the benches do (1 uF behind 10 mΩ). |
 | IBIAS | 10 uA into the pin, which sits at about 0.6 V. Full scale follows IBIAS one to one. The worst of the 50 full-scale samples was 19.85 mA at 10 uA, so IBIAS must not be more than 1.7 % low to keep 19.5 mA, and the reversal peak of 24.7 mA at ff_cold leaves it 1.2 % to rise before transients reach 25 mA. Its output resistance must be at least 100 MΩ (10 MΩ costs 0.5 % of full scale). Every 1 nA rms of IBIAS noise from 1 Hz to 30 kHz adds 2 uA rms to the coil current. |
 | VDD | 1.08 to 1.32 V from a source of about 1 Ω with 100 nF, as in the benches. Full scale moves by about 58 uA/V. |
-| Clock | 1 MHz, at least while DONE is low. The calibration was simulated at 1 MHz only. Each decision reads the comparator two clock cycles after the OTA's release, and the OTA needs those 2 us, so do not run CLK faster. |
+| Clock | 1 MHz, at least while DONE is low. The logic's bench runs the logic at 0.8 to 1.2 MHz around the model, but the calibration was simulated on transistors at 1 MHz only. Each decision reads the comparator two clock cycles after the OTA's release, and the OTA needs those 2 us, so do not run CLK faster. |
 
 ### Clamps and substrate current
 
@@ -286,12 +299,11 @@ diodes (dpantenna, 150 × 150 um each) with the well at VBR. Each one is also
 the emitter and base of a vertical PNP whose collector is the p-substrate.
 In a reset or a VDD loss at full scale a large part of the 20 mA flyback
 then flows into VSS through the substrate for about 200 ns, at most about
-2 nC (20 mA falling to zero in 200 ns). A reversal at full scale does the
-same. When the current limiter trips, near 24 mA, the pass device turns
-off and the coil's current falls to zero through a clamp within about
-0.3 us (settle, tt, the reversal curve above), about 3 nC. The kit's diode
-model has no path to the substrate, so the substrate current was not
-simulated, and no figure of this datasheet includes it.
+2 nC (20 mA falling to zero in 200 ns). A reversal does not drive the
+clamps, because the bridge is make-before-break and the current limiter
+never turns the pass device off. The kit's diode model has no path to the
+substrate, so the substrate current was not simulated, and no figure of
+this datasheet includes it.
 
 Place the clamps away from the core and from any other sensitive circuit,
 inside a substrate-tie ring of their own connected to VSS by a short, wide
@@ -313,20 +325,20 @@ ff_cold, where the sense array is 0.55 Ω.
 
 | block | contents | ports | area |
 |---|---|---|---|
-| khc_bias | IBIAS mirrors, VG0, BIAS_OK | IBIAS; IB_DAC, IB_OTA (10 uA sunk each); VG0; BIAS_OK; VDD, VSS | 0.065 mm2 (estimate) |
-| khc_dac | 8-bit binary-weighted PMOS current-steering DAC, unit 394 nA | VR (to the replica); KGND (dump, to the source star); IB; D0 to D7; VDD, VSS | 0.077 mm2 (estimate) |
-| khc_core | khc_sense (M3, M4, M5) and khc_ota, drawn | FOOT; VG; VSD (Kelvin tap of VS); VR; SSTAR (source star); INN; IB; CAL, BAL, HALF, T6 to T0; VG0; VDD, VSS | 0.296 mm2 (drawn, from its LVS check) |
-| khc_hbridge | HA, HB, LA, LB (4000/0.13 um each), make-before-break drivers, clamps to VBR | VBR; COILA, COILB; FOOT; RUN; SIGN; VDD, VSS | 0.19 mm2 (estimate; the clamps 0.0675 mm2 of it) |
-| khc_comp | auto-zeroed preamplifier, StrongARM latch, SR latch | INP (VG), INN (VG0); CK; AZ; EN; OUT; VDD, VSS | 0.019 mm2 (estimate) |
+| khc_bias | IBIAS mirrors, VG0, BIAS_OK | IBIAS; IB_DAC, IB_OTA (10 uA sunk each); VG0; BIAS_OK; VDD, VSS | 0.071 mm2 (estimate) |
+| khc_dac | 8-bit binary-weighted PMOS current-steering DAC, unit 394 nA | VR (to the replica); KGND (dump, to the source star); IB; D0 to D7; VDD, VSS | 0.083 mm2 (estimate) |
+| khc_core | khc_sense (M3, M4, M5) and khc_ota, drawn | FOOT; VG; VSD (Kelvin tap of VS); VR; SSTAR (source star); INN; IB; CAL, BAL, HALF, T6 to T0; VG0; VDD, VSS | 0.359 mm2 (drawn, from its LVS check) |
+| khc_hbridge | HA, HB, LA, LB (4000/0.13 um each), make-before-break drivers, clamps to VBR | VBR; COILA, COILB; FOOT; RUN; SIGN; VDD, VSS | 0.20 mm2 (estimate; the clamps 0.0675 mm2 of it) |
+| khc_comp | auto-zeroed preamplifier, StrongARM latch, SR latch | INP (VG), INN (VG0); CK; AZ; EN; OUT; VDD, VSS | 0.020 mm2 (estimate) |
 | khc_cal | the calibration logic in SystemVerilog, kit standard cells | CLK, RST_N, BIAS_OK, CMP; TRIM[6:0], CAL, HALF, BAL, CMPCK, DONE, TRIMSAT | comes with the flow |
 
-The drawn core measures 0.296 mm2 by the LVS check of `signoff run
-signoff/khc_core.toml`, which is 9.73 times the sum of its devices'
-footprints. The other areas are estimates, not drawings. They are
-`scripts/device_area.py --scale 9.73` on each block's netlist, which sums
-the devices' footprints and applies the core's factor to all of them but
-the clamps, which are counted at their own size. The estimate of the whole
-IP without the logic is 0.65 mm2.
+The drawn core measures 0.359 mm2 by the LVS check of `signoff run
+signoff/khc_core.toml`, which is 10.57 times the sum of its devices'
+footprints (33999 um2). The other areas are estimates, not drawings. They
+are `scripts/device_area.py --scale 10.57` on each block's netlist, which
+sums the devices' footprints and applies the core's factor to all of them
+but the clamps, which are counted at their own size. The estimate of the
+whole IP without the logic is 0.73 mm2.
 
 ![the drawn core](img/khc_core_layout.png)
 
@@ -366,18 +378,32 @@ this datasheet.
 | ff_cold | 124.1 dB | 442 kHz | 4.85 mS | 11.0 uV rms | 29.2 uV | ±1.83 mV |
 | ff_hot | 85.9 dB | 301 kHz | 3.56 mS | 16.7 uV rms | 42.9 uV | ±2.54 mV |
 
-From khc_ota_ac.sp and khc_ota_trim.sp, with A0 at OUT = 0.61 V. The block
-draws 204.6 uA at tt with its current limiter. Inside the regulator its gain,
-read from the loop's own error between codes 64 and 255, is 111.8 dB at tt,
-106.7 dB at ss_hot and 87.6 dB at ff_hot (ota_gain.sp, 6 seeds at least
-108.3, 102.7 and 86.9 dB).
+From khc_ota_ac.sp and khc_ota_trim.sp, with A0 at OUT = 0.61 V; these
+figures are of the OTA before its limiter was rebuilt in two paths, and
+they were not rerun after it. The block draws 243.9 uA at tt with the
+limiter (khc_ota_ac.sp). Inside the regulator its gain, read from the
+loop's own error between codes 64 and 255, is 111.8 dB at tt, 106.7 dB at
+ss_hot and 87.6 dB at ff_hot (ota_gain.sp, 6 seeds at least 108.3, 102.7
+and 86.9 dB).
 
-The current limiter trips at 1.09 to 1.13 times the full-scale VR over the
-corners (khc_ota_limdc.sp). Its comparator's offset is 0.67 to 0.99 mV
-sigma over seeds 1 to 20 (khc_ota_limos.sp). With the OTA, the sense devices
-and the H-bridge alone (khc_ota_ilim.sp, ideal DAC and IB, VBR 120 mV at tt
-and 140 mV at ss_hot, ff_cold and ff_hot) a reversal peaks at 23.30 to
-23.92 mA and a VBR step from 0 to 140 mV at code 255 at 24.30 to 24.80 mA.
+The balance loop that holds VG at VG0 while BAL is high has a phase margin
+of 62.4 deg at tt, 50.2 deg at ss_cold and 70.3 deg at ff_hot, broken at
+the balance pair's input (r16, schematic).
+
+The current limiter has two paths. Its demand clamp holds VR at VRL, a
+replica of 1.13 to 1.18 times the full-scale VR (tt 1.152, ss_cold 1.132,
+ss_hot 1.164, ff_cold 1.140, ff_hot 1.172), by shunting the DAC's excess
+away from VR: at tt its shunt carries 1 uA at 0.016 mV and 20 uA at 0.13
+mV above VRL, and it draws at most 3 nA from VR while idle (ff_hot). Its
+offset is 0.22 to 0.25 mV sigma, which puts the clamp 7.8 sigma above full
+scale at ff_cold and 8.6 to 16 sigma at the other corners. The surge path
+trips 1.10 to 1.61 mV above VR (0.18 to 0.24 mV sigma), 5.7 sigma above
+full scale at ff_cold (khc_ota_limdc.sp, khc_ota_limos.sp with seeds 1 to
+20, schematic). With the OTA, the sense devices and the H-bridge alone
+(khc_ota_ilim.sp, ideal DAC and IB) a reversal peaks at 22.46 mA and dips
+to 17.26 mA at tt, a VBR step from 0 to 140 mV at code 255 peaks at 23.42
+mA, and a demand of 1.2 times full scale is held at 23.22 mA; at ff_cold
+23.19, 23.87 and 23.06 mA.
 
 ### khc_hbridge
 
@@ -395,6 +421,97 @@ A reversal draws 13.3 pC from VDD at tt. The clamps take 20 mA at 1.06 V at
 ### khc_comp
 
 The comparator is described in doc/khc_comp.md, with its figures and runs.
+
+## Real-number model
+
+`model/khc_model.sv` is a SystemVerilog real-number model of the regulator,
+with the ports of the analog boundary (CODE, SIGN, TRIM, CAL, HALF, BAL,
+CMPCK and IBIAS in; CMP, BIAS_OK and the coil current out). The calibration
+logic's bench and the long records run it in Icarus. Its DC transfer is
+
+    |I| = min(I_lim, max(0, N * (I_leak + sum of w_k for the bits set) * IBIAS / IBIAS_nom + v_res / R4))
+
+with the sign from the bridge, because the pass device only sinks. The
+residual v_res is the OTA offset left after the trim law s * (M - HALF/2) *
+LSB, and CMP decides on CMPCK's rising edge whether v_res is positive (VG
+above VG0). In time, the OTA integrates its input error into VG at its GBW
+and the pass device follows VG in weak inversion, so the loop's crossover
+grows with the pass current (GBW * R4 * I / (n UT)) up to its full-scale
+value. A negative residual drives VG to its rail, and the next step
+integrates back from there. A SIGN change reverses the coil current through
+the coil's L and the bridge's series resistance, and CAL forces the DAC to
+0 and lets the coil freewheel with VG held at VG0. The coil-current noise
+is a seeded sequence of one first-order band per decade from 1 Hz to
+1 MHz, added to the loop's demand and fitted so that, through the model's
+loop at full scale, it follows the .noise spectrum there.
+
+You give the model its parameters in a plain file of `name value` lines
+(`+khc_params=FILE`); a missing, repeated, unknown or garbled name stops it.
+Other plusargs: `+khc_seed=N` sets the noise seed (1 if absent),
+`+khc_quiet` turns the noise off, and `+khc_dc` holds the output at the DC
+transfer and needs only the first 22 parameters. The module parameter
+STEP_NS (100 ns) is the loop's time step. The testbench may set
+`cmp_starved`, the comparator's answer while BIAS_OK is low.
+
+| parameters | block run (benches/model/) |
+|---|---|
+| dac_w0..dac_w7, dac_leak, ibias_nom, bias_ok_trip | dac.sp: khc_bias and khc_dac, each bit alone into 0 V, BIAS_OK as IBIAS rises |
+| n_ratio, r4_ohm, vos_v | core.sp: operating points at codes 16 and 64 (N from their difference, which cancels the residual; R4 from the sense voltage) |
+| trim_w0..trim_w5, trim_half_v | core.sp: code 64, T6 high and one bit at a time, then T0 with HALF |
+| lim_trip_a | core.sp: code 255 with up to 30 uA more into VR, a DC sweep into the limiter |
+| switch_r_ohm | core.sp: the bridge switches' drops at code 64 |
+| pass_i_ref_a, pass_vg_ref_v, pass_n_ut_v, vg0_v | loop.sp: operating points at codes 1 and 4 |
+| gbw_hz, fc_max_hz | loop.sp: the loop gain at codes 1 and 255, read as the loop bench reads it |
+| noise_s0..noise_s6 | loop.sp: .noise of the coil current at code 255 |
+| vdd_v, vbr_v, coil_l_h, coil_r_ohm | the corner and `benches/coil.spice` |
+
+The model bench (`model` in `signoff/khucoilbias.toml`, driver
+`benches/model/model.py`) runs these block runs at each corner, with the
+drawn core's extraction, and writes `khc_params.txt` into its run folder.
+In the same run, `lowcode.sp` takes the whole regulator through its trim
+search and operating points at codes +-255, +-1 and +-4, and at +1 and +4
+with a second trim word 8 trim units lower; these feed no parameter. The
+model, given the transistors' trim words as its state, is compared with
+them. At tt, `lsbstep.sp` is the one transient: code 0 to 1 at 50 us and 1
+to 2 at 1.55 ms, steps of at most 1 us, beside the model's
+(`lsb_step_transistors.txt` and `lsb_step_model.txt` in the run folder,
+time and coil current). A mismatch sample runs dac.sp and core.sp only and
+prints the INL of the model's DC transfer after its own trim search.
+
+Figures of `signoff sim signoff/khucoilbias.toml model --corner C --samples
+0` at each corner (khc_core extracted, the other blocks from their
+schematics):
+
+| corner | N | R4 (ohm) | offset (uV) | trim word | full scale, transistors / model (mA) | fs_err_pct | lowcode_err_lsb | crossover at code 1 / 255 (Hz) | limiter (mA) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 199.989 | 1.021 | +4.2 | 0 | 20.096 / 20.095 | 0.002 | 0.015 | 738 / 38800 | 22.22 |
+| ss_cold | 199.994 | 0.868 | +5.5 | 0 | 20.090 / 20.090 | 0.0004 | 0.023 | 966 / 30700 | 21.78 |
+| ss_hot | 199.985 | 1.690 | +3.0 | 0 | 20.113 / 20.113 | 0.001 | 0.028 | 769 / 14400 | 22.72 |
+| ff_cold | 199.990 | 0.685 | +3.9 | 0 | 20.066 / 20.065 | 0.002 | 0.008 | 850 / 55000 | 22.02 |
+| ff_hot | 199.849 | 1.281 | -51.3 | 1 | 20.072 / 20.067 | 0.028 | 0.113 | 431 / 44300 | 22.97 |
+
+At tt the model's worst DNL is 0.0002 LSB (row model_dnl, at most 0.5).
+The one-LSB steps reach 0.5 and 0.1 LSB after 604 and 1038 us from code 0
+to 1 on the transistors and after 641 and 1073 us in the model, and after
+124 and 328 us from code 1 to 2 on both (row model_lsb_step, within 20 %:
+6.0 %). Two mismatch samples at tt gave an INL of 0.22 and 0.26 LSB (row
+inl_model); CI runs ten. The largest low-code error, at ff_hot, is the
+offset's dependence on VG through the OTA's finite gain there (86 dB):
+the model takes the offset at codes 16-64, and at code 1 its current is
+8.9 uA below the transistors'. No row compares the model's reversal with
+the transistors': the model has neither the OTA's slewing nor the current
+limiter's surge path, only its demand clamp as a cap on the current. The
+model bench takes 60-115 s of CPU time a corner (tt with its transient)
+and about 20 s a mismatch sample.
+
+The records too long for CI are in `runs/`: `make model-corner-swap`
+(model_corner_swap.txt: tt's parameters at ff_cold miss model_lowcode by
+0.77 LSB while model_agreement stays at 0.15 %), `make linearity`
+(model_linearity.txt, 200 mismatch seeds of the DAC) and `make noise-long`
+(model_noise_long.txt, .noise from 0.1 Hz to 1 MHz at the five corners
+against the model's seeded sequence, which reads 3-17 % above .noise from
+2 Hz to 30 kHz, most of it between 10 and 30 kHz, near the loop's
+crossover).
 
 ## Open items
 
