@@ -41,9 +41,6 @@ set num_threads=1
 * points at ss_hot failed with NaN node voltages (sweep, schematic); 1 pA
 * per volt is a thousandth of a trim unit
 option gshunt=1e-12
-* every operating point of the static benches needs gmin stepping: skip the
-* plain Newton iterations that fail first (a fifth of fullscale's time)
-option noopiter
 * the supply level for the logic's sources, off VDD's source
 let tsx = @vdd[pwl]
 let tsv = tsx[1]

@@ -245,10 +245,11 @@ XMG0  VG0R VG0R VSS VSS sg13_lv_nmos w=18u l=0.13u ng=2
 * comparator compares OUT with, so that each decision starts at the
 * comparator's threshold) and feeds Y1
 XMAS AS  BALB VDD VDD sg13_lv_pmos w=2u l=0.13u
-* 1 uA tail: with 4 uA the loop crossed over at 14-38 MHz with 34 deg of
-* margin at ss_cold, where XSWI barely conducts and Cc leaves Y1 (review
-* R16); 1 uA still restores OUT from a rail within BAL's 1 us
-XMAT CSA IB   AS  VDD sg13_lv_pmos w=0.5u l=1u
+* 4 uA tail. 1 uA would give the loop 50 deg of margin at ss_cold against
+* 34 (review R16), but it moves the balance point at ff_hot from 14 mV
+* below VG0 to 4 mV above, and the calibration there then missed
+* (doc/failures.md)
+XMAT CSA IB   AS  VDD sg13_lv_pmos w=2u l=1u
 XMAA DA  OUT  CSA CSA sg13_lv_pmos w=10u l=1u
 XMAB DB  VG0  CSA CSA sg13_lv_pmos w=10u l=1u
 * mirror sized so its diode DA (0.398 V) sits near Y1 (0.380 V)

@@ -399,15 +399,16 @@ the runs named in the last column, on the netlist that they name.
        BAL is high, had no stability run.
      - medium
      - Its loop gain, broken at the balance pair's input, at tt, ss_cold and
-       ff_hot; the first cut had 33.9 deg at ss_cold, where Cc's series
-       switch barely conducts and Cc leaves Y1, and the balance tail went
-       from 4 to 1 uA (``doc/failures.md``).
+       ff_hot. It shows 33.9 deg at ss_cold, where Cc's series switch
+       barely conducts and Cc leaves Y1. A 1 uA balance tail gave 50.2 deg
+       but moved the balance point at ff_hot and broke the calibration
+       there, so the 4 uA tail stays (``doc/failures.md``).
      - ``review/r16_bal_loop.py`` (rows ``r16_bal_pm``, at least 45 deg,
-       and ``r16_bal_settle``, reported): 62.4 deg at tt, 50.2 deg at
-       ss_cold, 70.3 deg at ff_hot, crossover 10.7-18 MHz; a 200 nA step
-       at the folding node settles within 2 % in 0.23-1.0 us (r16,
-       schematic). R3's decisions stay right at tt, ss_hot and ss_cold
-       with the smaller tail (r3, schematic). Met.
+       and ``r16_bal_settle``, reported): 49.6 deg at tt, 33.9 deg at
+       ss_cold, 78.7 deg at ff_hot, crossover 14-38 MHz; a 200 nA step at
+       the folding node settles within 2 % in 0.22-0.78 us (r16,
+       schematic, 4 uA tail, before the limiter's change C5). Open: in
+       ``signoff/pending`` with three attempts.
    * - R17
      - The coil-node clamps (p+ in an n-well at VBR) form a vertical PNP to
        the substrate; a reset at full scale sends part of the flyback into

@@ -576,7 +576,7 @@ OTA = [
     ("XMG0P", "p", "VG0R", "IB", "VDD", "VDD", 0.16, 1.02, 1),
     ("XMG0", "n", "VG0R", "VG0R", "VSS", "VSS", 18, 0.13, 2),
     ("XMAS", "p", "AS", "BALB", "VDD", "VDD", 2, 0.13, 1),
-    ("XMAT", "p", "CSA", "IB", "AS", "VDD", 0.5, 1, 1),
+    ("XMAT", "p", "CSA", "IB", "AS", "VDD", 2, 1, 1),
     ("XMAA", "p", "DA", "OUT", "CSA", "CSA", 10, 1, 1),
     ("XMAB", "p", "DB", "VG0", "CSA", "CSA", 10, 1, 1),
     ("XMMA", "n", "DA", "DA", "VSS", "VSS", 1.4, 4, 1),

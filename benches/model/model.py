@@ -64,13 +64,18 @@ class Run:
         with open(path, "w") as fh:
             fh.write(text)
         log_path = os.path.join(self.dir, f"{name}.log")
+        err_path = os.path.join(self.dir, f"{name}.err")
         start = time.time()
-        with open(log_path, "w") as log:
+        # Keep ngspice's two streams in two files: written to one, its notes on
+        # stderr landed inside the figures' lines on stdout (ss_cold, ff_hot)
+        with open(log_path, "w") as log, open(err_path, "w") as err:
             rc = subprocess.call(["ngspice", "-b", f"{name}.sp"], cwd=self.dir, stdout=log,
-                                 stderr=subprocess.STDOUT, env=dict(os.environ, ROOT=ROOT))
+                                 stderr=err, env=dict(os.environ, ROOT=ROOT))
         with open(log_path) as fh:
             log_text = fh.read()
-        bad = [line for line in log_text.splitlines() if ERROR_LINE.search(line)]
+        with open(err_path) as fh:
+            err_text = fh.read()
+        bad = [line for line in (log_text + err_text).splitlines() if ERROR_LINE.search(line)]
         if rc != 0 or bad:
             raise mm.MeasureError(f"{name}.sp failed (exit {rc}): {bad[:3]}, see {log_path}")
         fig = mm.figures(log_text, prefix)

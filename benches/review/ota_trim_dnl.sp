@@ -22,9 +22,6 @@ option gshunt=1e-12
 let vddx = @vdd[pwl]
 let vddv = vddx[1]
 set vd = $&vddv
-* every operating point here needs gmin stepping: skip the plain Newton
-* iterations that fail first (a quarter of a static run's time at tt)
-option noopiter
 
 * code 64, T6 = 1; words 31 and 32 (the major carry), 0 and 63
 alter vc6 dc = $vd

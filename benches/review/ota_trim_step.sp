@@ -21,9 +21,6 @@ option gshunt=1e-12
 let vddx = @vdd[pwl]
 let vddv = vddx[1]
 set vd = $&vddv
-* every operating point here needs gmin stepping: skip the plain Newton
-* iterations that fail first (a quarter of a static run's time at tt)
-option noopiter
 
 * set code 64 and the word T6 = 1, M = 16
 alter vc6 dc = $vd

@@ -111,13 +111,18 @@ def break_at_balance_input(netlist):
 def simulate(run, name):
     """Run ngspice on NAME.sp in the run folder; its log, or an error."""
     env = dict(os.environ, PDK="ihp-sg13g2", ROOT=ROOT)
-    with open(os.path.join(run, f"{name}.log"), "w") as log:
+    # two files, because ngspice's notes on stderr can land inside a line of
+    # its stdout when both share one
+    with open(os.path.join(run, f"{name}.log"), "w") as log, \
+            open(os.path.join(run, f"{name}.err"), "w") as err:
         rc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run, env=env,
-                            stdout=log, stderr=subprocess.STDOUT).returncode
+                            stdout=log, stderr=err).returncode
     with open(os.path.join(run, f"{name}.log")) as fh:
         text = fh.read()
-    if rc != 0 or re.search(r"(?im)^\s*error|singular|aborted|too small", text):
-        raise km.MeasureError(f"ngspice failed, see {name}.log")
+    with open(os.path.join(run, f"{name}.err")) as fh:
+        both = text + fh.read()
+    if rc != 0 or re.search(r"(?im)^\s*error|singular|aborted|too small", both):
+        raise km.MeasureError(f"ngspice failed, see {name}.log and {name}.err")
     return text
 
 

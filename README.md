@@ -43,8 +43,11 @@ specification; the project's own rows for its design review are in
 | `design/khc_comp.spice` | auto-zeroed preamplifier, StrongARM latch and SR latch (`doc/khc_comp.md`) |
 | `design/khc_analog.spice` | the level above the leaves, with estimated wire loads and kit standard cells at the digital boundary |
 | `rtl/khc_cal.sv` | start-up calibration logic (SystemVerilog) |
+| `model/khc_model.sv` | the real-number model of the regulator (SystemVerilog) |
+| `flow/` | the calibration logic through the kit's stock OpenROAD flow (`make flow`) |
+| `tests/logic/` | the calibration logic's self-checking bench around the model and its reset test (Icarus) |
 | `layout/khc_core.py` | the drawn core: one KLayout script placing the kit's PCells (`make layout`) |
-| `benches/*.sp` | one plain ngspice deck per row of the specification; `benches/review/` the design review's runs; `benches/core/` the drawn core's deck; `benches/blocks/` block decks |
+| `benches/*.sp` | one plain ngspice deck per row of the specification; `benches/review/` the design review's runs; `benches/core/` the drawn core's deck; `benches/model/` the model bench's decks and driver; `benches/blocks/` block decks |
 | `benches/meas/` | the measurements that post-process the decks' waveforms |
 | `signoff/` | the sign-off configurations, the locked limits and `pending` |
 | `doc/` | the datasheet (`datasheet.md`), the design review (`design_review.rst`), the design failures (`failures.md`), the comparator's sheet and the plots |
@@ -105,6 +108,9 @@ for CI are in `runs/`.
 - ngspice 45 with XSPICE d_cosim (its headers for the logic's shim),
   Verilator, Icarus Verilog; KLayout with the kit's PCells; the IHP SG13G2 kit under
   `$PDK_ROOT` (`ihp-sg13g2`, with its compiled OSDI models).
+- OpenROAD, Yosys and the OpenROAD flow scripts under `$FLOW_HOME` (platform
+  ihp-sg13g2) for the logic's flow; the flow's own `make lvs` fails as
+  installed and is not used.
 - Python 3 with numpy, matplotlib and pytest (`.ci/run` installs them).
 
 ## Use
@@ -141,11 +147,20 @@ The project's own tests:
 
     make test
 
-Longer runs, outside CI: `make blocks` runs every block deck in
-`benches/blocks/` at tt; `make crossed` runs each block's shortest deck at
-the crossed corners (slow transistors with fast passives and the reverse,
-fast and hot at the low supply) and records every figure and failure in
-`runs/crossed.txt`.
+The calibration logic's bench and reset test, and its flow through
+OpenROAD with the slack at the slow and fast corners:
+
+    make logic
+    make flow
+
+Longer runs, outside CI, each recording its figures and failures in
+`runs/`: `make blocks` runs every block deck in `benches/blocks/` at tt;
+`make crossed` runs each block's shortest deck at the crossed corners (slow
+transistors with fast passives and the reverse, fast and hot at the low
+supply, `runs/crossed.txt`); `make calsweep` runs the calibration logic
+with the model over every 0.01 LSB of offset (`runs/calsweep.txt`); `make
+linearity`, `make noise-long` and `make model-corner-swap` are the model's
+records (`runs/model_*.txt`).
 
 CI (`.ci/run`) builds the logic models and the drawn core, runs `signoff run`
 on each configuration in `signoff/`, runs `make test`, and prints

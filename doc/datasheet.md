@@ -387,8 +387,10 @@ ss_hot and 87.6 dB at ff_hot (ota_gain.sp, 6 seeds at least 108.3, 102.7
 and 86.9 dB).
 
 The balance loop that holds VG at VG0 while BAL is high has a phase margin
-of 62.4 deg at tt, 50.2 deg at ss_cold and 70.3 deg at ff_hot, broken at
-the balance pair's input (r16, schematic).
+of 49.6 deg at tt, 33.9 deg at ss_cold and 78.7 deg at ff_hot, broken at
+the balance pair's input (r16, schematic), and settles after a step in
+0.22 to 0.78 us, within the 1 us for which BAL is high. The margin at
+ss_cold is below the 45 deg that the design review asks for (signoff/pending).
 
 The current limiter has two paths. Its demand clamp holds VR at VRL, a
 replica of 1.13 to 1.18 times the full-scale VR (tt 1.152, ss_cold 1.132,

@@ -154,23 +154,33 @@ Figures name the deck and corner that showed them.
 - Cause: narrow-finger effects on the threshold.
 - Fix: one 18 um finger at 5 uA, and the VG0 source's width trimmed.
 
-### khc_ota: balance loop with 34 deg of phase margin at ss_cold
+### khc_ota: balance loop with 34 deg of phase margin at ss_cold (open)
 - Failed: with CAL and BAL high, the loop that holds OUT at VG0 (OUT, the
-  balance pair, XSWA, Y1, the second stage) crossed over at 14-38 MHz with
+  balance pair, XSWA, Y1, the second stage) crosses over at 14-38 MHz with
   a phase margin of 49.6 deg at tt, 33.9 deg at ss_cold and 78.7 deg at
-  ff_hot, broken at XMAA's gate (review row r16_bal_pm, 45 deg; schematic).
-  A 200 nA step at the folding node overshot by 161 % at ss_cold.
+  ff_hot, broken at XMAA's gate (review row r16_bal_pm, 45 deg; r16,
+  schematic). A 200 nA step at the folding node overshoots by 161 % at
+  ss_cold, but settles within 0.26 us.
 - Cause: Cc was meant to compensate this loop, but in CAL its outer plate
   sits on VG0R, a diode node of about 86 kohm, and its inner plate reaches
   Y1 through XSWI, which barely conducts at ss_cold (1.08 V, -40 C), so Y1
-  carries little more than XMD's gate. A 36 x 36 um cmim (about 2 pF) on
-  VG0R, tried on a copy, left ss_cold at 34.4 deg (it did remove the slow
-  tail of the step response at ff_hot).
-- Fix: the balance tail from 4 uA to 1 uA (XMAT 0.5/1 um), which lowers the
-  crossover: 62.4 deg at tt, 50.2 deg at ss_cold, 70.3 deg at ff_hot
-  (r16, schematic). R3's decisions stay right at tt, ss_hot and ss_cold
-  (r3, schematic), and the calibration at ss_cold with seeds 1-3 ended at
-  4.7-23.1 uA, one of them from an offset of -544 uV (calib, schematic).
+  carries little more than XMD's gate.
+- Tried: (1) a 36 x 36 um cmim (about 2 pF) on VG0R, on a copy: 34.4 deg
+  at ss_cold (it did remove the slow tail of the step at ff_hot). (2) The
+  balance tail from 4 to 2 uA, on a copy: 43.8 deg at ss_cold. (3) The tail
+  at 1 uA: 62.4, 50.2 and 70.3 deg at tt, ss_cold and ff_hot, and R3's
+  decisions stayed right at tt, ss_hot and ss_cold; but in the whole CI
+  run the calibration at ff_hot reached 61-96 uA in all 6 samples, two
+  above 78 uA (calib, extracted). The balance pair has a systematic offset
+  from its mirror's unequal drain voltages (DA against Y1): at ff_hot it
+  holds VG 14 mV below VG0 with 4 uA and 4 mV above it with 1 uA, and with
+  the release's own kick of about +5.7 mV (r3 at ff_hot, which misreads
+  the -0.1 LSB decision with either tail) the decisions there lean to the
+  positive side. The tail went back to 4 uA; with the rebuilt limiter the
+  calibration at ff_hot is 8.4-35.3 uA over seeds 1-6 (calib, extracted).
+- Open: the row stays in signoff/pending. The balance pair's offset and
+  its release kick at ff_hot are what the next attempt must mend, so that
+  the tail can be lowered.
 
 ## Drawn core (khc_core)
 
@@ -445,6 +455,29 @@ Figures name the deck and corner that showed them.
 - Fix: FOOT held at VBR in freewheel by a 10/0.13 um switch whose gate
   falls through an RC of about 1 us (rhigh and cmim): 20.7 uA at tt
   (r7_reset.sp, schematic).
+
+### Static benches: operating points without the plain Newton iterations
+- Failed: with `option noopiter` in benches/trim_search.inc, which skips
+  the plain Newton iterations that the static benches' operating points
+  mostly fail before gmin stepping (fullscale at tt 23 s against 34 s), the
+  code sweep at ss_cold lost an operating point of its trim search (gmin
+  and source stepping and the transient fallback all failed) and ran 514 s
+  to no figure (whole CI run, extracted).
+- Cause: that operating point converges only by the plain iterations from
+  the default start, which noopiter skips.
+- Fix: noopiter taken out again; only the operating point that read VDD
+  was dropped (VDD is read off its source).
+
+### Model bench: a figure's line broken by ngspice's notes
+- Failed: the model bench at ss_cold and ff_hot stopped with "no figure
+  c64_i" and "no figure trimh_i" in the whole CI run, though core.sp had
+  printed both.
+- Cause: ngspice's stdout and stderr went to one file, and a note on
+  stderr ("Starting dynamic gmin stepping") landed in the middle of a
+  figure's line on stdout.
+- Fix: the two streams go to two files (NAME.log and NAME.err); errors are
+  looked for in both, figures only in the first. benches/review/r16_bal_loop.py
+  does the same.
 
 ## Found by the mismatch runs
 
