@@ -117,9 +117,10 @@ is off without moving a row.
        CAL-exit peak 20.7 uA at tt; late IBIAS gives the same trim
        correction (0 LSB apart) with TRIMSAT low. With the limiter of C4,
        VBR-step peak 24.72 mA at ff_cold (r8vbr, schematic); reversal peak
-       24.43 mA at ff_hot and 24.72 mA at ff_cold (settle, extracted). Met.
-       The limiter's trip is not 4 sigma of its own offset above full scale
-       (C4, ``signoff/pending``).
+       24.43 mA at ff_hot and 24.72 mA at ff_cold (settle, extracted). With
+       the limiter of C5: VBR step 23.40-23.82 mA at tt and ff_cold (r8vbr,
+       schematic), reversal 21.7-24.0 mA over the five corners (settle,
+       extracted), both from the whole CI run of commit 0494eb9. Met.
    * - R9
      - CI time: 50 fullscale runs, 30 calibration transients with the
        logic, the sweep, the model, the flow and the core's checks.
@@ -329,10 +330,10 @@ otherwise.
      - Trip at 1.09-1.13 x full scale over the corners (khc_ota_limdc.sp),
        offset 0.67-0.99 mV sigma (khc_ota_limos.sp, seeds 1-20); full
        scale 19.85-20.21 mA in all 50 samples of the whole CI run of
-       commit ad6e72a (fullscale, extracted); peaks in R8. Open: the trip's mean margin
-       is 1.5 sigma of its spread at ff_cold against 4, and larger
+       commit ad6e72a (fullscale, extracted); peaks in R8. The trip's mean
+       margin was 1.5 sigma of its spread at ff_cold against 4, and larger
        comparators were slower than the peak limit allows
-       (``doc/failures.md``).
+       (``doc/failures.md``); the limiter was rebuilt in C5, which mends it.
    * - C5
      - khc_ota's current limiter in two paths: a demand clamp that shunts
        the DAC's excess from VR above VRL (now 7 1/3 fingers, 1.13-1.18 x
@@ -425,8 +426,9 @@ the runs named in the last column, on the netlist that they name.
      - low
      - Reported rows of the project's own and datasheet entries.
      - ``review/vdd_rej.sp`` (row ``r18_vdd_rejection``, reported, every
-       corner): 57.4 uA/V at tt (vddrej, schematic), the other corners in
-       the datasheet. The one-LSB steps are the model bench's transistor
+       corner): 57.3 uA/V at tt, 70.5 at ss_cold, 48.2 at ss_hot, 61.1 at
+       ff_cold, -10.2 at ff_hot (vddrej, schematic, whole CI run of commit
+       0494eb9). The one-LSB steps are the model bench's transistor
        run at tt (``model``, row ``model_lsb_step``): code 0 to 1 reaches
        0.5 and 0.1 LSB after 604 and 1038 us, code 1 to 2 after 124 and
        328 us (lsbstep, extracted). Full scale follows IBIAS one to one;
@@ -449,13 +451,15 @@ the runs named in the last column, on the netlist that they name.
        CI's limit.
      - medium
      - CI prints its CPU time; the calibration transient starts in the
-       reset state and ends 1 us after DONE; the static benches skip the
-       Newton iterations that every operating point fails first; the model
-       bench runs no whole-regulator transient but R23's.
-     - ``.ci/run``'s printed times (R12's row ``ci_time``, see the
-       pending list and the datasheet). calib at tt: 107 s against 140 s
-       before the first cut (calib, extracted); fullscale at tt 23 s
-       against 34 s; r8_bias_late 200 s against 388 s.
+       reset state and ends 1 us after DONE (its ringing row has a deck of
+       its own); r8_bias_late runs at ngspice's own trtol; the model bench
+       runs no whole-regulator transient but R23's.
+     - ``.ci/run``'s printed times: 31 minutes 25 seconds and 211.9
+       CPU-minutes on 8 cores for the whole run of commit 0494eb9, with
+       the model, the logic bench, the flow and the rebuilt limiter in.
+       calib at tt 107 s against 140 s before the change (calib,
+       extracted); r8_bias_late 200 s against 388 s. Open (row ``ci_time``
+       in ``signoff/pending``).
    * - R21
      - A model with N typed in, no R4, no residual and tt's DAC weights at
        every corner stayed within 0.04-0.11 % of the transistors at code
@@ -466,7 +470,8 @@ the runs named in the last column, on the netlist that they name.
        trim word 8 units lower, with the transistors' words as the model's
        state.
      - ``model`` (row ``model_lowcode``, at most 0.25 LSB, every corner):
-       0.008-0.113 LSB (model and extracted core, five corners);
+       0.008-0.113 LSB, and model_agreement 0.0003-0.027 % (model and
+       extracted core, five corners, whole CI run of commit 0494eb9);
        ``runs/model_corner_swap.txt``: with tt's parameters at ff_cold the
        row reads 0.77 LSB while model_agreement stays at 0.15 %. Met.
    * - R22
@@ -475,9 +480,10 @@ the runs named in the last column, on the netlist that they name.
      - medium
      - R18's step run at tt only with steps of up to 1 us; no
        whole-regulator transient in the model bench otherwise.
-     - ``model``: 60-115 s of CPU time a corner (tt with its transient,
-       41 s of it), about 20 s a mismatch sample; the logic bench about 12
-       s, the flow about 130 s. See R20.
+     - In the whole CI run of commit 0494eb9: the model bench 802 s over
+       its 15 runs (tt with its transient, four corners, ten samples), the
+       logic bench 5 s, the flow 76 s, the three faults of khucoilbias 214
+       s, R18's VDD runs 140 s. See R20.
    * - R23
      - A model with one fixed pole settles a one-LSB step at code 1 four
        times faster than the transistors, whose pass device works in weak
@@ -496,9 +502,9 @@ the runs named in the last column, on the netlist that they name.
        ff_cold and ff_hot; the limiter of C4 failed it (a relaxation
        oscillation of 20 us) and was rebuilt (C5).
      - ``review/r24_limit_hold.sp`` (rows ``r24_hold_mean``, 19.5-25 mA,
-       and ``r24_hold_ripple``, at most 78 uA): 23.07 mA and 0 uA at
-       ff_cold, 23.83 mA and 0 uA at ff_hot (r24, schematic core);
-       fullscale prints LE. Met.
+       and ``r24_hold_ripple``, at most 78 uA): 23.07 mA and 0.01 uA at
+       ff_cold, 23.83 mA and 0 uA at ff_hot (r24, schematic core, whole
+       CI run of commit 0494eb9); fullscale prints LE. Met.
    * - R25
      - The plan's model put the residual outside the sign and let the pass
        source current: 0.86 LSB off at code 1 with SIGN = 1.

@@ -2,10 +2,12 @@
 
 Reads the run folders that `signoff run signoff/NAME.toml` left in
 build/signoff/NAME/ (one folder a bench, corner and sample, each with its
-deck run.sp and its log run.log) and prints the five slowest runs and the
-time that each bench took in all, from the files' modification times: the
-deck is written just before ngspice starts and the log last written when it
-ends. A configuration with no run folder fails.
+deck run.sp and its log run.log, or for a command bench its command line
+command.log.cmd and its log command.log) and prints the five slowest runs
+and the time that each bench took in all, from the files' modification
+times: the deck or command line is written just before the run starts and
+the log last written when it ends. A configuration with no run folder
+fails.
 """
 
 import os
@@ -16,12 +18,14 @@ def runs(top):
     """(bench, run folder, seconds) of every run below top."""
     found = []
     for folder, _, files in os.walk(top):
-        if "run.sp" in files and "run.log" in files:
-            rel = os.path.relpath(folder, top).split(os.sep)
-            bench = rel[1] if rel[0] == "spec" and len(rel) > 1 else rel[0]
-            start = os.path.getmtime(os.path.join(folder, "run.sp"))
-            end = os.path.getmtime(os.path.join(folder, "run.log"))
-            found.append((bench, os.path.relpath(folder, top), max(0.0, end - start)))
+        for first, last in (("run.sp", "run.log"), ("command.log.cmd", "command.log")):
+            if first in files and last in files:
+                rel = os.path.relpath(folder, top).split(os.sep)
+                bench = rel[1] if rel[0] == "spec" and len(rel) > 1 else rel[0]
+                start = os.path.getmtime(os.path.join(folder, first))
+                end = os.path.getmtime(os.path.join(folder, last))
+                found.append((bench, os.path.relpath(folder, top), max(0.0, end - start)))
+                break
     return found
 
 

@@ -191,7 +191,7 @@ def summarise(values):
 def short_about(about):
     """The first clause of a row's `about`, for a table cell."""
     cut = len(about)
-    for mark in ("; ", " (", ". "):
+    for mark in ("; ", ". "):
         k = about.find(mark)
         if k > 0:
             cut = min(cut, k)
@@ -206,6 +206,8 @@ def cell(text):
 def number(value):
     if value is None:
         return "-"
+    if value == round(value) and abs(value) >= 1000:
+        return f"{value:.0f}"
     return f"{value:.4g}"
 
 
@@ -224,9 +226,11 @@ def limit_text(spec):
     return text
 
 
-def status_text(raw, pending_reason):
+def status_text(raw, pending_reason, spec):
     if raw == "pass":
         return "met"
+    if raw is None and (spec.get("stretch") or limit_text(spec) == "reported"):
+        return "reported"
     if raw is None:
         return "not run"
     if pending_reason is not None:
@@ -266,7 +270,7 @@ def table_rows(root, name, pending):
         least, typical, greatest, note, corners, runs = summarise(found)
         typ = number(typical) + (f" ({note})" if note else "")
         run = f"{bench}, {', '.join(corners)}, {runs} run{'s' if runs != 1 else ''}"
-        status = status_text(report["status"].get(row), reason)
+        status = status_text(report["status"].get(row), reason, spec)
         lines.append(f"| {row} | {about} | {number(least)} | {typ} | {number(greatest)} "
                      f"| {limit_text(spec)} | {unit} | {netlist_of(spec['figure'], config_netlist)} "
                      f"| {run}; {status} |")

@@ -32,6 +32,25 @@ def test_slowest_first_and_sums(tmp_path):
     assert calib and "2 runs" in calib[0] and calib[0].endswith("320 s")
 
 
+def test_command_benches_count_from_their_command_line(tmp_path):
+    top = tmp_path / "build" / "signoff" / "cfg"
+    make_run(top, "spec/calib/tt", 100)
+    folder = top / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log.cmd").write_text("python3 model.py\n")
+    (folder / "command.log").write_text("log\n")
+    os.utime(folder / "command.log.cmd", (2000.0, 2000.0))
+    os.utime(folder / "command.log", (2300.0, 2300.0))
+    r = subprocess.run([sys.executable, SCRIPT, "cfg"], cwd=tmp_path,
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    lines = r.stdout.splitlines()
+    assert "300 s  spec/model/tt" in lines[1]
+    assert "100 s  spec/calib/tt" in lines[2]
+    model = [ln for ln in lines if ln.strip().startswith("model")]
+    assert model and "1 runs" in model[0] and model[0].endswith("300 s")
+
+
 def test_missing_configuration_fails(tmp_path):
     r = subprocess.run([sys.executable, SCRIPT, "none"], cwd=tmp_path,
                        capture_output=True, text=True)

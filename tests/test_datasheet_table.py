@@ -146,3 +146,21 @@ def test_missing_markers_fail(case):
     r = run(case)
     assert r.returncode == 1 and "marker lines" in r.stderr
     assert "(tables)" in doc.read_text()
+
+
+def test_cell_texts_and_numbers():
+    # an about is cut at its first clause, not inside a formula's parentheses
+    assert dt.short_about("|I(255) / (255 x 78.43 uA) - 1| at the supply, after trim; "
+                          "transistors") == "\\|I(255) / (255 x 78.43 uA) - 1\\| at the supply, after trim"
+    assert dt.short_about("time (from the edge) until settled. More") == "time (from the edge) until settled"
+    # a whole count prints whole, other figures with four digits
+    assert dt.number(33744.0) == "33744"
+    assert dt.number(798.5552) == "798.6"
+    assert dt.number(0.0002475) == "0.0002475"
+    assert dt.number(None) == "-"
+    # a row with no limit, or a stretch row, is reported, not "not run"
+    assert dt.status_text(None, None, {"stretch": True, "max": 1}) == "reported"
+    assert dt.status_text(None, None, {}) == "reported"
+    assert dt.status_text(None, None, {"max": 1}) == "not run"
+    assert dt.status_text("fail", "not met: why", {"min": 45}) == "fail, pending"
+    assert dt.status_text("pass", None, {"min": 45}) == "met"

@@ -59,31 +59,36 @@ The datasheet (`doc/datasheet.md`) is the user guide of the IP: its pins,
 its operation, every row of the specification and of the design review with
 its least, typical and greatest figure and the run that made it, the area
 of each block and what you must provide around it. The table below is its
-short form. Its figures come from the whole CI run of commit ad6e72a over
-the five corners and the mismatch samples (`signoff run
-signoff/khucoilbias.toml`), except noise and line regulation, which come
-from `signoff sim ... --corner C --samples 0` at each corner, and the
-typical values, from `signoff sim ... --corner tt --samples 0`. The
-regulator's benches simulate the drawn core's capacitance extraction and
-the other blocks' schematics with estimated wire loads.
+short form, from the whole CI run of commit 0494eb9 (`signoff run` on each
+configuration in `signoff/`): typical is tt with nominal devices (the median
+of the tt samples where the row runs samples only), the range is over the
+five corners and the mismatch samples that each row runs. The regulator's
+benches simulate the drawn core's capacitance extraction and the other
+blocks' schematics with estimated wire loads.
 
 | row (limit) | typical (tt) | over the corners | bench |
 |---|---|---|---|
-| coil current at code +255 / -255, VBR 100 mV (>= 19.5 mA) | 20.10 / 20.10 mA | 19.85-20.21 mA (50 runs) | fullscale |
+| coil current at code +255 / -255, VBR 100 mV (>= 19.5 mA) | 20.08 mA | 19.93-20.26 mA (50 runs) | fullscale |
 | coil-current noise 1 Hz-30 kHz at code 255 (<= 39 uA rms) | 12.3 uA rms | 7.8-14.9 uA rms (.noise estimate) | noise |
-| coil current at code 0 after trim (<= 78 uA) | 5.7 uA | 1.0-33.8 uA (30 runs) | calib |
+| coil current at code 0 after trim (<= 78 uA) | 8.3 uA | 0.5-58.5 uA (30 runs) | calib |
 | calibration done (<= 40 cycles) | 34 cycles | 34 cycles | calib |
-| loop phase margin at code 1 / 255 (>= 55 deg) | 90.1 / 75.0 deg | 90.0-94.1 / 75.0-86.6 deg | loop |
-| coil-current change at code 255, VBR 100 -> 140 mV (< 39 uA) | 0.14 uA | 0.06-2.68 uA | linereg |
-| settling from code -255 to +255 (78 uA in 80 us) | 35.2 us | 31.5-50.7 us | settle |
-| current from the 1.2 V supply at code 255 (<= 650 uA) | 328.5 uA | tt only | power |
+| loop phase margin at code 1 / 255 (>= 55 deg) | 90.1 / 74.9 deg | 90.0-94.1 / 74.9-86.6 deg | loop |
+| coil-current change at code 255, VBR 100 -> 140 mV (< 39 uA) | 0.09 uA | 0.08-2.75 uA | linereg |
+| settling from code -255 to +255 (78 uA in 80 us) | 16.8 us | 11.9-42.0 us | settle |
+| current from the 1.2 V supply at code 255 (<= 650 uA) | 365.8 uA | tt only | power |
 | worst DNL, codes 1-255 (<= 0.5 LSB); gain error (<= 2 %) | 0.001 LSB; 0.48 % | 0.0004-0.046 LSB | sweep |
+| model against transistors at code 255 (<= 1 %) | 0.002 % | 0.0003-0.027 % | model |
+| model INL with mismatch (stretch, <= 1 LSB) | 0.10 LSB | 0.05-0.17 LSB (10 samples) | model |
+| logic bench failures / checks; unknown bits after reset | 0 / 33744; 0 | | logic |
+| flow: setup slack slow / fast, hold slack slow / fast; route violations | 798.6 / 799.1 ns, 0.38 / 0.13 ns; 0 | | flow |
 
-The real-number model, the logic's own bench and reset test and its flow
-are not built yet (`signoff/pending`). The drawn core (`layout/khc_core.py`,
-0.359 mm2, `doc/img/khc_core_layout.png`) passes the kit's DRC and LVS in
-`signoff run signoff/khc_core.toml`, and on its rc extraction the coil
-current is 199.91 times the replica's at ff_cold (-0.047 % from N = 200,
+Every row of the specification is met in that run. The design review's
+rows are met but one, the balance loop's phase margin at ss_cold (33.9 deg
+against 45), which stands in `signoff/pending` with its three attempts
+(`doc/failures.md`). The drawn core (`layout/khc_core.py`, 0.359 mm2,
+`doc/img/khc_core_layout.png`) passes the kit's DRC and LVS in `signoff run
+signoff/khc_core.toml`, and on its rc extraction the coil current is
+199.91 times the replica's at ff_cold (-0.047 % from N = 200,
 benches/core/ratio.sp). The design review's runs
 (`signoff/khc_review.toml`, `doc/design_review.rst`) and their figures are
 in the datasheet.
@@ -164,15 +169,13 @@ records (`runs/model_*.txt`).
 
 CI (`.ci/run`) builds the logic models and the drawn core, runs `signoff run`
 on each configuration in `signoff/`, runs `make test`, and prints
-`signoff/pending`, the time each configuration took and, for each, its five
-slowest runs and the time of each bench. The last whole run, on a clean
-clone of commit 1947d34 with an empty HOME, took 26 minutes 44 seconds on 8
-cores and exited 0: khc_core 71 s (SIGNOFF PASS), khc_review 375 s (SIGNOFF
-PASS, 16 of 16 rows; slowest runs r8bias 337 s and r7 at ss_cold 200 s) and
-khucoilbias 1124 s (SIGNOFF OPEN, 12 of its 21 rows met, the other 9 those
-of the model, the logic bench and the flow, listed in `signoff/pending`).
-In khucoilbias the 30 calib runs took 5069 s in all, the 50 fullscale runs
-1302 s, the five settle runs 768 s and the five code sweeps 407 s. The run
-of commit ad6e72a, whose figures the sections above quote (1947d34 changed
-comments, two block decks and the layout script's form, not its output),
-took 30 minutes 42 seconds.
+`signoff/pending`, the time each configuration took, its wall and CPU time
+and, for each configuration, its five slowest runs and the time of each
+bench. The last whole run, on a clean clone of commit 0494eb9 with an empty
+HOME, took 31 minutes 25 seconds and 211.9 CPU-minutes on 8 cores and
+exited 0: khc_core 85 s (SIGNOFF PASS), khc_review 351 s (SIGNOFF OPEN, the
+balance loop's margin on the pending list; slowest runs r7 at ss_cold 274 s
+and r8bias 199 s) and khucoilbias 1382 s (SIGNOFF PASS, every row met, the
+three planted faults caught). In khucoilbias the 30 calib runs took 4853 s
+in all, the 50 fullscale runs 1822 s, the five settle runs 838 s, the model
+bench 802 s over its 15 runs and the five code sweeps 594 s.
