@@ -406,9 +406,10 @@ the runs named in the last column, on the netlist that they name.
        there, so the 4 uA tail stays (``doc/failures.md``).
      - ``review/r16_bal_loop.py`` (rows ``r16_bal_pm``, at least 45 deg,
        and ``r16_bal_settle``, reported): 49.6 deg at tt, 33.9 deg at
-       ss_cold, 78.7 deg at ff_hot, crossover 14-38 MHz; a 200 nA step at
-       the folding node settles within 2 % in 0.22-0.78 us (r16,
-       schematic, 4 uA tail, before the limiter's change C5). Open: in
+       ss_cold, 78.7 deg at ff_hot; a 200 nA step at the folding node
+       settles within 2 % in 0.22-0.78 us (r16, schematic, whole CI run of
+       commit 0494eb9). Crossover 14-38 MHz (r16 by ``signoff sim`` at the
+       three corners, before C5; 38 MHz at ss_cold after it). Open: in
        ``signoff/pending`` with three attempts.
    * - R17
      - The coil-node clamps (p+ in an n-well at VBR) form a vertical PNP to

@@ -508,14 +508,9 @@ OTA = [
     ("XCRL", "cmim", "VRL", "KGND", 20, 20),
     # demand clamp
     ("XCT", "p", "CCS", "VBL", "VDD", "VDD", 4, 1, 1),
-    ("XCAa", "p", "CDA", "INP", "CCS", "VDD", 64, 2, 8),
-    ("XCAb", "p", "CDA", "INP", "CCS", "VDD", 64, 2, 8),
-    ("XCAc", "p", "CDA", "INP", "CCS", "VDD", 64, 2, 8),
-    ("XCAd", "p", "CDA", "INP", "CCS", "VDD", 64, 2, 8),
-    ("XCBa", "p", "CDB", "VRL", "CCS", "VDD", 64, 2, 8),
-    ("XCBb", "p", "CDB", "VRL", "CCS", "VDD", 64, 2, 8),
-    ("XCBc", "p", "CDB", "VRL", "CCS", "VDD", 64, 2, 8),
-    ("XCBd", "p", "CDB", "VRL", "CCS", "VDD", 64, 2, 8),
+] + [("XCA%s" % c, "p", "CDA", "INP", "CCS", "VDD", 64, 2, 8) for c in "abcd"
+] + [("XCB%s" % c, "p", "CDB", "VRL", "CCS", "VDD", 64, 2, 8) for c in "abcd"
+] + [
     ("XCNA", "n", "CDA", "CDB", "VSS", "VSS", 16, 16, 1),
     ("XCNB", "n", "CDB", "CDB", "VSS", "VSS", 16, 16, 1),
     ("XCN2", "n", "CZ", "CDA", "VSS", "VSS", 10, 16, 1),
@@ -526,22 +521,16 @@ OTA = [
     ("XRLF", "rppd", "INN", "LSF", 0.5, 6),
     ("XCLF", "cmim", "LSF", "KGND", 20, 20),
     ("XFT", "p", "FCS", "VBL", "VDD", "VDD", 8, 1, 1),
-    ("XFAa", "p", "FA", "LSF", "FCS", "VDD", 64, 2, 8),
-    ("XFAb", "p", "FA", "LSF", "FCS", "VDD", 64, 2, 8),
-    ("XFAc", "p", "FA", "LSF", "FCS", "VDD", 64, 2, 8),
-    ("XFAd", "p", "FA", "LSF", "FCS", "VDD", 64, 2, 8),
-    ("XFBa", "p", "FB", "INP", "FCS", "VDD", 64, 2, 8),
-    ("XFBb", "p", "FB", "INP", "FCS", "VDD", 64, 2, 8),
-    ("XFBc", "p", "FB", "INP", "FCS", "VDD", 64, 2, 8),
-    ("XFBd", "p", "FB", "INP", "FCS", "VDD", 64, 2, 8),
+] + [("XFA%s" % c, "p", "FA", "LSF", "FCS", "VDD", 64, 2, 8) for c in "abcd"
+] + [("XFB%s" % c, "p", "FB", "INP", "FCS", "VDD", 64, 2, 8) for c in "abcd"
+] + [
     ("XRFA", "rppd", "FA", "VSS", 1, 96),
     ("XRFB", "rppd", "FB", "VSS", 1, 96),
     ("XFD", "p", "FA", "VBL", "VDD", "VDD", 2, 16, 1),
     ("XLT", "p", "LCS", "VBL", "VDD", "VDD", 4, 1, 1),
-    ("XLAa", "p", "LDA", "FB", "LCS", "VDD", 16, 4, 2),
-    ("XLAb", "p", "LDA", "FB", "LCS", "VDD", 16, 4, 2),
-    ("XLBa", "p", "LDB", "FA", "LCS", "VDD", 16, 4, 2),
-    ("XLBb", "p", "LDB", "FA", "LCS", "VDD", 16, 4, 2),
+] + [("XLA%s" % c, "p", "LDA", "FB", "LCS", "VDD", 16, 4, 2) for c in "ab"
+] + [("XLB%s" % c, "p", "LDB", "FA", "LCS", "VDD", 16, 4, 2) for c in "ab"
+] + [
     ("XLNA", "n", "LDA", "LDA", "VSS", "VSS", 4, 8, 1),
     ("XLNB", "n", "LDB", "LDA", "VSS", "VSS", 4, 8, 1),
     ("XLN", "n", "LZ", "LDB", "VSS", "VSS", 4, 8, 1),
@@ -597,11 +586,14 @@ OTA = [
     # a tap between pieces keeps every finger within the latch-up distance
     # of one
     ("XMTD%d%s" % (k, c), "p", "TR", "TR", "VDD", "VDD", 1.2, 18, 2) for k in range(32) for c in "abcd"
-] + [("XMT5%d%s" % (k, c), "p", "D5", "TR", "VDD", "VDD", 0.6, 36, 1) for k in range(8) for c in "abcd"] + [
+] + [("XMT5%d%s" % (k, c), "p", "D5", "TR", "VDD", "VDD", 0.6, 36, 1) for k in range(8) for c in "abcd"
+] + [
     ("XMT4%d%s" % (k, c), "p", "D4", "TR", "VDD", "VDD", 0.6, 36, 1) for k in range(4) for c in "abcd"
-] + [("XMT3%d%s" % (k, c), "p", "D3", "TR", "VDD", "VDD", 0.6, 36, 1) for k in range(2) for c in "abcd"] + [
+] + [("XMT3%d%s" % (k, c), "p", "D3", "TR", "VDD", "VDD", 0.6, 36, 1) for k in range(2) for c in "abcd"
+] + [
     ("DUMT%d%s" % (k, c), "p", "VDD", "VDD", "VDD", "VDD", 0.6, 36, 1) for k in range(2) for c in "abcd"
-] + [("XMT2%s" % c, "p", "D2", "TR", "VDD", "VDD", 0.6, 36, 1) for c in "abcd"] + [
+] + [("XMT2%s" % c, "p", "D2", "TR", "VDD", "VDD", 0.6, 36, 1) for c in "abcd"
+] + [
     ("XMT1a", "p", "D1", "TR", "VDD", "VDD", 0.6, 36, 1),
     ("XMT1b", "p", "D1", "TR", "VDD", "VDD", 0.6, 36, 1),
     ("XMT0", "p", "D0", "TR", "VDD", "VDD", 0.6, 36, 1),

@@ -8,13 +8,13 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "scripts", "bench_times.py")
 
 
-def make_run(top, rel, seconds):
+def make_run(top, rel, seconds, first="run.sp", last="run.log", start=1000.0):
     folder = top / rel
     folder.mkdir(parents=True)
-    (folder / "run.sp").write_text("deck\n")
-    (folder / "run.log").write_text("log\n")
-    os.utime(folder / "run.sp", (1000.0, 1000.0))
-    os.utime(folder / "run.log", (1000.0 + seconds, 1000.0 + seconds))
+    (folder / first).write_text("deck\n")
+    (folder / last).write_text("log\n")
+    os.utime(folder / first, (start, start))
+    os.utime(folder / last, (start + seconds, start + seconds))
 
 
 def test_slowest_first_and_sums(tmp_path):
@@ -35,12 +35,7 @@ def test_slowest_first_and_sums(tmp_path):
 def test_command_benches_count_from_their_command_line(tmp_path):
     top = tmp_path / "build" / "signoff" / "cfg"
     make_run(top, "spec/calib/tt", 100)
-    folder = top / "spec" / "model" / "tt"
-    folder.mkdir(parents=True)
-    (folder / "command.log.cmd").write_text("python3 model.py\n")
-    (folder / "command.log").write_text("log\n")
-    os.utime(folder / "command.log.cmd", (2000.0, 2000.0))
-    os.utime(folder / "command.log", (2300.0, 2300.0))
+    make_run(top, "spec/model/tt", 300, "command.log.cmd", "command.log", start=2000.0)
     r = subprocess.run([sys.executable, SCRIPT, "cfg"], cwd=tmp_path,
                        capture_output=True, text=True)
     assert r.returncode == 0, r.stderr

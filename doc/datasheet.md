@@ -111,7 +111,8 @@ device only sinks current, so the offset never reverses the current, and a
 negative one leaves code 0 at zero.
 
 A change of the magnitude settles with the loop's crossover, which follows
-the pass current: about 39 kHz at code 255 and 0.74 kHz at code 1 at tt.
+the pass current: about 39 kHz at code 255 and 0.74 kHz at code 1 at tt
+(the model bench's loop runs, extracted core).
 A step from code 0 to 1 comes within half an LSB of its final current
 after 604 us and within 0.1 LSB after 1038 us, and a step from 1 to 2
 after 124 and 328 us (the model bench's transistor run at tt, extracted
@@ -393,7 +394,8 @@ and 86.9 dB).
 
 The balance loop that holds VG at VG0 while BAL is high has a phase margin
 of 49.6 deg at tt, 33.9 deg at ss_cold and 78.7 deg at ff_hot, broken at
-the balance pair's input (r16, schematic), and settles after a step in
+the balance pair's input (r16, schematic, the whole CI run of commit
+0494eb9), and settles after a step in
 0.22 to 0.78 us, within the 1 us for which BAL is high. The margin at
 ss_cold is below the 45 deg that the design review asks for (signoff/pending).
 

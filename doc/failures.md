@@ -177,7 +177,10 @@ Figures name the deck and corner that showed them.
   the release's own kick of about +5.7 mV (r3 at ff_hot, which misreads
   the -0.1 LSB decision with either tail) the decisions there lean to the
   positive side. The tail went back to 4 uA; with the rebuilt limiter the
-  calibration at ff_hot is 8.4-35.3 uA over seeds 1-6 (calib, extracted).
+  calibration at ff_hot is 8.4-35.3 uA over seeds 1-6 (calib, extracted,
+  signoff sim on a copy with the tail at 4 uA), and the whole CI run of
+  commit 0494eb9 meets zero_after_trim at every corner (at most 58.5 uA,
+  ss_cold sample 1).
 - Open: the row stays in signoff/pending. The balance pair's offset and
   its release kick at ff_hot are what the next attempt must mend, so that
   the tail can be lowered.
