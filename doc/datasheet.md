@@ -121,11 +121,10 @@ step the field by single LSBs.
 
 A change of SIGN is make-before-break. The new switch of each leg closes
 before the old one opens, so the coil always has a path. A reversal from
-code -255 to +255 settles within 78 uA in 31.5 to 50.7 us (ss_hot the
-slowest). A reversal from code -255 to +255 settles within 78 uA in 11.9 to 42.0 us
-(ss_hot the slowest), and the coil current overshoots to 21.7 to 24.0 mA
-on the way (settle, five corners, extracted core). The OTA's current limiter keeps every
-transient below 25 mA, 1.25 times full scale, in two ways. A surge path,
+code -255 to +255 settles within 78 uA in 11.9 to 42.0 us (ss_hot the
+slowest), and the coil current overshoots to 21.7 to 24.0 mA on the way
+(settle, five corners, extracted core). The OTA's current limiter keeps
+every transient below 25 mA, 1.25 times full scale, in two ways. A surge path,
 which trips when VS runs 1.1 to 1.7 mV above VR, pulls VG down, but no
 further than the gate voltage of a pass-device replica at 1.14 times full
 scale, so the pass device stays on and the current dips to 15 to 18 mA
