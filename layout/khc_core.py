@@ -294,11 +294,13 @@ rect("m4", LINE[0], inp_pad[0], LINE[1], inp_pad[1])
 # TopMetal2 combs across the stripes: drain columns (VSD) from a bar above
 # the array, source columns (SSTAR) from a bar below; a column over M3 is
 # VSD, so the drain tap sits at the centroid. Each comb is about 80 um of
-# TopMetal2 over 53 to 57 um of column width, 15 to 16 mohm end to end at
-# 11 mohm/sq, about 5 mohm from its bar to the average unit. The per-unit
-# towers (4 x 12 vias of 9 ohm, 2 TopVia1 of 2.2 ohm: about 4 ohm a side)
-# are identical on M3 and M4 and drop out of the ratio.
-COLUMN_W, COLUMN_GAP = 13.3, 2.0
+# TopMetal2 over 41 to 45 um of column width, 19 to 21 mohm end to end at
+# 11 mohm/sq, about 7 mohm from its bar to the average unit. The columns
+# stand 5 um apart: they are wider than 5 um and run beside each other for
+# more than 50 um (TM2.bR). The per-unit towers (4 x 12 vias of 9 ohm,
+# 2 TopVia1 of 2.2 ohm: about 4 ohm a side) are identical on M3 and M4 and
+# drop out of the ratio.
+COLUMN_W, COLUMN_GAP = 10.3, 5.0
 VSD_BAR = (TOP + 2.0, TOP + 22.0)
 SSTAR_BAR = (BOTTOM - 22.0, BOTTOM - 2.0)
 for k in range(-5, 6):
@@ -572,7 +574,8 @@ OTA = [
     ("XMMB", "n", "DB", "DA", "VSS", "VSS", 1.4, 4, 1),
     ("XSWA", "n", "DB", "BAL", "Y1", "VSS", 0.3, 0.13, 1),
     ("XDWA", "n", "Y1", "BALB", "Y1", "VSS", 0.15, 0.13, 1),
-    # the trim reference's four 8/58 um fingers, a piece each (latch-up)
+    # the trim reference's four 8/58 um fingers, a piece each, with a tap
+    # between pieces and a tie along each (latch-up)
     ("XMTRa", "n", "TR", "VBN", "VSS", "VSS", 8, 58, 1),
     ("XMTRb", "n", "TR", "VBN", "VSS", "VSS", 8, 58, 1),
     ("XMTRc", "n", "TR", "VBN", "VSS", "VSS", 8, 58, 1),
@@ -744,7 +747,21 @@ def mos(d, x0, y0):
     for net, x, y in terms[:2]:
         terminal(x, y)
     right = max(xs[-1] + 0.5, dx + max(b[2] for b in boxes(cell, 1)) + 0.3)
-    return terms, right, sb[1]
+    hi = sb[1]
+
+    # An NMOS wider than 20 um with its source on VSS gets a substrate tie
+    # along its top edge, joined to the source bar: the row's taps stand
+    # only at the device's ends, and every part of N+Activ is to lie within
+    # 20 um of a tie (LU.b). The tie is one row of contacts high, and its
+    # pSD keeps 0.33 um from the gates.
+    left = dx + min(b[0] for b in boxes(cell, 1))
+    width = dx + max(b[2] for b in boxes(cell, 1)) - left
+    if kind == "n" and snet == bnet == "VSS" and width > 20.0:
+        tie_y = top + 0.33 + 0.03
+        place(pcell("ptap1", w=width, l=0.36), left, tie_y)
+        rect("m1", min(left + 0.17, s_cols[0] - 0.08), sb[0], left + width - 0.17, tie_y + 0.31)
+        hi = tie_y + 0.36 + 0.03
+    return terms, right, hi
 
 
 def resistor(d, x0, y0):

@@ -991,3 +991,26 @@ Figures name the deck and corner that showed them.
 - Fix: a band whose corner lies above the step's rate is drawn as white
   noise of its plateau; 100 ns and 1 us steps then give the same rms
   (tests/test_model_sv.py).
+
+### TopMetal2 combs and long NMOS against TM2.bR and LU.b
+- Failed: the drawn core broke two of the kit's layout rules that the
+  kit's KLayout deck, as `signoff run signoff/khc_core.toml` runs it, does
+  not report. TM2.bR in 8 places: the sense array's TopMetal2 columns,
+  13.3 um wide, stood 2.0 um apart over a run of 77 um, where lines wider
+  than 5 um that run side by side for more than 50 um need 5 um. LU.b in
+  10 places: the middle parts of the OTA's long NMOS (XMBN2a/b, 82 um;
+  XMS1a/b and XMS2a/b, 66 um; XMTRa to XMTRd, 58 um) lay more than 20 um
+  from a substrate tie.
+- Cause: the columns were given TopMetal2's plain minimum space; the row
+  builder puts taps only at a device's ends, so the middle of a device
+  longer than about 40 um is out of reach of both. The kit's deck reported
+  no item for either rule on that GDS (run here with recommended rules on).
+- Fix: the columns are 10.3 um wide and 5 um apart on the same 15.3 um
+  pitch, and every NMOS longer than 20 um with its source on VSS has a
+  substrate tie along its top edge, joined to its source bar (11 devices).
+  The combs are 19 to 21 mohm instead of 15 to 16 mohm, and the ratio at
+  ff_cold went from -0.047 % to -0.190 % (ratio.sp, rc extraction, the
+  ties moving it by -0.014 % of that). A KLayout region query run here on
+  the new GDS, not committed (N+Activ outside NWell less the ties grown
+  by 20 um; TopMetal2 spaces under 5 um with a projection over 50 um),
+  finds no part of either.
