@@ -78,6 +78,22 @@ Bgk7 xdut.xa.xdac.gk7 0 I = 10m*hlp(v(code_v))*(v(xdut.xa.xdac.gk7) - {vdd}*gkt(
 .options method=gear reltol=1e-4
 .include $ROOT/benches/trim_search.inc
 .control
+* ngspice starts the sweep's first point from the last operating point it
+* solved, the trim search's (CAL and BAL high, the DAC at zero, the bridge
+* freewheeling). From there Newton found no point at code 255 at ss_cold,
+* through every fallback (trouble at a clamp diode of the bridge). `reset`
+* re-reads the circuit, so the first point starts from ngspice's own
+* initial guess; it also undoes the search's alters, so the trim word is
+* set again from $trim_word, and the search's 1 pS shunts with it.
+reset
+option gshunt=1e-12
+let tw = $trim_word
+foreach tsk 6 5 4 3 2 1 0
+  let tb = floor(tw/2^$tsk) - 2*floor(tw/2^($tsk + 1))
+  if tb > 0.5
+    alter vt$tsk dc = $vd
+  end
+end
 destroy all
 dc vcode 255 0 -0.125
 set wr_singlescale

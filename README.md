@@ -87,14 +87,13 @@ rows are met but one, the balance loop's phase margin at ss_cold (33.9 deg
 against 45), which stands in `signoff/pending` with its three attempts
 (`doc/failures.md`). The drawn core (`layout/khc_core.py`, 0.359 mm2,
 `doc/img/khc_core_layout.png`) passes the kit's DRC and LVS in `signoff run
-signoff/khc_core.toml`. That DRC misses breaches of two of the kit's
-layout rules, TM2.bR (5 um between TopMetal2 lines wider than 5 um over a
-run of more than 50 um) and LU.b (every part of N+Activ in the substrate
-within 20 um of a tie): it reported none of the 8 and 10 places where an
-earlier layout broke them (`doc/failures.md`). The layout script keeps both
-by construction: the combs' columns stand 5 um apart, and every NMOS
-longer than 20 um with its source on VSS has a tie along its edge. No check
-in CI reads these two rules. On its rc extraction the coil current is
+signoff/khc_core.toml`. That DRC does not report breaches of two of the
+kit's layout rules, TM2.bR (5 um between TopMetal2 lines wider than 5 um
+over a run of more than 50 um) and LU.b (every part of N+Activ in the
+substrate within 20 um of a tie) (`doc/failures.md`). The layout script
+keeps both by construction: the combs' columns stand 5 um apart, and every
+NMOS longer than 20 um with its source on VSS has a tie along its edge. No
+check in CI reads these two rules. On its rc extraction the coil current is
 199.91 times the replica's at ff_cold (-0.047 % from N = 200,
 benches/core/ratio.sp). The design review's runs
 (`signoff/khc_review.toml`, `doc/design_review.rst`) and their figures are

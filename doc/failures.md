@@ -1014,3 +1014,20 @@ Figures name the deck and corner that showed them.
   the new GDS, not committed (N+Activ outside NWell less the ties grown
   by 20 um; TopMetal2 spaces under 5 um with a projection over 50 um),
   finds no part of either.
+
+### Sweep and calibration stopped on the redrawn core's netlist
+- Failed: with the core's extraction after the TM2.bR and LU.b changes,
+  the whole CI run lost two runs: the code sweep at ss_cold found no
+  operating point at code 255 (every fallback failed, trouble at the
+  bridge's clamp diode XCA), and the calibration transient at ff_cold,
+  sample 6, stopped at 13.5 us with "timestep too small" at the same
+  diode.
+- Cause: the sweep's first point started Newton from the trim search's
+  last operating point (CAL and BAL high, the DAC at zero); the same
+  point from a freshly read circuit converged in 13 s. The transient's
+  stop was not traced further; at ngspice's 1 pA current tolerance it
+  recurs, at 100 pA it runs through.
+- Fix: sweep.sp resets the circuit after the trim search and sets the
+  trim word again; calib.inc takes abstol 100 pA, as fullscale and loop
+  do (tt and ff_hot sample 1 gave the same trim word and V(VS) - V(VR)
+  with either).
