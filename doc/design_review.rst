@@ -50,7 +50,9 @@ is off without moving a row.
        and 1.2 MHz: every residual within 0.5 LSB plus the trim's step
        error (0.52 LSB), no failure. ``make calsweep`` repeats it every
        0.01 LSB with the trim of tt, ss_hot, ff_cold and ff_hot: worst
-       residual 0.500 LSB in each, no failure (``runs/calsweep.txt``). Met.
+       residual 0.500 LSB in each, no failure (``runs/calsweep.txt``). Met
+       there; the whole CI run of commit 1b6be2a misses the row at ss_cold,
+       mismatch sample 5: 81.4 uA (calib, extracted; ``signoff/pending``).
    * - R3
      - The open OTA is too slow to leave a rail for a small residual: the
        comparator reads the previous bit's sign.
@@ -132,8 +134,8 @@ is off without moving a row.
        commit 1947d34 (khucoilbias 1124 s, khc_review 375 s, khc_core 71
        s; 30 minutes 42 seconds for commit ad6e72a), with the code sweep
        at 1.5-2 minutes a corner and the drawn core's extraction in the
-       regulator's benches. Not met: above R12's 20 minutes, before the
-       model, the logic bench and the flow (``signoff/pending``).
+       regulator's benches. Not met against R12's 20 minutes, set before
+       the model, the logic bench and the flow; CI's aims since are in R20.
    * - R10
      - Capacitance-only extraction merges every piece of a net, so a VS
        tap moved to the bus end changes neither LVS nor any figure.
@@ -159,8 +161,9 @@ is off without moving a row.
      - CI time is cut last in the core work, to at most 20 minutes.
      - ``.ci/run``'s printed times: 28 minutes 52 seconds (see R9), above
        the 20 minutes that leave room for the model, the logic bench and
-       the flow (in ``signoff/pending`` as ``ci_time``). Open; the 30 calib
-       transients on the extraction take 4784 s of it.
+       the flow. Open against those 20 minutes; the 30 calib transients
+       on the extraction took 4784 s of it. CI's aims since, 30 minutes
+       and 200 CPU-minutes on 8 cores, are in R20.
    * - R13
      - A model whose ratio N is typed in, or fitted to the run it is
        compared with, agrees by construction.
@@ -455,12 +458,13 @@ the runs named in the last column, on the netlist that they name.
        reset state and ends 1 us after DONE (its ringing row has a deck of
        its own); r8_bias_late runs at ngspice's own trtol; the model bench
        runs no whole-regulator transient but R23's.
-     - ``.ci/run``'s printed times: 31 minutes 25 seconds and 211.9
-       CPU-minutes on 8 cores for the whole run of commit 0494eb9, with
-       the model, the logic bench, the flow and the rebuilt limiter in.
+     - ``.ci/run``'s printed times: 25 minutes 36 seconds and 166.1
+       CPU-minutes on 8 cores for the whole run of commit 1b6be2a, with
+       the model, the logic bench, the flow and the rebuilt limiter in
+       (31 minutes 25 seconds and 211.9 CPU-minutes for commit 0494eb9).
        calib at tt 107 s against 140 s before the change (calib,
-       extracted); r8_bias_late 200 s against 388 s. Open (row ``ci_time``
-       in ``signoff/pending``).
+       extracted); r8_bias_late 200 s against 388 s. Met against CI's
+       aims of 30 minutes and 200 CPU-minutes on 8 cores.
    * - R21
      - A model with N typed in, no R4, no residual and tt's DAC weights at
        every corner stayed within 0.04-0.11 % of the transistors at code

@@ -59,7 +59,7 @@ The datasheet (`doc/datasheet.md`) is the user guide of the IP: its pins,
 its operation, every row of the specification and of the design review with
 its least, typical and greatest figure and the run that made it, the area
 of each block and what you must provide around it. The table below is its
-short form, from the whole CI run of commit 0494eb9 (`signoff run` on each
+short form, from the whole CI run of commit 1b6be2a (`signoff run` on each
 configuration in `signoff/`): typical is tt with nominal devices (the median
 of the tt samples where the row runs samples only), the range is over the
 five corners and the mismatch samples that each row runs. The regulator's
@@ -68,9 +68,9 @@ blocks' schematics with estimated wire loads.
 
 | row (limit) | typical (tt) | over the corners | bench |
 |---|---|---|---|
-| coil current at code +255 / -255, VBR 100 mV (>= 19.5 mA) | 20.08 mA | 19.93-20.26 mA (50 runs) | fullscale |
+| coil current at code +255 / -255, VBR 100 mV (>= 19.5 mA) | 20.03 mA | 19.61-20.22 mA (50 runs) | fullscale |
 | coil-current noise 1 Hz-30 kHz at code 255 (<= 39 uA rms) | 12.3 uA rms | 7.8-14.9 uA rms (.noise estimate) | noise |
-| coil current at code 0 after trim (<= 78 uA) | 8.3 uA | 0.5-58.5 uA (30 runs) | calib |
+| coil current at code 0 after trim (<= 78 uA) | 12.1 uA | 0.8-81.4 uA (30 runs; not met at ss_cold, sample 5) | calib |
 | calibration done (<= 40 cycles) | 34 cycles | 34 cycles | calib |
 | loop phase margin at code 1 / 255 (>= 55 deg) | 90.1 / 74.9 deg | 90.0-94.1 / 74.9-86.6 deg | loop |
 | coil-current change at code 255, VBR 100 -> 140 mV (< 39 uA) | 0.09 uA | 0.08-2.75 uA | linereg |
@@ -78,12 +78,14 @@ blocks' schematics with estimated wire loads.
 | current from the 1.2 V supply at code 255 (<= 650 uA) | 365.8 uA | tt only | power |
 | worst DNL, codes 1-255 (<= 0.5 LSB); gain error (<= 2 %) | 0.001 LSB; 0.48 % | 0.0004-0.046 LSB | sweep |
 | model against transistors at code 255 (<= 1 %) | 0.002 % | 0.0003-0.027 % | model |
-| model INL with mismatch (stretch, <= 1 LSB) | 0.10 LSB | 0.05-0.17 LSB (10 samples) | model |
+| model INL with mismatch (stretch, <= 1 LSB) | 0.09 LSB | 0.04-0.14 LSB (10 samples) | model |
 | logic bench failures / checks; unknown bits after reset | 0 / 33744; 0 | | logic |
 | flow: setup slack slow / fast, hold slack slow / fast; route violations | 798.6 / 799.1 ns, 0.38 / 0.13 ns; 0 | | flow |
 
-Every row of the specification is met in that run. The design review's
-rows are met but one, the balance loop's phase margin at ss_cold (33.9 deg
+Every row of the specification but one is met in that run: the calibration
+leaves 81.4 uA at ss_cold, mismatch sample 5, against 78 uA
+(`signoff/pending`, `doc/failures.md`). The design review's rows are met
+but one, the balance loop's phase margin at ss_cold (33.9 deg
 against 45), which stands in `signoff/pending` with its three attempts
 (`doc/failures.md`). The drawn core (`layout/khc_core.py`, 0.359 mm2,
 `doc/img/khc_core_layout.png`) passes the kit's DRC and LVS in `signoff run
@@ -94,8 +96,8 @@ substrate within 20 um of a tie) (`doc/failures.md`). The layout script
 keeps both by construction: the combs' columns stand 5 um apart, and every
 NMOS longer than 20 um with its source on VSS has a tie along its edge. No
 check in CI reads these two rules. On its rc extraction the coil current is
-199.91 times the replica's at ff_cold (-0.047 % from N = 200,
-benches/core/ratio.sp). The design review's runs
+199.62 times the replica's at ff_cold (-0.190 % from N = 200,
+benches/core/ratio.sp, the same run). The design review's runs
 (`signoff/khc_review.toml`, `doc/design_review.rst`) and their figures are
 in the datasheet.
 
@@ -177,11 +179,12 @@ CI (`.ci/run`) builds the logic models and the drawn core, runs `signoff run`
 on each configuration in `signoff/`, runs `make test`, and prints
 `signoff/pending`, the time each configuration took, its wall and CPU time
 and, for each configuration, its five slowest runs and the time of each
-bench. The last whole run, on a clean clone of commit 0494eb9 with an empty
-HOME, took 31 minutes 25 seconds and 211.9 CPU-minutes on 8 cores and
-exited 0: khc_core 85 s (SIGNOFF PASS), khc_review 351 s (SIGNOFF OPEN, the
-balance loop's margin on the pending list; slowest runs r7 at ss_cold 274 s
-and r8bias 199 s) and khucoilbias 1382 s (SIGNOFF PASS, every row met, the
-three planted faults caught). In khucoilbias the 30 calib runs took 4853 s
-in all, the 50 fullscale runs 1822 s, the five settle runs 838 s, the model
-bench 802 s over its 15 runs and the five code sweeps 594 s.
+bench. The last whole run, on a clean clone of commit 1b6be2a with an empty
+HOME, took 25 minutes 36 seconds and 166.1 CPU-minutes on 8 cores and
+exited 0: khc_core 103 s (SIGNOFF PASS), khc_review 265 s (SIGNOFF OPEN, the
+balance loop's margin on the pending list; slowest runs r7 at ss_cold 210 s
+and r7 at tt 178 s) and khucoilbias 1109 s (SIGNOFF OPEN, zero_after_trim
+on the pending list, the three planted faults caught). In khucoilbias the
+30 calib runs took 3882 s in all, the 50 fullscale runs 1519 s, the model
+bench 625 s over its 15 runs, the five settle runs 579 s and the five code
+sweeps 396 s.

@@ -1031,3 +1031,19 @@ Figures name the deck and corner that showed them.
   trim word again; calib.inc takes abstol 100 pA, as fullscale and loop
   do (tt and ff_hot sample 1 gave the same trim word and V(VS) - V(VR)
   with either).
+
+### Calibration left 81.4 uA at ss_cold, sample 5
+- Failed: zero_after_trim read 81.4 uA against 78 at ss_cold, mismatch
+  sample 5 (calib, core extracted, the whole CI runs of commits c322cfc
+  and 1b6be2a); the other 29 runs gave 0.8 to 59.9 uA. The extraction now
+  lists the core's devices in another order, so the seeded samples are
+  new draws; the whole CI runs of commits 0494eb9 and f548a60 drew none
+  above 78 uA.
+- Cause, as far as traced: the logic kept trim word 9 where about 11 was
+  due. In a rerun of that sample with VG saved, VG drifted after BAL's
+  release at -29, -20, -12 and +5 mV/us at magnitudes 8, 9, 10 and 12
+  (trip near 11.4), yet at 10 the comparator read a rise and bit 1 was
+  dropped. The comparator's inputs through that decision were not traced;
+  ss_cold is where the balance loop's phase margin is least (33.9 deg,
+  r16_bal_pm).
+- Open: the row stands in signoff/pending.
