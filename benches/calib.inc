@@ -36,9 +36,9 @@ Rrst d_rst rst_n 1k
 .options method=gear reltol=1e-4
 * a current tolerance of 100 pA, as in fullscale and loop: at ngspice's
 * 1 pA the transient stopped mid-search with "timestep too small" at a
-* clamp diode of the bridge (ff_cold, sample 6); the figures read are
-* microamperes and millivolts, and tt and ff_hot sample 1 gave the same
-* trim word and V(VS) - V(VR) with either
+* clamp diode of the bridge (ff_cold, sample 6); the currents read are
+* microamperes, and tt and ff_hot sample 1 gave the same trim word and
+* V(VS) - V(VR) with either
 .options abstol=1e-10 chgtol=1e-15
 .control
 set num_threads=1
