@@ -273,8 +273,8 @@ loop takes it up without the pass device turning off.
 The start-up calibration at code 0, with the logic running in d_cosim
 (benches/calib.sp). When DONE rises the current steps to about 12 uA and
 is at 9.3 uA 1 us later, from which the slow code-0 loop settles towards
-the 4.9 uA of its operating point (calib at tt, nominal devices, as the
-plot). The bench ends 1 us after DONE (benches/review/calib_ring.sp runs
+the 4.9 uA of its operating point (calib at tt, nominal devices, core
+extracted (c), the `make plots` run that drew the plot). The bench ends 1 us after DONE (benches/review/calib_ring.sp runs
 on to 7 us for the ringing row). The spikes at the bridge's edges (a
 few mA for tens of nanoseconds, into the coil's and the nodes'
 capacitance) are clipped.
